@@ -1,0 +1,67 @@
+# Paths and tools
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/ihp-sg13g2
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+KUNLINE := $(VENV)/bin/kunline
+STAMP := $(VENV)/.installed
+
+CELLS := gain_cell
+BENCHES := gain kick
+
+SIZING := design/sizing.json kunline/sizing.py
+
+.PHONY: all venv netlists layout summary test pytest signoff clean
+
+all: netlists layout summary
+
+# VIRTUAL ENVIRONMENT
+venv: $(STAMP)
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# NETLISTS
+# xschem writes build/xschem; kunline fills in the sizing, so LVS sees plain numbers.
+netlists: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/bench/%.sp)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x \
+	  -o build/xschem -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+build/netlist/%.spice: build/xschem/%.spice $(SIZING) $(STAMP)
+	$(KUNLINE) netlist $< -o $@
+
+build/bench/%.sp: build/xschem/tb_%.spice $(SIZING) $(STAMP)
+	$(KUNLINE) netlist $< -o $@
+
+# LAYOUT
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py $(SIZING)
+	@mkdir -p build/gds
+	klayout -zz -r layout/$*.py -rd output=$@
+
+# SUMMARY
+summary: netlists layout $(STAMP)
+	$(PYTHON) -m kunline.summary
+
+# TESTS AND SIGNOFF
+test: all pytest signoff
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q
+
+signoff: netlists layout
+	signoff run signoff/splitter.toml
+
+clean:
+	rm -rf build
