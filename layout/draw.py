@@ -1,0 +1,150 @@
+import sys
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from kunline import sizing  # noqa: E402
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "pSD": (14, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+        "Metal5": (67, 25), "TopMetal1": (126, 25)}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
+       "Metal5": (67, 2), "TopMetal1": (126, 2)}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# RULES
+VIA_SIZE = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+# Pitches use the array spacing of V*.b1 and Cnt.b1, so any array size is legal.
+VIA_PITCH = {"Cont": 0.36, "Via1": 0.48, "Via2": 0.48, "Via3": 0.48, "Via4": 0.48, "TopVia1": 0.84}
+# Enclosure on every side, at least the endcap value, so the direction never matters.
+ENCLOSURE_BELOW = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.1}
+ENCLOSURE_ABOVE = {"Via1": 0.05, "Via2": 0.05, "Via3": 0.05, "Via4": 0.05, "TopVia1": 0.42}
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal1": 1.64}
+
+GRID = 0.005
+KIT_LIBRARY = "SG13_dev"
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def um(value):
+    """Metres from the sizing to a PCell string in microns, on the 5 nm grid."""
+    return f"{snap(value * 1e6):g}u"
+
+
+class Drawing:
+    """A cell drawn in microns, with its left half mirrored into the right about x = 0."""
+
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.cell = self.layout.create_cell(name)
+        self.library = pya.Library.library_by_name(KIT_LIBRARY)
+        if self.library is None:
+            raise RuntimeError(f"KLayout has no library {KIT_LIBRARY}; set KLAYOUT_PATH to the kit's klayout folder")
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+
+    def layer(self, name):
+        return self.index[name]
+
+    # SHAPES
+    def box(self, layer, left, bottom, right, top, mirror=False):
+        left, right = sorted((snap(left), snap(right)))
+        bottom, top = sorted((snap(bottom), snap(top)))
+        self.cell.shapes(self.layer(layer)).insert(pya.DBox(left, bottom, right, top))
+        if mirror:
+            self.cell.shapes(self.layer(layer)).insert(pya.DBox(-right, bottom, -left, top))
+
+    def label(self, metal, text, x, y, mirror_text=None, size=0.4):
+        """Port label and pin box on a metal; mirror_text places the twin at -x."""
+        for name, position in ((text, x), (mirror_text, -x)):
+            if name is None:
+                continue
+            layer = self.layout.layer(*TEXT[metal])
+            self.cell.shapes(layer).insert(pya.DText(name, pya.DTrans(pya.DVector(snap(position), snap(y)))))
+            pin = self.layout.layer(*PIN[metal])
+            half = max(MIN_WIDTH[metal], 0.2) / 2
+            self.cell.shapes(pin).insert(pya.DBox(snap(position - half), snap(y - half),
+                                                  snap(position + half), snap(y + half)))
+
+    # DEVICES
+    def device(self, pcell, parameters, x, y, mirror=False, flip=False):
+        """Place a kit PCell with its origin at (x, y); flip turns it upside down about its origin."""
+        variant = self.layout.create_cell(pcell, KIT_LIBRARY, parameters)
+        if variant is None:
+            raise RuntimeError(f"the kit library could not make {pcell} with {parameters}")
+        rotation = pya.DTrans.M0 if flip else pya.DTrans.R0
+        self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(rotation, snap(x), snap(y))))
+        if mirror:
+            turned = pya.DTrans.R180 if flip else pya.DTrans.M90
+            self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(turned, -snap(x), snap(y))))
+        return variant
+
+    # VIAS
+    def via_array(self, via, left, bottom, right, top, mirror=False):
+        """Fill a rectangle with vias of one kind, centred, at the array pitch."""
+        size, pitch = VIA_SIZE[via], VIA_PITCH[via]
+        columns = max(1, int((right - left - size) / pitch + 1e-9) + 1)
+        rows = max(1, int((top - bottom - size) / pitch + 1e-9) + 1)
+        if right - left < size - 1e-9 or top - bottom < size - 1e-9:
+            raise RuntimeError(f"{via} array does not fit in {right - left:.3f} x {top - bottom:.3f} um")
+        start_x = (left + right) / 2 - ((columns - 1) * pitch + size) / 2
+        start_y = (bottom + top) / 2 - ((rows - 1) * pitch + size) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = start_x + column * pitch
+                y = start_y + row * pitch
+                self.box(via, x, y, x + size, y + size, mirror=mirror)
+
+    def stack(self, low, high, left, bottom, right, top, mirror=False):
+        """Vias and metal pads from metal `low` up to metal `high` over one rectangle."""
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last):
+            via = VIAS[level]
+            below = ENCLOSURE_BELOW[via]
+            above = ENCLOSURE_ABOVE[via]
+            margin = max(below, above)
+            self.via_array(via, left + margin, bottom + margin, right - margin, top - margin, mirror=mirror)
+        for level in range(first, last + 1):
+            self.box(METALS[level], left, bottom, right, top, mirror=mirror)
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def output_path(default):
+    """The GDS path given as `-rd output=...`, or a default."""
+    value = globals().get("output") or default
+    return value
+
+
+def load_sizing():
+    path = globals().get("sizing_file") or sizing.DEFAULT_PATH
+    return sizing.load(path)
