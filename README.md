@@ -1,0 +1,34 @@
+# kunline
+
+kunline sizes active distributed splitter amplifiers. One artificial gate line feeds two drain lines through cascode-cascode gain cells, so one wideband input becomes two matched, isolated and amplified outputs for receiver arrays, where a passive Wilkinson divider would be too large and isolate too poorly. The tool is proved on a 1–8 GHz splitter in IHP SG13G2 1.2 V CMOS, whose cells are drawn in xschem and KLayout Python here and signed off with `signoff`.
+
+## Commands
+
+On a fresh machine, each of these does all its own set-up (a virtual environment in `.venv`, installed from PyPI):
+
+| Command | What it does |
+|---|---|
+| `make` | builds the proof design from the embedded sizing (`design/sizing.json`): the xschem netlists, the layouts in `build/gds`, and a short summary |
+| `make test` | `make`, then pytest, then the whole sign-off run `signoff run signoff/splitter.toml` |
+
+`.ci/run` checks the machine's tools, runs both and prints the open items of `signoff/pending`.
+
+## Tools the project needs
+
+These must be on the machine, and `.ci/run` stops with a message naming any that is missing: ngspice, xschem, KLayout, Magic, Netgen, GNU make, Python 3.11 or newer, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`.
+
+`signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and every testbench at every corner of the specification on what `make` built. The last line of its output decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `signoff/splitter.limits.toml` | the specification, a locked copy that is never edited |
+| `signoff/splitter.toml` | the sign-off configuration: cells, testbenches and the project's own rows |
+| `signoff/pending` | open items, one a line, each with its reason |
+| `design/sizing.json` | device sizes, spiral values and bench bias |
+| `xschem/` | cell schematics, symbols and testbenches |
+| `layout/` | KLayout Python that draws each cell with the kit's PCells |
+| `kunline/` | the Python package and the `kunline` command |
+| `tests/` | pytest |
+| `doc/` | design notes and the review table |
