@@ -29,12 +29,13 @@ $(STAMP): pyproject.toml
 
 # NETLISTS
 # xschem writes build/xschem; kunline fills in the sizing, so LVS sees plain numbers.
+# Cells netlist as a .subckt for LVS, testbenches as plain decks.
 netlists: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/bench/%.sp)
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x \
-	  -o build/xschem -N $*.spice $<
+	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt $(if $(filter tb_%,$*),0,1)' \
+	  -n -s -q -x -o build/xschem -N $*.spice $< < /dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 build/netlist/%.spice: build/xschem/%.spice $(SIZING) $(STAMP)

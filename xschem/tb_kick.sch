@@ -1,0 +1,162 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -120 -170 -120 -140 {}
+N 0 140 0 170 {}
+N -80 140 -80 170 {}
+N 120 -170 120 -140 {}
+N 60 140 60 170 {}
+N -60 -170 -60 -140 {}
+N 60 -170 60 -140 {}
+N -210 60 -180 60 {}
+N 180 60 210 60 {}
+N -210 -60 -180 -60 {}
+N 180 -60 210 -60 {}
+N -360 -560 -360 -540 {}
+N -360 -480 -360 -460 {}
+N -360 -400 -360 -380 {}
+N -180 -560 -180 -540 {}
+N -180 -480 -180 -460 {}
+N -180 -400 -180 -380 {}
+N 0 -560 0 -540 {}
+N 0 -480 0 -460 {}
+N 0 -400 0 -380 {}
+N 180 -560 180 -540 {}
+N 180 -480 180 -460 {}
+N 180 -400 180 -380 {}
+N 360 -560 360 -540 {}
+N 360 -480 360 -460 {}
+N 360 -400 360 -380 {}
+N -600 -160 -600 -140 {}
+N -600 -80 -600 -60 {}
+N -460 -160 -460 -140 {}
+N 600 -160 600 -140 {}
+N 600 -80 600 -60 {}
+N 460 -160 460 -140 {}
+N -600 260 -600 280 {}
+N -600 340 -600 360 {}
+N -400 260 -400 280 {}
+N -400 340 -400 370 {}
+N -400 370 -400 390 {}
+N -440 370 -440 420 {}
+N -440 370 -400 370 {}
+N -400 370 -300 370 {}
+N -300 290 -300 310 {}
+N -400 450 -400 480 {}
+N -400 420 -370 420 {}
+N -370 420 -370 480 {}
+N -400 480 -370 480 {}
+N -100 260 -100 370 {}
+N -100 370 -100 390 {}
+N -140 370 -140 420 {}
+N -140 370 -100 370 {}
+N -100 370 0 370 {}
+N 0 290 0 310 {}
+N -100 450 -100 480 {}
+N -100 420 -70 420 {}
+N -70 420 -70 480 {}
+N -100 480 -70 480 {}
+N 200 260 200 280 {}
+N 320 260 320 280 {}
+N 440 260 440 280 {}
+N 560 260 560 280 {}
+C {gain_cell.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -120 -170 1 0 {name=l1 sig_type=std_logic lab=vdd1}
+C {gnd.sym} 0 170 0 0 {name=l2 lab=GND}
+C {lab_pin.sym} -80 170 3 0 {name=l3 sig_type=std_logic lab=g}
+C {lab_pin.sym} 120 -170 1 0 {name=l4 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 60 170 3 0 {name=l5 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} -60 -170 1 0 {name=l7 sig_type=std_logic lab=ld1_1}
+C {lab_pin.sym} 60 -170 1 0 {name=l8 sig_type=std_logic lab=ld1_2}
+C {lab_pin.sym} -210 60 0 0 {name=l9 sig_type=std_logic lab=lg_a}
+C {lab_pin.sym} 210 60 2 0 {name=l10 sig_type=std_logic lab=lg_b}
+C {lab_pin.sym} -210 -60 0 0 {name=l11 sig_type=std_logic lab=ld2_a}
+C {lab_pin.sym} 210 -60 2 0 {name=l12 sig_type=std_logic lab=ld2_b}
+C {lab_pin.sym} -360 -560 1 0 {name=l13 sig_type=std_logic lab=vc2}
+C {ind.sym} -360 -510 0 0 {name=Llg_a value=\{spirals.lg\} m=1}
+C {res.sym} -360 -430 0 0 {name=Rlg_a value=\{spiral_r(\{spirals.lg\})\} m=1}
+C {lab_pin.sym} -360 -380 3 0 {name=l16 sig_type=std_logic lab=lg_a}
+C {lab_pin.sym} -180 -560 1 0 {name=l17 sig_type=std_logic lab=ld2_a}
+C {ind.sym} -180 -510 0 0 {name=Lld2_a value=\{spirals.ld2\} m=1}
+C {res.sym} -180 -430 0 0 {name=Rld2_a value=\{spiral_r(\{spirals.ld2\})\} m=1}
+C {lab_pin.sym} -180 -380 3 0 {name=l20 sig_type=std_logic lab=da}
+C {lab_pin.sym} 0 -560 1 0 {name=l21 sig_type=std_logic lab=ld1_1}
+C {ind.sym} 0 -510 0 0 {name=Lld1 value=\{spirals.ld1\} m=1}
+C {res.sym} 0 -430 0 0 {name=Rld1 value=\{spiral_r(\{spirals.ld1\})\} m=1}
+C {lab_pin.sym} 0 -380 3 0 {name=l24 sig_type=std_logic lab=ld1_2}
+C {lab_pin.sym} 180 -560 1 0 {name=l25 sig_type=std_logic lab=ld2_b}
+C {ind.sym} 180 -510 0 0 {name=Lld2_b value=\{spirals.ld2\} m=1}
+C {res.sym} 180 -430 0 0 {name=Rld2_b value=\{spiral_r(\{spirals.ld2\})\} m=1}
+C {lab_pin.sym} 180 -380 3 0 {name=l28 sig_type=std_logic lab=db}
+C {lab_pin.sym} 360 -560 1 0 {name=l29 sig_type=std_logic lab=vc2}
+C {ind.sym} 360 -510 0 0 {name=Llg_b value=\{spirals.lg\} m=1}
+C {res.sym} 360 -430 0 0 {name=Rlg_b value=\{spiral_r(\{spirals.lg\})\} m=1}
+C {lab_pin.sym} 360 -380 3 0 {name=l32 sig_type=std_logic lab=lg_b}
+C {lab_pin.sym} -600 -160 1 0 {name=l33 sig_type=std_logic lab=da}
+C {res.sym} -600 -110 0 0 {name=Rload_a value=25 m=1}
+C {vsource.sym} -600 -30 0 0 {name=Vline_a value=\{bias.v_drain_line\}}
+C {gnd.sym} -600 0 0 0 {name=l36 lab=GND}
+C {lab_pin.sym} -460 -160 1 0 {name=l37 sig_type=std_logic lab=lg_a}
+C {isource.sym} -460 -110 2 1 {name=Ikick_a value="pulse(0 1m 100p 1p 1p 9p 10n)"}
+C {gnd.sym} -460 -80 0 0 {name=l39 lab=GND}
+C {lab_pin.sym} 600 -160 1 0 {name=l40 sig_type=std_logic lab=db}
+C {res.sym} 600 -110 0 0 {name=Rload_b value=25 m=1}
+C {vsource.sym} 600 -30 0 0 {name=Vline_b value=\{bias.v_drain_line\}}
+C {gnd.sym} 600 0 0 0 {name=l43 lab=GND}
+C {lab_pin.sym} 460 -160 1 0 {name=l44 sig_type=std_logic lab=lg_b}
+C {isource.sym} 460 -110 2 0 {name=Ikick_b value="pulse(0 1m 100p 1p 1p 9p 10n)"}
+C {gnd.sym} 460 -80 0 0 {name=l46 lab=GND}
+C {lab_pin.sym} -600 260 1 0 {name=l47 sig_type=std_logic lab=g}
+C {capa.sym} -600 310 0 0 {name=Cblock value=100p m=1}
+C {vsource.sym} -600 390 0 0 {name=Vin value=0}
+C {gnd.sym} -600 420 0 0 {name=l50 lab=GND}
+C {lab_pin.sym} -400 260 1 0 {name=l51 sig_type=std_logic lab=g}
+C {res.sym} -400 310 0 0 {name=Rfeed value=10k m=1}
+C {lab_wire.sym} -400 355 3 0 {name=l53 sig_type=std_logic lab=replica}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 420 0 0 {name=Mreplica1 w=\{gain_cell.m1_w\} l=\{gain_cell.m1_l\} ng=\{gain_cell.m1_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {isource.sym} -300 340 0 0 {name=Ifirst value=\{bias.i_first\}}
+C {lab_pin.sym} -300 290 1 0 {name=l56 sig_type=std_logic lab=vdd}
+C {gnd.sym} -400 480 0 0 {name=l57 lab=GND}
+C {lab_pin.sym} -100 260 1 0 {name=l58 sig_type=std_logic lab=vb3}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 420 0 0 {name=Mreplica3 w=\{gain_cell.m3_w\} l=\{gain_cell.m3_l\} ng=\{gain_cell.m3_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {isource.sym} 0 340 0 0 {name=Isecond value=\{bias.i_second\}}
+C {lab_pin.sym} 0 290 1 0 {name=l61 sig_type=std_logic lab=vdd}
+C {gnd.sym} -100 480 0 0 {name=l62 lab=GND}
+C {lab_pin.sym} 200 260 1 0 {name=l63 sig_type=std_logic lab=vdd1}
+C {vsource.sym} 200 310 0 0 {name=Vvdd1 value=\{vdd\}}
+C {gnd.sym} 200 340 0 0 {name=l65 lab=GND}
+C {lab_pin.sym} 320 260 1 0 {name=l66 sig_type=std_logic lab=vdd}
+C {vsource.sym} 320 310 0 0 {name=Vvdd value=\{vdd\}}
+C {gnd.sym} 320 340 0 0 {name=l68 lab=GND}
+C {lab_pin.sym} 440 260 1 0 {name=l69 sig_type=std_logic lab=vc1}
+C {vsource.sym} 440 310 0 0 {name=Vvc1 value=\{bias.v_cascode1\}}
+C {gnd.sym} 440 340 0 0 {name=l71 lab=GND}
+C {lab_pin.sym} 560 260 1 0 {name=l72 sig_type=std_logic lab=vc2}
+C {vsource.sym} 560 310 0 0 {name=Vvc2 value=\{bias.v_cascode2\}}
+C {gnd.sym} 560 340 0 0 {name=l74 lab=GND}
+C {code_shown.sym} 780 -560 0 0 {name=spirals only_toplevel=false value="* A spiral sized to zero keeps 1 milliohm of loss, because ngspice turns a zero resistor into 1e-12 ohm and the operating point then drifts.
+.func spiral_r(inductance) \{max(2*3.141592653589793*\{spirals.q_frequency\}*inductance/\{spirals.q\}, 1m)\}"}
+C {code_shown.sym} 780 -480 0 0 {name=control only_toplevel=false value=".control
+set num_threads=1
+
+* KICK
+tran 1p 2.6n 0 1p
+linearize v(lg_a) v(lg_b)
+
+* RINGING OVER FIRST PEAK
+* The lg pins sit inside the Lg, M4 gate and M3 drain loop, while the drain taps see it only through M4 and Ld2 into 25 ohm.
+* linearize leaves one point per picosecond, so index 100 is the kick, 100 to 600 holds its first peak and 2100 to 2600 the ringing 2 ns later.
+* Half the peak-to-peak swing is taken as the ringing, so a slow settling tail does not count.
+let kick_a = v(lg_a) - v(lg_a)[0]
+let kick_b = v(lg_b) - v(lg_b)[0]
+let ratio_a = (vecmax(kick_a[2100,2600]) - vecmin(kick_a[2100,2600]))/2/vecmax(abs(kick_a[100,600]))
+let ratio_b = (vecmax(kick_b[2100,2600]) - vecmin(kick_b[2100,2600]))/2/vecmax(abs(kick_b[100,600]))
+let ring_ratio = ratio_a
+if ratio_b > ring_ratio
+  let ring_ratio = ratio_b
+end
+print ring_ratio
+.endc"}
