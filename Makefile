@@ -15,7 +15,7 @@ BENCHES := gain kick
 
 SIZING := design/sizing.json kunline/sizing.py
 
-.PHONY: all venv netlists layout summary test pytest signoff clean
+.PHONY: all venv netlists layout summary pictures test pytest signoff clean
 
 all: netlists layout summary
 
@@ -50,6 +50,12 @@ layout: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/draw.py $(SIZING)
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py -rd output=$@
+
+# PICTURES FOR THE DESIGN NOTES
+pictures: doc/gain_cell_layout.png
+
+doc/%_layout.png: build/gds/%.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
 # SUMMARY
 summary: netlists layout $(STAMP)
