@@ -5,9 +5,12 @@ export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
+# The project's own package is run from this tree, never from the copy that the
+# virtual environment knows, so a patched copy of the project builds with its own code.
+export PYTHONPATH := $(CURDIR)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-KUNLINE := $(VENV)/bin/kunline
+KUNLINE := $(PYTHON) -m kunline.cli
 STAMP := $(VENV)/.installed
 
 CELLS := gain_cell

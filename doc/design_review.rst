@@ -99,8 +99,8 @@ Findings on the plan
        gain_cell, and the kick bench row ring_ratio runs on the extracted
        gain_cell at tt, ss_cold, ss_hot, ff_cold and ff_hot in
        ``signoff run signoff/splitter.toml``, and the fault
-       gate_damping_removed (about 14 Ω with Lg 3 nH) fails that row at every
-       corner. Planned: sizer stability-constraint tests, step 3.
+       gate_damping_removed (about 20 Ω with Lg 3 nH) fails that row at four
+       of the five corners. Planned: sizer stability-constraint tests, step 3.
    * - 5
      - The cutoff fault had no path to a failing row
      - medium

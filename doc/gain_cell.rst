@@ -220,7 +220,10 @@ Stability
 The kick bench holds the binding row ring_ratio at every corner, because no
 small-signal figure can see the loop formed by Lg, the M4 gate and the M3
 drain. The fault ``gate_damping_removed`` (``tests/faults``) makes RG about
-14 Ω and Lg 3 nH in a copy of the project, and ``signoff`` then reads a ring
-ratio of 0.09 to 0.67 at the five corners. Note that rout_min_ohm and
+20 Ω and Lg 3 nH in a copy of the project, and ``signoff`` then reads a ring
+ratio of 0.0078 to 0.066 at the five corners, above 0.01 at four of them.
+The layout script stops with an error when a device does not fit its slot, so
+a sizing too large for the floor plan cannot reach the benches as overlapping
+shapes. Note that rout_min_ohm and
 ring_ratio measure different things. In an earlier scan with RG near 20 Ω and Lg 0.8 nH the
 output impedance went negative (−96 Ω at ss_cold) while the kick still decayed.

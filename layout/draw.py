@@ -69,6 +69,7 @@ class Drawing:
         if self.library is None:
             raise RuntimeError(f"KLayout has no library {KIT_LIBRARY}; set KLAYOUT_PATH to the kit's klayout folder")
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.placed = []
 
     def layer(self, name):
         return self.index[name]
@@ -100,11 +101,21 @@ class Drawing:
         if variant is None:
             raise RuntimeError(f"the kit library could not make {pcell} with {parameters}")
         rotation = pya.DTrans.M0 if flip else pya.DTrans.R0
-        self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(rotation, snap(x), snap(y))))
+        placements = [pya.DTrans(rotation, snap(x), snap(y))]
         if mirror:
-            turned = pya.DTrans.R180 if flip else pya.DTrans.M90
-            self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(turned, -snap(x), snap(y))))
+            placements.append(pya.DTrans(pya.DTrans.R180 if flip else pya.DTrans.M90, -snap(x), snap(y)))
+        for placement in placements:
+            self._claim(pcell, variant.dbbox().transformed(placement))
+            self.cell.insert(pya.DCellInstArray(variant.cell_index(), placement))
         return variant
+
+    def _claim(self, pcell, box):
+        """Devices must not overlap, so a size too large for its slot stops the drawing."""
+        for other, taken in self.placed:
+            overlap = box & taken
+            if not overlap.empty() and overlap.width() > 0 and overlap.height() > 0:
+                raise RuntimeError(f"{pcell} at {box} overlaps {other} at {taken}; the sizing does not fit this floor plan")
+        self.placed.append((pcell, box))
 
     # VIAS
     def via_array(self, via, left, bottom, right, top, mirror=False):
