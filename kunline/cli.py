@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import sizing
+from . import lines, sizing
 
 
 def _netlist(arguments):
@@ -25,6 +25,34 @@ def _sizing(arguments):
             print(f"{section}.{key} = {sizing.engineering(value) if not key.endswith('_ng') else value}")
 
 
+def _value(option, text):
+    if text is None:
+        return None
+    try:
+        return sizing.parse_engineering(text)
+    except sizing.SizingError as error:
+        raise lines.LineError(f"{option}: {error}") from None
+
+
+def _line(arguments):
+    inductance = _value("--inductance", arguments.inductance)
+    capacitance = _value("--capacitance", arguments.capacitance)
+    resistance = _value("--resistance", arguments.resistance)
+
+    given = (inductance is not None, resistance is not None, capacitance is not None)
+    if given == (True, False, True):
+        figures = {"z0_ohm": lines.characteristic_impedance(inductance, capacitance),
+                   "cutoff_ghz": lines.cutoff_frequency(inductance, capacitance) / 1e9}
+    elif given == (False, True, True):
+        figures = {"corner_ghz": lines.termination_corner(resistance, capacitance) / 1e9}
+    else:
+        raise lines.LineError("give --inductance and --capacitance for a line section, "
+                              "or --resistance and --capacitance for a termination")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kunline", description="Sizing of active distributed splitter amplifiers")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -39,10 +67,16 @@ def main(argv=None):
     show.add_argument("--sizing", default=sizing.DEFAULT_PATH)
     show.set_defaults(run=_sizing)
 
+    line = commands.add_parser("line", help="Z0 and cutoff of a line section, or the corner of a termination")
+    line.add_argument("--inductance", help="series inductance of one section, e.g. 0.65n")
+    line.add_argument("--capacitance", help="shunt capacitance of one section, or the termination bypass")
+    line.add_argument("--resistance", help="termination resistance, e.g. 45")
+    line.set_defaults(run=_line)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except sizing.SizingError as error:
+    except (sizing.SizingError, lines.LineError) as error:
         print(f"kunline: {error}", file=sys.stderr)
         return 2
     return 0
