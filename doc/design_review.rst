@@ -219,8 +219,8 @@ row gives the rule that the part must follow when it is built.
      - Not built yet. Planned: the supply-ramp transient at every corner,
        step 6.
 
-The first review also checked the following parts of the plan by hand and
-found them sound:
+The first review found the following parts of the plan sound, from hand
+calculation and short ngspice runs:
 
 * the supply current at ss, 125 °C, about 32.5 to 33 mA with a constant-gm
   reference

@@ -43,11 +43,11 @@ Ports
    * - ld2_a, ld2_b
      - M4 drains, one end of each Ld2
 
-Hand-set sizing
-===============
+Sizing
+======
 
-The values in ``design/sizing.json`` are set by hand from the budgets of the
-architecture notes until the sizer exists. Every transistor is 64 µm wide in 16
+The values in ``design/sizing.json`` are taken from the budgets of the
+architecture notes until the sizer exists and writes that file. Every transistor is 64 µm wide in 16
 fingers of 4 µm at 0.13 µm, which gives about 19 mS at 2.2 mA. R1 is about
 120 Ω, so the first stage sits near 0.94 V and gm1·R1 is about 2.3. The
 coupling capacitors are 23 µm square (about 0.8 pF), the bias resistors about
