@@ -60,6 +60,12 @@ pictures: doc/gain_cell_layout.png
 doc/%_layout.png: build/gds/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
+# GM/ID TABLES
+# Not part of `make`: run it when the kit or the sweep changes. It writes data/gmid and doc/gmid.png, both committed.
+.PHONY: tables
+tables: $(STAMP)
+	$(PYTHON) -m kunline.tables
+
 # SUMMARY
 summary: netlists layout $(STAMP)
 	$(PYTHON) -m kunline.summary
