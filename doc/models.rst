@@ -40,7 +40,7 @@ that example: 0.65 nH with 140 fF gives Z0 = 68.14 Ω and fc = 33.37 GHz, and
 ``tests/test_lines.py`` holds the equations against ngspice on ideal LC ladders
 (``tests/cases/ladder.sp``) for five L and C pairs between 0.2 and 2 nH and 50
 and 500 fF. Z0 is read as √(Zopen·Zshort) of a 40-section ladder at low
-frequency, and the cutoff as the last −3 dB crossing of |S21| through 20
+frequency, and the cutoff as the last −3 dB crossing of \|S21\| through 20
 matched sections. The worst errors were −0.005 % on Z0 and −0.28 % on the
 cutoff, against the 10 % that the test allows. The cutoff error is the ladder's
 own, because its last passband peak sits at sin(19π/40)·fc.
@@ -69,7 +69,7 @@ the current density, gm, gds, fT and the capacitances and gate resistance per
    :width: 80 %
 
 The figure is drawn by ``make tables`` from the same data, at 0.13 µm and
-|VDS| = 0.6 V.
+\|VDS\| = 0.6 V.
 
 ``tests/test_devices.py`` holds the table at one bias point for each device
 against a separate two-port simulation swept from 0.25 to 2 GHz
