@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,7 +45,7 @@ def read_subcircuit(path, name):
                 raise NetlistError(f"netlist {path} defines {name} twice")
             subcircuit = Subcircuit(name, [word for word in words[2:] if "=" not in word])
             continue
-        if subcircuit is None or subcircuit.devices is None:
+        if subcircuit is None:
             continue
         if keyword == ".ends":
             return subcircuit

@@ -14,7 +14,7 @@ def main():
     failed = False
     for cell in CELLS:
         subcircuit = netlist.read_subcircuit(ROOT / "build" / "netlist" / f"{cell}.spice", cell)
-        layout, top = mirror.read(ROOT / "build" / "gds" / f"{cell}.gds", cell)
+        _, top = mirror.read(ROOT / "build" / "gds" / f"{cell}.gds", cell)
         box = top.dbbox()
         asymmetry = mirror.asymmetry(ROOT / "build" / "gds" / f"{cell}.gds", cell)
         verdict = "symmetric" if asymmetry.clean else "ASYMMETRIC"

@@ -150,12 +150,5 @@ class Drawing:
         self.layout.write(str(path))
 
 
-def output_path(default):
-    """The GDS path given as `-rd output=...`, or a default."""
-    value = globals().get("output") or default
-    return value
-
-
 def load_sizing():
-    path = globals().get("sizing_file") or sizing.DEFAULT_PATH
-    return sizing.load(path)
+    return sizing.load()

@@ -116,7 +116,7 @@ def main():
     m3, m4 = cascode(drawing, size("m3"), size("m4"), side_left, 0.0, mirror=True)
 
     # M4 GATE DAMPING RESISTOR ABOVE M4
-    rg_width, rg_length = cell["rg_w"] * 1e6, cell["rg_l"] * 1e6
+    rg_width = cell["rg_w"] * 1e6
     gate_low, gate_high = m4.gate_bar()
     rg_x = snap((m4.left + m4.right) / 2 - rg_width / 2)
     rg_y = snap(m4.top + 1.2)
@@ -130,10 +130,9 @@ def main():
     stack_left = stack_right - 0.6
     rb_right = stack_left - 0.8
     rb_left = snap(rb_right - rb_width)
-    m3_low, m3_high = m3.gate_bar(reach_left=m3.gates[0][0] - rb_left + 0.0)
+    m3_low, m3_high = m3.gate_bar(reach_left=m3.gates[0][0] - rb_left)
     rb_y = snap((m3_low + m3_high) / 2 + 0.28)
     rb_pads = resistor(drawing, cell["rb_w"], cell["rb_l"], rb_left, rb_y, mirror=True)
-    drawing.box("Metal1", rb_pads[0].left, m3_low, m3.gates[0][0], m3_high, mirror=True)
     stack_bottom, stack_top = m3_low - 0.17, m3_high + 0.17
     drawing.stack("Metal1", "Metal3", stack_left, stack_bottom, stack_right, stack_top, mirror=True)
 
@@ -153,7 +152,7 @@ def main():
     drawing.box("Metal1", tie_left, tie_bottom, -tie_left, m1.bottom - SOURCE_BAR[0])
 
     # COUPLING CAPACITORS
-    cap_width, cap_length = cell["cc_w"] * 1e6, cell["cc_l"] * 1e6
+    cap_width = cell["cc_w"] * 1e6
     cap_bottom = snap(rb_pads[1].top + 3.0)
     cap_x = -CAP_GAP - cap_width
     capacitor = drawing.device("cmim", {"w": um(cell["cc_w"]), "l": um(cell["cc_l"])}, cap_x, cap_bottom, mirror=True)
