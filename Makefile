@@ -48,17 +48,24 @@ build/bench/%.sp: build/xschem/tb_%.spice $(SIZING) $(STAMP)
 	$(KUNLINE) netlist $< -o $@
 
 # LAYOUT
+# The kit's PyCell library writes preprocessed modules under fixed names in the
+# temporary folder and deletes them after loading. Parallel KLayout runs sharing
+# one folder delete each other's files, so each tree gives KLayout its own.
+KLAYOUT_TMP := $(CURDIR)/build/tmp
+KLAYOUT := TMPDIR=$(KLAYOUT_TMP) klayout
+
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py $(SIZING)
-	@mkdir -p build/gds
-	klayout -zz -r layout/$*.py -rd output=$@
+	@mkdir -p build/gds $(KLAYOUT_TMP)
+	$(KLAYOUT) -zz -r layout/$*.py -rd output=$@
 
 # PICTURES FOR THE DESIGN NOTES
 pictures: doc/gain_cell_layout.png
 
 doc/%_layout.png: build/gds/%.gds layout/render.py
-	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
+	@mkdir -p $(KLAYOUT_TMP)
+	$(KLAYOUT) -zz -r layout/render.py -rd gds=$< -rd png=$@
 
 # GM/ID TABLES
 # Not part of `make`: run it when the kit or the sweep changes. It writes data/gmid and doc/gmid.png, both committed.

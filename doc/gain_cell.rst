@@ -227,3 +227,14 @@ a sizing too large for the floor plan cannot reach the benches as overlapping
 shapes. Note that rout_min_ohm and
 ring_ratio measure different things. In an earlier scan with RG near 20 Ω and Lg 0.8 nH the
 output impedance went negative (−96 Ω at ss_cold) while the kick still decayed.
+
+Known hazards
+=============
+
+- The kit's PyCell library writes a preprocessed copy of each module under a
+  fixed name in the temporary folder and deletes it after loading, so two
+  KLayout runs that start together can delete each other's copy and stop with
+  a FileNotFoundError. The Makefile therefore gives every KLayout call the
+  temporary folder ``build/tmp`` of the tree being built, and
+  ``tests/test_parallel_layout.py`` starts four layout builds at once against a
+  shared folder in which every such file name is blocked.

@@ -67,7 +67,8 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.library = pya.Library.library_by_name(KIT_LIBRARY)
         if self.library is None:
-            raise RuntimeError(f"KLayout has no library {KIT_LIBRARY}; set KLAYOUT_PATH to the kit's klayout folder")
+            raise RuntimeError(f"KLayout has no library {KIT_LIBRARY}: the kit's PyCell library failed to load "
+                               "(see the messages above) or KLAYOUT_PATH is not the kit's klayout folder")
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.placed = []
 
