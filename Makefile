@@ -18,7 +18,13 @@ BENCHES := gain kick
 
 SIZING := design/sizing.json kunline/sizing.py
 
-.PHONY: all venv netlists layout summary pictures test pytest signoff clean
+# The sizer's fixed search; `make sizing-check` reruns it and must reproduce design/sizing.json
+TARGET := design/target.toml
+SIZER_TRIALS := 600
+SIZER_SEED := 1
+SIZER := $(KUNLINE) size --target $(TARGET) --trials $(SIZER_TRIALS) --seed $(SIZER_SEED)
+
+.PHONY: all venv netlists layout summary pictures test pytest signoff clean sizing sizing-check
 
 all: netlists layout summary
 
@@ -67,6 +73,18 @@ doc/%_layout.png: build/gds/%.gds layout/render.py
 	@mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -zz -r layout/render.py -rd gds=$< -rd png=$@
 
+# SIZING
+# Not part of `make`: design/sizing.json is committed. Run it when the target, the model or the tables change.
+sizing: $(STAMP)
+	@mkdir -p build/sizer
+	$(SIZER) -o design/sizing.json
+
+sizing-check: $(STAMP)
+	@mkdir -p build/sizer
+	$(SIZER) -o build/sizer/sizing.json
+	@diff -u design/sizing.json build/sizer/sizing.json || \
+	  { echo "the sizer does not reproduce design/sizing.json (difference above)" >&2; exit 1; }
+
 # GM/ID TABLES
 # Not part of `make`: run it when the kit or the sweep changes. It writes data/gmid and doc/gmid.png, both committed.
 .PHONY: tables
@@ -78,7 +96,7 @@ summary: netlists layout $(STAMP)
 	$(PYTHON) -m kunline.summary
 
 # TESTS AND SIGNOFF
-test: all pytest signoff
+test: all pytest sizing-check signoff
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q

@@ -19,10 +19,11 @@ extracted cell at tt, ss_cold, ss_hot, ff_cold and ff_hot. The gain bench
 prints the cell current, the tap-to-output transconductance at 1 and 8 GHz, the
 A/B ratio and the lowest real part of the output impedance from 1 to 40 GHz, as
 stretch rows of the project's own. The kick bench holds the binding row
-ring_ratio. Only finding 4 is covered by something that exists now. The sizer,
-the line equations, the gm/ID tables, the splitter core with gate_term,
-drain_term, bias_gen and supply, the sp, noise, p1db and pd benches, the CACE
-datasheets and the faults are not built yet.
+ring_ratio. The line equations, the gm/ID tables and the sizer exist, and the
+sizer holds the constraints of findings 1, 2 and 4 on its model at every corner
+(doc/sizer.rst). The splitter core with gate_term, drain_term, bias_gen and
+supply, the sp, noise, p1db and pd benches, the CACE datasheets and most faults
+are not built yet.
 
 Findings on the plan
 ====================
@@ -52,8 +53,11 @@ Findings on the plan
        cascoded M1 replica through rppd, and the PD footer drops under 20 mV.
        The sizer holds stack headroom at ss, −40 °C and the termination
        capacitance as constraints.
-     - Planned: sizer constraint tests, step 3. A gate_term bench printing
-       its input resistance at every corner, step 5. sp rows s11 and s21 at
+     - Exists now: the sizer's headroom and termination_capacitance
+       constraints at every corner, with tests just past each limit
+       (``tests/test_sizer.py``). The sizer found that the inverter alone
+       cannot hold S11 (finding 12). Planned: a gate_term bench printing its
+       input resistance at every corner, step 5. sp rows s11 and s21 at
        ss_cold, step 6.
    * - 2
      - S23 through the shared supply node
@@ -66,7 +70,10 @@ Findings on the plan
        60 pF of damped cap_cmim (about 40,000 µm²). The R1 loads return to
        their own filtered node. A bypass per termination does not help while
        both terminations share VDD.
-     - Planned: sp rows s23, s22 and s33 at every corner, step 6, with the
+     - Exists now: the sizer's supply_impedance constraint (\|Z_VDD\| ≤ 5 Ω
+       from 1 to 8 GHz with the needle) at every corner, with tests just past
+       its limit. The committed sizing predicts 2.5 Ω with 109 pF of bypass.
+       Planned: sp rows s23, s22 and s33 at every corner, step 6, with the
        supply impedance printed as a figure by the sp bench, step 5.
    * - 3
      - The splitter wrapper would hide the core from signoff
@@ -95,12 +102,14 @@ Findings on the plan
        project's own binding row ring_ratio ≤ 0.01 at every corner. The
        interstage is modelled as R1 with Ld1 shunt peaking and no longer as
        an Lg section.
-     - Exists now: the damping resistor (nominally 100 Ω) is drawn in
-       gain_cell, and the kick bench row ring_ratio runs on the extracted
-       gain_cell at tt, ss_cold, ss_hot, ff_cold and ff_hot in
-       ``signoff run signoff/splitter.toml``, and the fault
-       gate_damping_removed (about 20 Ω with Lg 3 nH) fails that row at four
-       of the five corners. Planned: sizer stability-constraint tests, step 3.
+     - Exists now: the damping resistor (93 Ω in the committed sizing) is
+       drawn in gain_cell, and the kick bench row ring_ratio runs on the
+       extracted gain_cell at tt, ss_cold, ss_hot, ff_cold and ff_hot in
+       ``signoff run signoff/splitter.toml``. The fault gate_damping_removed
+       (about 25 Ω with Lg 3 nH) fails that row at all five corners, with
+       ring ratios of 1.6 to 2.1 in the run of the committed sizing. The
+       sizer's gate_loop and output_resistance constraints hold at every
+       corner, with tests just past each limit.
    * - 5
      - The cutoff fault had no path to a failing row
      - medium
@@ -112,9 +121,11 @@ Findings on the plan
        bound, where the faulty 1/√(LC) reads π times high and the real cutoff
        falls near 6 GHz. If the sized design does not reach the bound, the
        fault stays listed as a miss with its analysis.
-     - Planned: the fault "cutoff written as 1/√(LC)" with its expected
-       failures on spec:s21 and spec:s11, added with the line equations,
-       step 1, and judged on the extracted core, step 6.
+     - Exists now: ``tests/faults/cutoff_formula.patch`` and
+       ``tests/test_cutoff_fault.py``, which reruns the sizer with the patch
+       and reads the real cutoff of the result (doc/sizer.rst, Cutoff fault).
+       Planned: its [[fault]] entries on spec:s21 and spec:s11, with the core
+       schematic, step 4.
    * - 6
      - A coarse sp grid reads resonant peaks low
      - medium
@@ -219,6 +230,37 @@ row gives the rule that the part must follow when it is built.
      - Not built yet. Planned: the supply-ramp transient at every corner,
        step 6.
 
+Found by the sizer
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 6 30 27 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - The current-reuse termination alone cannot hold S11 at every corner
+     - high
+     - The self-biased inverter's current follows its trip point. The best
+       inverter whose capacitance fits half of the largest section that the
+       cutoff bound allows draws 1.3 mA at tt
+       and 0.4 mA at ss_cold, its input resistance spans 33 to 83 Ω over the
+       corners, and the sized splitter's S11 reaches −9.6 dB at ss_cold
+       before any margin.
+     - An rppd shunt from the gate-line end to the bypassed gate-line bias
+       node, which also carries the bias, beside a smaller inverter. The
+       sizer picks the largest shunt whose termination reflects 3 dB under
+       the held S11 at every corner (100 Ω in the committed sizing, worst
+       reflection 0.18).
+     - Exists now: the termination grid and its choice in the sizer, and the
+       predicted S11 of at most −13.2 dB (doc/sizer.rst). Planned: the
+       gate_term cell with the shunt and its bench, steps 4 and 5.
+
 The first review found the following parts of the plan sound, from hand
 calculation and short ngspice runs:
 
@@ -235,5 +277,5 @@ calculation and short ngspice runs:
   and a poly spacing
 
 Noise figure, P1dB and the sizer's run time were not recomputed. They are
-stretch rows or software budgets, and they will be measured once the noise and
-p1db benches and the sizer exist.
+stretch rows or software budgets. The sizer's run time is now measured
+(doc/sizer.rst), and noise and P1dB will be once their benches exist.

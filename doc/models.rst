@@ -53,12 +53,16 @@ at the five MOS corners and the specification's temperatures (tt, sf and fs at
 27 °C, ss and ff at −40 and 125 °C). Each of the 42 ngspice runs covers one
 device, corner and length (0.13, 0.26 and 0.5 µm) over VGS from 0 to 1.2 V
 in 25 mV steps and VDS from 0.1 to 1.2 V in 0.1 V steps, with magnitudes for
-the PMOS. The device is 10 µm wide in 10 fingers of 1 µm. Current, gm and gds
-come from the operating point, and Cgs, Cgd, Cds and Ri from Y-parameters at
-1 GHz, because the PSP operating-point capacitances leave out overlap and
-fringe. At tt, VGS = VDS = 0.6 V and 0.13 µm the table reads a Cgs of
-0.814 fF/µm and a Cgg of 12.47 fF for the 10 µm device, where the operating
-point gives 3.63 fF. The tables are committed in ``data/gmid``, one CSV file
+the PMOS. The device is 16 µm wide in 4 fingers of 4 µm, the finger width of
+the gain cell. Current, gm and gds come from the operating point, and Cgs, Cgd,
+Cds and Ri from Y-parameters at 1 GHz, because the PSP operating-point
+capacitances leave out overlap and fringe. At tt, VGS = VDS = 0.6 V and
+0.13 µm the table reads a Cgs of 0.856 fF/µm and a Cgg of 21.03 fF for the
+16 µm device, where an ngspice operating point of the same device gives
+6.02 fF. The tables were first swept with 1 µm fingers. At equal current those
+gave 5 to 6 % less gm per stage than the 4 µm fingers of the cell, and the
+sizer's cell model read 11 to 15 % low against the gain bench, so the sweep now
+uses the cell's fingers. The tables are committed in ``data/gmid``, one CSV file
 for each device, corner and temperature, each naming its generator.
 
 ``kunline/devices.py`` looks a device up by gm/ID, VDS and length and returns
@@ -74,8 +78,9 @@ The figure is drawn by ``make tables`` from the same data, at 0.13 µm and
 ``tests/test_devices.py`` holds the table at one bias point for each device
 against a separate two-port simulation swept from 0.25 to 2 GHz
 (``tests/cases/gmid_twoport.sp``) and against a finite difference of the drain
-current (``tests/cases/gmid_dc.sp``). They agreed within 0.15 % on Cgs, Cgd,
-Ri and gm. It also regenerates a slice of the NMOS tt table and compares it
+current (``tests/cases/gmid_dc.sp``) and holds them within 5 %. In the run of
+the committed tables they agreed within 0.28 % on Cgd, 0.06 % on Cgs and
+0.01 % on Ri, the current, gm and gds. It also regenerates a slice of the NMOS tt table and compares it
 with the committed file, so a stale table fails.
 
 Note that Ri comes from the model's intrinsic term alone, because the kit's

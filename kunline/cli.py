@@ -1,8 +1,12 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from . import lines, sizing
+
+DEFAULT_TRIALS = 600
+DEFAULT_SEED = 1
 
 
 def _netlist(arguments):
@@ -53,6 +57,32 @@ def _line(arguments):
         print(f"{name} = {value:.6g}")
 
 
+def _size(arguments):
+    from . import sizer
+
+    counts = {}
+    for option, text in (("--trials", arguments.trials), ("--seed", arguments.seed)):
+        try:
+            counts[option] = int(text)
+        except ValueError:
+            raise sizer.SizerError(f"{option} must be a whole number, not {text!r}") from None
+    if counts["--trials"] < 1:
+        raise sizer.SizerError(f"--trials must be at least 1, not {counts['--trials']}")
+    output = Path(arguments.output)
+    if not output.parent.is_dir():
+        raise sizer.SizerError(f"the folder of {output} does not exist")
+    try:
+        outcome = sizer.run(arguments.target, output, counts["--trials"], counts["--seed"])
+    except sizer.Unmet as unmet:
+        print(f"kunline: {unmet}", file=sys.stderr)
+        for line in unmet.outcome.misses():
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    print(f"kunline: wrote {output} from {outcome.trials} trials (seed {outcome.seed}) in {outcome.seconds:.0f} s; "
+          f"worst-corner supply current {outcome.supply:.2f} mA")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kunline", description="Sizing of active distributed splitter amplifiers")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -73,13 +103,27 @@ def main(argv=None):
     line.add_argument("--resistance", help="termination resistance, e.g. 45")
     line.set_defaults(run=_line)
 
+    size = commands.add_parser("size", help="size the splitter for a target and write the sizing file")
+    size.add_argument("--target", required=True, help="target file, e.g. design/target.toml")
+    size.add_argument("-o", "--output", required=True, help="sizing file to write")
+    size.add_argument("--trials", default=str(DEFAULT_TRIALS))
+    size.add_argument("--seed", default=str(DEFAULT_SEED))
+    size.set_defaults(run=_size)
+
     arguments = parser.parse_args(argv)
+
+    # One thread for the linear algebra, set before numpy loads, so that a sizing run repeats exactly.
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ[name] = "1"
+    from . import devices, model, passives, sizer, spiral, target
+    errors = (sizing.SizingError, lines.LineError, target.TargetError, sizer.SizerError, model.ModelError,
+              passives.PassiveError, spiral.SpiralError, devices.TableError, devices.OutsideTableError)
     try:
-        arguments.run(arguments)
-    except (sizing.SizingError, lines.LineError) as error:
+        status = arguments.run(arguments)
+    except errors as error:
         print(f"kunline: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

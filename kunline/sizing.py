@@ -16,7 +16,7 @@ CELL_KEYS = (
     "rg_w", "rg_l",
     "cc_w", "cc_l",
 )
-SPIRAL_KEYS = ("ld1", "lg", "ld2", "q", "q_frequency")
+SPIRAL_KEYS = ("ld1", "lg", "ld2", "ld1_r", "lg_r", "ld2_r", "q", "q_frequency")
 BIAS_KEYS = ("vdd", "i_first", "i_second", "v_cascode1", "v_cascode2", "v_drain_line")
 SECTIONS = {"gain_cell": CELL_KEYS, "spirals": SPIRAL_KEYS, "bias": BIAS_KEYS}
 

@@ -17,8 +17,8 @@ PLOT = ROOT / "doc" / "gmid.png"
 GENERATOR = "written by `make tables` (kunline/tables.py), do not edit"
 
 # SWEEP
-WIDTH = 10e-6
-FINGERS = 10
+WIDTH = 16e-6
+FINGERS = 4
 FREQUENCY = 1e9
 LENGTHS = (0.13e-6, 0.26e-6, 0.5e-6)
 VGS = tuple(round(0.025 * step, 3) for step in range(49))  # 0 to 1.2 V

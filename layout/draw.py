@@ -126,8 +126,9 @@ class Drawing:
         rows = max(1, int((top - bottom - size) / pitch + 1e-9) + 1)
         if right - left < size - 1e-9 or top - bottom < size - 1e-9:
             raise RuntimeError(f"{via} array does not fit in {right - left:.3f} x {top - bottom:.3f} um")
-        start_x = (left + right) / 2 - ((columns - 1) * pitch + size) / 2
-        start_y = (bottom + top) / 2 - ((rows - 1) * pitch + size) / 2
+        # Snap the corner, not each edge, so every via keeps its exact size.
+        start_x = snap((left + right) / 2 - ((columns - 1) * pitch + size) / 2)
+        start_y = snap((bottom + top) / 2 - ((rows - 1) * pitch + size) / 2)
         for column in range(columns):
             for row in range(rows):
                 x = start_x + column * pitch
@@ -151,5 +152,21 @@ class Drawing:
         self.layout.write(str(path))
 
 
-def load_sizing():
-    return sizing.load()
+def axis_errors(cell):
+    """Sizing values that keep a gain-cell device on the axis from being its own mirror image."""
+    errors = []
+    for device in ("m1", "m2"):
+        fingers = cell[f"{device}_ng"]
+        if fingers % 2:
+            errors.append(f"{device}_ng is {fingers}, and an odd finger count ends in a source on one side "
+                          "and a drain on the other")
+    width = snap(cell["r1_w"] * 1e6)
+    if abs(width / (2 * GRID) - round(width / (2 * GRID))) > 1e-6:
+        errors.append(f"r1_w is {width:g} um, and R1 can only be centred on the {GRID * 1e3:g} nm grid "
+                      f"with a width in steps of {2 * GRID * 1e3:g} nm")
+    return errors
+
+
+def load_sizing(path=None):
+    """The sizing from `path`, or from design/sizing.json when none is given."""
+    return sizing.load(path or sizing.DEFAULT_PATH)

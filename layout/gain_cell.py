@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import Drawing, load_sizing, snap, um  # noqa: E402
+from draw import Drawing, axis_errors, load_sizing, snap, um  # noqa: E402
 
 # GEOMETRY (um)
 SOURCE_BAR = (0.5, 0.9)       # below the active area, from its bottom edge
@@ -14,12 +14,17 @@ STACK_GAP = 2.0               # from the lower device's active top to the upper 
 COLUMN_GAP = 1.5
 TIE_HEIGHT = 0.8
 CAP_GAP = 2.0                 # from the axis to each MIM edge
+CAP_OVER_BIAS = 3.0           # from the vb3 bar to the capacitor origin
+CAP_OVER_DEVICES = 2.0        # from the top of every device below the capacitors
+BAR_OVER_DEVICES = 1.0        # from the upper transistors' active top to the vb3 bar
+TIE_REACH = 12.0              # from the tie to the far edge of every transistor
 
 
 class Transistor:
     """An nmos PCell with a source bar below, a drain plate on Metal2 and a gate bar above."""
 
     def __init__(self, drawing, width, length, fingers, x, y, mirror):
+        x, y = snap(x), snap(y)
         self.drawing = drawing
         self.finger_width = snap(width * 1e6 / fingers)
         self.variant = drawing.device("nmos", {"w": um(width), "l": um(length), "ng": fingers}, x, y, mirror=mirror)
@@ -90,6 +95,7 @@ def cascode(drawing, lower, upper, x, y, mirror):
 
 def resistor(drawing, width, length, x, y, mirror=False):
     """An rppd PCell with its body from y to y + length; returns the two contact pads."""
+    x, y = snap(x), snap(y)
     variant = drawing.device("rppd", {"w": um(width), "l": um(length), "b": 0, "ps": "0.18u"}, x, y, mirror=mirror)
     pads = sorted((shape.dbbox() for shape in variant.each_shape(drawing.layer("Metal1"))), key=lambda b: b.bottom)
     if len(pads) != 2:
@@ -98,8 +104,11 @@ def resistor(drawing, width, length, x, y, mirror=False):
 
 
 def main():
-    data = load_sizing()
+    data = load_sizing(globals().get("sizing"))
     cell = data["gain_cell"]
+    errors = axis_errors(cell)
+    if errors:
+        raise RuntimeError("the first stage cannot be mirror-symmetric about the axis: " + "; ".join(errors))
     drawing = Drawing("gain_cell")
 
     def size(device):
@@ -110,8 +119,12 @@ def main():
     m1, m2 = cascode(drawing, size("m1"), size("m2"), -centre_width / 2, 0.0, mirror=False)
 
     # SECOND STAGES, A ON THE LEFT
+    # The columns widen for a load or damping resistor wider than its transistors.
     side_width = _device_width(drawing, *size("m3"))
-    side_right = m1.left - COLUMN_GAP
+    column_width = max(side_width, _resistor_width(drawing, cell["rg_w"], cell["rg_l"]))
+    r1_half = _resistor_width(drawing, cell["r1_w"], cell["r1_l"]) / 2
+    column_left = snap(min(m1.left, -r1_half) - COLUMN_GAP - column_width)
+    side_right = snap(column_left + (column_width + side_width) / 2)
     side_left = side_right - side_width
     m3, m4 = cascode(drawing, size("m3"), size("m4"), side_left, 0.0, mirror=True)
 
@@ -126,7 +139,7 @@ def main():
 
     # M3 GATE, BIAS RESISTOR AND THE ROUTE TO THE COUPLING CAPACITOR
     rb_width = cell["rb_w"] * 1e6
-    stack_right = m3.left - 0.6
+    stack_right = column_left - 0.6
     stack_left = stack_right - 0.6
     rb_right = stack_left - 0.8
     rb_left = snap(rb_right - rb_width)
@@ -151,26 +164,40 @@ def main():
     drawing.via_array("Cont", tie_left + 0.07, tie_bottom + 0.07, -tie_left - 0.07, tie_top - 0.07)
     drawing.box("Metal1", tie_left, tie_bottom, -tie_left, m1.bottom - SOURCE_BAR[0])
 
+    for transistor in (m1, m2, m3, m4):
+        reach = transistor.top - tie_top
+        if reach > TIE_REACH:
+            raise RuntimeError(f"an nmos reaches {reach:.2f} um from the substrate tie, "
+                               f"more than {TIE_REACH:g} um")
+
+    # BIAS BAR, RAISED OVER THE DRAIN PLATES WHEN RB IS SHORT
+    vb3_pad = rb_pads[1]
+    bar_bottom = max(vb3_pad.bottom, max(m2.top, m4.top) + BAR_OVER_DEVICES)
+    bar_top = bar_bottom + vb3_pad.height()
+    drawing.stack("Metal1", "Metal2", vb3_pad.left, vb3_pad.bottom, vb3_pad.right, vb3_pad.top, mirror=True)
+    drawing.box("Metal2", vb3_pad.left, vb3_pad.bottom, vb3_pad.right, bar_top, mirror=True)
+    drawing.box("Metal2", vb3_pad.left, bar_bottom, -vb3_pad.left, bar_top)
+
     # COUPLING CAPACITORS
     cap_width = cell["cc_w"] * 1e6
-    cap_bottom = snap(rb_pads[1].top + 3.0)
+    devices_top = max(box.top for _, box in drawing.placed)
+    cap_bottom = snap(max(bar_top + CAP_OVER_BIAS, devices_top + CAP_OVER_DEVICES))
     cap_x = -CAP_GAP - cap_width
     capacitor = drawing.device("cmim", {"w": um(cell["cc_w"]), "l": um(cell["cc_l"])}, cap_x, cap_bottom, mirror=True)
     top_plate = capacitor.dbbox_per_layer(drawing.layer("TopMetal1")).moved(cap_x, cap_bottom)
     ga_top = cap_bottom - 0.5
     drawing.box("Metal3", stack_left, stack_bottom, stack_right, ga_top, mirror=True)
     drawing.stack("Metal3", "Metal5", stack_left, ga_top - 0.8, stack_right, cap_bottom - 0.6, mirror=True)
-    drawing.box("Metal5", stack_left, ga_top - 0.8, stack_right, cap_bottom, mirror=True)
+
+    # Metal5 runs sideways to the bottom plate when the gate route lies outside a small capacitor.
+    landing = min(max((stack_left + stack_right) / 2, cap_x + 1.0), cap_x + cap_width - 1.0)
+    drawing.box("Metal5", min(stack_left, landing - 0.3), ga_top - 0.8, max(stack_right, landing + 0.3), cap_bottom,
+                mirror=True)
 
     # INTERSTAGE NODE UP TO THE TOP PLATES
     plate_low, plate_high = m2.bottom + 0.15, m2.top - 0.15
     drawing.stack("Metal2", "TopMetal1", -1.0, plate_low + 0.5, 1.0, plate_high - 0.5)
     drawing.box("TopMetal1", top_plate.right - 1.0, plate_low + 0.5, -top_plate.right + 1.0, top_plate.top)
-
-    # BIAS LINE ACROSS THE CELL
-    vb3_pad = rb_pads[1]
-    drawing.stack("Metal1", "Metal2", vb3_pad.left, vb3_pad.bottom, vb3_pad.right, vb3_pad.top, mirror=True)
-    drawing.box("Metal2", vb3_pad.left, vb3_pad.bottom, -vb3_pad.left, vb3_pad.top)
 
     # PORTS
     drawing.label("Metal1", "vss", 0.0, (tie_bottom + tie_top) / 2)
@@ -179,7 +206,7 @@ def main():
     drawing.label("Metal1", "ld1_1", 0.0, r1_pads[0].center().y)
     drawing.label("Metal1", "vdd1", 0.0, r1_pads[1].center().y)
     drawing.label("Metal2", "ld1_2", 0.0, (plate_low + plate_high) / 2 - 1.2)
-    drawing.label("Metal2", "vb3", 0.0, vb3_pad.center().y)
+    drawing.label("Metal2", "vb3", 0.0, (bar_bottom + bar_top) / 2)
     drawing.label("Metal1", "lg_a", lg_pad.center().x, lg_pad.center().y, mirror_text="lg_b")
     drawing.label("Metal2", "ld2_a", (m4.left + m4.right) / 2, (m4.bottom + m4.top) / 2, mirror_text="ld2_b")
 
@@ -190,6 +217,11 @@ def main():
 def _device_width(drawing, width, length, fingers):
     variant = drawing.layout.create_cell("nmos", "SG13_dev", {"w": um(width), "l": um(length), "ng": fingers})
     return variant.dbbox().width()
+
+
+def _resistor_width(drawing, width, length):
+    parameters = {"w": um(width), "l": um(length), "b": 0, "ps": "0.18u"}
+    return drawing.layout.create_cell("rppd", "SG13_dev", parameters).dbbox().width()
 
 
 main()

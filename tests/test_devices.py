@@ -15,7 +15,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # Bias point of the checks against separate simulations (|VGS|, |VDS|, L).
 VGS, VDS, LENGTH = 0.6, 0.6, 0.13e-6
-DECK_WIDTH_UM = 10  # w=10u in tests/cases/gmid_*.sp
+DECK_WIDTH_UM = 16  # w=16u in tests/cases/gmid_*.sp
 AGREEMENT = 0.05
 STEP = 0.005  # finite-difference step in V
 
@@ -80,9 +80,9 @@ def test_capacitance_and_gate_resistance_against_two_port(tmp_path, device):
     point = committed(device)
     print(f"{device}: cgs {point.cgs:.5e} against {cgg - cgd:.5e} F/um, cgd {point.cgd:.5e} against {cgd:.5e} F/um, "
           f"ri {point.ri:.5g} against {ri:.5g} ohm um")
-    assert point.cgs == pytest.approx(cgg - cgd, rel=AGREEMENT)
-    assert point.cgd == pytest.approx(cgd, rel=AGREEMENT)
-    assert point.ri == pytest.approx(ri, rel=AGREEMENT)
+    assert point.cgs == pytest.approx(cgg - cgd, rel=AGREEMENT, abs=0)
+    assert point.cgd == pytest.approx(cgd, rel=AGREEMENT, abs=0)
+    assert point.ri == pytest.approx(ri, rel=AGREEMENT, abs=0)
 
 
 @pytest.mark.parametrize("device", devices.DEVICES)
@@ -103,9 +103,9 @@ def test_transconductance_against_finite_difference(tmp_path, device):
     point = committed(device)
     print(f"{device}: id {point.current_density:.5e} against {gate_current[1]:.5e} A/um, "
           f"gm {point.gm:.5e} against {gm:.5e} S/um, gds {point.gds:.5e} against {gds:.5e} S/um")
-    assert point.current_density == pytest.approx(gate_current[1], rel=AGREEMENT)
-    assert point.gm == pytest.approx(gm, rel=AGREEMENT)
-    assert point.gds == pytest.approx(gds, rel=AGREEMENT)
+    assert point.current_density == pytest.approx(gate_current[1], rel=AGREEMENT, abs=0)
+    assert point.gm == pytest.approx(gm, rel=AGREEMENT, abs=0)
+    assert point.gds == pytest.approx(gds, rel=AGREEMENT, abs=0)
 
 
 # STALE TABLES

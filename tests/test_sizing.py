@@ -1,3 +1,4 @@
+import json
 import math
 
 import pytest
@@ -7,7 +8,8 @@ from kunline import cli, sizing
 
 def test_committed_sizing_loads():
     data = sizing.load()
-    assert data["gain_cell"]["m1_ng"] == 16
+    assert data["generator"].startswith("kunline size")
+    assert data["gain_cell"]["m1_w"] == pytest.approx(4e-6 * data["gain_cell"]["m1_ng"])
 
 
 def test_missing_file_fails(tmp_path):
@@ -51,7 +53,9 @@ def test_bad_width_fails(write_sizing, sizing_data, value):
 
 
 def test_nan_fails(write_sizing, sizing_data):
-    text = sizing.DEFAULT_PATH.read_text().replace('"m3_w": 64e-6', '"m3_w": NaN')
+    sizing_data["gain_cell"]["m3_w"] = math.nan
+    text = json.dumps(sizing_data)
+    assert '"m3_w": NaN' in text
     with pytest.raises(sizing.SizingError, match="finite"):
         sizing.load(write_sizing(text))
 
@@ -76,15 +80,16 @@ def test_length_at_and_below_minimum(write_sizing, sizing_data):
 
 
 def test_finger_width_at_and_below_minimum(write_sizing, sizing_data):
-    sizing_data["gain_cell"]["m4_w"] = 16 * 0.15e-6
+    fingers = sizing_data["gain_cell"]["m4_ng"]
+    sizing_data["gain_cell"]["m4_w"] = fingers * 0.15e-6
     sizing.load(write_sizing(sizing_data))
-    sizing_data["gain_cell"]["m4_w"] = 16 * 0.14e-6
+    sizing_data["gain_cell"]["m4_w"] = fingers * 0.14e-6
     with pytest.raises(sizing.SizingError, match="finger width"):
         sizing.load(write_sizing(sizing_data))
 
 
 def test_finger_width_off_grid_fails(write_sizing, sizing_data):
-    sizing_data["gain_cell"]["m4_w"] = 16 * 4.005e-6
+    sizing_data["gain_cell"]["m4_w"] = sizing_data["gain_cell"]["m4_ng"] * 4.005e-6
     with pytest.raises(sizing.SizingError, match="multiple of 10 nm"):
         sizing.load(write_sizing(sizing_data))
 
@@ -115,6 +120,7 @@ def test_parse_engineering_rejects(text):
 
 
 def test_substitute_fills_values(sizing_data):
+    sizing_data["gain_cell"].update(m1_w=64e-6, m1_ng=16)
     text = "XM1 d g s b sg13_lv_nmos w={gain_cell.m1_w} ng={gain_cell.m1_ng}\nV1 vdd 0 {vdd}\n"
     assert sizing.substitute(text, sizing_data) == "XM1 d g s b sg13_lv_nmos w=64u ng=16\nV1 vdd 0 {vdd}\n"
 

@@ -41,24 +41,30 @@ N -600 340 -600 360 {}
 N -400 260 -400 280 {}
 N -400 340 -400 370 {}
 N -400 370 -400 390 {}
-N -440 370 -440 420 {}
-N -440 370 -400 370 {}
 N -400 370 -300 370 {}
 N -300 290 -300 310 {}
 N -400 450 -400 480 {}
 N -400 420 -370 420 {}
-N -370 420 -370 480 {}
-N -400 480 -370 480 {}
+N -370 420 -370 510 {}
+N -370 510 -370 570 {}
+N -400 510 -370 510 {}
+N -400 540 -400 570 {}
+N -400 570 -370 570 {}
+N -460 420 -440 420 {}
+N -460 510 -440 510 {}
 N -100 260 -100 370 {}
 N -100 370 -100 390 {}
-N -140 370 -140 420 {}
-N -140 370 -100 370 {}
 N -100 370 0 370 {}
 N 0 290 0 310 {}
 N -100 450 -100 480 {}
 N -100 420 -70 420 {}
-N -70 420 -70 480 {}
-N -100 480 -70 480 {}
+N -70 420 -70 510 {}
+N -70 510 -70 570 {}
+N -100 510 -70 510 {}
+N -100 540 -100 570 {}
+N -100 570 -70 570 {}
+N -160 420 -140 420 {}
+N -160 510 -140 510 {}
 N 200 260 200 280 {}
 N 320 260 320 280 {}
 N 440 260 440 280 {}
@@ -77,23 +83,23 @@ C {lab_pin.sym} -210 -60 0 0 {name=l11 sig_type=std_logic lab=ld2_a}
 C {lab_pin.sym} 210 -60 2 0 {name=l12 sig_type=std_logic lab=ld2_b}
 C {lab_pin.sym} -360 -560 1 0 {name=l13 sig_type=std_logic lab=vc2}
 C {ind.sym} -360 -510 0 0 {name=Llg_a value=\{spirals.lg\} m=1}
-C {res.sym} -360 -430 0 0 {name=Rlg_a value=\{spiral_r(\{spirals.lg\})\} m=1}
+C {res.sym} -360 -430 0 0 {name=Rlg_a value=\{spirals.lg_r\} m=1}
 C {lab_pin.sym} -360 -380 3 0 {name=l16 sig_type=std_logic lab=lg_a}
 C {lab_pin.sym} -180 -560 1 0 {name=l17 sig_type=std_logic lab=ld2_a}
 C {ind.sym} -180 -510 0 0 {name=Lld2_a value=\{spirals.ld2\} m=1}
-C {res.sym} -180 -430 0 0 {name=Rld2_a value=\{spiral_r(\{spirals.ld2\})\} m=1}
+C {res.sym} -180 -430 0 0 {name=Rld2_a value=\{spirals.ld2_r\} m=1}
 C {lab_pin.sym} -180 -380 3 0 {name=l20 sig_type=std_logic lab=da}
 C {lab_pin.sym} 0 -560 1 0 {name=l21 sig_type=std_logic lab=ld1_1}
 C {ind.sym} 0 -510 0 0 {name=Lld1 value=\{spirals.ld1\} m=1}
-C {res.sym} 0 -430 0 0 {name=Rld1 value=\{spiral_r(\{spirals.ld1\})\} m=1}
+C {res.sym} 0 -430 0 0 {name=Rld1 value=\{spirals.ld1_r\} m=1}
 C {lab_pin.sym} 0 -380 3 0 {name=l24 sig_type=std_logic lab=ld1_2}
 C {lab_pin.sym} 180 -560 1 0 {name=l25 sig_type=std_logic lab=ld2_b}
 C {ind.sym} 180 -510 0 0 {name=Lld2_b value=\{spirals.ld2\} m=1}
-C {res.sym} 180 -430 0 0 {name=Rld2_b value=\{spiral_r(\{spirals.ld2\})\} m=1}
+C {res.sym} 180 -430 0 0 {name=Rld2_b value=\{spirals.ld2_r\} m=1}
 C {lab_pin.sym} 180 -380 3 0 {name=l28 sig_type=std_logic lab=db}
 C {lab_pin.sym} 360 -560 1 0 {name=l29 sig_type=std_logic lab=vc2}
 C {ind.sym} 360 -510 0 0 {name=Llg_b value=\{spirals.lg\} m=1}
-C {res.sym} 360 -430 0 0 {name=Rlg_b value=\{spiral_r(\{spirals.lg\})\} m=1}
+C {res.sym} 360 -430 0 0 {name=Rlg_b value=\{spirals.lg_r\} m=1}
 C {lab_pin.sym} 360 -380 3 0 {name=l32 sig_type=std_logic lab=lg_b}
 C {lab_pin.sym} -600 -160 1 0 {name=l33 sig_type=std_logic lab=da}
 C {res.sym} -600 -110 0 0 {name=Rload_a value=25 m=1}
@@ -116,15 +122,23 @@ C {gnd.sym} -600 420 0 0 {name=l50 lab=GND}
 C {lab_pin.sym} -400 260 1 0 {name=l51 sig_type=std_logic lab=g}
 C {res.sym} -400 310 0 0 {name=Rfeed value=10k m=1}
 C {lab_wire.sym} -400 355 3 0 {name=l53 sig_type=std_logic lab=replica}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 420 0 0 {name=Mreplica1 w=\{gain_cell.m1_w\} l=\{gain_cell.m1_l\} ng=\{gain_cell.m1_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 420 0 0 {name=Mreplica2 w=\{gain_cell.m2_w\} l=\{gain_cell.m2_l\} ng=\{gain_cell.m2_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -460 420 0 0 {name=l75 sig_type=std_logic lab=vc1}
+C {lab_wire.sym} -400 465 3 0 {name=l76 sig_type=std_logic lab=replica_s1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 510 0 0 {name=Mreplica1 w=\{gain_cell.m1_w\} l=\{gain_cell.m1_l\} ng=\{gain_cell.m1_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -460 510 0 0 {name=l77 sig_type=std_logic lab=replica}
 C {isource.sym} -300 340 0 0 {name=Ifirst value=\{bias.i_first\}}
 C {lab_pin.sym} -300 290 1 0 {name=l56 sig_type=std_logic lab=vdd}
-C {gnd.sym} -400 480 0 0 {name=l57 lab=GND}
+C {gnd.sym} -400 570 0 0 {name=l57 lab=GND}
 C {lab_pin.sym} -100 260 1 0 {name=l58 sig_type=std_logic lab=vb3}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 420 0 0 {name=Mreplica3 w=\{gain_cell.m3_w\} l=\{gain_cell.m3_l\} ng=\{gain_cell.m3_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 420 0 0 {name=Mreplica4 w=\{gain_cell.m4_w\} l=\{gain_cell.m4_l\} ng=\{gain_cell.m4_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -160 420 0 0 {name=l78 sig_type=std_logic lab=vc2}
+C {lab_wire.sym} -100 465 3 0 {name=l79 sig_type=std_logic lab=replica_s3}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 510 0 0 {name=Mreplica3 w=\{gain_cell.m3_w\} l=\{gain_cell.m3_l\} ng=\{gain_cell.m3_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -160 510 0 0 {name=l80 sig_type=std_logic lab=vb3}
 C {isource.sym} 0 340 0 0 {name=Isecond value=\{bias.i_second\}}
 C {lab_pin.sym} 0 290 1 0 {name=l61 sig_type=std_logic lab=vdd}
-C {gnd.sym} -100 480 0 0 {name=l62 lab=GND}
+C {gnd.sym} -100 570 0 0 {name=l62 lab=GND}
 C {lab_pin.sym} 200 260 1 0 {name=l63 sig_type=std_logic lab=vdd1}
 C {vsource.sym} 200 310 0 0 {name=Vvdd1 value=\{vdd\}}
 C {gnd.sym} 200 340 0 0 {name=l65 lab=GND}
@@ -137,8 +151,6 @@ C {gnd.sym} 440 340 0 0 {name=l71 lab=GND}
 C {lab_pin.sym} 560 260 1 0 {name=l72 sig_type=std_logic lab=vc2}
 C {vsource.sym} 560 310 0 0 {name=Vvc2 value=\{bias.v_cascode2\}}
 C {gnd.sym} 560 340 0 0 {name=l74 lab=GND}
-C {code_shown.sym} 780 -560 0 0 {name=spirals only_toplevel=false value="* A spiral sized to zero keeps 1 milliohm of loss, because ngspice turns a zero resistor into 1e-12 ohm and the operating point then drifts.
-.func spiral_r(inductance) \{max(2*3.141592653589793*\{spirals.q_frequency\}*inductance/\{spirals.q\}, 1m)\}"}
 C {code_shown.sym} 780 -480 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
 

@@ -4,7 +4,7 @@
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 vg g 0 dc VGS portnum 1 z0 50
 vd d 0 dc VDS portnum 2 z0 50
-xm d g 0 0 DEVICE w=10u l=0.13u ng=10
+xm d g 0 0 DEVICE w=16u l=0.13u ng=4
 
 .control
 set num_threads=1

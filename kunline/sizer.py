@@ -1,0 +1,467 @@
+import itertools
+import json
+import math
+import time
+from dataclasses import dataclass, fields, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import model, passives, target as targets
+from .model import Design, ModelError
+
+GENERATOR = "kunline size (kunline/sizer.py)"
+
+# SEARCH SPACE: (low, high, kind); int and log kinds as Optuna takes them
+# The first stage sits on the mirror axis, so its finger count must be even (see layout/draw.py).
+SPACE = {
+    "sections": (2, 8, "int"),
+    "first_fingers": (6, 32, "even"),
+    "second_fingers": (6, 32, "int"),
+    "first_gm_id": (6.0, 16.0, "float"),
+    "second_gm_id": (6.0, 16.0, "float"),
+    "r1": (60.0, 300.0, "float"),
+    "ld1": (0.3e-9, 3e-9, "log"),
+    "cc": (0.3e-12, 1.5e-12, "float"),
+    "rg": (50.0, 300.0, "float"),
+    "lg": (0.1e-9, 1.5e-9, "log"),
+    "ld2": (0.0, 1e-9, "float"),
+    "z0_gate": (45.0, 55.0, "float"),
+    "z0_drain": (45.0, 55.0, "float"),
+    "padding": (0.0, 3.0, "float"),
+    "c_decouple": (5e-12, 60e-12, "float"),
+    "c_damped": (5e-12, 80e-12, "float"),
+    "r_damp": (0.5, 10.0, "log"),
+    "r_filter": (1.0, 30.0, "float"),
+    "c_filter": (2e-12, 30e-12, "float"),
+}
+FIXED = {"rb": 5e3}
+SIGNIFICANT = 4
+
+# The first trial is the budget design of the architecture (Budgets: Gain, Current).
+START = {
+    "sections": 3, "first_fingers": 16, "second_fingers": 16, "first_gm_id": 8.0, "second_gm_id": 8.0,
+    "r1": 120.0, "ld1": 2e-9, "cc": 0.8e-12, "rg": 100.0, "lg": 0.3e-9, "ld2": 0.3e-9,
+    "z0_gate": 50.0, "z0_drain": 50.0, "padding": 0.1, "c_decouple": 20e-12, "c_damped": 40e-12, "r_damp": 2.0,
+    "r_filter": 10.0, "c_filter": 20e-12,
+}
+
+# Drawn widths of the resistors, tried in this order until the length reaches the kit's minimum
+R1_WIDTHS = (6e-6, 10e-6)
+RG_WIDTHS = (2e-6, 4e-6)
+RB_WIDTH = 0.5e-6
+
+
+class SizerError(ValueError):
+    pass
+
+
+# CONSTRAINTS
+@dataclass(frozen=True)
+class Constraint:
+    """One held figure: `value` must not fall below a minimum or rise above a maximum."""
+
+    name: str
+    figure: str
+    limit: float
+    sense: str   # "min" or "max"
+    scale: float  # a unit of violation, so that different figures weigh alike
+    corner: str = ""
+    corners: tuple = ()  # where the row holds; empty for every corner
+
+    def __post_init__(self):
+        if self.sense not in ("min", "max"):
+            raise SizerError(f"constraint {self.name}: sense must be min or max, not {self.sense!r}")
+        if not (isinstance(self.scale, (int, float)) and math.isfinite(self.scale) and self.scale > 0):
+            raise SizerError(f"constraint {self.name}: scale must be positive, not {self.scale!r}")
+        if not math.isfinite(self.limit):
+            raise SizerError(f"constraint {self.name}: limit must be finite, not {self.limit!r}")
+
+    def holds_at(self, corner):
+        return not self.corners or corner in self.corners
+
+    def violation(self, value):
+        """Positive when missed, in units of `scale`; zero or negative when met."""
+        if value is None or not math.isfinite(value):
+            return math.inf
+        excess = self.limit - value if self.sense == "min" else value - self.limit
+        return excess / self.scale
+
+    def describe(self, value):
+        word = "at least" if self.sense == "min" else "at most"
+        where = f" at {self.corner}" if self.corner else ""
+        shown = "no value" if value is None else f"{value:.4g}"
+        return f"{self.name}{where}: {self.figure} = {shown}, must be {word} {self.limit:.4g}"
+
+
+DESIGN_SCALES = {"headroom_min_v": 0.05, "termination_c_ratio": 0.1, "zvdd_max_ohm": 1.0,
+                 "loop_margin_ohm": 10.0, "rout_min_ohm": 10.0, "cutoff_ratio": 0.1}
+ROW_SCALES = {"dB": 0.5, "deg": 1.0, "mA": 1.0}
+
+
+def constraints(target):
+    """Every constraint the sizer holds at each corner: the binding rows with their margins, then the design's."""
+    held = []
+    for row in target.rows:
+        margin = target.margins[row.name]
+        figure = row.figure.split(".", 1)[1]
+        if row.unit not in ROW_SCALES:
+            raise SizerError(f"row {row.name} has unit {row.unit!r}, for which the sizer knows no scale "
+                             f"(known: {', '.join(ROW_SCALES)})")
+        scale = ROW_SCALES[row.unit]
+        if row.minimum is not None:
+            held.append(Constraint(row.name, figure, row.minimum + margin, "min", scale, corners=row.corners))
+        if row.maximum is not None:
+            held.append(Constraint(row.name, figure, row.maximum - margin, "max", scale, corners=row.corners))
+    limits = target.constraints
+    held += [
+        Constraint("headroom", "headroom_min_v", limits.headroom_min, "min", DESIGN_SCALES["headroom_min_v"]),
+        Constraint("termination_capacitance", "termination_c_ratio", 1.0, "max", DESIGN_SCALES["termination_c_ratio"]),
+        Constraint("supply_impedance", "zvdd_max_ohm", limits.zvdd_max, "max", DESIGN_SCALES["zvdd_max_ohm"]),
+        Constraint("gate_loop", "loop_margin_ohm", limits.loop_margin_min, "min", DESIGN_SCALES["loop_margin_ohm"]),
+        Constraint("output_resistance", "rout_min_ohm", limits.rout_min, "min", DESIGN_SCALES["rout_min_ohm"]),
+        Constraint("cutoff", "cutoff_ratio", limits.cutoff_ratio, "min", DESIGN_SCALES["cutoff_ratio"]),
+    ]
+    return held
+
+
+def _corner(corner):
+    return model.Corner(corner.name, corner.process, corner.vdd, corner.temp)
+
+
+def _fixture(target):
+    fixture = target.fixture
+    return model.Fixture(port_resistance=fixture.port_resistance, dc_block=fixture.dc_block,
+                         needle_inductance=fixture.needle_inductance, needle_resistance=fixture.needle_resistance)
+
+
+def predict(design, target):
+    """Predicted figures at every corner of the target, by corner name."""
+    frequencies = target.band.frequencies
+    fixture = _fixture(target)
+    sigmas = target.constraints.imbalance_sigmas
+    return {corner.name: model.evaluate(design, _corner(corner), frequencies, fixture, sigmas)
+            for corner in target.corners}
+
+
+def judge(predictions, held):
+    """Worst violation of each constraint over the corners, with the figure and corner that gave it."""
+    if not predictions:
+        raise SizerError("there are no predictions to judge")
+    results = []
+    for constraint in held:
+        worst = None
+        for corner, prediction in predictions.items():
+            if not constraint.holds_at(corner):
+                continue
+            if constraint.figure not in prediction.figures:
+                raise SizerError(f"the model does not predict {constraint.figure} for row {constraint.name}")
+            value = prediction.figures[constraint.figure]
+            violation = constraint.violation(value)
+            if worst is None or violation > worst[0]:
+                worst = (violation, value, corner)
+        if worst is None:
+            raise SizerError(f"row {constraint.name} holds at none of the predicted corners")
+        results.append((constraint, worst[0], worst[1], worst[2]))
+    return results
+
+
+def supply_objective(predictions):
+    """Largest supply current over the corners; a corner without a finite figure makes it infinite."""
+    currents = [prediction.figures.get("idd_ma") for prediction in predictions.values()]
+    if not currents or any(value is None or not math.isfinite(value) for value in currents):
+        return math.inf
+    return max(currents)
+
+
+# SEARCH
+def _round(value):
+    if value == 0:
+        return 0.0
+    return float(f"{value:.{SIGNIFICANT}g}")
+
+
+def design_from(parameters, termination):
+    values = {}
+    for name, (_, _, kind) in SPACE.items():
+        value = parameters[name]
+        values[name] = int(value) if kind in ("int", "even") else _round(float(value))
+    values.update(FIXED)
+    values.update(termination)
+    return Design(**values)
+
+
+# GATE TERMINATION
+@dataclass(frozen=True)
+class _Many:
+    """Termination values as arrays, one entry for each grid point and frequency."""
+
+    termination_widths: tuple
+    rf: np.ndarray
+    c_termination: np.ndarray
+    r_shunt: np.ndarray
+
+TERMINATION_FINGERS = tuple(range(10, 81, 5))
+TERMINATION_RATIOS = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
+TERMINATION_FEEDBACK = (200.0, 300.0, 500.0, 800.0, 1200.0, 2000.0, 3000.0, 5000.0)
+TERMINATION_COUPLING = (5e-12, 10e-12, 20e-12)
+TERMINATION_SHUNT = (0.0, 60.0, 80.0, 100.0, 130.0, 170.0, 250.0)
+TERMINATION_POINTS = 5
+
+
+TERMINATION_SHARE_DB = 3.0  # the termination alone reflects this much below the held S11
+
+
+def _termination_goal(target):
+    rows = [row for row in target.rows if row.figure.endswith("s11_max_db")]
+    if not rows:
+        raise SizerError("the target holds no S11 row, so the gate termination has no reflection goal")
+    bound = rows[0].maximum - target.margins[rows[0].name]
+    return 10 ** ((bound - TERMINATION_SHARE_DB) / 20)
+
+
+def size_termination(target):
+    """Inverter, feedback, coupling and shunt of the gate termination, apart from the rest.
+
+    Its trip point and current hang on nothing else, so a grid picks the values with the
+    least shunt loading whose reflection against the port resistance, over the band at
+    every corner, stays within its goal. Its capacitance must fit in half of the largest
+    section that the cutoff bound allows.
+    """
+    resistance = target.fixture.port_resistance
+    largest = 1.0 / (math.pi * resistance * target.constraints.cutoff_ratio * target.band.high)
+    points = np.linspace(target.band.low, target.band.high, TERMINATION_POINTS)
+    corners = [_corner(corner) for corner in target.corners]
+    base = dict(START, **FIXED)
+    grid = np.array(list(itertools.product(TERMINATION_FINGERS, TERMINATION_FEEDBACK, TERMINATION_COUPLING,
+                                           TERMINATION_SHUNT)))
+    fingers, feedback, coupling, shunt = (np.repeat(grid[:, column], len(points)) for column in range(4))
+    frequencies = np.tile(points, len(grid))
+    candidates = []
+    for ratio in TERMINATION_RATIOS:
+        worst = np.zeros(len(grid))
+        fits = np.ones(len(grid), dtype=bool)
+        currents = np.zeros(len(grid))
+        for corner in corners:
+            probe = Design(**base, termination_fingers=1, termination_ratio=ratio, rf=1e3,
+                           c_termination=TERMINATION_COUPLING[0], r_shunt=0.0)
+            nmos, pmos, _, unit_current = model.termination_point(probe, corner, corner.vdd)
+            width = fingers * model.TERMINATION_FINGER_WIDTH
+            many = _Many(termination_widths=(width, width * ratio), rf=feedback, c_termination=coupling,
+                         r_shunt=shunt)
+            admittance = model.termination_admittance(many, model.Bias(term_n=nmos, term_p=pmos), frequencies)
+            impedance = 1.0 / admittance
+            reflection = np.abs((impedance - resistance) / (impedance + resistance)).reshape(len(grid), -1)
+            worst = np.maximum(worst, reflection.max(axis=1))
+            capacitance = (admittance.imag / (2 * np.pi * frequencies)).reshape(len(grid), -1)[:, -1]
+            fits &= capacitance <= largest / 2
+            currents = np.maximum(currents, unit_current * grid[:, 0])
+        for index in np.nonzero(fits)[0]:
+            candidates.append((round(float(worst[index]), 3), float(currents[index]), int(grid[index, 0]), ratio,
+                               float(grid[index, 1]), float(grid[index, 2]), float(grid[index, 3])))
+    if not candidates:
+        raise SizerError("no gate termination on the grid fits its capacitance into the end section")
+    # Within the reflection goal, the least shunt loading keeps most of the current-reuse
+    # termination's noise benefit (a shunt of 0 means none), then the least current.
+    goal = _termination_goal(target)
+    meeting = [candidate for candidate in candidates if candidate[0] <= goal]
+    if meeting:
+        best = min(meeting, key=lambda c: (-(math.inf if c[6] == 0 else c[6]), c[1], c[2:]))
+    else:
+        best = min(candidates)
+    return {"termination_fingers": best[2], "termination_ratio": best[3], "rf": best[4], "c_termination": best[5],
+            "r_shunt": best[6]}
+
+
+def _suggest(trial):
+    parameters = {}
+    for name, (low, high, kind) in SPACE.items():
+        if kind in ("int", "even"):
+            parameters[name] = trial.suggest_int(name, low, high, step=2 if kind == "even" else 1)
+        else:
+            parameters[name] = trial.suggest_float(name, low, high, log=kind == "log")
+    return parameters
+
+
+@dataclass
+class Outcome:
+    design: Design
+    predictions: dict
+    judged: list
+    supply: float
+    trials: int
+    seed: int
+    seconds: float
+    deck: Path = None
+
+    @property
+    def met(self):
+        return all(violation <= 0 for _, violation, _, _ in self.judged)
+
+    def misses(self):
+        return [replace(constraint, corner=corner).describe(value)
+                for constraint, violation, value, corner in self.judged if violation > 0]
+
+
+FAILED = 1e3  # violation given to every constraint of a design the model cannot bias
+
+
+def search(target, trials, seed, progress=None):
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    held = constraints(target)
+    start = time.perf_counter()
+    termination = size_termination(target)
+
+    def objective(trial):
+        design = design_from(_suggest(trial), termination)
+        try:
+            predictions = predict(design, target)
+        except ModelError as error:
+            for index, constraint in enumerate(held):
+                trial.set_constraint(f"{index:02d}_{constraint.name}", FAILED)
+            trial.set_user_attr("error", str(error))
+            return FAILED
+        judged = judge(predictions, held)
+        for index, (constraint, violation, _, _) in enumerate(judged):
+            trial.set_constraint(f"{index:02d}_{constraint.name}", _round(min(violation, FAILED)))
+        supply = supply_objective(predictions)
+        if progress:
+            progress(trial.number, supply, judged)
+        return _round(supply)
+
+    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=min(20, trials))
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study.enqueue_trial(START)
+    study.optimize(objective, n_trials=trials, n_jobs=1)
+
+    # BEST: the lowest supply among trials that meet everything, else the least total violation
+    finished = [trial for trial in study.trials if trial.value is not None]
+    feasible = [trial for trial in finished if all(v <= 0 for v in trial.constraints.values())]
+    if feasible:
+        best = min(feasible, key=lambda trial: (trial.value, trial.number))
+    else:
+        best = min(finished, key=lambda trial: (sum(max(v, 0) for v in trial.constraints.values()), trial.number))
+    design = design_from(best.params, termination)
+    try:
+        predictions = predict(design, target)
+    except ModelError as error:
+        raise SizerError(f"no trial could be biased at every corner; the last said: {error}") from None
+    return Outcome(design=design, predictions=predictions, judged=judge(predictions, held),
+                   supply=supply_objective(predictions), trials=trials, seed=seed,
+                   seconds=time.perf_counter() - start)
+
+
+# SIZING FILE
+def _rppd(resistance, widths):
+    for width in widths:
+        try:
+            return width, passives.rppd_length(resistance, width)
+        except passives.BelowMinimumError:
+            continue
+    raise SizerError(f"no rppd of width {', '.join(f'{w * 1e6:g} um' for w in widths)} gives {resistance:.4g} ohm")
+
+
+def _figures(prediction):
+    return {name: round(float(value), 4) for name, value in prediction.figures.items()}
+
+
+def sizing(outcome, target_path, target):
+    """The sizing file's content: drawn values for the cells, the choice itself and the prediction."""
+    design = outcome.design
+    tt = outcome.predictions[typical(target).name]
+    state, sections = tt.state, tt.sections
+    r1_w, r1_l = _rppd(design.r1, R1_WIDTHS)
+    rg_w, rg_l = _rppd(design.rg, RG_WIDTHS)
+    rb_w, rb_l = _rppd(design.rb, (RB_WIDTH,))
+    cc_side = passives.cmim_side(design.cc)
+    first_w = round(design.first_width, 12)
+    second_w = round(design.second_width, 12)
+
+    # A spiral sized to zero keeps 1 milliohm, because ngspice turns a zero resistor into
+    # 1e-12 ohm and the operating point then drifts.
+    def spiral_resistance(inductance):
+        return max(round(design.spiral(inductance).resistance, 6), model.SHORT)
+
+    return {
+        "generator": f"{GENERATOR}: Optuna TPE, seed {outcome.seed}, {outcome.trials} trials, "
+                     f"target {target_path}; `make sizing` rewrites this file, do not edit",
+        "seed": outcome.seed,
+        "trials": outcome.trials,
+        "target": str(target_path),
+        "gain_cell": {
+            "m1_w": first_w, "m1_l": model.LENGTH, "m1_ng": design.first_fingers,
+            "m2_w": first_w, "m2_l": model.LENGTH, "m2_ng": design.first_fingers,
+            "m3_w": second_w, "m3_l": model.LENGTH, "m3_ng": design.second_fingers,
+            "m4_w": second_w, "m4_l": model.LENGTH, "m4_ng": design.second_fingers,
+            "r1_w": r1_w, "r1_l": r1_l,
+            "rb_w": rb_w, "rb_l": rb_l,
+            "rg_w": rg_w, "rg_l": rg_l,
+            "cc_w": cc_side, "cc_l": cc_side,
+        },
+        "spirals": {
+            "ld1": design.ld1, "lg": design.lg, "ld2": design.ld2,
+            "ld1_r": spiral_resistance(design.ld1), "lg_r": spiral_resistance(design.lg),
+            "ld2_r": spiral_resistance(design.ld2),
+            "l_gate": _round(sections.l_gate), "l_gate_r": spiral_resistance(_round(sections.l_gate)),
+            "l_drain": _round(sections.l_drain), "l_drain_r": spiral_resistance(_round(sections.l_drain)),
+            "q": design.q, "q_frequency": design.q_frequency,
+        },
+        "bias": {
+            "vdd": target.vdd,
+            "i_first": _round(state.i_first), "i_second": _round(state.i_second),
+            "v_cascode1": _round(state.v_cascode1), "v_cascode2": _round(state.v_cascode2),
+            "v_drain_line": _round(state.v_line), "v_gate_line": _round(state.v_gate_line),
+            "v_b3": _round(state.v_b3), "v_filtered": _round(state.v_filtered),
+        },
+        "lines": {
+            "sections": design.sections,
+            "n_opt": _round(model.beyer_optimum(design, state, sections, target.band.high)),
+            "c_gate": _round(sections.c_gate), "c_drain": _round(sections.c_drain),
+            "pad_gate": _round(sections.pad_gate), "pad_drain": _round(sections.pad_drain),
+            "rd": design.z0_drain,
+        },
+        "design": {field.name: getattr(design, field.name) for field in fields(design)},
+        "predicted": {name: _figures(prediction) for name, prediction in outcome.predictions.items()},
+    }
+
+
+def typical(target):
+    """The corner at which the sizing's bias values are given: tt at 27 C if the target has it, else the first."""
+    for corner in target.corners:
+        if corner.process == "tt" and corner.temp == 27:
+            return corner
+    return target.corners[0]
+
+
+def write(data, path):
+    text = json.dumps(data, indent=2) + "\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+DECK_FOLDER = Path("build/sizer")
+
+
+def run(target_path, output, trials, seed, progress=None, deck_folder=DECK_FOLDER):
+    """Search, write the sizing, and write the linear equivalent at the typical corner as an ngspice deck."""
+    from . import equivalent
+
+    target = targets.load(target_path)
+    outcome = search(target, trials, seed, progress)
+    if not outcome.met:
+        raise Unmet(outcome)
+    write(sizing(outcome, target_path, target), output)
+    corner = typical(target)
+    prediction = outcome.predictions[corner.name]
+    outcome.deck = equivalent.write_deck(outcome.design, prediction.state, prediction.sections, _fixture(target),
+                                         Path(deck_folder) / f"splitter_{corner.name}.sp", target.band.frequencies)
+    return outcome
+
+
+class Unmet(SizerError):
+    def __init__(self, outcome):
+        self.outcome = outcome
+        super().__init__(f"no trial of {outcome.trials} meets the target; the best misses "
+                         f"{len(outcome.misses())} constraints")

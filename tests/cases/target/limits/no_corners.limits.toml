@@ -1,0 +1,10 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[spec]]
+name = "s21"
+figure = "sp.s21_min_db"
+min = 3
+unit = "dB"
+about = "lowest |S21| from 1 to 8 GHz"
+cell = "splitter_core"

@@ -1,0 +1,31 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.2
+temp = -40
+
+[[spec]]
+name = "s21"
+figure = "sp.s21_min_db"
+min = 3
+unit = "dB"
+about = "lowest |S21| from 1 to 8 GHz"
+cell = "splitter_core"
+
+[[spec]]
+name = "s11"
+figure = "sp.s11_max_db"
+max = -10
+unit = "dB"
+about = "highest |S11| from 1 to 8 GHz"
+corners = ["tt"]
+cell = "splitter_core"

@@ -1,0 +1,270 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from kunline import model, sizer, target
+from kunline.sizer import Constraint, SizerError
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "sizer"
+TARGET_CASES = ROOT / "tests" / "cases" / "target"
+DESIGN_TARGET = ROOT / "design" / "target.toml"
+
+TERMINATION = {"termination_fingers": 15, "termination_ratio": 1.5, "rf": 200.0, "c_termination": 5e-12,
+               "r_shunt": 100.0}
+
+# Binding rows of the design target with their margins applied: (name, figure, limit, sense, scale)
+ROW_CONSTRAINTS = [
+    ("s21", "s21_min_db", 4.0, "min", 0.5),
+    ("s31", "s31_min_db", 4.0, "min", 0.5),
+    ("s11", "s11_max_db", -12.0, "max", 0.5),
+    ("s22", "s22_max_db", -12.0, "max", 0.5),
+    ("s33", "s33_max_db", -12.0, "max", 0.5),
+    ("s23", "s23_max_db", -23.0, "max", 0.5),
+    ("magnitude_imbalance", "imbalance_db", 0.45, "max", 0.5),
+    ("phase_imbalance", "imbalance_deg", 4.5, "max", 1.0),
+    ("supply_current", "idd_ma", 36.0, "max", 1.0),
+]
+DESIGN_CONSTRAINTS = [
+    ("headroom", "headroom_min_v", 0.05, "min"),
+    ("termination_capacitance", "termination_c_ratio", 1.0, "max"),
+    ("supply_impedance", "zvdd_max_ohm", 5.0, "max"),
+    ("gate_loop", "loop_margin_ohm", 0.0, "min"),
+    ("output_resistance", "rout_min_ohm", 0.0, "min"),
+    ("cutoff", "cutoff_ratio", 2.0, "min"),
+]
+STEP = 1e-6
+
+
+def prediction(corner, **figures):
+    return model.Prediction(corner=corner, figures=figures)
+
+
+@pytest.fixture(scope="module")
+def design_target():
+    return target.load(DESIGN_TARGET)
+
+
+@pytest.fixture(scope="module")
+def held(design_target):
+    return {constraint.name: constraint for constraint in sizer.constraints(design_target)}
+
+
+# CONSTRAINT
+@pytest.mark.parametrize("sense, inside, past", [("min", 3.0 + STEP, 3.0 - STEP), ("max", 3.0 - STEP, 3.0 + STEP)])
+def test_violation_at_the_limit(sense, inside, past):
+    constraint = Constraint("row", "figure", 3.0, sense, 0.5)
+    assert constraint.violation(inside) == pytest.approx(-STEP / 0.5)
+    assert constraint.violation(past) == pytest.approx(STEP / 0.5)
+    assert constraint.violation(3.0) == 0
+
+
+@pytest.mark.parametrize("sense", ["min", "max"])
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, -math.inf])
+def test_violation_of_a_missing_value(sense, value):
+    assert Constraint("row", "figure", 3.0, sense, 0.5).violation(value) == math.inf
+
+
+@pytest.mark.parametrize("sense, scale", [("minimum", 0.5), ("min", -0.5)])
+def test_garbled_constraint_fails(sense, scale):
+    with pytest.raises(SizerError):
+        Constraint("row", "figure", 3.0, sense, scale).violation(2.0)
+
+
+def test_describe():
+    assert (Constraint("s21", "s21_min_db", 31.0, "min", 0.5, "ss_hot").describe(6.25)
+            == "s21 at ss_hot: s21_min_db = 6.25, must be at least 31")
+    assert (Constraint("s11", "s11_max_db", -12.0, "max", 0.5).describe(-11.5)
+            == "s11: s11_max_db = -11.5, must be at most -12")
+
+
+def test_describe_missing_value():
+    assert "must be at least 31" in Constraint("s21", "s21_min_db", 31.0, "min", 0.5).describe(None)
+
+
+# CONSTRAINTS OF THE DESIGN TARGET
+def test_constraints_of_the_design_target(design_target):
+    result = sizer.constraints(design_target)
+    assert len(result) == len(ROW_CONSTRAINTS) + len(DESIGN_CONSTRAINTS)
+    for constraint, (name, figure, limit, sense, scale) in zip(result, ROW_CONSTRAINTS):
+        assert (constraint.name, constraint.figure, constraint.sense, constraint.scale) == (name, figure, sense, scale)
+        assert constraint.limit == pytest.approx(limit, abs=1e-12), name
+    for constraint, (name, figure, limit, sense) in zip(result[len(ROW_CONSTRAINTS):], DESIGN_CONSTRAINTS):
+        assert (constraint.name, constraint.figure, constraint.limit, constraint.sense) == (name, figure, limit, sense)
+    assert all(constraint.corner == "" for constraint in result)
+
+
+@pytest.mark.parametrize("name, figure, limit, sense", DESIGN_CONSTRAINTS)
+def test_design_constraint_at_its_limit(held, name, figure, limit, sense):
+    constraint = held[name]
+    past = limit - STEP if sense == "min" else limit + STEP
+    inside = limit + STEP if sense == "min" else limit - STEP
+    assert constraint.violation(past) > 0
+    assert constraint.violation(inside) <= 0
+
+
+@pytest.mark.parametrize("name, figure, limit, sense, scale", ROW_CONSTRAINTS)
+def test_row_constraint_at_its_limit(held, name, figure, limit, sense, scale):
+    constraint = held[name]
+    past = limit - STEP if sense == "min" else limit + STEP
+    inside = limit + STEP if sense == "min" else limit - STEP
+    assert constraint.violation(past) > 0
+    assert constraint.violation(inside) <= 0
+
+
+def test_row_held_only_at_its_own_corners():
+    small = target.load(TARGET_CASES / "small.toml")
+    assert small.row("s11").corners == ("tt",)
+    s11 = [constraint for constraint in sizer.constraints(small) if constraint.name == "s11"]
+    predictions = {"tt": prediction("tt", s11_max_db=-20.0), "ss_cold": prediction("ss_cold", s11_max_db=-5.0)}
+    assert sizer.judge(predictions, s11)[0][1] <= 0
+
+
+# JUDGE
+@pytest.mark.parametrize("sense, values, worst", [
+    ("min", {"tt": 5.0, "ss_hot": 3.0}, "ss_hot"),
+    ("min", {"ss_hot": 3.0, "tt": 5.0}, "ss_hot"),
+    ("max", {"tt": 5.0, "ss_hot": 3.0}, "tt"),
+    ("max", {"ss_hot": 3.0, "tt": 5.0}, "tt"),
+])
+def test_judge_picks_the_worst_corner(sense, values, worst):
+    constraint = Constraint("row", "figure", 4.0, sense, 0.5)
+    predictions = {corner: prediction(corner, figure=value) for corner, value in values.items()}
+    [(judged, violation, value, corner)] = sizer.judge(predictions, [constraint])
+    assert judged is constraint
+    assert (value, corner) == (values[worst], worst)
+    assert violation == pytest.approx(constraint.violation(values[worst]))
+    assert violation > 0
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_judge_missing_value_is_the_worst(order):
+    constraint = Constraint("row", "figure", 4.0, "min", 0.5)
+    values = {"tt": 100.0, "ff_hot": math.nan}
+    predictions = {corner: prediction(corner, figure=values[corner]) for corner in order}
+    [(_, violation, _, corner)] = sizer.judge(predictions, [constraint])
+    assert (violation, corner) == (math.inf, "ff_hot")
+
+
+def test_judge_keeps_the_order_of_the_constraints():
+    held = [Constraint("b", "second", 1.0, "max", 1.0), Constraint("a", "first", 1.0, "min", 1.0)]
+    predictions = {"tt": prediction("tt", first=3.0, second=0.0)}
+    assert [(row.name, violation) for row, violation, _, _ in sizer.judge(predictions, held)] == [("b", -1.0),
+                                                                                                  ("a", -2.0)]
+
+
+def test_judge_figure_the_model_does_not_give():
+    constraint = Constraint("row", "figure", 4.0, "min", 0.5)
+    predictions = {"tt": prediction("tt", figure=5.0), "ss_hot": prediction("ss_hot", other=5.0)}
+    with pytest.raises(SizerError, match="figure"):
+        sizer.judge(predictions, [constraint])
+
+
+def test_judge_without_corners():
+    with pytest.raises(SizerError):
+        sizer.judge({}, [Constraint("row", "figure", 4.0, "min", 0.5)])
+
+
+@pytest.mark.parametrize("values", [(22.0, 31.5), (31.5, 22.0)])
+def test_supply_objective_picks_the_largest(values):
+    predictions = {f"corner{index}": prediction(f"corner{index}", idd_ma=value) for index, value in enumerate(values)}
+    assert sizer.supply_objective(predictions) == 31.5
+
+
+@pytest.mark.parametrize("values", [(math.nan, 22.0), (22.0, math.nan)])
+def test_supply_objective_of_a_missing_current(values):
+    predictions = {f"corner{index}": prediction(f"corner{index}", idd_ma=value) for index, value in enumerate(values)}
+    try:
+        result = sizer.supply_objective(predictions)
+    except SizerError:
+        return
+    assert not math.isfinite(result)
+
+
+def test_supply_objective_without_the_current():
+    assert sizer.supply_objective({"tt": prediction("tt", s21_min_db=5.0)}) == math.inf
+
+
+# START DESIGN
+def test_start_is_inside_the_search_space():
+    assert set(sizer.START) == set(sizer.SPACE)
+    for name, (low, high, kind) in sizer.SPACE.items():
+        assert low <= sizer.START[name] <= high, name
+        if kind in ("int", "even"):
+            assert isinstance(sizer.START[name], int), name
+        if kind == "even":
+            assert sizer.START[name] % 2 == 0, name
+
+
+def test_every_held_figure_is_predicted(design_target):
+    design = sizer.design_from(sizer.START, TERMINATION)
+    predictions = sizer.predict(design, design_target)
+    assert list(predictions) == [corner.name for corner in design_target.corners]
+    judged = sizer.judge(predictions, sizer.constraints(design_target))
+    assert all(math.isfinite(violation) for _, violation, _, _ in judged)
+
+
+# COMMAND LINE
+def kunline_size(*arguments):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "kunline.cli", "size", *map(str, arguments)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=600)
+
+
+@pytest.mark.parametrize("target_path, trials, reason", [
+    (CASES / "missing.toml", 2, "does not exist"),
+    (TARGET_CASES / "garbled.toml", 2, "is not valid TOML"),
+    (TARGET_CASES / "unknown_top.toml", 2, "unknown key 'seed'"),
+    (TARGET_CASES / "corner_nokit.toml", 2, "corner nokit (nokit at 27 C) has no gm/ID table"),
+    (DESIGN_TARGET, 0, "--trials must be at least 1"),
+])
+def test_command_line_refuses(tmp_path, target_path, trials, reason):
+    output = tmp_path / "sizing.json"
+    result = kunline_size("--target", target_path, "-o", output, "--trials", trials)
+    assert result.returncode == 2, result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("kunline: "), result.stderr
+    assert reason in lines[0]
+    assert result.stdout == ""
+    assert not output.exists()
+
+
+def test_command_line_output_folder_missing(tmp_path):
+    output = tmp_path / "absent" / "sizing.json"
+    result = kunline_size("--target", DESIGN_TARGET, "-o", output, "--trials", 2)
+    assert result.returncode == 2, result.stderr
+    assert re.fullmatch(r"kunline: .*does not exist\n", result.stderr)
+    assert not output.parent.exists()
+
+
+def test_unreachable_fixture_follows_the_limits_file():
+    fixture = (CASES / "unreachable.limits.toml").read_text().splitlines()
+    limits = (ROOT / "signoff" / "splitter.limits.toml").read_text().splitlines()
+    changed = [(old, new) for old, new in zip(limits, fixture) if old != new]
+    assert len(fixture) == len(limits) and len(changed) == 1
+    assert target.load(CASES / "unreachable.toml").bound("s21") == 31.0
+
+
+MISS = re.compile(r"  (\w+) at (\w+): (\w+) = (\S+), must be at (least|most) (\S+)")
+
+
+def test_command_line_target_not_met(tmp_path):
+    output = tmp_path / "sizing.json"
+    result = kunline_size("--target", CASES / "unreachable.toml", "-o", output, "--trials", 2, "--seed", 1)
+    assert result.returncode == 1, result.stderr
+    assert result.stdout == ""
+    first, *misses = result.stderr.splitlines()
+    assert re.fullmatch(r"kunline: no trial of 2 meets the target; the best misses (\d+) constraints", first)
+    assert int(first.split("misses ")[1].split()[0]) == len(misses) >= 1
+    parsed = [MISS.fullmatch(line) for line in misses]
+    assert all(parsed), misses
+    s21 = [match for match in parsed if match.group(1) == "s21"]
+    assert len(s21) == 1
+    assert s21[0].group(3, 5, 6) == ("s21_min_db", "least", "31")
+    assert float(s21[0].group(4)) < 31
+    assert not output.exists()

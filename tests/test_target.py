@@ -1,0 +1,181 @@
+import re
+
+import numpy as np
+import pytest
+
+from kunline import target
+from kunline.target import TargetError
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "target"
+LIMITS = ROOT / "signoff" / "splitter.limits.toml"
+
+SPECIFICATION_CORNERS = (("tt", "tt", 27), ("ss_cold", "ss", -40), ("ss_hot", "ss", 125),
+                         ("ff_cold", "ff", -40), ("ff_hot", "ff", 125))
+SPECIFICATION_ROWS = ("s21", "s31", "s11", "s22", "s33", "s23", "magnitude_imbalance", "phase_imbalance",
+                      "supply_current")
+
+
+def edited(tmp_path, key, value):
+    """The good case with one value replaced, its limits path made absolute."""
+    text = (CASES / "good.toml").read_text().replace('"../../../signoff/splitter.limits.toml"', f'"{LIMITS}"')
+    text, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, flags=re.M)
+    assert count == 1, key
+    path = tmp_path / "target.toml"
+    path.write_text(text)
+    return path
+
+
+# DESIGN TARGET
+def test_design_target_loads_the_specification():
+    result = target.load()
+    assert result.cell == "splitter_core"
+    assert result.limits_path.resolve() == LIMITS.resolve()
+    assert [(corner.name, corner.process, corner.temp) for corner in result.corners] == list(SPECIFICATION_CORNERS)
+    assert all(corner.vdd == 1.2 for corner in result.corners)
+    assert tuple(row.name for row in result.rows) == SPECIFICATION_ROWS
+    assert result.vdd == 1.2
+    assert result.constraints.zvdd_max == 5.0
+    assert result.constraints.imbalance_sigmas == 3.5
+    assert result.fixture.needle_inductance == 1e-9
+
+
+def test_design_target_rows():
+    result = target.load()
+    s21 = result.row("s21")
+    assert (s21.figure, s21.bench, s21.name_in_bench) == ("sp.s21_min_db", "sp", "s21_min_db")
+    assert (s21.minimum, s21.maximum, s21.unit, s21.samples) == (3, None, "dB", None)
+    assert s21.corners == tuple(name for name, _, _ in SPECIFICATION_CORNERS)
+    imbalance = result.row("phase_imbalance")
+    assert (imbalance.maximum, imbalance.unit, imbalance.samples) == (5, "deg", 40)
+    assert result.bound("s21") == 4.0
+    assert result.bound("s23") == -23.0
+    assert result.bound("supply_current") == 36.0
+
+
+def test_band_frequencies():
+    band = target.load().band
+    frequencies = band.frequencies
+    assert len(frequencies) == 141
+    assert frequencies[0] == 1e9 and frequencies[-1] == 8e9
+    assert np.allclose(np.diff(frequencies), 50e6, rtol=1e-9, atol=0)
+
+
+def test_small_limits_file():
+    result = target.load(CASES / "small.toml")
+    assert [corner.name for corner in result.corners] == ["tt", "ss_cold"]
+    assert result.row("s21").corners == ("tt", "ss_cold")
+    assert result.row("s11").corners == ("tt",)
+
+
+def test_bound_of_minimum_and_maximum_rows():
+    result = target.load(CASES / "small.toml")
+    assert result.bound("s21") == 3 + 1.0
+    assert result.bound("s11") == -10 - 2.0
+    assert result.row("s21").bound(0) == 3
+    assert result.row("s11").bound(0) == -10
+
+
+def test_unknown_row_name_fails():
+    with pytest.raises(TargetError, match="no binding row 'noise_figure'"):
+        target.load().row("noise_figure")
+
+
+# ERRORS
+@pytest.mark.parametrize("case, message", [
+    ("garbled", "is not valid TOML"),
+    ("unknown_top", "unknown key 'seed'"),
+    ("unknown_nested", r"\[fixture\]: unknown key 'probe_capacitance'"),
+    ("missing_key", r"\[band\]: missing key 'step'"),
+    ("missing_section", "missing key 'constraints'"),
+    ("missing_limits", "missing key 'limits'"),
+    ("wrong_type", "supply.vdd must be a number, not text"),
+    ("wrong_type_table", r"\[supply\] must be a table"),
+    ("wrong_type_bool", "fixture.dc_block must be a number, not true or false"),
+    ("wrong_type_limits", "limits must be text"),
+    ("nonfinite", "band.high must be finite"),
+    ("negative", "fixture.needle_resistance must be zero or positive, not -0.1"),
+    ("low_above_high", "band.low .* must be below band.high"),
+    ("low_zero", "band.low must be positive, not 0.0"),
+    ("step_remainder", "band.step .* does not divide the band"),
+    ("margin_unknown", "margin.s44 names no row in limits file"),
+    ("margin_stretch", "margin.noise_figure names a stretch row in limits file"),
+    ("margin_missing", r"\[margin\] has no entry for the binding row 's23'"),
+    ("limits_missing", "limits file .*none.limits.toml does not exist"),
+    ("limits_garbled", "limits file .*garbled.limits.toml is not valid TOML"),
+    ("limits_no_corners", "has no corners"),
+    ("limits_wrong_kit", "names kit 'nokit', not ihp-sg13g2"),
+    ("corner_nokit", r"corner nokit \(nokit at 27 C\) has no gm/ID table"),
+    ("corner_temperature", r"corner tt_hot \(tt at 125 C\) has no gm/ID table"),
+    ("corner_twice", "corner tt is given twice"),
+    ("row_both_bounds", "row s21 must give exactly one of min and max"),
+    ("row_figure", "figure 'sp_s21_min_db' is not of the form bench.name"),
+    ("row_corner", "corner 'ss_cold' is not a corner of the limits file"),
+    ("no_rows", "holds no binding row for cell gain_cell"),
+    ("no_binding_rows", "holds no binding row for cell splitter_core"),
+])
+def test_error_cases(case, message):
+    with pytest.raises(TargetError, match=message) as caught:
+        target.load(CASES / f"{case}.toml")
+    assert "\n" not in str(caught.value)
+    assert str(CASES / f"{case}.toml") in str(caught.value) or ".limits.toml" in str(caught.value)
+
+
+def test_missing_target_file_fails(tmp_path):
+    with pytest.raises(TargetError, match="target file .* does not exist"):
+        target.load(tmp_path / "none.toml")
+
+
+def test_folder_as_target_fails(tmp_path):
+    with pytest.raises(TargetError, match="cannot be read"):
+        target.load(tmp_path)
+
+
+def test_binary_target_fails(tmp_path):
+    path = tmp_path / "target.toml"
+    path.write_bytes(b"\xff\xfe limits = 1")
+    with pytest.raises(TargetError, match="not valid TOML"):
+        target.load(path)
+
+
+def test_error_is_a_value_error():
+    assert issubclass(TargetError, ValueError)
+
+
+# LIMITS OF EACH VALUE
+@pytest.mark.parametrize("key, passing, failing, message", [
+    ("s23", "0", "-0.001", "margin.s23 must be zero or positive"),
+    ("low", "50e6", "0", "band.low must be positive"),
+    ("low", "7.95e9", "8e9", "must be below band.high"),
+    ("high", "1.05e9", "1e9", "must be below band.high"),
+    ("step", "7e9", "7.0001e9", "does not divide the band"),
+    ("step", "50e6", "50.005e6", "does not divide the band"),
+    ("step", "700e3", "0", "band.step must be positive"),
+    ("step", "700e3", repr(7e9 / 10001), "gives 10002 points, more than 10001"),
+    ("vdd", "0.001", "0", "supply.vdd must be positive"),
+    ("port_resistance", "0.001", "0", "fixture.port_resistance must be positive"),
+    ("dc_block", "1e-15", "0", "fixture.dc_block must be positive"),
+    ("needle_inductance", "0", "-1e-15", "fixture.needle_inductance must be zero or positive"),
+    ("needle_resistance", "0", "-0.001", "fixture.needle_resistance must be zero or positive"),
+    ("zvdd_max", "0.001", "0", "constraints.zvdd_max must be positive"),
+    ("cutoff_ratio", "1.001", "1", "constraints.cutoff_ratio must be more than 1"),
+    ("headroom_min", "0", "-0.001", "constraints.headroom_min must be zero or positive"),
+    ("loop_margin_min", "0", "-0.001", "constraints.loop_margin_min must be zero or positive"),
+    ("imbalance_sigmas", "0.001", "0", "constraints.imbalance_sigmas must be positive"),
+])
+def test_value_just_inside_and_just_past(tmp_path, key, passing, failing, message):
+    target.load(edited(tmp_path, key, passing))
+    with pytest.raises(TargetError, match=message):
+        target.load(edited(tmp_path, key, failing))
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_non_finite_margin_fails(tmp_path, value):
+    with pytest.raises(TargetError, match="margin.s21 must be finite"):
+        target.load(edited(tmp_path, "s21", value))
+
+
+def test_single_step_band(tmp_path):
+    path = edited(tmp_path, "step", "7e9")
+    assert list(target.load(path).band.frequencies) == [1e9, 8e9]

@@ -9,9 +9,11 @@ On a fresh machine, each of these does all its own set-up (a virtual environment
 | Command | What it does |
 |---|---|
 | `make` | builds the proof design from the embedded sizing (`design/sizing.json`): the xschem netlists, the layouts in `build/gds`, and a short summary |
-| `make test` | `make`, then pytest, then the whole sign-off run `signoff run signoff/splitter.toml` |
+| `make test` | `make`, then pytest, then a rerun of the sizer that must reproduce `design/sizing.json`, then the whole sign-off run `signoff run signoff/splitter.toml` |
 
 `.ci/run` checks the machine's tools, runs both and prints the open items of `signoff/pending`.
+
+The sizing is committed. `make sizing` reruns the sizer (`kunline size --target design/target.toml`, a fixed seed and trial count) and rewrites `design/sizing.json`. Run it when the target, the model or the gm/ID tables change. `kunline size --target FILE -o FILE [--trials N] [--seed S]` sizes for any target file of the same form.
 
 ## Tools the project needs
 
@@ -26,7 +28,8 @@ These must be on the machine, and `.ci/run` stops with a message naming any that
 | `signoff/splitter.limits.toml` | the specification, a locked copy that is never edited |
 | `signoff/splitter.toml` | the sign-off configuration: cells, testbenches and the project's own rows |
 | `signoff/pending` | open items, one a line, each with its reason |
-| `design/sizing.json` | device sizes, spiral values and bench bias |
+| `design/target.toml` | the sizer's target: band, supply, bench fixture, the margin held on each row, and the design constraints |
+| `design/sizing.json` | written by the sizer: device sizes, spiral values, bench bias and the predicted figures at every corner |
 | `xschem/` | cell schematics, symbols and testbenches |
 | `layout/` | KLayout Python that draws each cell with the kit's PCells |
 | `kunline/` | the Python package and the `kunline` command |
