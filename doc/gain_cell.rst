@@ -14,7 +14,7 @@ feed the drain-line taps through Ld2.
 
 Spirals are not part of the cell. Both ends of Ld1, the damping-resistor end of
 each Lg and the M4 drain end of each Ld2 are ports, and the testbenches place
-the lumped models (series L and R with Q = 10 at 5 GHz) outside the cell. The
+the lumped models (series L and R, Q = 10 at 5 GHz) outside the cell. The
 far end of each Lg is the cascode bias vc2, which belongs to the bias generator,
 so it is not a port of the cell.
 
@@ -46,20 +46,56 @@ Ports
 Sizing
 ======
 
-The values in ``design/sizing.json`` are taken from the budgets of the
-architecture notes until the sizer exists and writes that file. Every transistor is 64 µm wide in 16
-fingers of 4 µm at 0.13 µm, which gives about 19 mS at 2.2 mA. R1 is about
-120 Ω, so the first stage sits near 0.94 V and gm1·R1 is about 2.3. The
-coupling capacitors are 23 µm square (about 0.8 pF), the bias resistors about
-5 kΩ and the damping resistors about 100 Ω. The bench uses Ld1 = 2 nH,
-Lg = 0.3 nH and Ld2 = 0.3 nH.
+``kunline size`` writes the drawn values of the cell, its spirals and its bias
+into ``design/sizing.json`` (design note Sizer), and the netlists, the layout and
+both testbenches take every value from that file. The committed file (600
+trials, seed 1) holds:
 
-Lg was first set to 0.8 nH. At ss_cold the extracted cell then showed a
-negative real part of its output impedance from about 4.5 to 10 GHz, down to
-−8.8 Ω. With 0.5 nH the lowest value was 0.1 Ω and with 0.3 nH it was
-11 Ω, so 0.3 nH was kept. Ld1 was raised from 1.2 to 2 nH, which added about
-3 mS at 8 GHz at every corner. These scans ran on the extracted netlist that
-``signoff`` wrote, with only the bench spirals changed.
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Drawn
+     - Value
+   * - M1, M2
+     - sg13_lv_nmos, 88 µm in 22 fingers of 4 µm, 0.13 µm
+     - 2.293 mA at tt
+   * - M3, M4 (each side)
+     - sg13_lv_nmos, 64 µm in 16 fingers of 4 µm, 0.13 µm
+     - 2.085 mA at tt
+   * - R1
+     - rppd, 6 µm by 2.54 µm
+     - 121.5 Ω
+   * - RBA, RBB
+     - rppd, 0.5 µm by 9.57 µm
+     - 5 kΩ
+   * - RGA, RGB
+     - rppd, 4 µm by 1.165 µm
+     - 93.05 Ω
+   * - CA, CB
+     - cap_cmim, 15.59 µm square
+     - 0.37 pF
+   * - Ld1
+     - bench model
+     - 2.80 nH, 8.78 Ω
+   * - Lg (each side)
+     - bench model
+     - 0.41 nH, 1.28 Ω
+   * - Ld2 (each side)
+     - bench model
+     - 0.92 nH, 2.89 Ω
+
+The bias at tt places the cascode gates at vc1 = 1.015 V and vc2 = 1.092 V and
+the drain line at 0.9036 V. Every spiral has Q = 10 at 5 GHz, and the sizer
+writes its series resistance into the file (``spirals.ld1_r``, ``spirals.lg_r``,
+``spirals.ld2_r``), so the benches and the sizer's model use the same loss.
+
+The hand-set cell that came before the sizer (64 µm devices, 0.8 pF coupling)
+showed why Lg must stay small. On its extracted netlist an Lg of 0.8 nH gave a
+negative real part of the output impedance at ss_cold from about 4.5 to 10 GHz,
+down to −8.8 Ω, and 0.3 nH was kept. Raising its Ld1 from 1.2 to 2 nH added about
+3 mS at 8 GHz at every corner. The sizer's model and its gate-loop and
+output-resistance constraints now weigh both effects.
 
 Layout
 ======
@@ -67,16 +103,46 @@ Layout
 .. image:: gain_cell_layout.png
    :width: 90 %
 
-``layout/gain_cell.py`` draws the cell with the kit's PCells (nmos, rppd, cmim)
-and mirrors every A-side shape about the gate-line axis (x = 0) to make the B
-side. The first stage (M1 below M2, R1 above) sits on the axis. Each cascode
+``layout/gain_cell.py`` draws the cell from the sizing with the kit's PCells
+(nmos, rppd, cmim) and mirrors every A-side shape about the gate-line axis
+(x = 0) to make the B side. ``-rd sizing=PATH`` draws another sizing file in
+place of ``design/sizing.json``. The first stage (M1 below M2, R1 above) sits on
+the axis. Each second stage is a column beside it, with M3 below M4 and RG above
+M4, and RB runs up the outer edge from the M3 gate to the vb3 bar. Each cascode
 is stacked with the lower device's Metal2 drain plate reaching up to the upper
-device's source bar. The coupling capacitors sit above the devices, and their
-top plates meet on TopMetal1 over the axis, where a via stack brings up the M2
-drain. A substrate tie runs along the bottom edge, within 12 µm of every NMOS.
-The cell is 51.2 µm by 43.2 µm (2210 µm² by the sign-off's LVS figure).
-``make pictures`` writes the image above from the built GDS with
+device's source bar. The vb3 bar crosses the cell on Metal2 above the
+transistors, and the coupling capacitors sit above it. Their top plates meet on
+TopMetal1 over the axis, where a via stack brings up the M2 drain, and each M3
+gate reaches the bottom plate of its capacitor through a stack beside its column
+up to Metal5. A substrate tie runs along the bottom edge. The sized cell is
+38.50 µm by 35.93 µm by the ``make`` summary (1383 µm² by the sign-off's LVS
+figure). ``make pictures`` writes the image above from the built GDS with
 ``layout/render.py``.
+
+The floor plan follows the sizing over the sizer's ranges:
+
+- The side columns move out when R1 is wider than M1, and widen when RG is wider
+  than M3.
+- The capacitors sit above the tallest device and above the vb3 bar.
+- When RB is short, the vb3 bar rises above the drain plates.
+- When the M3 gate route lies outside a small capacitor, Metal5 runs sideways to
+  its bottom plate.
+- Device origins snap to the 5 nm grid, and each via array is snapped as a
+  whole, so every via keeps its exact size.
+
+The script stops with an error when a sizing cannot be drawn. This happens when
+a device overlaps another, when an NMOS reaches more than 12 µm from the
+substrate tie, when the first stage has an odd finger count, or when R1's width
+is not a multiple of 10 nm. The last two would break the mirror symmetry,
+because an odd finger count ends in a source on one side and a drain on the
+other, and R1 can be centred on the 5 nm grid only in steps of 10 nm.
+
+``tests/test_layout_range.py`` builds the four sizings at the corners of the
+transistor ranges and checks the mirror symmetry, every port label, the number
+of gates and the capacitor area, and that each bottom plate is reached from the
+M3 gate route below it. ``signoff run signoff/splitter.toml --only drc,lvs``
+passes on the committed sizing and on each of the six sizings in
+``tests/cases/sizings``.
 
 The mirror symmetry is checked by ``kunline/mirror.py``, which compares every
 mask layer of the flattened cell with its mirror image and pairs each label with
@@ -86,25 +152,38 @@ because the nmos PCell marks pins on some strips only.
 Extraction
 ==========
 
-Magic extracts every finger as its own instance. The extracted netlist of
-gain_cell holds 96 sg13_lv_nmos instances, 16 for each of the six devices,
-each 4 µm wide, together with 134 wiring capacitors (122 fF in all). The
-schematic holds one instance with ng = 16 for each device. The kit draws the
-channel-length error once for each instance, so a Monte Carlo of the extracted
-netlist averages that error over 16 fingers, while a schematic Monte Carlo draws
-it once for the whole device and is pessimistic. Wire resistance is not
-extracted, because the cell uses the default parasitics "c".
+Magic extracts every finger as its own instance. The extracted netlist of the
+sized gain_cell holds 108 sg13_lv_nmos instances, each 4 µm wide (22 for each
+of M1 and M2 and 16 for each of the four second-stage devices), together with
+130 wiring capacitors (125 fF in all). The schematic holds one instance with
+ng = 22 or 16 for each device. The kit draws the length and width errors once
+for each instance, so a Monte Carlo of the extracted netlist averages them over
+the fingers, while a schematic Monte Carlo draws them once for the whole device
+and is pessimistic. Wire resistance is not extracted, because the cell uses the
+default parasitics "c".
 
 Testbenches
 ===========
 
 Both testbenches are drawn in xschem (``xschem/tb_gain.sch``,
 ``xschem/tb_kick.sch``) and run by ``signoff`` on the extracted cell at every
-corner. The bias is ideal. The gate-line tap and vb3 come from diode-connected
-replicas of M1 and M3 fed by 2.5 mA each, and vc1 and vc2 are held at 1.1 V.
-Each drain tap is loaded by 25 Ω to 0.85 V, which stands for a doubly
-terminated 50 Ω line. The replica currents are constant over corners, so the
-hot corners lose gm that a constant-gm reference would restore.
+corner. The bias currents, the cascode and drain-line voltages and every spiral
+come from the sizing, at their tt values. The gate-line tap and vb3 come from
+replicas of M1 and M3 that are cascoded like the stages they copy. Mreplica1
+sits under Mreplica2, a copy of M2 with its gate on vc1, and Mreplica3 under
+Mreplica4, a copy of M4 with its gate on vc2. Each replica's gate is tied to the
+top of its stack, which ``bias.i_first`` or ``bias.i_second`` feeds, and the
+first reaches the gate-line tap through 10 kΩ. Each drain tap is loaded by 25 Ω
+to the drain-line voltage, which stands for a doubly terminated 50 Ω line. vdd1
+is held at the full 1.2 V, while the sizer hangs the first stage from the
+filtered supply (1.07 V at tt).
+
+The bias is ideal. The currents are the tt values at every corner, so the hot
+corners lose gm that the planned constant-gm reference would restore. The
+cascode gates are fixed as well, and at ff_hot they push the copies of M2 and M4
+out of saturation. An operating point of the sign-off gain decks gives
+VDS − VDSsat of −142 mV and −171 mV for these copies at ff_hot, against 67 mV
+and 28 mV at tt.
 
 .. list-table::
    :header-rows: 1
@@ -122,14 +201,14 @@ hot corners lose gm that a constant-gm reference would restore.
        current into each tap with the load's admittance taken out
    * - ring_ratio
      - half the peak-to-peak swing at the lg pins from 2.0 to 2.5 ns after a
-       1 mA, 10 ps pulse into both M4 gates, over the largest deviation in the
+       1 mA, 10 ps pulse into each of them, over the largest deviation in the
        first 0.5 ns
 
 Results
 =======
 
-These figures come from ``.ci/run`` on a clean clone of commit 3913bb7
-(``signoff run signoff/splitter.toml``, extracted gain_cell).
+These figures come from ``signoff run signoff/splitter.toml`` on the committed
+sizing (extracted gain_cell, 125 fF of wiring).
 
 .. list-table::
    :header-rows: 1
@@ -142,55 +221,66 @@ These figures come from ``.ci/run`` on a clean clone of commit 3913bb7
      - ff_hot
      - Row
    * - cell current (mA)
-     - 6.65
-     - 6.33
-     - 6.55
-     - 6.84
-     - 7.20
-     - at most 7.5 (stretch)
+     - 6.53
+     - 6.49
+     - 6.53
+     - 6.53
+     - 6.70
+     - at most 6.6 (stretch)
    * - gm at 1 GHz (mS)
-     - 34.0
-     - 36.0
-     - 24.7
-     - 40.9
-     - 29.4
-     - at least 30 (stretch)
+     - 34.7
+     - 38.8
+     - 26.0
+     - 40.1
+     - 28.1
+     - at least 32.1 (stretch)
    * - gm at 8 GHz (mS)
-     - 24.7
-     - 26.3
-     - 17.8
-     - 29.2
-     - 20.9
-     - at least 27 (stretch)
-   * - lowest real part of Zout (Ω)
+     - 30.4
+     - 34.3
+     - 22.5
+     - 34.8
+     - 23.9
+     - at least 25.8 (stretch)
+   * - lowest real part of Zout from 1 to 40 GHz (Ω)
+     - 24.2
+     - 17.5
+     - 23.7
      - 25.8
-     - 11.3
-     - 25.1
-     - 25.1
-     - 34.0
+     - 31.7
      - at least 0 (stretch)
    * - ring_ratio
-     - 5.4e-12
-     - 5.6e-12
-     - 5.7e-12
-     - 5.6e-12
-     - 6.0e-12
+     - 1.2e-11
+     - 1.4e-11
+     - 1.0e-11
+     - 1.7e-11
+     - 1.6e-11
      - at most 0.01 (binding)
 
-A and B agree to within 3e-11 dB and 6e-11° at every corner, as the mirrored
-layout should give without mismatch. The transconductance rows are missed at
-ss_hot and ff_hot at 1 GHz and at every corner but ff_cold at 8 GHz. They are
-stretch rows of the hand-set cell and are listed in ``signoff/pending`` for the
-sizer.
+A and B agree to within 1.4e-11 dB and 2.6e-11° at every corner, as the mirrored
+layout should give without mismatch (stretch rows of 0.1 dB and 1°).
+
+The current and transconductance rows are the sizer's budget for the cell. They
+are the sizing's tt prediction (6.46 mA, 33.7 mS at 1 GHz and 27.2 mS at
+8 GHz) widened by the model's stated tolerance against the gain bench, 2 % on
+current and 5 % on transconductance. The tt column meets them, and at 8 GHz it
+lies above the prediction because the model counts the coupling between signal
+nets as capacitance to ground (Sizer, Second simulations). The current is missed
+at ff_hot, and both transconductance rows at ss_hot and ff_hot, because the
+bench holds the tt currents at every corner. These misses are
+listed in ``signoff/pending`` until a bench is biased by the constant-gm
+reference of bias_gen.
 
 Hand calculation
 ================
 
 At low frequency the tap-to-output transconductance is about gm1·R1·gm3, less
-the coupling divider Cc/(Cc + Cin3) (about 0.88 with 0.8 pF against 0.11 pF)
+the coupling divider Cc/(Cc + Cin3) (about 0.77 with 0.37 pF against 0.11 pF)
 and the current gain of the two cascodes (about 0.95 each).
-``tests/test_gain_hand.py`` runs the schematic cell at tt in plain ngspice and
-reads:
+``tests/test_gain_hand.py`` runs the schematic cell at tt in plain ngspice. Its
+deck still biases the cell from diode-connected replicas of M1 and M3, not from
+the cascoded replicas of the benches, so M1 carries 2.00 mA and M3 1.87 mA,
+13 % and 11 % below the sizing's currents. Its spirals have no loss, and Ld2 is
+left out. A rerun of its deck on the committed sizing reads:
 
 .. list-table::
    :header-rows: 1
@@ -198,35 +288,56 @@ reads:
    * - Quantity
      - Value
    * - gm1 (operating point)
-     - 19.16 mS
+     - 20.14 mS
    * - R1 (drop over current)
-     - 119.8 Ω
+     - 121.5 Ω
    * - gm3 (operating point)
-     - 19.10 mS
+     - 17.18 mS
    * - gm1·R1·gm3
-     - 43.8 mS
-   * - with divider and cascodes (×0.79)
-     - 34.6 mS
+     - 42.0 mS
+   * - with divider and cascodes (0.77 × 0.95²)
+     - 29.2 mS
    * - simulated at 1 GHz
-     - 33.1 mS
+     - 28.4 mS
 
-The simulated value is 0.75 of gm1·R1·gm3 and lies 4 % below the fuller
+The simulated value is 0.68 of gm1·R1·gm3 and lies 3 % below the fuller
 estimate. The test requires the ratio to lie between 0.65 and 0.95, so a factor
-of two in any term fails it.
+of two in any term fails it. The sized cell's smaller coupling capacitor lowers
+the divider from about 0.88 in the hand-set cell to 0.77, which leaves the ratio
+only 4 % above the lower limit.
 
 Stability
 =========
 
 The kick bench holds the binding row ring_ratio at every corner, because no
 small-signal figure can see the loop formed by Lg, the M4 gate and the M3
-drain. The fault ``gate_damping_removed`` (``tests/faults``) makes RG about
-20 Ω and Lg 3 nH in a copy of the project, and ``signoff`` then reads a ring
-ratio of 0.0078 to 0.066 at the five corners, above 0.01 at four of them.
-The layout script stops with an error when a device does not fit its slot, so
-a sizing too large for the floor plan cannot reach the benches as overlapping
-shapes. Note that rout_min_ohm and
-ring_ratio measure different things. In an earlier scan with RG near 20 Ω and Lg 0.8 nH the
-output impedance went negative (−96 Ω at ss_cold) while the kick still decayed.
+drain. The fault gate_damping_removed (Faults) makes that loop ring, and the
+bench reads it at every corner. Note that rout_min_ohm and ring_ratio measure
+different things. In an earlier scan of the hand-set cell with RG near 20 Ω and
+Lg 0.8 nH, the output impedance went negative (−96 Ω at ss_cold) while the kick
+still decayed.
+
+Faults
+======
+
+Each fault is a patch in ``tests/faults`` that ``signoff`` applies to a copy of
+the project. In the sign-off run of the results above, every one was caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Caught by
+   * - gate_damping_removed
+     - RG drawn 8 µm by 0.5 µm (about 25 Ω) and Lg 3 nH
+     - spec:ring_ratio, 1.71 to 2.14 at all five corners
+   * - cascode_shorted
+     - Metal2 joins the M3A and M4A drain plates
+     - lvs
+   * - poly_space_cut
+     - GatPoly stub 0.1 µm from the M2 gates
+     - drc, Gat.b
 
 Known hazards
 =============

@@ -21,7 +21,7 @@ def main():
         failed |= not asymmetry.clean
         print(f"{cell:<12} {len(subcircuit.ports):>5} {len(subcircuit.devices):>7} "
               f"{box.width():>9.2f} {box.height():>9.2f}  {verdict}")
-    print("sign-off: `make test` runs pytest and then `signoff run signoff/splitter.toml`")
+    print("sign-off: `make test` runs pytest, reruns the sizer against design/sizing.json, then `signoff run signoff/splitter.toml`")
     return 1 if failed else 0
 
 
