@@ -363,6 +363,73 @@ def _rppd(resistance, widths):
     raise SizerError(f"no rppd of width {', '.join(f'{w * 1e6:g} um' for w in widths)} gives {resistance:.4g} ohm")
 
 
+# CELLS AROUND THE GAIN CELLS
+UNIT_CAPACITOR = 3.5e-12      # largest cap_cmim drawn as one piece; larger values are arrays of equal squares
+RF_WIDTH = 2e-6
+SHUNT_WIDTH = 4e-6
+RD_WIDTH = 10e-6              # the drain termination carries the whole line current
+SUPPLY_R_WIDTHS = (10e-6, 20e-6, 40e-6, 80e-6, 160e-6)
+FOOTER_DROP = model.FOOTER_DROP
+FOOTER_FINGER = 4e-6
+
+
+def _capacitor(capacitance):
+    """A cap_cmim as `count` equal squares of `side`, together `capacitance`."""
+    count = max(1, math.ceil(capacitance / UNIT_CAPACITOR - 1e-9))
+    side = passives.cmim_side(capacitance / count)
+    return side, count
+
+
+def _footer_fingers(design, predictions, target):
+    """Fingers of the PD footer so that the largest termination current drops under FOOTER_DROP."""
+    worst = 0.0
+    for corner in target.corners:
+        state = predictions[corner.name].state
+        on = model.grid(model.NMOS, _corner(corner)).operating(corner.vdd, 0.1)
+        resistance_um = 0.1 / on.current_density  # ohm um in the linear region
+        worst = max(worst, state.i_termination * resistance_um / FOOTER_DROP)
+    return max(1, math.ceil(worst / (FOOTER_FINGER * 1e6)))
+
+
+def cell_sizes(design, predictions, sections, target):
+    """Drawn values of the gate and drain terminations, the supply network and the padding."""
+    termination_n, termination_p = design.termination_widths
+    rf_w, rf_l = _rppd(design.rf, (RF_WIDTH,))
+    shunt_w, shunt_l = _rppd(design.r_shunt, (SHUNT_WIDTH,))
+    coupling_side, coupling_count = _capacitor(design.c_termination)
+    footer = _footer_fingers(design, predictions, target)
+    rd_w, rd_l = _rppd(design.z0_drain, (RD_WIDTH,))
+    damp_w, damp_l = _rppd(design.r_damp, SUPPLY_R_WIDTHS)
+    filter_w, filter_l = _rppd(design.r_filter, SUPPLY_R_WIDTHS)
+    decouple_side, decouple_count = _capacitor(design.c_decouple)
+    damped_side, damped_count = _capacitor(design.c_damped)
+    filter_side, filter_count = _capacitor(design.c_filter)
+    pad_gate_side = passives.cmim_side(sections.pad_gate)
+    pad_drain_side = passives.cmim_side(sections.pad_drain)
+    finger = model.TERMINATION_FINGER_WIDTH
+    return {
+        "gate_term": {
+            "mn_w": round(termination_n, 12), "mn_ng": round(termination_n / finger),
+            "mp_w": round(termination_p, 12), "mp_ng": round(termination_p / finger), "m_l": model.LENGTH,
+            "mf_w": round(footer * FOOTER_FINGER, 12), "mf_ng": footer, "mf_l": model.LENGTH,
+            "rf_w": rf_w, "rf_l": rf_l, "rsh_w": shunt_w, "rsh_l": shunt_l,
+            "cc_w": coupling_side, "cc_l": coupling_side, "cc_m": coupling_count,
+        },
+        "drain_term": {"rd_w": rd_w, "rd_l": rd_l},
+        "supply": {
+            "cdec_w": decouple_side, "cdec_l": decouple_side, "cdec_m": decouple_count,
+            "cdamp_w": damped_side, "cdamp_l": damped_side, "cdamp_m": damped_count,
+            "rdamp_w": damp_w, "rdamp_l": damp_l,
+            "rfilt_w": filter_w, "rfilt_l": filter_l,
+            "cfilt_w": filter_side, "cfilt_l": filter_side, "cfilt_m": filter_count,
+        },
+        "padding": {
+            "gate_w": pad_gate_side, "gate_l": pad_gate_side,
+            "drain_w": pad_drain_side, "drain_l": pad_drain_side,
+        },
+    }
+
+
 def _figures(prediction):
     return {name: round(float(value), 4) for name, value in prediction.figures.items()}
 
@@ -422,6 +489,7 @@ def sizing(outcome, target_path, target):
             "pad_gate": _round(sections.pad_gate), "pad_drain": _round(sections.pad_drain),
             "rd": design.z0_drain,
         },
+        **cell_sizes(design, outcome.predictions, sections, target),
         "design": {field.name: getattr(design, field.name) for field in fields(design)},
         "predicted": {name: _figures(prediction) for name, prediction in outcome.predictions.items()},
     }

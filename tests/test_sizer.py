@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -6,7 +7,7 @@ import sys
 
 import pytest
 
-from kunline import model, sizer, target
+from kunline import model, passives, sizer, target
 from kunline.sizer import Constraint, SizerError
 
 from conftest import ROOT
@@ -268,3 +269,35 @@ def test_command_line_target_not_met(tmp_path):
     assert s21[0].group(3, 5, 6) == ("s21_min_db", "least", "31")
     assert float(s21[0].group(4)) < 31
     assert not output.exists()
+
+
+# CELLS AROUND THE GAIN CELLS
+@pytest.mark.parametrize("capacitance, count", [(3.5e-12, 1), (3.51e-12, 2), (7.0e-12, 2), (7.01e-12, 3)])
+def test_capacitor_arrays_split_at_the_unit(capacitance, count):
+    side, units = sizer._capacitor(capacitance)
+    assert units == count
+    assert passives.cmim_capacitance(side, side) * units == pytest.approx(capacitance, rel=2e-3)
+
+
+def test_committed_sizing_holds_the_cells_around_the_gain_cells():
+    data = json.loads((ROOT / "design" / "sizing.json").read_text())
+    for section in ("gate_term", "drain_term", "supply", "padding"):
+        assert section in data, section
+    term = data["gate_term"]
+    assert term["mn_w"] == pytest.approx(term["mn_ng"] * 2e-6)
+    assert passives.rppd_resistance(data["drain_term"]["rd_w"], data["drain_term"]["rd_l"]) == pytest.approx(
+        data["design"]["z0_drain"], rel=5e-3)
+    supply = data["supply"]
+    total = passives.cmim_capacitance(supply["cdec_w"], supply["cdec_l"]) * supply["cdec_m"]
+    assert total == pytest.approx(data["design"]["c_decouple"], rel=2e-3)
+
+
+def test_footer_drops_under_its_limit_at_every_corner(design_target):
+    data = json.loads((ROOT / "design" / "sizing.json").read_text())
+    design = sizer.Design(**data["design"])
+    width = data["gate_term"]["mf_w"] * 1e6
+    for corner in design_target.corners:
+        state = model.bias(design, sizer._corner(corner))
+        on = model.grid(model.NMOS, sizer._corner(corner)).operating(corner.vdd, 0.1)
+        drop = state.i_termination * 0.1 / on.current_density / width
+        assert drop <= model.FOOTER_DROP, corner.name
