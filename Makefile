@@ -13,8 +13,9 @@ PYTHON := $(VENV)/bin/python
 KUNLINE := $(PYTHON) -m kunline.cli
 STAMP := $(VENV)/.installed
 
-CELLS := gain_cell
-BENCHES := gain kick
+CELLS := gain_cell gate_term drain_term supply bias_gen splitter_core
+LAID_OUT := gain_cell
+BENCHES := gain kick sp core_kick
 
 SIZING := design/sizing.json kunline/sizing.py
 
@@ -41,7 +42,7 @@ $(STAMP): pyproject.toml
 # Cells netlist as a .subckt for LVS, testbenches as plain decks.
 netlists: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/bench/%.sp)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt $(if $(filter tb_%,$*),0,1)' \
 	  -n -s -q -x -o build/xschem -N $*.spice $< < /dev/null
@@ -60,14 +61,21 @@ build/bench/%.sp: build/xschem/tb_%.spice $(SIZING) $(STAMP)
 KLAYOUT_TMP := $(CURDIR)/build/tmp
 KLAYOUT := TMPDIR=$(KLAYOUT_TMP) klayout
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(LAID_OUT:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py $(SIZING)
 	@mkdir -p build/gds $(KLAYOUT_TMP)
 	$(KLAYOUT) -zz -r layout/$*.py -rd output=$@
 
 # PICTURES FOR THE DESIGN NOTES
-pictures: doc/gain_cell_layout.png
+SCHEMATIC_PICTURES := splitter_core gate_term bias_gen
+pictures: doc/gain_cell_layout.png $(SCHEMATIC_PICTURES:%=doc/%_schematic.svg)
+
+doc/%_schematic.svg: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  -q -x --svg --plotfile $@ $< < /dev/null
+	@test -s $@ || { echo "xschem wrote no picture for $<" >&2; exit 1; }
 
 doc/%_layout.png: build/gds/%.gds layout/render.py
 	@mkdir -p $(KLAYOUT_TMP)
@@ -84,6 +92,12 @@ sizing-check: $(STAMP)
 	$(SIZER) -o build/sizer/sizing.json
 	@diff -u design/sizing.json build/sizer/sizing.json || \
 	  { echo "the sizer does not reproduce design/sizing.json (difference above)" >&2; exit 1; }
+
+# REPORT OF THE LAST SIGN-OFF RUN
+# Not part of `make`: histograms of the imbalance rows' mismatch samples, from signoff's values.csv.
+.PHONY: report
+report: $(STAMP)
+	$(PYTHON) -m kunline.report
 
 # GM/ID TABLES
 # Not part of `make`: run it when the kit or the sweep changes. It writes data/gmid and doc/gmid.png, both committed.

@@ -14,16 +14,65 @@ tool. Every part that is not built yet is listed in signoff/pending.
 
 Today the project has gain_cell, drawn in xschem and laid out in KLayout Python
 with the kit's PCells, and taken through the kit DRC deck, LVS and extraction by
-``signoff``. ``signoff run signoff/splitter.toml`` runs two testbenches on the
-extracted cell at tt, ss_cold, ss_hot, ff_cold and ff_hot. The gain bench
-prints the cell current, the tap-to-output transconductance at 1 and 8 GHz, the
-A/B ratio and the lowest real part of the output impedance from 1 to 40 GHz, as
-stretch rows of the project's own. The kick bench holds the binding row
-ring_ratio. The line equations, the gm/ID tables and the sizer exist, and the
-sizer holds the constraints of findings 1, 2 and 4 on its model at every corner
-(doc/sizer.rst). The splitter core with gate_term, drain_term, bias_gen and
-supply, the sp, noise, p1db and pd benches, the CACE datasheets and most faults
+``signoff``. The splitter core is drawn in xschem with three gain cells,
+gate_term, drain_term, bias_gen and supply (design note Splitter), and only
+gain_cell is laid out. ``signoff run signoff/splitter.toml`` runs two
+testbenches on the extracted cell at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The gain bench prints the cell current, the tap-to-output transconductance at 1
+and 8 GHz, the A/B ratio and the lowest real part of the output impedance from 1
+to 40 GHz, as stretch rows of the project's own. The kick bench holds the
+binding row ring_ratio.
+
+The same run holds the schematic of splitter_core to every binding row of the
+splitter at all five corners: the sp rows, the supply current and the project's
+own core_ring_ratio of the core kick bench, and the imbalance rows in 40
+mismatch samples at each corner. In the sign-off run of the committed sizing
+every one of them is met on the schematic, with the worst values below. The rows
+stay pending until the core is laid out (step 6). The line equations, the gm/ID
+tables and the sizer exist, and the sizer holds the constraints of findings 1, 2
+and 4 on its model at every corner (design note Sizer). The layout of the core
+and of its other cells, the noise, p1db and pd benches and the CACE datasheets
 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - At
+   * - s21, s31 (lowest from 1 to 8 GHz)
+     - at least 3 dB
+     - 6.50 dB
+     - ss_hot
+   * - s11 (highest)
+     - at most −10 dB
+     - −13.3 dB
+     - ss_cold
+   * - s22, s33 (highest)
+     - at most −10 dB
+     - −21.1 dB
+     - ff_cold
+   * - s23 (highest)
+     - at most −20 dB
+     - −34.7 dB
+     - ff_cold
+   * - magnitude_imbalance
+     - at most 0.5 dB
+     - 0.21 dB
+     - ff_cold, sample 33
+   * - phase_imbalance
+     - at most 5°
+     - 0.52°
+     - ff_cold, sample 33
+   * - supply_current
+     - at most 40 mA
+     - 28.7 mA
+     - ff_hot
+   * - core_ring_ratio
+     - at most 0.01
+     - 0.0030
+     - ss_hot
 
 Findings on the plan
 ====================
@@ -56,9 +105,12 @@ Findings on the plan
      - Exists now: the sizer's headroom and termination_capacitance
        constraints at every corner, with tests just past each limit
        (``tests/test_sizer.py``). The sizer found that the inverter alone
-       cannot hold S11 (finding 12). Planned: a gate_term bench printing its
-       input resistance at every corner, step 5. sp rows s11 and s21 at
-       ss_cold, step 6.
+       cannot hold S11 (finding 12). The gate_term bench
+       (``xschem/tb_term.sch``) runs in ``tests/test_cells.py`` at every
+       corner against the model, with the figures and tolerances in that
+       test. The sp rows s11 and s21 are met on the core schematic at every
+       corner. Planned: the gate_term bench as a sign-off bench, step 5, and
+       the sp rows on the extracted core, step 6.
    * - 2
      - S23 through the shared supply node
      - high
@@ -72,9 +124,11 @@ Findings on the plan
        both terminations share VDD.
      - Exists now: the sizer's supply_impedance constraint (\|Z_VDD\| ≤ 5 Ω
        from 1 to 8 GHz with the needle) at every corner, with tests just past
-       its limit. The committed sizing predicts 2.5 Ω with 109 pF of bypass.
-       Planned: sp rows s23, s22 and s33 at every corner, step 6, with the
-       supply impedance printed as a figure by the sp bench, step 5.
+       its limit. The committed sizing predicts 1.82 Ω with 125 pF of bypass.
+       The sp rows s23, s22 and s33 are met on the core schematic at every
+       corner. Planned: the supply impedance printed as a figure by the sp
+       bench, which does not print it yet, step 5, and the sp rows on the
+       extracted core, step 6.
    * - 3
      - The splitter wrapper would hide the core from signoff
      - high
@@ -85,9 +139,13 @@ Findings on the plan
        cell.
      - The wrapper is defined inside each testbench netlist and is never a
        cell or an include.
-     - Planned: ``signoff sim signoff/splitter.toml sp --schematic`` before
-       layout, step 5, and the whole run judging the sp rows on
-       splitter_core, step 6.
+     - Exists now: the wrapper splitter is defined inside the sp bench
+       netlist and is never a sign-off cell or an include, and the core kick
+       bench places its spirals around splitter_core itself.
+       ``tests/test_splitter_netlist.py`` checks that the sp bench holds one
+       wrapper around one core. ``signoff run`` judges the sp rows on the
+       schematic of splitter_core. Planned: the whole run judging them on the
+       extracted splitter_core, step 6.
    * - 4
      - The M4 gate loop oscillates unseen
      - high
@@ -102,14 +160,17 @@ Findings on the plan
        project's own binding row ring_ratio ≤ 0.01 at every corner. The
        interstage is modelled as R1 with Ld1 shunt peaking and no longer as
        an Lg section.
-     - Exists now: the damping resistor (93 Ω in the committed sizing) is
+     - Exists now: the damping resistor (62.6 Ω in the committed sizing) is
        drawn in gain_cell, and the kick bench row ring_ratio runs on the
        extracted gain_cell at tt, ss_cold, ss_hot, ff_cold and ff_hot in
-       ``signoff run signoff/splitter.toml``. The fault gate_damping_removed
-       (about 25 Ω with Lg 3 nH) fails that row at all five corners, with
-       ring ratios of 1.6 to 2.1 in the run of the committed sizing. The
-       sizer's gate_loop and output_resistance constraints hold at every
-       corner, with tests just past each limit.
+       ``signoff run signoff/splitter.toml``. The core kick bench row
+       core_ring_ratio runs on the schematic of splitter_core at every
+       corner. The fault gate_damping_removed (RG drawn 16 µm by 0.5 µm,
+       about 12.5 Ω, with Lg 5 nH) fails ring_ratio at all five corners,
+       with ring ratios of 0.15 to 0.33 in the sign-off run of the committed
+       sizing. The sizer's gate_loop and output_resistance constraints hold
+       at every corner, with tests just past each limit. Planned:
+       core_ring_ratio on the extracted core, step 6.
    * - 5
      - The cutoff fault had no path to a failing row
      - medium
@@ -123,9 +184,14 @@ Findings on the plan
        fault stays listed as a miss with its analysis.
      - Exists now: ``tests/faults/cutoff_formula.patch`` and
        ``tests/test_cutoff_fault.py``, which reruns the sizer with the patch
-       and reads the real cutoff of the result (doc/sizer.rst, Cutoff fault).
-       Planned: its [[fault]] entries on spec:s21 and spec:s11, with the core
-       schematic, step 4.
+       and reads the real cutoff of the result. The test is a listed miss,
+       because the faulty sizing keeps the real cutoff above twice the band
+       top (design note Sizer, Cutoff fault). Its [[fault]] entries on
+       spec:s21 and spec:s11 are in ``signoff/splitter.toml`` and are listed
+       as pending with a tool reason, because signoff judges a spec fault
+       only on a row that passes without it, and both rows stay open until
+       the core is laid out. Planned: both entries on the extracted core,
+       step 6.
    * - 6
      - A coarse sp grid reads resonant peaks low
      - medium
@@ -135,8 +201,11 @@ Findings on the plan
      - A linear 50 MHz grid, 141 points from 1 to 8 GHz, in every sp run
        including the mismatch samples. Netlist expansion dominates a run, so
        the extra points cost little.
-     - Planned: the sp bench and a test that its grid step is at most
-       50 MHz, step 5.
+     - Exists now: the sp bench sweeps the 141-point grid from 1 to 8 GHz
+       in every run, the mismatch samples included, and
+       ``tests/test_splitter_netlist.py`` checks that its grid step is at
+       most 50 MHz, with sweeps just past the step and garbled sweeps that
+       fail.
    * - 7
      - Wake time was set by the fixture, and start-up was never tested
      - medium
@@ -175,8 +244,9 @@ Power-down and start-up
 
 A second review of the plan found three cases in power-down and start-up. They
 were found by reading alone. Nothing was simulated for them, because the parts
-they concern (bias_gen, the pd bench and the splitter core) are not built. Each
-row gives the rule that the part must follow when it is built.
+they concern (bias_gen, the pd bench and the splitter core) were not built then.
+bias_gen and the core are now drawn in xschem, and the pd bench is not built.
+Each row gives the rule that the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -198,12 +268,17 @@ row gives the rule that the part must follow when it is built.
        and about 7 of 24 mA missing, and 1 % settling takes about 2.5 µs. The
        planned pd bench drives the input at its enabled level through 50 Ω,
        so wake_time and startup_ratio could pass.
-     - None yet, because bias_gen and the pd bench are not built. Rule when
-       built: the pd bench keeps the 100 pF input block and DC-couples only
+     - Rule: the pd bench keeps the 100 pF input block and DC-couples only
        the outputs, and the bias generator has a wake-up path (for example a
        switch that bypasses the large rppd until the gate line settles).
-     - Not built yet. Planned: pd bench rows wake_time and startup_ratio
-       with the input block in place, step 6.
+     - Exists now: bias_gen drives gl, which reaches the gate line through
+       the termination shunt (130 Ω), and has a wake-up boost into gl. Its
+       own bench (``xschem/tb_bias.sch``, run by
+       ``tests/test_bias_gen.py``) settles the stage current within 1 % in
+       252 to 276 ns after release at the five corners, not yet within the
+       200 ns of the planned startup_ratio. The pd bench does not exist.
+       Planned: pd bench rows wake_time and startup_ratio with the input
+       block in place, step 6.
    * - 10
      - No figure checks that power-down turns the core off
      - medium
@@ -211,11 +286,14 @@ row gives the rule that the part must follow when it is built.
        passes LVS and every planned row. In the planned pd bench the output
        sources also draw about 3.5 mA each through Rd while the core is off,
        which masks the true off current.
-     - None yet, because bias_gen and the pd bench are not built. Rule when
-       built: a binding row of the project's own for the supply current with
-       PD high at every corner, with every RF port DC-blocked and a stated
-       maximum set by leakage.
-     - Not built yet. Planned: the off-current row on the pd bench, step 6.
+     - None yet, because the pd bench is not built. Rule when built: a
+       binding row of the project's own for the supply current with PD high
+       at every corner, with every RF port DC-blocked and a stated maximum
+       set by leakage.
+     - Exists now: bias_gen's own bench holds its current in power-down
+       under 5 µA and every bias node under 50 mV at every corner
+       (``tests/test_bias_gen.py``), for bias_gen alone. Planned: the
+       off-current row on the pd bench, step 6.
    * - 11
      - Start-up with a rising supply is never simulated
      - medium
@@ -223,12 +301,13 @@ row gives the rule that the part must follow when it is built.
        constant-gm reference with a stable zero-current state that starts on
        that edge, but not when VDD rises with PD held low, would pass every
        row.
-     - None yet, because bias_gen and the pd bench are not built. Rule when
-       built: a transient at every corner with PD low and VDD ramped from
-       0 V, once fast and once slowly, whose settled supply current must lie
-       within 0.99 to 1.01 of the enabled current.
-     - Not built yet. Planned: the supply-ramp transient at every corner,
-       step 6.
+     - None yet for the core. Rule: a transient at every corner with PD low
+       and VDD ramped from 0 V, once fast and once slowly, whose settled
+       supply current must lie within 0.99 to 1.01 of the enabled current.
+     - Exists now: bias_gen's own bench ramps VDD in 10 ns and in 20 µs at
+       tt and ss_hot and requires the stage current to end within 1 % of the
+       enabled current (``tests/test_bias_gen.py``). Planned: the
+       supply-ramp transient of the core at every corner, step 6.
 
 Found by the sizer
 ==================
@@ -255,11 +334,14 @@ Found by the sizer
      - An rppd shunt from the gate-line end to the bypassed gate-line bias
        node, which also carries the bias, beside a smaller inverter. The
        sizer picks the largest shunt whose termination reflects 3 dB under
-       the held S11 at every corner (100 Ω in the committed sizing, worst
-       reflection 0.18).
+       the held S11 at every corner (130 Ω in the committed sizing, which
+       reflects at most 0.18 and draws 0.26 to 1.78 mA).
      - Exists now: the termination grid and its choice in the sizer, and the
-       predicted S11 of at most −13.2 dB (doc/sizer.rst). Planned: the
-       gate_term cell with the shunt and its bench, steps 4 and 5.
+       predicted S11 of at most −13.5 dB (design note Sizer). gate_term is
+       drawn in xschem with the shunt, its bench runs in
+       ``tests/test_cells.py`` at every corner (finding 1), and the core
+       schematic reads S11 of at most −13.3 dB. Planned: the gate_term
+       layout and the bench as a sign-off bench, steps 5 and 6.
 
 The first review found the following parts of the plan sound, from hand
 calculation and short ngspice runs:
@@ -278,4 +360,4 @@ calculation and short ngspice runs:
 
 Noise figure, P1dB and the sizer's run time were not recomputed. They are
 stretch rows or software budgets. The sizer's run time is now measured
-(doc/sizer.rst), and noise and P1dB will be once their benches exist.
+(design note Sizer), and noise and P1dB will be once their benches exist.

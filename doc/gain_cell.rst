@@ -48,8 +48,14 @@ Sizing
 
 ``kunline size`` writes the drawn values of the cell, its spirals and its bias
 into ``design/sizing.json`` (design note Sizer), and the netlists, the layout and
-both testbenches take every value from that file. The committed file (600
-trials, seed 1) holds:
+both testbenches take every value from that file. The committed file carries
+the generator line
+
+::
+
+   kunline size (kunline/sizer.py): Optuna TPE, seed 1, 600 trials, target design/target.toml; `make sizing` rewrites this file, do not edit
+
+and holds:
 
 .. list-table::
    :header-rows: 1
@@ -59,34 +65,34 @@ trials, seed 1) holds:
      - Value
    * - M1, M2
      - sg13_lv_nmos, 88 µm in 22 fingers of 4 µm, 0.13 µm
-     - 2.293 mA at tt
+     - 2.45 mA at tt
    * - M3, M4 (each side)
-     - sg13_lv_nmos, 64 µm in 16 fingers of 4 µm, 0.13 µm
-     - 2.085 mA at tt
+     - sg13_lv_nmos, 72 µm in 18 fingers of 4 µm, 0.13 µm
+     - 2.313 mA at tt
    * - R1
-     - rppd, 6 µm by 2.54 µm
-     - 121.5 Ω
+     - rppd, 6 µm by 1.965 µm
+     - 96.6 Ω
    * - RBA, RBB
      - rppd, 0.5 µm by 9.57 µm
      - 5 kΩ
    * - RGA, RGB
-     - rppd, 4 µm by 1.165 µm
-     - 93.05 Ω
+     - rppd, 4 µm by 0.695 µm
+     - 62.64 Ω
    * - CA, CB
-     - cap_cmim, 15.59 µm square
-     - 0.37 pF
+     - cap_cmim, 18.62 µm square
+     - 0.52 pF
    * - Ld1
      - bench model
-     - 2.80 nH, 8.78 Ω
+     - 2.78 nH, 8.73 Ω
    * - Lg (each side)
      - bench model
-     - 0.41 nH, 1.28 Ω
+     - 0.231 nH, 0.725 Ω
    * - Ld2 (each side)
      - bench model
-     - 0.92 nH, 2.89 Ω
+     - 0.166 nH, 0.521 Ω
 
-The bias at tt places the cascode gates at vc1 = 1.015 V and vc2 = 1.092 V and
-the drain line at 0.9036 V. Every spiral has Q = 10 at 5 GHz, and the sizer
+The bias at tt places the cascode gates at vc1 = 0.9855 V and vc2 = 1.017 V and
+the drain line at 0.8503 V. Every spiral has Q = 10 at 5 GHz, and the sizer
 writes its series resistance into the file (``spirals.ld1_r``, ``spirals.lg_r``,
 ``spirals.ld2_r``), so the benches and the sizer's model use the same loss.
 
@@ -115,9 +121,9 @@ transistors, and the coupling capacitors sit above it. Their top plates meet on
 TopMetal1 over the axis, where a via stack brings up the M2 drain, and each M3
 gate reaches the bottom plate of its capacitor through a stack beside its column
 up to Metal5. A substrate tie runs along the bottom edge. The sized cell is
-38.50 µm by 35.93 µm by the ``make`` summary (1383 µm² by the sign-off's LVS
-figure). ``make pictures`` writes the image above from the built GDS with
-``layout/render.py``.
+42.44 µm by 38.96 µm by the ``make`` summary (1653 µm² by the LVS figure of
+the sign-off run of the committed sizing). ``make pictures`` writes the image
+above from the built GDS with ``layout/render.py``.
 
 The floor plan follows the sizing over the sizer's ranges:
 
@@ -152,15 +158,15 @@ because the nmos PCell marks pins on some strips only.
 Extraction
 ==========
 
-Magic extracts every finger as its own instance. The extracted netlist of the
-sized gain_cell holds 108 sg13_lv_nmos instances, each 4 µm wide (22 for each
-of M1 and M2 and 16 for each of the four second-stage devices), together with
-130 wiring capacitors (125 fF in all). The schematic holds one instance with
-ng = 22 or 16 for each device. The kit draws the length and width errors once
-for each instance, so a Monte Carlo of the extracted netlist averages them over
-the fingers, while a schematic Monte Carlo draws them once for the whole device
-and is pessimistic. Wire resistance is not extracted, because the cell uses the
-default parasitics "c".
+Magic extracts every finger as its own instance. In the sign-off run of the
+committed sizing, the extracted netlist of gain_cell holds 116 sg13_lv_nmos
+instances, each 4 µm wide (22 for each of M1 and M2 and 18 for each of the four
+second-stage devices), together with 130 wiring capacitors (134 fF in all). The
+schematic holds one instance with ng = 22 or 18 for each device. The kit draws
+the length and width errors once for each instance, so a Monte Carlo of the
+extracted netlist averages them over the fingers, while a schematic Monte Carlo
+draws them once for the whole device and is pessimistic. Wire resistance is not
+extracted, because the cell uses the default parasitics "c".
 
 Testbenches
 ===========
@@ -176,14 +182,14 @@ top of its stack, which ``bias.i_first`` or ``bias.i_second`` feeds, and the
 first reaches the gate-line tap through 10 kΩ. Each drain tap is loaded by 25 Ω
 to the drain-line voltage, which stands for a doubly terminated 50 Ω line. vdd1
 is held at the full 1.2 V, while the sizer hangs the first stage from the
-filtered supply (1.07 V at tt).
+filtered supply (1.121 V at tt).
 
 The bias is ideal. The currents are the tt values at every corner, so the hot
-corners lose gm that the planned constant-gm reference would restore. The
+corners lose gm that the constant-gm reference of bias_gen would restore. The
 cascode gates are fixed as well, and at ff_hot they push the copies of M2 and M4
-out of saturation. An operating point of the sign-off gain decks gives
-VDS − VDSsat of −142 mV and −171 mV for these copies at ff_hot, against 67 mV
-and 28 mV at tt.
+out of saturation. An operating point of the gain decks of the sign-off run of
+the committed sizing gives VDS − VDSsat of −108 mV and −113 mV for these copies
+at ff_hot, against 104 mV and 96 mV at tt.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +213,8 @@ and 28 mV at tt.
 Results
 =======
 
-These figures come from ``signoff run signoff/splitter.toml`` on the committed
-sizing (extracted gain_cell, 125 fF of wiring).
+These figures come from the sign-off run of the committed sizing (``signoff run
+signoff/splitter.toml``, extracted gain_cell, 134 fF of wiring).
 
 .. list-table::
    :header-rows: 1
@@ -221,65 +227,67 @@ sizing (extracted gain_cell, 125 fF of wiring).
      - ff_hot
      - Row
    * - cell current (mA)
-     - 6.53
-     - 6.49
-     - 6.53
-     - 6.53
-     - 6.70
-     - at most 6.6 (stretch)
+     - 7.14
+     - 7.10
+     - 7.14
+     - 7.13
+     - 7.26
+     - at most 7.2 (stretch)
    * - gm at 1 GHz (mS)
-     - 34.7
-     - 38.8
-     - 26.0
-     - 40.1
-     - 28.1
-     - at least 32.1 (stretch)
+     - 34.2
+     - 37.4
+     - 25.1
+     - 39.8
+     - 27.5
+     - at least 31.2 (stretch)
    * - gm at 8 GHz (mS)
-     - 30.4
-     - 34.3
-     - 22.5
-     - 34.8
-     - 23.9
-     - at least 25.8 (stretch)
+     - 29.2
+     - 32.1
+     - 21.5
+     - 33.4
+     - 23.1
+     - at least 24.6 (stretch)
    * - lowest real part of Zout from 1 to 40 GHz (Ω)
-     - 24.2
-     - 17.5
-     - 23.7
-     - 25.8
-     - 31.7
+     - 14.3
+     - 10.5
+     - 14.2
+     - 15.2
+     - 19.7
      - at least 0 (stretch)
    * - ring_ratio
-     - 1.2e-11
+     - 1.1e-11
      - 1.4e-11
-     - 1.0e-11
-     - 1.7e-11
-     - 1.6e-11
+     - 1.1e-11
+     - 9.1e-12
+     - 9.9e-12
      - at most 0.01 (binding)
 
-A and B agree to within 1.4e-11 dB and 2.6e-11° at every corner, as the mirrored
+A and B agree to within 3.8e-11 dB and 8.1e-11° at every corner, as the mirrored
 layout should give without mismatch (stretch rows of 0.1 dB and 1°).
 
 The current and transconductance rows are the sizer's budget for the cell. They
-are the sizing's tt prediction (6.46 mA, 33.7 mS at 1 GHz and 27.2 mS at
+are the sizing's tt prediction (7.08 mA, 32.8 mS at 1 GHz and 25.9 mS at
 8 GHz) widened by the model's stated tolerance against the gain bench, 2 % on
-current and 5 % on transconductance. The tt column meets them, and at 8 GHz it
-lies above the prediction because the model counts the coupling between signal
-nets as capacitance to ground (Sizer, Second simulations). The current is missed
-at ff_hot, and both transconductance rows at ss_hot and ff_hot, because the
-bench holds the tt currents at every corner. These misses are
-listed in ``signoff/pending`` until a bench is biased by the constant-gm
-reference of bias_gen.
+current and 5 % on transconductance. The tt column meets them. At 8 GHz it lies
+13 % above the prediction. About half of that is the model's own shortfall
+against the schematic gain bench, and the rest comes from the wiring estimate,
+which counts the coupling between signal nets as capacitance to ground at both
+ends (design note Sizer, Second simulations). The current is missed at ff_hot
+(7.26 mA), and both transconductance rows at ss_hot and ff_hot, because the
+bench holds the tt currents at every corner. These misses are listed in
+``signoff/pending`` until a bench is biased by the constant-gm reference of
+bias_gen.
 
 Hand calculation
 ================
 
 At low frequency the tap-to-output transconductance is about gm1·R1·gm3, less
-the coupling divider Cc/(Cc + Cin3) (about 0.77 with 0.37 pF against 0.11 pF)
+the coupling divider Cc/(Cc + Cin3) (about 0.81 with 0.52 pF against 0.12 pF)
 and the current gain of the two cascodes (about 0.95 each).
 ``tests/test_gain_hand.py`` runs the schematic cell at tt in plain ngspice. Its
 deck still biases the cell from diode-connected replicas of M1 and M3, not from
-the cascoded replicas of the benches, so M1 carries 2.00 mA and M3 1.87 mA,
-13 % and 11 % below the sizing's currents. Its spirals have no loss, and Ld2 is
+the cascoded replicas of the benches, so M1 carries 2.10 mA and M3 1.99 mA,
+both 14 % below the sizing's currents. Its spirals have no loss, and Ld2 is
 left out. A rerun of its deck on the committed sizing reads:
 
 .. list-table::
@@ -288,23 +296,23 @@ left out. A rerun of its deck on the committed sizing reads:
    * - Quantity
      - Value
    * - gm1 (operating point)
-     - 20.14 mS
+     - 20.74 mS
    * - R1 (drop over current)
-     - 121.5 Ω
+     - 96.6 Ω
    * - gm3 (operating point)
-     - 17.18 mS
+     - 18.61 mS
    * - gm1·R1·gm3
-     - 42.0 mS
-   * - with divider and cascodes (0.77 × 0.95²)
-     - 29.2 mS
+     - 37.3 mS
+   * - with divider and cascodes (0.81 × 0.95²)
+     - 27.3 mS
    * - simulated at 1 GHz
-     - 28.4 mS
+     - 26.6 mS
 
-The simulated value is 0.68 of gm1·R1·gm3 and lies 3 % below the fuller
+The simulated value is 0.71 of gm1·R1·gm3 and lies 2 % below the fuller
 estimate. The test requires the ratio to lie between 0.65 and 0.95, so a factor
-of two in any term fails it. The sized cell's smaller coupling capacitor lowers
-the divider from about 0.88 in the hand-set cell to 0.77, which leaves the ratio
-only 4 % above the lower limit.
+of two in any term fails it. The ratio falls as the coupling capacitor shrinks,
+and with the sized 0.52 pF it lies 10 % above the lower limit. The hand-set cell
+(0.8 pF) had a divider of about 0.88.
 
 Stability
 =========
@@ -321,7 +329,9 @@ Faults
 ======
 
 Each fault is a patch in ``tests/faults`` that ``signoff`` applies to a copy of
-the project. In the sign-off run of the results above, every one was caught.
+the project. In the sign-off run of the committed sizing, every one of these was
+caught. The sizer's cutoff fault is described in design note Sizer, Cutoff
+fault.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +340,13 @@ the project. In the sign-off run of the results above, every one was caught.
      - Change
      - Caught by
    * - gate_damping_removed
-     - RG drawn 8 µm by 0.5 µm (about 25 Ω) and Lg 3 nH
-     - spec:ring_ratio, 1.71 to 2.14 at all five corners
+     - RG drawn 16 µm by 0.5 µm (about 12.5 Ω) and Lg 5 nH
+     - spec:ring_ratio, 0.15 to 0.33 at all five corners
+   * - first_stage_halved
+     - M1 and M2 drawn at half their width with the same finger count, while
+       bias_gen's replica keeps its size
+     - spec:s21 on the core schematic, 0.94 to 1.89 dB against at least 3 dB
+       at all five corners
    * - cascode_shorted
      - Metal2 joins the M3A and M4A drain plates
      - lvs

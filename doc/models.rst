@@ -54,9 +54,12 @@ at the five MOS corners and the specification's temperatures (tt, sf and fs at
 device, corner and length (0.13, 0.26 and 0.5 µm) over VGS from 0 to 1.2 V
 in 25 mV steps and VDS from 0.1 to 1.2 V in 0.1 V steps, with magnitudes for
 the PMOS. The device is 16 µm wide in 4 fingers of 4 µm, the finger width of
-the gain cell. Current, gm and gds come from the operating point, and Cgs, Cgd,
-Cds and Ri from Y-parameters at 1 GHz, because the PSP operating-point
-capacitances leave out overlap and fringe. At tt, VGS = VDS = 0.6 V and
+the gain cell. Current, gm, gds and the model's own saturation voltage (vdss)
+come from the operating point, and Cgs, Cgd, Cds and Ri from Y-parameters at
+1 GHz, because the PSP operating-point capacitances leave out overlap and
+fringe. The sizer measures the headroom of every stack against vdss, because
+2/(gm/ID) overstates the saturation voltage of these short devices at high
+current. At tt, VGS = VDS = 0.6 V and
 0.13 µm the table reads a Cgs of 0.856 fF/µm and a Cgg of 21.03 fF for the
 16 µm device, where an ngspice operating point of the same device gives
 6.02 fF. The tables were first swept with 1 µm fingers. At equal current those
@@ -80,8 +83,10 @@ against a separate two-port simulation swept from 0.25 to 2 GHz
 (``tests/cases/gmid_twoport.sp``) and against a finite difference of the drain
 current (``tests/cases/gmid_dc.sp``) and holds them within 5 %. In the run of
 the committed tables they agreed within 0.28 % on Cgd, 0.06 % on Cgs and
-0.01 % on Ri, the current, gm and gds. It also regenerates a slice of the NMOS tt table and compares it
-with the committed file, so a stale table fails.
+0.01 % on Ri, the current, gm and gds. The table's vdss is held against an
+operating point of the same device (``tests/cases/gmid_vdsat.sp``), with which it
+agreed to the printed digits. It also regenerates a slice of the NMOS tt table
+and compares it with the committed file, so a stale table fails.
 
 Note that Ri comes from the model's intrinsic term alone, because the kit's
 transistors run with rfmode 0, in which the gate sheet and contact resistances

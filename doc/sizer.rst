@@ -33,20 +33,27 @@ The model is built at every corner of the limits table.
 Bias
 ----
 
-The planned constant-gm reference holds gm·R constant, so the sizer states each
-stage by the gm/ID that its replica has at tt, 27 °C and VDS = 0.4 V, and at
-another corner finds the bias that gives the same gm per µm divided by the rppd
-temperature factor. M1 and M3 carry the replica's current density, which
-assumes the cascoded replica of the architecture notes. The first stage hangs
-from the filtered supply (VDD less every R1 current through the filter
-resistor) and R1. The second stages hang from the drain line, which sits below
-VDD by the line current through Rd. The cascode gate of each stack is placed so
-that both devices keep the same margin above saturation, taken as 2/(gm/ID). The
-bias generator is counted as two reference branches at 1/16 of a first-stage
-current and one replica of each stage at 1/8 of its size.
+The constant-gm reference of bias_gen holds gm·R constant, so the sizer states
+each stage by the gm/ID that its replica has at tt, 27 °C and VDS = 0.4 V, and
+at another corner finds the bias that gives the same gm per µm divided by the
+rppd temperature factor. bias_gen's own bench follows that law within −2.8 to
++1.2 % in gm per µm at the five corners (design note Splitter). M1 and M3 carry
+their cascoded replicas' current density. The first stage hangs from the
+filtered supply (VDD less every R1 current through the filter resistor) and R1.
+The second stages hang from the drain line, which sits below VDD by the line
+current through Rd. bias_gen's cascode diodes put the drain of M1 and of M3 at
+2/(gm/ID) + 0.12 V at tt, and that voltage scales with the stage's current
+density and the rppd temperature factor at the other corners. The cascode gate
+carries the upper device's body effect (0.10 V per volt of source above bulk).
+The headroom of a device is its VDS above the kit model's own saturation
+voltage (vdss), which the gm/ID tables carry. bias_gen's current is counted as
+its circuit draws it: the reference pair and both cascode diodes at one 4 µm
+finger of their stage's density each, the wake detector at 0.75 of one, and the
+replicas at the stages' finger counts over 8.
 
 The gate termination is self-biased, so its trip point is where the NMOS and
-PMOS currents meet, with 20 mV left for the PD footer.
+PMOS currents meet. The NMOS stands on the PD footer, which is drawn 2.5 times
+as wide, and the footer's drop comes from its on-resistance in the tables.
 
 Small signal
 ------------
@@ -101,32 +108,30 @@ Gate termination
 ================
 
 The current-reuse inverter alone cannot hold S11 at every corner. Its current
-follows its trip point and falls from 1.3 mA at tt to 0.4 mA at ss_cold for the
-best inverter on the grid whose capacitance fits half of the largest section
-that the cutoff bound allows (80 µm NMOS and PMOS, 200 Ω feedback, 20 pF
-coupling). Its input resistance then ranges from
-33 Ω (ff_hot) to 83 Ω (ss_cold), its worst reflection is 0.35, and in the
-splitter model S11 reaches −9.6 dB at ss_cold, over the −10 dB limit before any
-margin. In the sized line its capacitance also exceeds half a section, by 3 to
-52 %, at every corner but ss_cold.
+follows its trip point. The best inverter on the grid whose capacitance fits
+half of the largest section that the cutoff bound allows (80 µm NMOS and PMOS,
+200 Ω feedback, 20 pF coupling) draws 1.36 mA at tt and 0.45 mA at ss_cold, its
+input resistance spans 34 Ω (ff_hot) to 77 Ω (ss_cold), and its worst reflection
+is 0.32. In the sized splitter it takes S11 to −10.4 dB at ss_cold, past the
+−12 dB held with margin, and its capacitance exceeds half a section at ff_hot.
 
 The termination therefore gains an rppd from the gate-line end to the bypassed
-gate-line bias node, which also replaces the large rppd that brought the bias
-there. The sizer picks the termination on a grid of inverter widths, width
-ratios, feedback resistors, coupling capacitors and shunts, apart from the rest,
-because its trip point and current depend on nothing else. It keeps the
-candidates whose reflection over the band stays 3 dB under the held S11 at every
-corner and whose capacitance fits half of the largest section that the cutoff
-bound allows, and among them takes the largest shunt, then the least current.
-The result is a 100 Ω shunt beside a 20 µm NMOS and 40 µm PMOS inverter with
-200 Ω feedback and 5 pF coupling. Its worst reflection is 0.18 at ss_cold, and
-it draws 0.14 to 1.1 mA.
+gate-line bias node gl, which also brings the bias to the line. The sizer picks
+the termination on a grid of inverter widths (4 µm fingers, as the tables are
+swept), width ratios, feedback resistors, coupling capacitors and shunts, apart
+from the rest, because its trip point and current depend on nothing else. It
+keeps the candidates whose reflection over the band stays 3 dB under the held
+S11 at every corner and whose capacitance fits half of the largest section that
+the cutoff bound allows, and among them takes the largest shunt, then the least
+current. The committed sizing has a 130 Ω shunt beside a 32 µm NMOS and 64 µm
+PMOS inverter with 200 Ω feedback and 10 pF coupling. Its worst reflection is
+0.18 at ss_cold, and it draws 0.26 to 1.78 mA.
 
 Constraints
 ===========
 
 Each constraint is held at every corner. A violation is counted in a unit of its
-own (0.5 dB, 1°, 1 mA, 0.05 V, 1 Ω, 10 Ω or 0.1) so that Optuna weighs them
+own (0.5 dB, 1°, 1 mA, 0.05 V, 2 mV, 1 Ω, 10 Ω or 0.1) so that Optuna weighs them
 alike.
 
 .. list-table::
@@ -157,9 +162,13 @@ alike.
      - at most 36 mA
      - specification with margin
    * - headroom
-     - least drain-source voltage above 2/(gm/ID) in every stack, the
-       termination included
+     - least drain-source voltage above vdss in every stack, the termination
+       included
      - at least 0.05 V
+     - design review, finding 1
+   * - footer_drop
+     - drop across the PD footer
+     - at most 20 mV
      - design review, finding 1
    * - termination_capacitance
      - termination capacitance at 8 GHz over half a gate-line section
@@ -191,39 +200,48 @@ tap (model −102 Ω). The gate-loop margin alone did not see it.
 Search
 ======
 
-Optuna's TPE sampler (multivariate, seed 1, 600 trials, one thread) searches 19
-values: N from 2 to 8, the first-stage fingers (even, 6 to 32, because the first
-stage sits on the mirror axis), the second-stage fingers (6 to 32), both
-gm/ID, R1, Ld1, the coupling capacitor, RG, Lg, Ld2, both line impedances (45 to
-55 Ω), the padding, the two bypass capacitors, the damping resistor, and the
-filter resistor and capacitor. The bias resistor RB is fixed at 5 kΩ. Every
-value is rounded to four significant figures before the model sees it, and the
-first trial is the budget design of the architecture notes. The best trial is
-the one with the lowest worst-corner current among those that meet every
-constraint. If none does, ``kunline size`` exits with status 1 and prints each
-constraint that the least-violating trial missed, with its figure and limit.
+Optuna's TPE sampler (multivariate, seed 1, 600 trials, one thread) searches 18
+values: the first-stage fingers (even, 6 to 32, because the first stage sits on
+the mirror axis), the second-stage fingers (6 to 32), both gm/ID, R1, Ld1, the
+coupling capacitor, RG, Lg, Ld2, both line impedances (45 to 55 Ω), the
+padding, the two bypass capacitors, the damping resistor, and the filter
+resistor and capacitor. The section count was searched from 2 to 8 while the
+sizer was built, and the runs gave 3 or 6. It is held at 3 now, because the core
+is drawn in xschem with three sections. The bias resistor RB is fixed at
+5 kΩ, and every resistor range can be drawn in rppd. Every value is rounded to
+four significant figures before the model sees it, and the first trial is the
+budget design of the architecture notes. The best trial is the one with the
+lowest worst-corner current among those that meet every constraint. If none
+does, ``kunline size`` exits with status 1 and prints each constraint that the
+least-violating trial missed, with its figure and limit.
 
 The sizing file records the generator, the seed, the trial count, the target,
-the drawn values of the gain cell, the spirals with their series resistance, the
-bias at tt, the line sections, every chosen value and the predicted figures at
-every corner. The run that wrote the committed file took 282 s of wall time for
-600 trials on one core of the development machine, with a second sizer running
-beside it. ``make sizing-check``, part of ``make test``, reruns the sizer into
-``build/sizer`` and fails with the difference unless the committed file comes
-back unchanged. numpy and optuna are pinned in ``pyproject.toml`` for that
-reason.
+the drawn values of every cell (gain_cell, gate_term, drain_term, supply, the
+padding and bias_gen, the last by the rules of ``kunline/bias.py``), the
+spirals with their series resistance, the bias at tt, the line sections, every
+chosen value and the predicted figures at every corner. The run that wrote the
+committed file took 274 s of wall time for 600 trials on one core of the
+development machine, with other simulations running beside it. ``make
+sizing-check``, part of ``make test``, reruns the sizer into ``build/sizer`` and
+fails with the difference unless the committed file comes back unchanged.
+numpy and optuna are pinned in ``pyproject.toml`` for that reason.
+
+The search is not robust against small changes of the model. Four runs with
+successive model corrections gave worst-corner currents of 25.7, 29.0, 32.2 and
+28.2 mA, and one run with the section count held at 3 found no trial that met
+every constraint. 600 trials of 18 values leave TPE short of convergence.
 
 Result
 ======
 
 The committed ``design/sizing.json`` (``make sizing``, 600 trials, seed 1) sizes
-three sections. M1 and M2 are 88 µm in 22 fingers, M3 and M4 are 64 µm in 16
-fingers, all at 0.13 µm. The stages run at 2.29 mA and 2.09 mA at tt. R1 is
-121.5 Ω with Ld1 2.80 nH, the coupling capacitors 0.37 pF, RG 93.1 Ω with Lg
-0.41 nH, and Ld2 0.92 nH. The gate line is 50.7 Ω with 0.25 pF sections and the
-drain lines 47.4 Ω with 0.27 pF sections, both padded. The supply carries 44 pF
-of direct and 65 pF of damped bypass (2.7 Ω), and the first-stage supply is
-filtered by 18.8 Ω and 12.9 pF.
+three sections. M1 and M2 are 88 µm in 22 fingers, M3 and M4 are 72 µm in 18
+fingers, all at 0.13 µm. The stages run at 2.45 mA and 2.31 mA at tt. R1 is
+96.6 Ω with Ld1 2.78 nH, the coupling capacitors 0.52 pF, RG 62.6 Ω with Lg
+0.23 nH, and Ld2 0.17 nH. The gate line is 46.6 Ω with 0.34 pF sections and the
+drain lines 50.4 Ω with 0.31 pF sections, both padded. The supply carries
+50.6 pF of direct and 74.8 pF of damped bypass (1.72 Ω), and the first-stage
+supply is filtered by 10.8 Ω and 10.9 pF.
 
 Predicted figures of that file at every corner:
 
@@ -238,124 +256,130 @@ Predicted figures of that file at every corner:
      - ff_hot
      - Held at
    * - lowest S21 = S31 (dB)
-     - 4.82
-     - 5.08
-     - 4.24
-     - 4.84
-     - 4.04
+     - 4.78
+     - 4.99
+     - 4.44
+     - 4.71
+     - 4.26
      - ≥ 4
    * - highest S11 (dB)
-     - −16.7
-     - −13.2
-     - −15.6
-     - −17.7
-     - −18.0
+     - −18.1
+     - −13.5
+     - −16.5
+     - −18.8
+     - −18.5
      - ≤ −12
    * - highest S22 = S33 (dB)
-     - −18.9
-     - −19.0
-     - −18.9
-     - −19.1
-     - −18.9
+     - −21.1
+     - −21.0
+     - −22.2
+     - −20.5
+     - −21.6
      - ≤ −12
    * - highest S23 (dB)
-     - −29.8
-     - −30.7
-     - −30.5
-     - −29.1
-     - −29.4
+     - −34.3
+     - −34.9
+     - −34.9
+     - −33.7
+     - −33.8
      - ≤ −23
    * - supply current (mA)
-     - 20.7
-     - 18.6
-     - 25.7
-     - 19.0
-     - 25.3
+     - 23.2
+     - 20.8
+     - 28.1
+     - 21.5
+     - 28.2
      - ≤ 36
    * - imbalance sigma, extracted (dB)
-     - 0.080
-     - 0.089
-     - 0.064
-     - 0.088
-     - 0.066
+     - 0.074
+     - 0.083
+     - 0.061
+     - 0.082
+     - 0.063
      - 3.5σ ≤ 0.45
    * - imbalance sigma, schematic (dB)
-     - 0.123
-     - 0.130
+     - 0.119
+     - 0.126
      - 0.112
-     - 0.129
+     - 0.124
      - 0.113
      - reported
    * - imbalance sigma, extracted (°)
-     - 0.058
-     - 0.088
-     - 0.050
-     - 0.057
-     - 0.042
+     - 0.062
+     - 0.105
+     - 0.059
+     - 0.060
+     - 0.048
      - 3.5σ ≤ 4.5
-   * - least headroom (V)
-     - 0.19
-     - 0.23
-     - 0.085
-     - 0.23
-     - 0.10
+   * - least headroom above vdss (V)
+     - 0.13
+     - 0.12
+     - 0.083
+     - 0.11
+     - 0.11
      - ≥ 0.05
+   * - footer drop (mV)
+     - 6.8
+     - 2.2
+     - 7.6
+     - 8.1
+     - 18.3
+     - ≤ 20
    * - largest \|Z_VDD\| (Ω)
-     - 2.48
-     - 2.48
-     - 2.48
-     - 2.49
-     - 2.48
+     - 1.82
+     - 1.82
+     - 1.82
+     - 1.82
+     - 1.82
      - ≤ 5
    * - gate-loop margin (Ω)
-     - 76.8
-     - 71.4
-     - 80.1
-     - 77.1
-     - 84.3
+     - 60.7
+     - 59.4
+     - 63.5
+     - 60.7
+     - 63.7
      - ≥ 0
    * - least output resistance (Ω)
-     - 13.1
-     - 2.7
-     - 16.4
-     - 12.7
-     - 21.0
+     - 6.1
+     - 0.6
+     - 13.2
+     - 5.7
+     - 14.9
      - ≥ 0
    * - cutoff over band top
-     - 3.12
-     - 3.13
-     - 3.19
-     - 2.97
-     - 3.06
+     - 2.51
+     - 2.50
+     - 2.64
+     - 2.38
+     - 2.53
      - ≥ 2
    * - termination capacitance over half a section
-     - 0.42
-     - 0.40
-     - 0.40
+     - 0.46
+     - 0.44
      - 0.45
-     - 0.48
+     - 0.50
+     - 0.55
      - ≤ 1
    * - group delay ripple (ps)
-     - 17.8
-     - 17.2
-     - 15.5
-     - 21.2
-     - 22.9
+     - 22.0
+     - 21.1
+     - 18.3
+     - 27.1
+     - 27.9
      - stretch row, not held
 
-S21 at ff_hot (4.04 dB) and the output resistance at ss_cold (2.7 Ω) are the
-constraints that bind. The cutoff sits at about three times the band top, so the
-cutoff bound does not bind in this sizing. The worst-corner current is 25.7 mA
-at ss_hot, against the architecture's estimate of about 32 mA.
+The output resistance at ss_cold (0.6 Ω) and the footer drop at ff_hot are the
+constraints that bind. The worst-corner current is 28.2 mA at ff_hot, against
+the architecture's estimate of about 32 mA. The bypass is 125 pF, about twice
+the architecture's 60 pF, because area is not part of the objective.
 
 Sections against N_opt
 ======================
 
 From the Beyer losses of the device arms alone at 8 GHz (Ri and Cgs of M1, the
-M3–M4 cascode output with Cds + Cgd of M4), N_opt is 217 for the sized cell.
+M3–M4 cascode output with Cds + Cgd of M4), N_opt is 156 for the sized cell.
 The tables carry only the intrinsic gate resistance, so the gate-line loss is
-tiny and N_opt says nothing useful here. N = 3 is set by gain per milliampere,
-the padding needed for synchronous lines, and the S21 floor at ff_hot.
+tiny and N_opt says nothing useful here. N = 3 is the count of the drawn core.
 
 Second simulations
 ==================
@@ -365,7 +389,7 @@ Second simulations
   every R, C, spiral and transconductance as the model stamps it and the three
   ports as ngspice port sources. On the committed sizing at 1, 4.5 and 8 GHz the
   largest difference between the model's and ngspice's S11, S21, S31, S22, S33
-  and S23 is 5.4e-11 dB and 2.6e-10°. ``tests/test_equivalent.py`` holds this
+  and S23 is 6.8e-11 dB and 9.9e-10°. ``tests/test_equivalent.py`` holds this
   within 0.1 dB and 1° and shows that a doubled transconductance or swapped
   output ports would fail.
 - The gain cell against the transistor-level gain bench.
@@ -383,40 +407,40 @@ Second simulations
        - Bench
        - Difference
      * - tt, gm at 1 GHz (mS)
-       - 34.75
-       - 35.12
-       - −1.1 %
+       - 33.62
+       - 34.50
+       - −2.6 %
      * - tt, gm at 8 GHz (mS)
-       - 33.92
-       - 35.00
-       - −3.1 %
+       - 32.92
+       - 34.94
+       - −5.8 %, a listed miss
      * - tt, cell current (mA)
-       - 6.463
-       - 6.463
+       - 7.076
+       - 7.076
        - 0.0 %
      * - ss_hot, gm at 1 GHz (mS)
-       - 32.24
-       - 32.63
-       - −1.2 %
+       - 32.61
+       - 33.61
+       - −3.0 %
      * - ss_hot, gm at 8 GHz (mS)
-       - 32.09
-       - 32.63
-       - −1.7 %
+       - 32.84
+       - 34.37
+       - −4.5 %
      * - ss_hot, cell current (mA)
-       - 8.078
-       - 8.078
+       - 8.672
+       - 8.672
        - 0.0 %
 
   With the model's currents put straight into the bench's replicas, which are
-  cascoded like the stages they copy, the cell draws 6.523 mA at tt and
-  8.111 mA at ss_hot, 0.9 % and 0.4 % above the model. The replicas were first
+  cascoded like the stages they copy, the cell draws 7.139 mA at tt and
+  8.720 mA at ss_hot, 0.9 % and 0.6 % above the model. The replicas were first
   plain diodes at VDS = VGS, and the cell then drew 12.8 % and 16.3 % less than
   the model.
 - The gain cell against its extracted netlist. ``signoff run
   signoff/splitter.toml`` on the committed sizing ran the gain bench on the
-  extracted cell (125 fF of wiring). At tt it read 6.53 mA, 34.7 mS at 1 GHz
-  and 30.4 mS at 8 GHz, where the model with its wiring estimate predicts
-  6.46 mA, 33.7 mS and 27.2 mS. The wiring estimate is therefore pessimistic by
+  extracted cell (134 fF of wiring). At tt it read 7.14 mA, 34.2 mS at 1 GHz
+  and 29.2 mS at 8 GHz, where the model with its wiring estimate predicts
+  7.08 mA, 32.8 mS and 25.9 mS. The wiring estimate is therefore pessimistic by
   about 11 % at 8 GHz, because it counts each capacitor between two signal nets
   as capacitance to ground at both ends.
 - N_opt. ``tests/test_nopt.py`` works the Beyer a and b, the per-section losses
@@ -432,13 +456,15 @@ sizer on the committed target with the same seed and trial count, and reads the
 real cutoff of the faulty sizing with the unpatched formula.
 
 The fault does not bring the real cutoff under twice the band top, and the test
-is kept as a listed miss. With the fault the sizer pads the lines more
-(padding 1.25 against 0.57) and the real cutoff falls from 24.9 to 17.6 GHz,
-above the 16 GHz bound. The cutoff bound is not what holds the honest sizing
-back (it sits at about three times the band top), and the model computes S11
-and S21 from the sections' own L and C, so the faulty sizer still meets every
-held S-parameter in its own prediction. A sign-off fault on spec:s21 and
-spec:s11 is therefore not expected to catch it either.
+is kept as a listed miss. With the fault the sizer's search takes another path
+and ends at a real cutoff of 21.6 GHz (padding 0.65), against 20.1 GHz (padding
+1.08) for the committed sizing, both above the 16 GHz bound. The cutoff bound is
+not what holds the sizing back (the committed sizing sits at 2.4 to 2.6 times
+the band top), and the model computes S11 and S21 from the sections' own L and
+C, so the faulty sizer still meets every held S-parameter in its own prediction.
+A sign-off fault on spec:s21 and spec:s11 is therefore not expected to catch it
+either, and while the core has no layout signoff cannot judge those entries at
+all (signoff/pending).
 
 Known weaknesses
 ================
@@ -455,7 +481,7 @@ Known weaknesses
   RG and Rd are stamped at their 27 °C values.
 - Resistor and capacitor process corners are not modelled, because the limits
   table sets none.
-- Area is not part of the objective. The sized bypass is 109 pF, against about
-  60 pF in the architecture notes, and will cost about 73,000 µm² of cap_cmim.
+- Area is not part of the objective. The sized bypass is 125 pF, against about
+  60 pF in the architecture notes, and will cost about 84,000 µm² of cap_cmim.
 - The imbalance sigma counts M3 only. M4, Rd and the spirals are taken as
   matched.

@@ -115,9 +115,10 @@ def main(argv=None):
     # One thread for the linear algebra, set before numpy loads, so that a sizing run repeats exactly.
     for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[name] = "1"
-    from . import devices, model, passives, sizer, spiral, target
+    from . import bias, devices, model, passives, sizer, spiral, target
     errors = (sizing.SizingError, lines.LineError, target.TargetError, sizer.SizerError, model.ModelError,
-              passives.PassiveError, spiral.SpiralError, devices.TableError, devices.OutsideTableError)
+              passives.PassiveError, spiral.SpiralError, devices.TableError, devices.OutsideTableError,
+              bias.BiasError)
     try:
         status = arguments.run(arguments)
     except errors as error:

@@ -10,7 +10,7 @@ DATA = Path(__file__).resolve().parent.parent / "data" / "gmid"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = (("tt", 27), ("ss", -40), ("ss", 125), ("ff", -40), ("ff", 125), ("sf", 27), ("fs", 27))
 
-COLUMNS = ("l_um", "vds", "vgs", "id", "gm", "gds", "cgs", "cgd", "cds", "ri")
+COLUMNS = ("l_um", "vds", "vgs", "id", "gm", "gds", "cgs", "cgd", "cds", "ri", "vdsat")
 HEADER_KEYS = ("device", "corner", "temperature", "width", "fingers", "frequency")
 
 # Points closer than this to a grid edge count as on it, so 0.13e-6 finds the 0.13 um rows.
@@ -40,6 +40,7 @@ class Operating:
     cgd: float  # F/um
     cds: float  # F/um
     ri: float  # ohm um
+    vdsat: float = 0.0  # V, the model's own saturation voltage
 
     @property
     def cgg(self):
@@ -110,6 +111,7 @@ class Table:
             "cgd": linear("cgd"),
             "cds": linear("cds"),
             "ri": linear("ri"),
+            "vdsat": linear("vdsat"),
         }
 
 
@@ -284,5 +286,5 @@ def lookup(device, corner, temperature, gm_id, vds, length, folder=DATA):
     return Operating(
         gm_id=gm_id, vgs=sums["vgs"], vds=vds, length=length,
         current_density=current_density, gm=gm_id * current_density, gds=math.exp(sums["log_gds"]),
-        cgs=sums["cgs"], cgd=sums["cgd"], cds=sums["cds"], ri=sums["ri"],
+        cgs=sums["cgs"], cgd=sums["cgd"], cds=sums["cds"], ri=sums["ri"], vdsat=sums["vdsat"],
     )

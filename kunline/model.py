@@ -12,12 +12,16 @@ from .spiral import Spiral
 # FIXED CHOICES
 FINGER_WIDTH = 4e-6
 LENGTH = 0.13e-6
-TERMINATION_FINGER_WIDTH = 2e-6
-FOOTER_DROP = 0.02             # V, PD footer under the termination inverter
+TERMINATION_FINGER_WIDTH = 4e-6  # as the gm/ID tables are swept
+FOOTER_RATIO = 2.5             # PD footer width over the termination NMOS width
+FOOTER_LIMIT = 0.02            # V, the most the footer may drop (design review, finding 1)
+FOOTER_PROBE = 0.1             # V across the footer where its on-resistance is read from the tables
 GATE_BIAS_RESISTANCE = 10e3    # ohm, rppd from the M1 replica into the gate-line end
 REPLICA_RATIO = 8              # bias replicas are this many times smaller than the stage they copy
-REFERENCE_BRANCHES = 2
-REFERENCE_DENSITY_SHARE = 1 / 16   # reference branch current over a first stage's, at every corner
+REFERENCE_BRANCHES = 2         # the reference pair, each branch one 4 um finger at the first stage's density
+DETECT_SHARE = 0.75            # bias_gen's wake detector current over one first-stage finger's
+CASCODE_MARGIN = 0.12          # V above 2/(gm/ID) at which bias_gen's cascode diodes hold the lower device at tt
+BODY_EFFECT = 0.10             # rise of VGS per volt of source above bulk, sg13_lv_nmos at 0.13 um
 NMOS, PMOS = devices.DEVICES
 # Wiring capacitance to ground at the cell's inner nodes, per um of the width of the device named,
 # read off the extracted gain_cell of the signoff run on the sized cell (105 fF in all).
@@ -103,7 +107,7 @@ class Corner:
 
 
 # TABLE ACCESS
-GRID_COLUMNS = ("id", "gm", "gds", "cgs", "cgd", "cds", "ri")
+GRID_COLUMNS = ("id", "gm", "gds", "cgs", "cgd", "cds", "ri", "vdsat")
 LOGARITHMIC = {"id", "gds"}
 
 
@@ -139,7 +143,7 @@ class Grid:
         return devices.Operating(
             gm_id=values["gm"] / values["id"], vgs=vgs, vds=vds, length=LENGTH, current_density=values["id"],
             gm=values["gm"], gds=values["gds"], cgs=values["cgs"], cgd=values["cgd"], cds=values["cds"],
-            ri=values["ri"])
+            ri=values["ri"], vdsat=values["vdsat"])
 
     def vgs_for(self, vds, goal, column):
         """VGS at which the current or gm per um reaches `goal`, on the part where it rises."""
@@ -198,6 +202,8 @@ class Bias:
     v_termination: float = 0.0
     headroom: dict = field(default_factory=dict)
     sections: int = 0
+    footer_drop: float = 0.0
+    footer_um: float = 0.0   # footer resistance times the termination NMOS width, ohm um
 
     @property
     def i_total(self):
@@ -205,44 +211,94 @@ class Bias:
 
 
 def _saturation(op):
-    return 2.0 / op.gm_id
+    """Drain-source voltage at the edge of saturation, the model's own (vdss) from the tables."""
+    return op.vdsat
 
 
-def _stack(table, goal_gm, width, top):
+def _stack(table, goal_gm, width, top, drain):
     """A cascode pair of equal width below the node `top`, the lower device held at gm `goal_gm` per um.
 
-    The cascode gate is set so that both devices keep the same margin above saturation.
-    Returns (lower, upper, middle voltage, cascode gate voltage, current).
+    `drain(density)` gives the lower device's VDS that the bias generator's cascode diode
+    sets at that current density. Returns (lower, upper, middle voltage, cascode gate
+    voltage, current); the gate carries the upper device's body effect.
     """
-    vds_low = top / 2
+    vds_low = drain(None)
     for _ in range(4):
+        vds_low = min(max(vds_low, 0.05), top - 0.05)
         lower = table.operating(table.vgs_for(vds_low, goal_gm, "gm"), vds_low)
-        vds_high = top - vds_low
-        upper = table.operating(table.vgs_for(vds_high, lower.current_density, "id"), vds_high)
-        vds_low = min(max((top + _saturation(lower) - _saturation(upper)) / 2, 0.05), top - 0.05)
+        vds_low = drain(lower.current_density)
+    vds_low = min(max(vds_low, 0.05), top - 0.05)
     lower = table.operating(table.vgs_for(vds_low, goal_gm, "gm"), vds_low)
     upper = table.operating(table.vgs_for(top - vds_low, lower.current_density, "id"), top - vds_low)
-    return lower, upper, vds_low, vds_low + upper.vgs, lower.current_density * width * 1e6
+    cascode = vds_low + upper.vgs + BODY_EFFECT * vds_low
+    return lower, upper, vds_low, cascode, lower.current_density * width * 1e6
+
+
+def _drain_rule(corner, gm_id):
+    """VDS of a stack's lower device as the bias generator's cascode diode sets it.
+
+    At tt the diode's source resistor puts the drain at 2/(gm/ID) + CASCODE_MARGIN; the drop
+    across that rppd scales with the current density and the resistor's temperature factor.
+    """
+    reference = devices.lookup(NMOS, "tt", 27, gm_id, REFERENCE_VDS, LENGTH)
+    at_tt = 2 / gm_id + CASCODE_MARGIN
+    factor = rppd_factor(corner.temp)
+
+    def drain(density):
+        return at_tt if density is None else at_tt * density / reference.current_density * factor
+    return drain
+
+
+def bias_generator_current(design, first_density, second_density):
+    """Supply current of bias_gen: the reference pair, the replicas, the cascode diodes and the wake detector.
+
+    The reference and both cascode diodes run one 4 um finger of their stage's density, the
+    detector DETECT_SHARE of one first-stage finger, and each replica the stage's fingers
+    over REPLICA_RATIO, rounded half up.
+    """
+    finger = FINGER_WIDTH * 1e6
+    replica_first = max(1, math.floor(design.first_fingers / REPLICA_RATIO + 0.5))
+    replica_second = max(1, math.floor(design.second_fingers / REPLICA_RATIO + 0.5))
+    return (first_density * finger * (REFERENCE_BRANCHES + 1 + DETECT_SHARE + replica_first)
+            + second_density * finger * (1 + replica_second))
+
+
+def footer_resistance_um(corner, vdd):
+    """On-resistance of the PD footer times its width (ohm um), gate at VDD, in the linear region."""
+    return FOOTER_PROBE / grid(NMOS, corner).operating(vdd, FOOTER_PROBE).current_density
 
 
 def termination_point(design, corner, vdd):
-    """Trip point of the self-biased inverter, where the NMOS and PMOS currents meet."""
+    """Trip point of the self-biased inverter, where the NMOS and PMOS currents meet.
+
+    The NMOS source sits on the footer, whose width is FOOTER_RATIO times the NMOS's, so the
+    footer drop depends on the current density alone. Returns the NMOS and PMOS operating
+    points, the trip voltage at the inverter's input, the current and the footer drop.
+    """
     ntable, ptable = grid(NMOS, corner), grid(PMOS, corner)
     width_n, width_p = design.termination_widths
-    supply = vdd - FOOTER_DROP
-    low, high = 0.1, supply - 0.1
+    footer = footer_resistance_um(corner, vdd) / FOOTER_RATIO  # ohm um of NMOS width
+
+    def nmos_at(trip):
+        drop = 0.0
+        for _ in range(6):
+            op = ntable.operating(trip - drop, trip - drop)
+            drop = op.current_density * footer
+        return op, drop
+
+    low, high = 0.1, vdd - 0.1
     for _ in range(40):
         middle = (low + high) / 2
-        current_n = ntable.operating(middle, middle).current_density * width_n
-        current_p = ptable.operating(supply - middle, supply - middle).current_density * width_p
+        current_n = nmos_at(middle)[0].current_density * width_n
+        current_p = ptable.operating(vdd - middle, vdd - middle).current_density * width_p
         if current_n < current_p:
             low = middle
         else:
             high = middle
     trip = (low + high) / 2
-    nmos = ntable.operating(trip, trip)
-    pmos = ptable.operating(supply - trip, supply - trip)
-    return nmos, pmos, trip, nmos.current_density * width_n * 1e6
+    nmos, drop = nmos_at(trip)
+    pmos = ptable.operating(vdd - trip, vdd - trip)
+    return nmos, pmos, trip, nmos.current_density * width_n * 1e6, drop
 
 
 REFERENCE_VDS = 0.4
@@ -264,7 +320,9 @@ def bias(design, corner, fixture=Fixture()):
     state = Bias(sections=design.sections)
 
     # TERMINATION AND REFERENCE
-    state.term_n, state.term_p, state.v_termination, state.i_termination = termination_point(design, corner, vdd)
+    (state.term_n, state.term_p, state.v_termination, state.i_termination,
+     state.footer_drop) = termination_point(design, corner, vdd)
+    state.footer_um = footer_resistance_um(corner, vdd) / FOOTER_RATIO
 
     # FIRST STAGE: the filtered supply drops by every R1 current, which depends on it, so iterate
     goal_first = _goal_gm(corner, design.first_gm_id)
@@ -275,7 +333,8 @@ def bias(design, corner, fixture=Fixture()):
         top = state.v_filtered - current * design.r1
         if top <= 0.2:
             raise ModelError(f"the first stage has {top:.3f} V at its output at {corner.name}")
-        lower, upper, middle, cascode, current = _stack(table, goal_first, design.first_width, top)
+        lower, upper, middle, cascode, current = _stack(table, goal_first, design.first_width, top,
+                                                         _drain_rule(corner, design.first_gm_id))
     state.first, state.first_cascode = lower, upper
     state.i_first = current
     state.v_first_out, state.v_first_mid, state.v_cascode1 = top, middle, cascode
@@ -287,15 +346,15 @@ def bias(design, corner, fixture=Fixture()):
         state.v_line = vdd - design.sections * current * design.z0_drain
         if state.v_line <= 0.2:
             raise ModelError(f"the drain lines sit at {state.v_line:.3f} V at {corner.name}")
-        lower, upper, middle, cascode, current = _stack(table, goal_second, design.second_width, state.v_line)
+        lower, upper, middle, cascode, current = _stack(table, goal_second, design.second_width, state.v_line,
+                                                         _drain_rule(corner, design.second_gm_id))
     state.second, state.second_cascode = lower, upper
     state.i_second = current
     state.v_second_mid, state.v_cascode2 = middle, cascode
     state.v_b3 = lower.vgs
 
-    # BIAS GENERATOR: reference branches and one replica of each stage kind
-    state.i_bias = (REFERENCE_BRANCHES * REFERENCE_DENSITY_SHARE * state.i_first
-                    + (state.i_first + state.i_second) / REPLICA_RATIO)
+    # BIAS GENERATOR
+    state.i_bias = bias_generator_current(design, state.first.current_density, state.second.current_density)
 
     # HEADROOM above saturation in every stack
     state.headroom = {
@@ -500,12 +559,13 @@ def _termination_network(network, design, state, node, supply):
     width_n, width_p = design.termination_widths
     network.capacitor(node, "term_in", design.c_termination)
     network.resistor(node, 0, np.where(np.asarray(design.r_shunt) > 0, design.r_shunt, GATE_BIAS_RESISTANCE))
-    network.mosfet("term_in", "term_out", 0, state.term_n, width_n, "term_gn")
+    network.mosfet("term_in", "term_out", "term_foot", state.term_n, width_n, "term_gn")
+    network.resistor("term_foot", 0, state.footer_um / (np.asarray(width_n) * 1e6))
     network.mosfet("term_in", "term_out", supply, state.term_p, width_p, "term_gp")
     network.resistor("term_out", "term_in", design.rf)
 
 
-TERMINATION_NODES = ["term_in", "term_out", "term_gn", "term_gp"]
+TERMINATION_NODES = ["term_in", "term_out", "term_gn", "term_gp", "term_foot"]
 
 
 def termination_admittance(design, state, frequencies):
@@ -760,12 +820,15 @@ def output_resistance(design, state, top, wiring=True):
     return float(np.min(into_tap.real))
 
 
-def evaluate(design, corner, frequencies, fixture=Fixture(), sigmas=3.5, mismatch_step=1e-3):
-    """Predicted figures of the splitter at one corner, named as the benches name them."""
+def evaluate(design, corner, frequencies, fixture=Fixture(), sigmas=3.5, mismatch_step=1e-3, wiring=True):
+    """Predicted figures of the splitter at one corner, named as the benches name them.
+
+    Without `wiring` the cells carry no wiring capacitance, as in a schematic.
+    """
     frequencies = np.asarray(frequencies, dtype=float)
     state = bias(design, corner, fixture)
     sections = line_sections(design, state)
-    cell = cell_admittance(design, state, frequencies)
+    cell = cell_admittance(design, state, frequencies, wiring=wiring)
     network = splitter_network(design, state, sections, frequencies, fixture, [cell] * design.sections)
     resistance = fixture.port_resistance
     impedance = port_solution(network, resistance)
@@ -773,7 +836,8 @@ def evaluate(design, corner, frequencies, fixture=Fixture(), sigmas=3.5, mismatc
     s21, s31 = s[:, 1, 0], s[:, 2, 0]
 
     # MISMATCH: first-order change of ln(S21/S31) with the M3 gm of side A in each cell, dZ = -Z dY Z
-    change = (cell_admittance(design, state, frequencies, second_scale=(1 + mismatch_step, 1.0)) - cell) / mismatch_step
+    change = (cell_admittance(design, state, frequencies, second_scale=(1 + mismatch_step, 1.0), wiring=wiring)
+              - cell) / mismatch_step
     p1, p2, p3 = (network.index[port] for port in PORTS)
     squares_real = np.zeros(len(frequencies))
     squares_imag = np.zeros(len(frequencies))
@@ -804,7 +868,7 @@ def evaluate(design, corner, frequencies, fixture=Fixture(), sigmas=3.5, mismatc
     points = np.array([frequencies[0], frequencies[len(frequencies) // 2], frequencies[-1]])
     termination = termination_admittance(design, state, points)
     cutoff_gate, cutoff_drain = sections.cutoffs()
-    gm = cell_transconductance(cell_admittance(design, state, points), design.z0_drain / 2)
+    gm = cell_transconductance(cell_admittance(design, state, points, wiring=wiring), design.z0_drain / 2)
 
     figures = {
         "s21_min_db": float(_db(s21).min()),
@@ -823,13 +887,14 @@ def evaluate(design, corner, frequencies, fixture=Fixture(), sigmas=3.5, mismatc
         "sigma_db_extracted": float(spread["extracted"][0].max()),
         "sigma_deg_extracted": float(spread["extracted"][1].max()),
         "headroom_min_v": float(min(state.headroom.values())),
+        "footer_drop_mv": state.footer_drop * 1e3,
         "zvdd_max_ohm": float(z_vdd.max()),
         "termination_rin_low_ohm": float((1 / termination[0]).real),
         "termination_rin_mid_ohm": float((1 / termination[1]).real),
         "termination_rin_high_ohm": float((1 / termination[2]).real),
         "termination_c_ratio": float(termination[2].imag / (2 * np.pi * points[2]) / (sections.c_gate / 2)),
-        "loop_margin_ohm": gate_loop_margin(design, state),
-        "rout_min_ohm": output_resistance(design, state, max(cutoff_drain, frequencies[-1])),
+        "loop_margin_ohm": gate_loop_margin(design, state, wiring=wiring),
+        "rout_min_ohm": output_resistance(design, state, max(cutoff_drain, frequencies[-1]), wiring=wiring),
         "cutoff_ratio": float(min(cutoff_gate, cutoff_drain) / frequencies[-1]),
         "cell_gm_low_ms": float(gm[0, 0] * 1e3),
         "cell_gm_high_ms": float(gm[2, 0] * 1e3),

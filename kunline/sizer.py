@@ -7,15 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, passives, target as targets
+from . import bias, model, passives, target as targets
 from .model import Design, ModelError
 
 GENERATOR = "kunline size (kunline/sizer.py)"
 
 # SEARCH SPACE: (low, high, kind); int and log kinds as Optuna takes them
 # The first stage sits on the mirror axis, so its finger count must be even (see layout/draw.py).
+# The splitter core is drawn in xschem with three sections, so the count is held there.
 SPACE = {
-    "sections": (2, 8, "int"),
+    "sections": (3, 3, "int"),
     "first_fingers": (6, 32, "even"),
     "second_fingers": (6, 32, "int"),
     "first_gm_id": (6.0, 16.0, "float"),
@@ -31,8 +32,8 @@ SPACE = {
     "padding": (0.0, 3.0, "float"),
     "c_decouple": (5e-12, 60e-12, "float"),
     "c_damped": (5e-12, 80e-12, "float"),
-    "r_damp": (0.5, 10.0, "log"),
-    "r_filter": (1.0, 30.0, "float"),
+    "r_damp": (1.5, 10.0, "log"),        # the lower ends are the least rppd drawn 160 um wide
+    "r_filter": (1.5, 30.0, "float"),
     "c_filter": (2e-12, 30e-12, "float"),
 }
 FIXED = {"rb": 5e3}
@@ -94,7 +95,7 @@ class Constraint:
         return f"{self.name}{where}: {self.figure} = {shown}, must be {word} {self.limit:.4g}"
 
 
-DESIGN_SCALES = {"headroom_min_v": 0.05, "termination_c_ratio": 0.1, "zvdd_max_ohm": 1.0,
+DESIGN_SCALES = {"headroom_min_v": 0.05, "footer_drop_mv": 2.0, "termination_c_ratio": 0.1, "zvdd_max_ohm": 1.0,
                  "loop_margin_ohm": 10.0, "rout_min_ohm": 10.0, "cutoff_ratio": 0.1}
 ROW_SCALES = {"dB": 0.5, "deg": 1.0, "mA": 1.0}
 
@@ -116,6 +117,7 @@ def constraints(target):
     limits = target.constraints
     held += [
         Constraint("headroom", "headroom_min_v", limits.headroom_min, "min", DESIGN_SCALES["headroom_min_v"]),
+        Constraint("footer_drop", "footer_drop_mv", model.FOOTER_LIMIT * 1e3, "max", DESIGN_SCALES["footer_drop_mv"]),
         Constraint("termination_capacitance", "termination_c_ratio", 1.0, "max", DESIGN_SCALES["termination_c_ratio"]),
         Constraint("supply_impedance", "zvdd_max_ohm", limits.zvdd_max, "max", DESIGN_SCALES["zvdd_max_ohm"]),
         Constraint("gate_loop", "loop_margin_ohm", limits.loop_margin_min, "min", DESIGN_SCALES["loop_margin_ohm"]),
@@ -201,7 +203,7 @@ class _Many:
     c_termination: np.ndarray
     r_shunt: np.ndarray
 
-TERMINATION_FINGERS = tuple(range(10, 81, 5))
+TERMINATION_FINGERS = tuple(range(4, 41, 2))
 TERMINATION_RATIOS = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 TERMINATION_FEEDBACK = (200.0, 300.0, 500.0, 800.0, 1200.0, 2000.0, 3000.0, 5000.0)
 TERMINATION_COUPLING = (5e-12, 10e-12, 20e-12)
@@ -245,11 +247,13 @@ def size_termination(target):
         for corner in corners:
             probe = Design(**base, termination_fingers=1, termination_ratio=ratio, rf=1e3,
                            c_termination=TERMINATION_COUPLING[0], r_shunt=0.0)
-            nmos, pmos, _, unit_current = model.termination_point(probe, corner, corner.vdd)
+            nmos, pmos, _, unit_current, drop = model.termination_point(probe, corner, corner.vdd)
             width = fingers * model.TERMINATION_FINGER_WIDTH
             many = _Many(termination_widths=(width, width * ratio), rf=feedback, c_termination=coupling,
                          r_shunt=shunt)
-            admittance = model.termination_admittance(many, model.Bias(term_n=nmos, term_p=pmos), frequencies)
+            state = model.Bias(term_n=nmos, term_p=pmos, footer_drop=drop,
+                               footer_um=model.footer_resistance_um(corner, corner.vdd) / model.FOOTER_RATIO)
+            admittance = model.termination_admittance(many, state, frequencies)
             impedance = 1.0 / admittance
             reflection = np.abs((impedance - resistance) / (impedance + resistance)).reshape(len(grid), -1)
             worst = np.maximum(worst, reflection.max(axis=1))
@@ -369,7 +373,6 @@ RF_WIDTH = 2e-6
 SHUNT_WIDTH = 4e-6
 RD_WIDTH = 10e-6              # the drain termination carries the whole line current
 SUPPLY_R_WIDTHS = (10e-6, 20e-6, 40e-6, 80e-6, 160e-6)
-FOOTER_DROP = model.FOOTER_DROP
 FOOTER_FINGER = 4e-6
 
 
@@ -380,15 +383,9 @@ def _capacitor(capacitance):
     return side, count
 
 
-def _footer_fingers(design, predictions, target):
-    """Fingers of the PD footer so that the largest termination current drops under FOOTER_DROP."""
-    worst = 0.0
-    for corner in target.corners:
-        state = predictions[corner.name].state
-        on = model.grid(model.NMOS, _corner(corner)).operating(corner.vdd, 0.1)
-        resistance_um = 0.1 / on.current_density  # ohm um in the linear region
-        worst = max(worst, state.i_termination * resistance_um / FOOTER_DROP)
-    return max(1, math.ceil(worst / (FOOTER_FINGER * 1e6)))
+def _footer_fingers(design):
+    """Fingers of the PD footer, FOOTER_RATIO times the termination NMOS's width."""
+    return max(1, round(design.termination_widths[0] * model.FOOTER_RATIO / FOOTER_FINGER))
 
 
 def cell_sizes(design, predictions, sections, target):
@@ -397,7 +394,7 @@ def cell_sizes(design, predictions, sections, target):
     rf_w, rf_l = _rppd(design.rf, (RF_WIDTH,))
     shunt_w, shunt_l = _rppd(design.r_shunt, (SHUNT_WIDTH,))
     coupling_side, coupling_count = _capacitor(design.c_termination)
-    footer = _footer_fingers(design, predictions, target)
+    footer = _footer_fingers(design)
     rd_w, rd_l = _rppd(design.z0_drain, (RD_WIDTH,))
     damp_w, damp_l = _rppd(design.r_damp, SUPPLY_R_WIDTHS)
     filter_w, filter_l = _rppd(design.r_filter, SUPPLY_R_WIDTHS)
@@ -490,6 +487,7 @@ def sizing(outcome, target_path, target):
             "rd": design.z0_drain,
         },
         **cell_sizes(design, outcome.predictions, sections, target),
+        "bias_gen": bias.bias_gen_sizes(design, state),
         "design": {field.name: getattr(design, field.name) for field in fields(design)},
         "predicted": {name: _figures(prediction) for name, prediction in outcome.predictions.items()},
     }

@@ -18,7 +18,17 @@ CELL_KEYS = (
 )
 SPIRAL_KEYS = ("ld1", "lg", "ld2", "ld1_r", "lg_r", "ld2_r", "q", "q_frequency")
 BIAS_KEYS = ("vdd", "i_first", "i_second", "v_cascode1", "v_cascode2", "v_drain_line")
+GATE_TERM_KEYS = ("mn_w", "mn_ng", "mp_w", "mp_ng", "m_l", "mf_w", "mf_ng", "mf_l",
+                  "rf_w", "rf_l", "rsh_w", "rsh_l", "cc_w", "cc_l", "cc_m")
+DRAIN_TERM_KEYS = ("rd_w", "rd_l")
+SUPPLY_KEYS = ("cdec_w", "cdec_l", "cdec_m", "cdamp_w", "cdamp_l", "cdamp_m", "rdamp_w", "rdamp_l",
+               "rfilt_w", "rfilt_l", "cfilt_w", "cfilt_l", "cfilt_m")
+PADDING_KEYS = ("gate_w", "gate_l", "drain_w", "drain_l")
 SECTIONS = {"gain_cell": CELL_KEYS, "spirals": SPIRAL_KEYS, "bias": BIAS_KEYS}
+# Sections of the cells around the gain cells, checked whenever the file holds them.
+# bias_gen's keys follow its sizing rules (kunline/bias.py), so every key it holds is checked.
+OPTIONAL_SECTIONS = {"gate_term": GATE_TERM_KEYS, "drain_term": DRAIN_TERM_KEYS, "supply": SUPPLY_KEYS,
+                     "padding": PADDING_KEYS, "bias_gen": None}
 
 # Spirals may be sized to zero (Ld2); every other value must be positive.
 MAY_BE_ZERO = {("spirals", "ld2"), ("spirals", "ld1"), ("spirals", "lg")}
@@ -59,6 +69,19 @@ def load(path=DEFAULT_PATH):
             raise SizingError(f"sizing file {path}, section '{section}', misses {', '.join(missing)}")
         for key in keys:
             _check_number(path, section, key, values[key])
+    for section, keys in OPTIONAL_SECTIONS.items():
+        if section not in data:
+            continue
+        values = data[section]
+        if not isinstance(values, dict):
+            raise SizingError(f"sizing file {path}, section '{section}' must hold an object")
+        if keys is None:
+            keys = tuple(values)
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise SizingError(f"sizing file {path}, section '{section}', misses {', '.join(missing)}")
+        for key in keys:
+            _check_number(path, section, key, values[key])
     _check_geometry(path, data["gain_cell"])
     return data
 
@@ -73,6 +96,8 @@ def _check_number(path, section, key, value):
         raise SizingError(f"{where} must be positive, not {value!r}")
     if key.endswith("_ng") and (not isinstance(value, int) or value < 1):
         raise SizingError(f"{where} must be a whole number of fingers, not {value!r}")
+    if key.endswith("_m") and (not isinstance(value, int) or value < 1):
+        raise SizingError(f"{where} must be a whole number of devices, not {value!r}")
 
 
 def _check_geometry(path, cell):

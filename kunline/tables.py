@@ -71,11 +71,12 @@ foreach vds {vds_list}
     let id = abs({probe}[ids])
     let gm = {probe}[gm]
     let gds = {probe}[gds]
+    let vdsat = abs({probe}[vdss])
     let y11 = -i(vg1)
     let y12 = -i(vg2)
     let y22 = -i(vd2)
     echo point $vds $vgs
-    print id gm gds y11 y12 y22
+    print id gm gds vdsat y11 y12 y22
     destroy all
   end
 end
@@ -122,13 +123,13 @@ def parse(output, messages, folder, expected):
                 raise SweepError(f"unparsed line '{line}' in {folder}")
             points.append({"vds": abs(float(fields[1])), "vgs": abs(float(fields[2]))})
             continue
-        match = re.fullmatch(rf"(id|gm|gds|y11|y12|y22) = ({NUMBER})(?:,\s*({NUMBER}))?\s*", line)
+        match = re.fullmatch(rf"(id|gm|gds|vdsat|y11|y12|y22) = ({NUMBER})(?:,\s*({NUMBER}))?\s*", line)
         if match:
             if not points:
                 raise SweepError(f"value before the first point in {folder}")
             name, real, imaginary = match.groups()
             points[-1][name] = complex(float(real), float(imaginary)) if imaginary else float(real)
-    names = {"id", "gm", "gds", "y11", "y12", "y22"}
+    names = {"id", "gm", "gds", "vdsat", "y11", "y12", "y22"}
     if len(points) != expected:
         raise SweepError(f"ngspice gave {len(points)} points in {folder}, expected {expected}")
     for point in points:
@@ -155,7 +156,7 @@ def sweep(device, corner, temperature, length, vds_values, vgs_values, folder):
         rows.append((
             length * 1e6, point["vds"], point["vgs"],
             point["id"] / width_um, point["gm"] / width_um, point["gds"] / width_um,
-            (cgg - cgd) / width_um, cgd / width_um, cds / width_um, ri * width_um,
+            (cgg - cgd) / width_um, cgd / width_um, cds / width_um, ri * width_um, point["vdsat"],
         ))
     return rows
 
@@ -175,6 +176,7 @@ def write(path, device, corner, temperature, rows):
         "# and the capacitances are per um of width, ri is in ohm um. id, gm and gds come from the",
         f"# operating point, the rest from Y-parameters at f = {FREQUENCY / 1e9:g} GHz with omega = 2 pi f:",
         "# cgs = Im(Y11 + Y12)/omega, cgd = -Im Y12/omega, cds = Im(Y22 + Y12)/omega, ri = Re(1/Y11).",
+        "# vdsat is the model's own saturation voltage (vdss) at the operating point, in V.",
         ",".join(devices.COLUMNS),
     ]
     for row in rows:

@@ -209,7 +209,7 @@ def synthetic(folder, axis, order):
             for vgs in SYNTHETIC_VGS:
                 current = 1e-6 * math.exp(2 * vgs)
                 rows.append((length, vds, vgs, current, current * peak * (1 - slope * vgs), 1e-6,
-                             1e-15, 0.4e-15, 0.2e-15, 100.0))
+                             1e-15, 0.4e-15, 0.2e-15, 100.0, 0.1))
     tables.write(devices.table_path("sg13_lv_nmos", "tt", 27, folder), "sg13_lv_nmos", "tt", 27, rows)
 
 
@@ -298,3 +298,13 @@ def test_every_committed_table_loads():
             assert tuple(data.vds) == tables.VDS and tuple(data.vgs) == tables.VGS
             total += data.path.stat().st_size
     assert total < 5e6
+
+
+@pytest.mark.parametrize("device", devices.DEVICES)
+def test_saturation_voltage_against_operating_point(tmp_path, device):
+    (data,) = simulate(tmp_path, "gmid_vdsat.sp",
+                       {"DEVICE": device, "VGS": signed(device, VGS), "VDS": signed(device, VDS)}, ["vdsat.txt"])
+    measured = float(np.ravel(data)[-1])
+    point = committed(device)
+    print(f"{device}: vdsat {point.vdsat:.5g} against {measured:.5g} V")
+    assert point.vdsat == pytest.approx(measured, rel=AGREEMENT, abs=0)

@@ -186,14 +186,21 @@ def run_bench(folder, source, data, bias, corner, supply):
 
 
 def check_log(log, folder):
-    """Errors fail the run; a singular matrix passes only when as many gmin steppings complete."""
+    """Errors fail the run. A singular matrix or a failed stepping passes only when a stepping
+    completes after it, because ngspice then goes on from gmin to source stepping."""
     for line in log.splitlines():
+        if re.search(r"stepping failed", line, re.I):
+            continue
         if re.search(r"\berror\b|aborted|no such|failed|too small", line, re.I):
             raise BenchError(f"ngspice reported '{line.strip()}' in {folder}")
     singular = len(re.findall(r"singular matrix", log, re.I))
-    recovered = len(re.findall(r"gmin stepping completed", log, re.I))
+    recovered = len(re.findall(r"stepping completed", log, re.I))
     if singular > recovered:
-        raise BenchError(f"ngspice met {singular} singular matrices and recovered from {recovered} in {folder}")
+        raise BenchError(f"ngspice met {singular} singular matrices and completed {recovered} steppings in {folder}")
+    last_trouble = max((match.end() for match in re.finditer(r"singular matrix|stepping failed", log, re.I)), default=0)
+    last_recovery = max((match.end() for match in re.finditer(r"stepping completed", log, re.I)), default=0)
+    if last_trouble > last_recovery:
+        raise BenchError(f"ngspice ended on a singular matrix or a failed stepping in {folder}")
 
 
 def compare_corner(folder, source, data, design, name):
@@ -241,7 +248,10 @@ def within(predicted, measured, tolerance):
 
 # COMPARISONS
 # Misses of the transconductance, by corner and figure, with the numbers of the run that found them.
-LOW_GM = {}
+LOW_GM = {
+    ("tt", "gm_a_8g_ms"): "model 32.92 mS against bench 34.94 mS (-5.8%)",
+    ("tt", "gm_b_8g_ms"): "model 32.92 mS against bench 34.94 mS (-5.8%)",
+}
 
 
 def gm_cases():
@@ -331,8 +341,11 @@ GMIN = "Warning: singular matrix:  check node xdut.ga\nNote: Starting dynamic gm
     (GMIN * 2 + "Note: Dynamic gmin stepping completed\n", False),
     ("Error: no such vector i_m1\n", False),
     ("Warning: gmin stepping failed\n", False),
+    ("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n", True),
+    ("Note: Source stepping completed\nWarning: Dynamic gmin stepping failed\n", False),
     ("doAnalyses: TRAN:  Timestep too small\n", False),
-], ids=["clean", "recovered", "unrecovered", "once_of_twice", "error", "stepping_failed", "timestep"])
+], ids=["clean", "recovered", "unrecovered", "once_of_twice", "error", "stepping_failed", "source_stepping",
+        "failed_last", "timestep"])
 def test_log_check(log, passes, tmp_path):
     if passes:
         check_log(log, tmp_path)

@@ -33,6 +33,7 @@ ROW_CONSTRAINTS = [
 ]
 DESIGN_CONSTRAINTS = [
     ("headroom", "headroom_min_v", 0.05, "min"),
+    ("footer_drop", "footer_drop_mv", 20.0, "max"),
     ("termination_capacitance", "termination_c_ratio", 1.0, "max"),
     ("supply_impedance", "zvdd_max_ohm", 5.0, "max"),
     ("gate_loop", "loop_margin_ohm", 0.0, "min"),
@@ -284,7 +285,7 @@ def test_committed_sizing_holds_the_cells_around_the_gain_cells():
     for section in ("gate_term", "drain_term", "supply", "padding"):
         assert section in data, section
     term = data["gate_term"]
-    assert term["mn_w"] == pytest.approx(term["mn_ng"] * 2e-6)
+    assert term["mn_w"] == pytest.approx(term["mn_ng"] * model.TERMINATION_FINGER_WIDTH)
     assert passives.rppd_resistance(data["drain_term"]["rd_w"], data["drain_term"]["rd_l"]) == pytest.approx(
         data["design"]["z0_drain"], rel=5e-3)
     supply = data["supply"]
@@ -296,8 +297,24 @@ def test_footer_drops_under_its_limit_at_every_corner(design_target):
     data = json.loads((ROOT / "design" / "sizing.json").read_text())
     design = sizer.Design(**data["design"])
     width = data["gate_term"]["mf_w"] * 1e6
+    assert width == pytest.approx(data["gate_term"]["mn_w"] * 1e6 * model.FOOTER_RATIO, abs=2.0)
     for corner in design_target.corners:
         state = model.bias(design, sizer._corner(corner))
         on = model.grid(model.NMOS, sizer._corner(corner)).operating(corner.vdd, 0.1)
         drop = state.i_termination * 0.1 / on.current_density / width
-        assert drop <= model.FOOTER_DROP, corner.name
+        assert drop <= model.FOOTER_LIMIT, corner.name
+        assert state.footer_drop == pytest.approx(drop, rel=0.1), corner.name
+
+
+@pytest.mark.parametrize("name, widths", [("r1", sizer.R1_WIDTHS), ("rg", sizer.RG_WIDTHS),
+                                          ("r_damp", sizer.SUPPLY_R_WIDTHS), ("r_filter", sizer.SUPPLY_R_WIDTHS)])
+def test_every_searched_resistor_can_be_drawn(name, widths):
+    low, high, _ = sizer.SPACE[name]
+    for value in (low, high):
+        width, length = sizer._rppd(value, widths)
+        assert passives.rppd_resistance(width, length) == pytest.approx(value, rel=5e-3)
+
+
+def test_a_resistor_below_the_drawable_range_fails():
+    with pytest.raises(SizerError, match="no rppd"):
+        sizer._rppd(1.0, sizer.SUPPLY_R_WIDTHS)

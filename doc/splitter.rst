@@ -1,0 +1,396 @@
+========
+Splitter
+========
+
+The splitter core places three gain cells on one gate line and two drain lines.
+The gate line enters at g1, passes the three first stages and ends in the gate
+termination at gt. Drain line A starts at its termination at at, collects the
+A outputs of the three cells at a1 to a3 and leaves at a3 for output A, and
+drain line B mirrors it. The line spirals, the peaking spirals Ld1 and Ld2 and
+the damping spirals Lg are not part of the core. The splitter level of each
+testbench places their lumped models (series L and R, Q = 10 at 5 GHz) between
+the core's pins. Every value comes from ``design/sizing.json`` (design notes
+Sizer and Gain cell).
+
+.. image:: splitter_core_schematic.svg
+   :width: 100 %
+
+The schematic pictures of this note are exported by xschem with ``make
+pictures``.
+
+Cells
+=====
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - gain_cell
+     - one section, design note Gain cell
+   * - gate_term
+     - the current-reuse inverter (MN, MP) with its rppd feedback RF, AC-coupled
+       to the line end through cap_cmim CC, the PD footer MF under MN, and the
+       rppd shunt RSH from the line end to the bypassed gate-line bias gl
+   * - drain_term
+     - one rppd Rd from each drain line's end to VDD, which also carries the
+       drain-line DC
+   * - bias_gen
+     - a constant-gm reference (beta multiplier, K = 8) with start-up, the
+       cascoded replicas of M1 and M3 that set gl and vb3, the cascode diodes
+       that set vc1 and vc2, the PD inverter and pull-downs, a wake-up boost
+       into gl, and cap_cmim bypass on every bias node
+   * - supply
+     - the direct VDD bypass, the damped bypass behind its rppd, and the rppd
+       and cap_cmim filter of the first-stage supply vdd1
+   * - splitter_core
+     - the three gain cells, cap_cmim padding on every tap, both terminations,
+       bias_gen and supply
+   * - splitter
+     - testbench level only: splitter_core with the lumped spirals. It is
+       defined inside each testbench netlist and is never a sign-off cell or an
+       include (design review, finding 3)
+
+.. image:: gate_term_schematic.svg
+   :width: 60 %
+
+.. image:: bias_gen_schematic.svg
+   :width: 100 %
+
+Ports of splitter_core
+======================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VDD, VSS
+     - 1.2 V supply and ground
+   * - PD
+     - power-down, high = off
+   * - g1, g2, g3, gt
+     - gate-line taps of cells 1 to 3 and the gate termination
+   * - a1, a2, a3, at
+     - drain line A taps and its termination; output A is reached from a3
+       through the last half section
+   * - b1, b2, b3, bt
+     - drain line B, the mirror of A
+   * - vc2
+     - the second-stage cascode bias, far end of every Lg
+   * - ld1_k, r1_k
+     - the two ends of cell k's Ld1 (M2 drain and R1)
+   * - lg_a_k, lg_b_k
+     - the damping-resistor ends of cell k's Lg spirals
+   * - ld2_a_k, ld2_b_k
+     - the M4 drain ends of cell k's Ld2 spirals; their other ends are ak, bk
+
+Testbenches
+===========
+
+The sp bench (``xschem/tb_sp.sch``) drives the splitter level as the fixture of
+the architecture notes does: three 50 Ω ngspice port sources, each behind a
+100 pF DC block, VDD from a {vdd} source behind a 1 nH and 0.1 Ω probe needle,
+PD at 0 V and ideal ground. After the operating point it runs ``sp`` on the
+141-point grid from 1 to 8 GHz in 50 MHz steps and prints s21_min_db,
+s31_min_db, s11_max_db, s22_max_db, s33_max_db, s23_max_db (the larger of
+\|S23\| and \|S32\|), imbalance_db, imbalance_deg, idd_ma and gd_ripple_ps.
+``signoff`` runs it at every corner and, for the two imbalance rows, in 40
+mismatch samples at each. The core kick bench (``xschem/tb_core_kick.sch``)
+puts a 1 mA, 10 ps pulse into all six lg pins of the core, with the RF ports
+terminated in 50 Ω, and prints ring_ratio as the gain-cell kick bench does. It
+instantiates splitter_core with its own copy of the spirals, because the
+splitter level does not bring the lg pins out, and a test holds that copy equal
+to the wrapper's. Its row core_ring_ratio (at most 0.01 at every corner) is one
+of our own.
+
+Results on the schematic
+========================
+
+``signoff run signoff/splitter.toml`` on the committed sizing held the
+schematic of splitter_core to every row (the ROW/schematic items), because the
+core is not laid out yet. Every binding row was met at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Limit
+   * - lowest S21 = S31 (dB)
+     - 7.18
+     - 7.13
+     - 6.50
+     - 7.28
+     - 6.84
+     - ≥ 3
+   * - highest S11 (dB)
+     - −17.7
+     - −13.3
+     - −16.2
+     - −17.9
+     - −18.1
+     - ≤ −10
+   * - highest S22 = S33 (dB)
+     - −21.5
+     - −21.3
+     - −21.9
+     - −21.1
+     - −21.8
+     - ≤ −10
+   * - highest S23 (dB)
+     - −35.9
+     - −36.7
+     - −36.2
+     - −34.7
+     - −35.0
+     - ≤ −20
+   * - supply current (mA)
+     - 23.0
+     - 20.3
+     - 27.6
+     - 21.8
+     - 28.7
+     - ≤ 40
+   * - largest magnitude imbalance, 40 samples (dB)
+     - 0.132
+     - 0.148
+     - 0.103
+     - 0.212
+     - 0.082
+     - ≤ 0.5
+   * - largest phase imbalance, 40 samples (°)
+     - 0.40
+     - 0.44
+     - 0.44
+     - 0.52
+     - 0.52
+     - ≤ 5
+   * - core ring ratio
+     - 1.7e-3
+     - 1.8e-3
+     - 3.0e-3
+     - 1.5e-3
+     - 2.0e-3
+     - ≤ 0.01
+   * - group delay ripple (ps), stretch
+     - 27.8
+     - 18.6
+     - 23.3
+     - 32.7
+     - 33.3
+     - ≤ 20
+
+The group delay ripple misses its stretch row at four corners. The gain rises
+to a peak in the upper band and the ripple follows it. The core ring ratio reads
+the slow recovery of the shared vc2 node after six simultaneous kicks rather
+than ringing, so a smaller vc2 bypass could fail that row with no oscillation.
+
+.. image:: splitter_imbalance.png
+   :width: 100 %
+
+The histograms hold the 40 mismatch samples of both imbalance rows at every
+corner from the same run (``make report`` draws them from its values.csv).
+
+Prediction against simulation
+=============================
+
+The sizer's committed prediction includes the wiring estimate of the extracted
+gain cell, which the schematic does not have, so it is shown beside the model
+run without it. Both are at the committed sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Sizer (with wiring)
+     - Model without wiring
+     - Schematic
+   * - lowest S21 (dB)
+     - tt
+     - 4.78
+     - 6.93
+     - 7.18
+   * -
+     - ss_cold
+     - 4.99
+     - 7.13
+     - 7.13
+   * -
+     - ss_hot
+     - 4.44
+     - 6.66
+     - 6.50
+   * -
+     - ff_cold
+     - 4.71
+     - 6.78
+     - 7.28
+   * -
+     - ff_hot
+     - 4.26
+     - 6.40
+     - 6.84
+   * - highest S11 (dB)
+     - tt
+     - −18.1
+     - −18.2
+     - −17.7
+   * -
+     - ss_cold
+     - −13.5
+     - −13.5
+     - −13.3
+   * -
+     - ss_hot
+     - −16.5
+     - −16.5
+     - −16.2
+   * -
+     - ff_cold
+     - −18.8
+     - −18.9
+     - −17.9
+   * -
+     - ff_hot
+     - −18.5
+     - −18.7
+     - −18.1
+   * - highest S22 (dB)
+     - tt
+     - −21.1
+     - −21.2
+     - −21.5
+   * -
+     - ss_cold
+     - −21.0
+     - −21.1
+     - −21.3
+   * -
+     - ss_hot
+     - −22.2
+     - −22.4
+     - −21.9
+   * -
+     - ff_cold
+     - −20.5
+     - −20.6
+     - −21.1
+   * -
+     - ff_hot
+     - −21.6
+     - −21.8
+     - −21.8
+   * - highest S23 (dB)
+     - tt
+     - −34.3
+     - −34.3
+     - −35.9
+   * -
+     - ss_cold
+     - −34.9
+     - −34.9
+     - −36.7
+   * -
+     - ss_hot
+     - −34.9
+     - −34.9
+     - −36.2
+   * -
+     - ff_cold
+     - −33.7
+     - −33.7
+     - −34.7
+   * -
+     - ff_hot
+     - −33.8
+     - −33.8
+     - −35.0
+   * - supply current (mA)
+     - tt
+     - 23.2
+     - 23.2
+     - 23.0
+   * -
+     - ss_cold
+     - 20.8
+     - 20.8
+     - 20.3
+   * -
+     - ss_hot
+     - 28.1
+     - 28.1
+     - 27.6
+   * -
+     - ff_cold
+     - 21.5
+     - 21.5
+     - 21.8
+   * -
+     - ff_hot
+     - 28.2
+     - 28.2
+     - 28.7
+
+``tests/test_splitter_prediction.py`` runs the sp bench at tt and holds the
+model without wiring to it: S21 and S31 within 0.5 dB (half the margin held on
+S21), S11, S22 and S33 within 1.5 dB, S23 within 3 dB and the current within
+3 %. Every tt figure lies inside. At the other corners every figure lies within
+the same tolerances, S21 at ff_cold just so (6.78 against 7.28 dB). The model
+puts S23 1.0 to 1.8 dB high, on the pessimistic side, at every corner.
+
+For the imbalance the model is pessimistic in magnitude and partly optimistic
+in phase. Its schematic sigma at 3.5σ is 0.39 to 0.44 dB and 0.31 to 0.61°. The
+40 samples reach at most 0.08 to 0.21 dB and 0.40 to 0.52°, above the model's
+3.5σ phase at ff_cold and ff_hot. The model counts M3 only; bias_gen's replicas, M4, Rd
+and the termination are matched in it.
+
+Faults
+======
+
+The same run planted each fault in a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted
+     - Result
+   * - first_stage_halved
+     - M1 and M2 of every cell drawn at half width in the sizing, bias_gen's
+       replica unchanged
+     - caught by spec:s21 on the schematic: S21 falls to 0.94 to 1.89 dB at
+       the five corners
+   * - cutoff_formula_s21, cutoff_formula_s11
+     - the section cutoff written as 1/√(LC), the sizer rerun
+     - not caught: the faulty sizing still meets s21 and s11 on the schematic,
+       and its real cutoff stays above twice the band top (design note Sizer,
+       Cutoff fault). Listed in ``signoff/pending``
+   * - gate_damping_removed, cascode_shorted, poly_space_cut
+     - the gain cell (design note Gain cell)
+     - caught by spec:ring_ratio, lvs and drc
+
+Known weaknesses
+================
+
+- The core is drawn for three sections. The sizer holds its section count at
+  three, and a test fails if the sizing holds another count.
+- bias_gen settles the stage current within 1 % in 252 to 276 ns after PD
+  falls in its own bench, longer than the 200 ns at which the planned
+  startup_ratio row reads it, and its replicas carried about 7 % sigma of
+  current mismatch in a 40-sample mismatch run of that bench made while it was
+  designed (not part of any test). That mismatch is common to A and B,
+  so it moves S21 and the supply current, not the imbalance.
+- Some devices inside bias_gen sit under their saturation voltage at some
+  corners: the reference device MA at every corner, and the copies of M2 and
+  M4 at ff_hot. The reference's cascodes hang on vc1, so the reference and the
+  vc1 branch form one loop.
+- The sp bench does not print the supply impedance yet, so \|Z_VDD\| is known
+  only from the sizer's model (1.82 Ω).
+- The 125 pF of bypass and the 10 pF termination coupling will dominate the
+  core's area once it is laid out.

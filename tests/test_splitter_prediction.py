@@ -1,0 +1,57 @@
+import json
+
+import pytest
+
+from kunline import model, sizer, target
+
+from conftest import ROOT, built
+from test_splitter_netlist import corner_header, run_ngspice
+
+# The schematic has no wiring, so the model is run without its wiring estimate. Tolerances of the
+# tt comparison: the gain within 0.5 dB (half the margin held on S21), the reflections within
+# 1.5 dB and the isolation within 3 dB (both far from their limits), the current within 3 %.
+TOLERANCES = {"s21_min_db": 0.5, "s31_min_db": 0.5, "s11_max_db": 1.5, "s22_max_db": 1.5, "s33_max_db": 1.5,
+              "s23_max_db": 3.0}
+CURRENT_TOLERANCE = 0.03
+
+
+def within(name, predicted, simulated):
+    if name == "idd_ma":
+        return abs(predicted - simulated) <= CURRENT_TOLERANCE * abs(simulated)
+    return abs(predicted - simulated) <= TOLERANCES[name]
+
+
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    goal = target.load(ROOT / "design" / "target.toml")
+    corner = sizer.typical(goal)
+    design = sizer.Design(**json.loads((ROOT / "design" / "sizing.json").read_text())["design"])
+    predicted = model.evaluate(design, sizer._corner(corner), goal.band.frequencies, sizer._fixture(goal),
+                               goal.constraints.imbalance_sigmas, wiring=False).figures
+    text = built("build/bench/sp.sp").read_text()
+    title, body = text.split("\n", 1)
+    names = list(TOLERANCES) + ["idd_ma"]
+    simulated = run_ngspice(tmp_path_factory.mktemp("prediction"), f"{title}\n{corner_header(corner.name)}{body}",
+                            names, kit=True)
+    return {name: (predicted[name], simulated[name]) for name in names}
+
+
+@pytest.mark.parametrize("name", list(TOLERANCES) + ["idd_ma"])
+def test_model_predicts_the_schematic_at_tt(compared, name):
+    predicted, simulated = compared[name]
+    assert within(name, predicted, simulated), f"{name}: model {predicted:.3f}, schematic {simulated:.3f}"
+
+
+@pytest.mark.parametrize("name", list(TOLERANCES))
+def test_tolerance_edges(name):
+    limit = TOLERANCES[name]
+    for a, b in ((0.0, 0.99 * limit), (0.99 * limit, 0.0)):
+        assert within(name, a, b)
+    for a, b in ((0.0, 1.01 * limit), (1.01 * limit, 0.0)):
+        assert not within(name, a, b)
+
+
+def test_current_tolerance_edges():
+    assert within("idd_ma", 20.0 * (1 + 0.99 * CURRENT_TOLERANCE), 20.0)
+    assert not within("idd_ma", 20.0 * (1 + 1.01 * CURRENT_TOLERANCE), 20.0)
+    assert not within("idd_ma", 20.0 * (1 - 1.01 * CURRENT_TOLERANCE), 20.0)

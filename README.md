@@ -13,7 +13,7 @@ On a fresh machine, each of these does all its own set-up (a virtual environment
 
 `.ci/run` checks the machine's tools, runs both and prints the open items of `signoff/pending`.
 
-The sizing is committed. `make sizing` reruns the sizer (`kunline size --target design/target.toml`, a fixed seed and trial count) and rewrites `design/sizing.json`. Run it when the target, the model or the gm/ID tables change. `kunline size --target FILE -o FILE [--trials N] [--seed S]` sizes for any target file of the same form.
+The sizing is committed. `make sizing` reruns the sizer (`kunline size --target design/target.toml`, a fixed seed and trial count) and rewrites `design/sizing.json`. Run it when the target, the model or the gm/ID tables change. `kunline size --target FILE -o FILE [--trials N] [--seed S]` sizes for any target file of the same form. `make pictures` exports the layout and schematic pictures of the design notes, and `make report` draws the mismatch histograms of the last sign-off run.
 
 ## Tools the project needs
 
