@@ -82,7 +82,7 @@ drain lines end in Rd to VDD. The gate line ends in the termination, and the
 supply node carries the needle, the direct and the damped bypass, and the filter
 to the first-stage supply. The RF ports are terminated and the node impedance
 matrix is inverted once per frequency. With a source EMF behind port j,
-S_ij = 2·Z_ij/R0 − δ_ij, and the same matrix gives |Z_VDD| at the supply node.
+S_ij = 2·Z_ij/R0 − δ_ij, and the same matrix gives \|Z_VDD\| at the supply node.
 
 Lines are synchronous. Each line section has the delay of the larger device load
 (Cgs + 2·Cgd of M1 on the gate line, Cds + Cgd of M4 on the drain line) times
