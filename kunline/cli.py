@@ -79,7 +79,7 @@ def _size(arguments):
             print(f"  {line}", file=sys.stderr)
         return 1
     print(f"kunline: wrote {output} from {outcome.trials} trials (seed {outcome.seed}) in {outcome.seconds:.0f} s; "
-          f"worst-corner supply current {outcome.supply:.2f} mA")
+          f"worst-corner supply current {outcome.supply:.2f} mA; linear equivalent in {outcome.deck}")
     return 0
 
 

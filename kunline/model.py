@@ -314,7 +314,7 @@ def _goal_gm(corner, gm_id):
     return reference.gm / rppd_factor(corner.temp)
 
 
-def bias(design, corner, fixture=Fixture()):
+def bias(design, corner):
     table = grid(NMOS, corner)
     vdd = corner.vdd
     state = Bias(sections=design.sections)
@@ -826,7 +826,7 @@ def evaluate(design, corner, frequencies, fixture=Fixture(), sigmas=3.5, mismatc
     Without `wiring` the cells carry no wiring capacitance, as in a schematic.
     """
     frequencies = np.asarray(frequencies, dtype=float)
-    state = bias(design, corner, fixture)
+    state = bias(design, corner)
     sections = line_sections(design, state)
     cell = cell_admittance(design, state, frequencies, wiring=wiring)
     network = splitter_network(design, state, sections, frequencies, fixture, [cell] * design.sections)

@@ -310,7 +310,7 @@ class Outcome:
 FAILED = 1e3  # violation given to every constraint of a design the model cannot bias
 
 
-def search(target, trials, seed, progress=None):
+def search(target, trials, seed):
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -330,10 +330,7 @@ def search(target, trials, seed, progress=None):
         judged = judge(predictions, held)
         for index, (constraint, violation, _, _) in enumerate(judged):
             trial.set_constraint(f"{index:02d}_{constraint.name}", _round(min(violation, FAILED)))
-        supply = supply_objective(predictions)
-        if progress:
-            progress(trial.number, supply, judged)
-        return _round(supply)
+        return _round(supply_objective(predictions))
 
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=min(20, trials))
     study = optuna.create_study(direction="minimize", sampler=sampler)
@@ -510,12 +507,12 @@ def write(data, path):
 DECK_FOLDER = Path("build/sizer")
 
 
-def run(target_path, output, trials, seed, progress=None, deck_folder=DECK_FOLDER):
+def run(target_path, output, trials, seed, deck_folder=DECK_FOLDER):
     """Search, write the sizing, and write the linear equivalent at the typical corner as an ngspice deck."""
     from . import equivalent
 
     target = targets.load(target_path)
-    outcome = search(target, trials, seed, progress)
+    outcome = search(target, trials, seed)
     if not outcome.met:
         raise Unmet(outcome)
     write(sizing(outcome, target_path, target), output)
