@@ -17,7 +17,6 @@ SATURATION_MARGIN = model.CASCODE_MARGIN  # V above 2/(gm/ID) for the lower devi
 BYPASS_CORNER = 100e6             # Hz, highest corner of a bias node's bypass against its source resistance
 GATE_SHARE = 10                   # least cascode bypass over the gate capacitance it serves
 RESISTOR_WIDTH = 1e-6
-UNIT_CAPACITOR = 3.5e-12          # as the sizer draws the cells around the gain cells
 MAX_UNITS = 400                   # a mirror output beyond this is a garbled input, not a design
 
 # Kit facts of sg13_lv_nmos at 0.13 um, tt, 27 C, which tests/test_bias_gen.py measures again:
@@ -100,11 +99,6 @@ def _units(name, current, unit):
     return count
 
 
-def _capacitor(capacitance):
-    count = max(1, math.ceil(capacitance / UNIT_CAPACITOR - 1e-9))
-    return passives.cmim_side(capacitance / count), count
-
-
 def _snap(value):
     return round(round(value / GRID) * GRID, 12)
 
@@ -156,7 +150,7 @@ def bias_gen_sizes(design, state):
       the termination shunt for gl (the shunt must see ground over the band), 1/gm of the
       M3 replica for vb3, and the cascode diode with its source resistor for vc1 and vc2.
       vc1 and vc2 carry at least GATE_SHARE times the gate capacitance of the cascodes
-      they serve. Capacitors above UNIT_CAPACITOR are arrays of equal squares.
+      they serve. Capacitors above passives.UNIT_CAPACITOR are arrays of equal squares.
     - Switches, inverters, the start-up and the wake boost have the fixed sizes of FIXED.
     """
     _checked(design, state)
@@ -226,7 +220,7 @@ def bias_gen_sizes(design, state):
         values[f"{key}_w"] = RESISTOR_WIDTH
     for key, capacitance in capacitors.items():
         try:
-            side, count = _capacitor(capacitance)
+            side, count = passives.cmim_array(capacitance)
         except passives.PassiveError as error:
             raise BiasError(f"{key}: {error}") from None
         values[f"{key}_w"] = values[f"{key}_l"] = side

@@ -340,3 +340,13 @@ def cmim_side(capacitance):
         raise BelowMinimumError(f"cap_cmim of {capacitance:g} F needs a side of {side * 1e6:g} um, "
                            f"below the {MIN_CMIM * 1e6:g} um minimum")
     return side
+
+
+UNIT_CAPACITOR = 3.5e-12  # largest cap_cmim drawn as one piece; larger values are arrays of equal squares
+
+
+def cmim_array(capacitance):
+    """A cap_cmim as (side, count): `count` equal squares that together give `capacitance`."""
+    capacitance = _positive("cap_cmim capacitance", capacitance)
+    count = max(1, math.ceil(capacitance / UNIT_CAPACITOR - 1e-9))
+    return cmim_side(capacitance / count), count

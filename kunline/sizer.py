@@ -365,19 +365,11 @@ def _rppd(resistance, widths):
 
 
 # CELLS AROUND THE GAIN CELLS
-UNIT_CAPACITOR = 3.5e-12      # largest cap_cmim drawn as one piece; larger values are arrays of equal squares
 RF_WIDTH = 2e-6
 SHUNT_WIDTH = 4e-6
 RD_WIDTH = 10e-6              # the drain termination carries the whole line current
 SUPPLY_R_WIDTHS = (10e-6, 20e-6, 40e-6, 80e-6, 160e-6)
 FOOTER_FINGER = 4e-6
-
-
-def _capacitor(capacitance):
-    """A cap_cmim as `count` equal squares of `side`, together `capacitance`."""
-    count = max(1, math.ceil(capacitance / UNIT_CAPACITOR - 1e-9))
-    side = passives.cmim_side(capacitance / count)
-    return side, count
 
 
 def _footer_fingers(design):
@@ -390,14 +382,14 @@ def cell_sizes(design, predictions, sections, target):
     termination_n, termination_p = design.termination_widths
     rf_w, rf_l = _rppd(design.rf, (RF_WIDTH,))
     shunt_w, shunt_l = _rppd(design.r_shunt, (SHUNT_WIDTH,))
-    coupling_side, coupling_count = _capacitor(design.c_termination)
+    coupling_side, coupling_count = passives.cmim_array(design.c_termination)
     footer = _footer_fingers(design)
     rd_w, rd_l = _rppd(design.z0_drain, (RD_WIDTH,))
     damp_w, damp_l = _rppd(design.r_damp, SUPPLY_R_WIDTHS)
     filter_w, filter_l = _rppd(design.r_filter, SUPPLY_R_WIDTHS)
-    decouple_side, decouple_count = _capacitor(design.c_decouple)
-    damped_side, damped_count = _capacitor(design.c_damped)
-    filter_side, filter_count = _capacitor(design.c_filter)
+    decouple_side, decouple_count = passives.cmim_array(design.c_decouple)
+    damped_side, damped_count = passives.cmim_array(design.c_damped)
+    filter_side, filter_count = passives.cmim_array(design.c_filter)
     pad_gate_side = passives.cmim_side(sections.pad_gate)
     pad_drain_side = passives.cmim_side(sections.pad_drain)
     finger = model.TERMINATION_FINGER_WIDTH

@@ -275,7 +275,7 @@ def test_command_line_target_not_met(tmp_path):
 # CELLS AROUND THE GAIN CELLS
 @pytest.mark.parametrize("capacitance, count", [(3.5e-12, 1), (3.51e-12, 2), (7.0e-12, 2), (7.01e-12, 3)])
 def test_capacitor_arrays_split_at_the_unit(capacitance, count):
-    side, units = sizer._capacitor(capacitance)
+    side, units = passives.cmim_array(capacitance)
     assert units == count
     assert passives.cmim_capacitance(side, side) * units == pytest.approx(capacitance, rel=2e-3)
 
