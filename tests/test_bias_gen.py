@@ -13,12 +13,12 @@ import pytest
 
 from kunline import bias, model, netlist, passives, sizing, target
 
+from printed import NUMBER, read_printed
 from conftest import ROOT
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 CASES = ROOT / "tests" / "cases" / "bias"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 PORTS = ["vdd", "vss", "pd", "en", "gl", "vb3", "vc1", "vc2"]
@@ -135,19 +135,7 @@ def check_log(log, folder):
 
 
 def read_figures(output):
-    """Every `name = number` line; a figure missing, repeated or not finite fails."""
-    found = {}
-    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", output, re.M):
-        if name in found:
-            raise BenchError(f"the bench prints {name} twice")
-        found[name] = float(value)
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise BenchError(f"the bench does not print {', '.join(missing)}")
-    bad = [name for name in FIGURES if not math.isfinite(found[name])]
-    if bad:
-        raise BenchError(f"the bench prints {', '.join(bad)} as not finite")
-    return found
+    return read_printed(output, FIGURES, BenchError)
 
 
 def read_waves(path):

@@ -12,6 +12,7 @@ import pytest
 
 from kunline import model, netlist, sizer, sizing, target
 
+from printed import read_printed
 from conftest import ROOT
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -248,7 +249,6 @@ TRIP_TOLERANCE = 0.005
 FOOTER_LIMIT_MV = model.FOOTER_LIMIT * 1e3
 BENCH_FIGURES = (("idd_ma", "footer_mv", "trip_v", "reflection_max")
                  + tuple(f"{part}_{label}_ohm" for part in ("rin", "xin") for label in FREQUENCIES))
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def model_corner(name):
@@ -294,19 +294,7 @@ def bench_deck(text, header):
 
 
 def read_figures(output):
-    """Every `name = number` line of the run; a wanted figure missing, repeated or not finite fails."""
-    found = {}
-    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", output, re.M):
-        if name in found:
-            raise CellError(f"the bench prints {name} twice")
-        found[name] = float(value)
-    missing = [name for name in BENCH_FIGURES if name not in found]
-    if missing:
-        raise CellError(f"the bench does not print {', '.join(missing)}")
-    bad = [name for name in BENCH_FIGURES if not math.isfinite(found[name])]
-    if bad:
-        raise CellError(f"the bench prints {', '.join(bad)} as not finite")
-    return found
+    return read_printed(output, BENCH_FIGURES, CellError)
 
 
 def check_log(log, folder):

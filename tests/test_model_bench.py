@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import re
 import shutil
@@ -13,6 +12,7 @@ import pytest
 
 from kunline import model, passives, sizer, sizing, target
 
+from printed import read_printed
 from conftest import ROOT
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -34,7 +34,6 @@ PROBES = {"i_m1": "@n.xdut.xm1.nsg13_lv_nmos[ids]", "i_m3a": "@n.xdut.xm3a.nsg13
 BENCH_FIGURES = ("idd_ma",) + tuple(FIGURES)
 TERMINATION = {"termination_fingers": 55, "termination_ratio": 1.0, "rf": 200.0, "c_termination": 20e-12,
                "r_shunt": 0.0}
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BenchError(RuntimeError):
@@ -142,20 +141,7 @@ def bench_deck(text, header):
 
 
 def read_figures(output):
-    """Every `name = number` line of the run; a wanted figure missing, repeated or not finite fails."""
-    found = {}
-    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", output, re.M):
-        if name in found:
-            raise BenchError(f"the bench prints {name} twice")
-        found[name] = float(value)
-    wanted = list(PROBES) + list(BENCH_FIGURES)
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise BenchError(f"the bench does not print {', '.join(missing)}")
-    bad = [name for name in wanted if not math.isfinite(found[name])]
-    if bad:
-        raise BenchError(f"the bench prints {', '.join(bad)} as not finite")
-    return found
+    return read_printed(output, list(PROBES) + list(BENCH_FIGURES), BenchError)
 
 
 def run_bench(folder, source, data, bias, corner, supply):

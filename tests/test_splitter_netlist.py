@@ -13,6 +13,7 @@ import pytest
 
 from kunline import netlist, sizing
 
+from printed import read_printed
 from conftest import ROOT, built
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -30,7 +31,6 @@ CELLS = {"gain_cell", "gate_term", "drain_term", "bias_gen", "supply"}
 PORT_PINS = ("in", "out_a", "out_b")
 KICK = "pulse(0 1m 100p 1p 1p 9p 10n)"
 RUN_LIMIT = 600             # s, one ngspice run
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class DeckError(ValueError):
@@ -383,18 +383,7 @@ def run_ngspice(folder, deck, wanted, kit=False):
     for line in log.splitlines():
         if re.search(r"\berror\b|no such vector|aborted", line, re.I):
             raise DeckError(f"ngspice reported '{line.strip()}' in {folder}")
-    found = {}
-    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", result.stdout, re.M):
-        if name in found:
-            raise DeckError(f"the deck prints {name} twice")
-        found[name] = float(value)
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise DeckError(f"the deck does not print {', '.join(missing)}")
-    bad = [name for name in wanted if not math.isfinite(found[name])]
-    if bad:
-        raise DeckError(f"the deck prints {', '.join(bad)} as not finite")
-    return found
+    return read_printed(result.stdout, wanted, DeckError)
 
 
 def with_dump(control, line):
