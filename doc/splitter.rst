@@ -375,6 +375,112 @@ The same run planted each fault in a copy of the project:
      - the gain cell (design note Gain cell)
      - caught by spec:ring_ratio, lvs and drc
 
+Noise bench
+===========
+
+The noise bench (``xschem/tb_noise.sch``) places the splitter level in the
+same fixture as the sp bench. It runs two ``noise`` analyses from the port 1
+source, one to out_a and one to out_b, on the 141-point grid from 1 to 8 GHz,
+with the other ports terminated by their port sources. The noise figure of each
+output follows from the input-referred spectrum with the source at T0 = 290 K:
+
+   F = 1 + inoise² / (4 k T0 · 50 Ω)
+
+ngspice refers inoise_spectrum to the EMF of the port source, and the port
+sources' own 50 Ω is noiseless in ``.noise`` (ngspice 45), so the spectrum
+holds the noise of the splitter alone. At each grid point we take the worse of
+the two outputs. The bench prints nf_db at 5 GHz for the noise_figure row and
+nf_1g_db to nf_8g_db for the datasheet.
+
+The termination of the other output is noiseless in the bench as well. A real
+50 Ω load at T0 would add \|S23\|²/\|S21\|² to F. With S23 at most −34.7 dB
+and S21 at least 6.50 dB at every corner (section Results on the schematic),
+that is below 1e-4 and changes the noise figure by less than 0.001 dB, so we
+leave it out.
+
+``.noise`` floors the squared gain at 1e-20 when it refers the output noise to
+the input, so an output that carries no signal and no noise reads as a perfect
+0 dB. To avoid that, the bench first runs ``sp`` on the same grid and prints no
+noise figure when \|S21\| or \|S31\| falls below −60 dB at any point, which
+fails the row.
+
+``tests/test_noise_bench.py`` runs the built deck with the splitter replaced by
+matched resistive pads, at deck temperatures of 125 °C and −40 °C so that T and
+T0 differ. It holds every printed figure within 0.001 dB of the passive
+two-port result F = 1 + (T/T0)(1/Ga − 1), with output A and then output B as
+the worse one, and with one stand-in whose worse output changes across the
+band. Lossless paths must read 0 dB. The figures must be missing when either
+output is dead or sits 0.2 dB under the −60 dB floor.
+
+Noise results on the schematic
+------------------------------
+
+``signoff sim signoff/splitter.toml noise --schematic`` gave these figures at
+the committed sizing (worse output, dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1 GHz
+     - 6.21
+     - 4.63
+     - 7.11
+     - 5.67
+     - 7.86
+   * - 2 GHz
+     - 6.22
+     - 4.71
+     - 7.16
+     - 5.64
+     - 7.82
+   * - 3 GHz
+     - 6.06
+     - 4.73
+     - 7.07
+     - 5.39
+     - 7.51
+   * - 4 GHz
+     - 5.78
+     - 4.68
+     - 6.88
+     - 5.02
+     - 7.05
+   * - 5 GHz (nf_db)
+     - 5.47
+     - 4.59
+     - 6.65
+     - 4.63
+     - 6.58
+   * - 6 GHz
+     - 5.20
+     - 4.48
+     - 6.44
+     - 4.32
+     - 6.20
+   * - 7 GHz
+     - 5.02
+     - 4.37
+     - 6.29
+     - 4.14
+     - 5.99
+   * - 8 GHz
+     - 4.98
+     - 4.30
+     - 6.26
+     - 4.13
+     - 5.99
+
+The noise_figure stretch row (at most 7 dB at 5 GHz) is met at every corner,
+with 0.35 dB to spare at ss_hot. The noise figure is highest in the lower part
+of the band. At the two hot corners it is above 7 dB there (up to 3 GHz at
+ss_hot and up to 4 GHz at ff_hot), where the row does not look.
+
 Known weaknesses
 ================
 
