@@ -196,6 +196,152 @@ than ringing, so a smaller vc2 bypass could fail that row with no oscillation.
 The histograms hold the 40 mismatch samples of both imbalance rows at every
 corner from the same run (``make report`` draws them from its values.csv).
 
+Power-down and power-on
+=======================
+
+Three benches check that PD turns the core off and on and that the core starts
+with the supply. They all keep the fixture of the sp bench around the splitter
+level, and their rows of our own are held to the schematic of splitter_core at
+every corner.
+
+- The pd bench (``xschem/tb_pd.sch``) keeps the 100 pF input block and the
+  50 Ω input port, and DC-couples each output through 50 Ω to a source at its
+  enabled level. The levels come from an operating point with PD low and the
+  outputs open, and a second operating point with the sources set gives the
+  enabled current. The transient starts from the powered-down operating
+  point, releases PD at 10 ns with a 1 ns edge, asserts it again at 3010 ns
+  and ends at 3510 ns. It prints wake_ns (from the release until the supply
+  current stays within 1 % of the enabled current, and no figure if it is
+  still outside at 3010 ns), startup_ratio (the current 200 ns after the
+  release over the enabled current) and down_ratio (the current at the end of
+  the run over the enabled current).
+- The off bench (``xschem/tb_off.sch``) is an operating point with PD high and
+  every RF port DC-blocked. It prints off_ua.
+- The ramp bench (``xschem/tb_ramp.sch``) holds PD low and ramps VDD from 0 V,
+  once in 10 ns and once in 10 µs, and lets each run settle for 3 µs after the
+  ramp. It prints power_on_fast_ratio and power_on_slow_ratio, the last
+  current of each run over the enabled current.
+
+The pd bench starts from the operating point because the PD source carries a
+dc value of 0 V for the operating points and a pwl waveform that starts high
+for the transient. The ramp bench uses the same split on its VDD source.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/splitter.toml pd off ramp
+--schematic --samples 0`` (one bench per call) on the committed sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Limit
+   * - wake_ns, stretch
+     - 266.1
+     - 275.7
+     - 277.2
+     - 259.4
+     - 251.3
+     - ≤ 20
+   * - startup_ratio
+     - 0.971
+     - 0.966
+     - 0.966
+     - 0.973
+     - 0.977
+     - 0.99 to 1.01
+   * - down_ratio
+     - 0.299
+     - 0.306
+     - 0.303
+     - 0.295
+     - 0.292
+     - none
+   * - off_ua (µA)
+     - 0.0117
+     - 0.00022
+     - 0.183
+     - 0.0045
+     - 2.76
+     - ≤ 16
+   * - power_on_fast_ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.99 to 1.01
+   * - power_on_slow_ratio
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.99 to 1.01
+
+startup_ratio misses its row at every corner, and wake_ns misses its stretch
+row by more than ten times. We reran the ss_hot and ff_hot decks of that run
+with a wrdata line added. In both, vb3, vc1 and vc2 settle within about 150 ns
+of the release, while gl and the gate line behind the 100 pF input block are
+still rising with a time constant of about 60 ns. At ss_hot gl reads 0.662 V
+200 ns after the release against 0.672 V final, and at ff_hot 0.544 V against
+0.551 V. The first-stage current follows the gate line, so the row needs gl to settle
+sooner, for example through a longer wake-up boost or a stiffer gl node.
+
+down_ratio is about 0.3 at every corner because the output sources stay at the
+enabled level in power-down and drive current through the drain terminations
+(6.9 mA of the 23.0 mA at tt). The off bench, with its DC blocks, carries none
+of it. After the 10 ns and the 10 µs ramps the current ends within 1e-8 of the
+enabled current at every corner.
+
+Off-current limit
+-----------------
+
+The maximum of the off_current row is set by leakage. We count every device
+that holds the supply off in power-down, take each alone with the full 1.2 V
+across it at ff_hot, and sum the drain currents. A stack counts once, by its
+upper device (M2 over M1 in each first stage, M4 over M3 in each second
+stage, MBC over MB in bias_gen). The single-device runs are made by
+``tests/test_pd_bench.py`` (test_off_limit_follows_the_leakage_estimate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Device
+     - Width (µm)
+     - Off current at ff_hot (µA)
+   * - M2, M4A and M4B of the three gain cells, MF of gate_term, MBC, MSI and MBN of bias_gen
+     - sg13_lv_nmos, L = 130 nm
+     - 794
+     - 7.20
+   * - MIP and MBST of bias_gen
+     - sg13_lv_pmos, L = 130 nm
+     - 20
+     - 0.23
+   * - MPA, MP1, MP3, MPC1, MPC2 and MPDET of bias_gen
+     - sg13_lv_pmos, L = 1 µm
+     - 584
+     - 0.44
+   * - MSU of bias_gen
+     - sg13_lv_pmos, L = 10 µm
+     - 0.5
+     - 0.0001
+
+The sum is 7.88 µA. The row allows twice that, rounded up to 16 µA, to leave
+room for the junctions that the layout adds and for model spread. One stage
+left on draws about 2 mA and exceeds the limit more than a hundred times. At
+ff_hot the bench reads 2.76 µA, 0.35 of the estimate, because a stacked pair
+leaks less than its upper device alone. The lower device holds the middle node
+above ground, which takes VDS from the upper device and biases its gate below
+its source.
+
 Prediction against simulation
 =============================
 
