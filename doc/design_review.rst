@@ -108,9 +108,15 @@ Findings on the plan
        cannot hold S11 (finding 12). The gate_term bench
        (``xschem/tb_term.sch``) runs in ``tests/test_cells.py`` at every
        corner against the model, with the figures and tolerances in that
-       test. The sp rows s11 and s21 are met on the core schematic at every
-       corner. Planned: the gate_term bench as a sign-off bench, step 5, and
-       the sp rows on the extracted core, step 6.
+       test. It is also the sign-off bench term, whose stretch rows
+       termination_rin_1g, termination_rin_5g and termination_rin_8g hold
+       the input resistance on the schematic of gate_term to 34.9 to 71.6 Ω,
+       the real parts that the sizer's reflection goal allows (design note
+       Splitter, Supporting figures). ``signoff sim`` reads 39.8 to 65.1 Ω
+       at the five corners, and ``tests/test_term_bench.py`` checks the
+       measurement on an R parallel C stand-in. The sp rows s11 and s21 are
+       met on the core schematic at every corner. Planned: the term rows on
+       the gate_term layout and the sp rows on the extracted core, step 6.
    * - 2
      - S23 through the shared supply node
      - high
@@ -125,10 +131,14 @@ Findings on the plan
      - Exists now: the sizer's supply_impedance constraint (\|Z_VDD\| ≤ 5 Ω
        from 1 to 8 GHz with the needle) at every corner, with tests just past
        its limit. The committed sizing predicts 1.82 Ω with 125 pF of bypass.
-       The sp rows s23, s22 and s33 are met on the core schematic at every
-       corner. Planned: the supply impedance printed as a figure by the sp
-       bench, which does not print it yet, step 5, and the sp rows on the
-       extracted core, step 6.
+       The sp bench prints the largest \|Z_VDD\| from 1 to 8 GHz as
+       zvdd_max_ohm, and the stretch row supply_impedance holds it to 5 Ω on
+       the schematic of splitter_core. ``signoff sim`` reads 1.79 to 1.82 Ω
+       at the five corners, 0.6 % under the model at tt
+       (``tests/test_supply_impedance.py``, which also checks the
+       measurement on a capacitor stand-in). The sp rows s23, s22 and s33
+       are met on the core schematic at every corner. Planned:
+       supply_impedance and the sp rows on the extracted core, step 6.
    * - 3
      - The splitter wrapper would hide the core from signoff
      - high
@@ -205,7 +215,10 @@ Findings on the plan
        in every run, the mismatch samples included, and
        ``tests/test_splitter_netlist.py`` checks that its grid step is at
        most 50 MHz, with sweeps just past the step and garbled sweeps that
-       fail.
+       fail. ``tests/test_s23_grid.py`` runs the sp bench at tt on the 50 MHz
+       grid and on a 10 MHz grid of 701 points and requires the two S23
+       peaks to agree within 0.5 dB. Both read −35.9 dB. The finer grid is
+       not run at the other corners.
    * - 7
      - Wake time was set by the fixture, and start-up was never tested
      - medium
@@ -340,8 +353,8 @@ Found by the sizer
        predicted S11 of at most −13.5 dB (design note Sizer). gate_term is
        drawn in xschem with the shunt, its bench runs in
        ``tests/test_cells.py`` at every corner (finding 1), and the core
-       schematic reads S11 of at most −13.3 dB. Planned: the gate_term
-       layout and the bench as a sign-off bench, steps 5 and 6.
+       schematic reads S11 of at most −13.3 dB. The bench is the sign-off
+       bench term (finding 1). Planned: the gate_term layout, step 6.
 
 The first review found the following parts of the plan sound, from hand
 calculation and short ngspice runs:

@@ -521,6 +521,144 @@ The same run planted each fault in a copy of the project:
      - the gain cell (design note Gain cell)
      - caught by spec:ring_ratio, lvs and drc
 
+Supporting figures
+==================
+
+The gate termination's input resistance and the supply impedance back the
+binding rows and are stretch rows of our own in ``signoff/splitter.toml``. The
+values below come from ``signoff sim signoff/splitter.toml term --schematic``
+and ``signoff sim signoff/splitter.toml sp --schematic`` at all five corners on
+the committed sizing. A test of the sp grid on S23 completes the set.
+
+Gate termination input resistance
+---------------------------------
+
+The term bench (``xschem/tb_term.sch``) drives the in pin of gate_term alone
+through a 100 pF block, with gl and VDD on ideal sources and the footer
+enabled. It prints the real and imaginary parts of the input impedance at 1, 5
+and 8 GHz, the largest reflection against 50 Ω over the 141-point grid, and the
+termination's current, footer drop and trip point. It is a sign-off bench, and
+the rows termination_rin_1g, termination_rin_5g and termination_rin_8g hold its
+real parts on gate_term.
+
+The bounds come from the goal that the sizer gives the termination when it
+picks the shunt. The termination alone must reflect 3 dB under the held S11,
+which is the −10 dB limit less the 2 dB margin, so the goal is −15 dB or
+\|Γ\| ≤ 0.178 against 50 Ω at every corner and frequency. The impedances that
+meet it fill a circle in the Z plane that is symmetric about the real axis, and
+its two crossings of that axis are its extremes of real part:
+
+- lowest, 50 Ω · (1 − 0.178)/(1 + 0.178) = 34.9 Ω
+- highest, 50 Ω · (1 + 0.178)/(1 − 0.178) = 71.6 Ω
+
+A real part inside 34.9 to 71.6 Ω is needed to meet the goal but does not
+prove it, because the reactance adds to the reflection. The bench's
+reflection_max carries the whole condition, and ``tests/test_cells.py`` holds
+it to the goal at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Limit
+   * - Re Z at 1 GHz (Ω)
+     - 48.7
+     - 65.1
+     - 54.8
+     - 42.2
+     - 40.9
+     - 34.9 to 71.6
+   * - Re Z at 5 GHz (Ω)
+     - 48.3
+     - 64.6
+     - 54.6
+     - 41.6
+     - 40.1
+     - 34.9 to 71.6
+   * - Re Z at 8 GHz (Ω)
+     - 48.2
+     - 63.8
+     - 54.5
+     - 41.4
+     - 39.8
+     - 34.9 to 71.6
+   * - largest reflection, 1 to 8 GHz
+     - 0.083
+     - 0.170
+     - 0.099
+     - 0.121
+     - 0.135
+     - ≤ 0.178, tests only
+
+The sizer's model gives 48.7, 65.1, 54.7, 42.1 and 40.7 Ω at 1 GHz at the same
+corners. ``tests/test_term_bench.py`` checks the measurement by replacing
+gate_term with 80 Ω parallel to 0.5 pF and with 30 Ω parallel to 2 pF. The
+printed real and imaginary parts must equal R/(1 + jωRC) at all three
+frequencies within 1e-5. The same file holds the rows' bounds to the sizer's
+goal within 0.05 Ω.
+
+Supply impedance
+----------------
+
+After the S-parameters the sp bench measures \|Z_VDD\| at the splitter's VDD
+pin. The current source Iinj is placed from VDD to ground with ac 0, and the
+control block switches it to 1 A with ``alter``, sets the AC magnitude of the
+three port sources to 0 so that they stay 50 Ω loads, and reruns ``ac`` on the
+same 50 MHz grid. The largest \|v(VDD)\| is printed as zvdd_max_ohm. At tt,
+nominal and in mismatch sample 5, the figures printed before it read the same
+to every printed digit as without the extra run. The extra run costs about
+0.07 s of CPU on top of 0.45 s per sp run (medians of 12 runs at tt), which is
+about 15 s over the 205 runs of the five corners and their mismatch samples. The row supply_impedance (at most 5 Ω, the
+sizer's zvdd_max) is judged on splitter_core, because the bypass is part of the
+core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - \|Z_VDD\| peak (Ω)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - schematic
+     - 1.807
+     - 1.813
+     - 1.793
+     - 1.817
+     - 1.798
+   * - sizer's prediction
+     - 1.819
+     - 1.819
+     - 1.817
+     - 1.819
+     - 1.816
+
+The 40 mismatch samples at each corner read 1.792 to 1.825 Ω. The needle
+resonates with the 125 pF of bypass near 450 MHz, below the band, so the peak
+lies at 1 GHz at every corner. ``tests/test_supply_impedance.py`` checks the
+measurement by replacing the splitter with a capacitor from VDD to VSS (8, 100
+and 0.2 pF, so that the peak falls inside the band, at 1 GHz and at 8 GHz) and
+a resistive star from the ports to VDD. The printed figure must equal the
+closed-form peak of the needle, the capacitor and the star over the grid within
+1e-5, which a port left driving misses by 3 %. At tt the schematic must lie
+within 10 % of the sizer's prediction, and it lies 0.6 % under it.
+
+S23 on a finer grid
+-------------------
+
+``tests/test_s23_grid.py`` runs the sp bench at tt on the 141-point grid and on
+a 701-point grid in 10 MHz steps and requires the two S23 peaks (the larger of
+S23 and S32) to agree within 0.5 dB. Both read −35.893 dB, with the peak at
+3.50 and 3.48 GHz. The S23 response of the schematic is broad at tt, so no
+peak hides between the points of the 50 MHz grid there. The other corners and
+the mismatch samples are not run on the finer grid.
+
 Noise bench
 ===========
 
@@ -642,7 +780,5 @@ Known weaknesses
   corners: the reference device MA at every corner, and the copies of M2 and
   M4 at ff_hot. The reference's cascodes hang on vc1, so the reference and the
   vc1 branch form one loop.
-- The sp bench does not print the supply impedance yet, so \|Z_VDD\| is known
-  only from the sizer's model (1.82 Ω).
 - The 125 pF of bypass and the 10 pF termination coupling will dominate the
   core's area once it is laid out.

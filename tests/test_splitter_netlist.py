@@ -765,6 +765,7 @@ G32 0 n3 n2 0 {g32}
 G23 0 n2 n3 0 {g23}
 Vvdd vdd 0 1.2
 Rdd vdd 0 120
+Iinj vdd 0 dc 0 ac 0
 """
 DUMP = ("set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
         "wrdata sdata.txt s_1_1 s_2_1 s_3_1 s_2_2 s_3_3 s_2_3 s_3_2")

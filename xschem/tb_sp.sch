@@ -20,6 +20,7 @@ N 400 270 400 250 {}
 N 400 330 400 350 {}
 N 400 410 400 430 {}
 N 550 270 550 250 {}
+N 700 270 700 250 {}
 C {lab_pin.sym} -160 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 160 -20 2 0 {name=l2 sig_type=std_logic lab=out_a}
 C {lab_pin.sym} 160 20 2 0 {name=l3 sig_type=std_logic lab=out_b}
@@ -50,6 +51,9 @@ C {gnd.sym} 400 490 0 0 {name=l14 lab=GND}
 C {lab_pin.sym} 550 250 1 0 {name=l15 sig_type=std_logic lab=PD}
 C {vsource.sym} 550 300 0 0 {name=Vpd value=0}
 C {gnd.sym} 550 330 0 0 {name=l16 lab=GND}
+C {lab_pin.sym} 700 250 1 0 {name=l17 sig_type=std_logic lab=VDD}
+C {isource.sym} 700 300 0 0 {name=Iinj value="dc 0 ac 0"}
+C {gnd.sym} 700 330 0 0 {name=l18 lab=GND}
 C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value=".control
 set num_threads=1
 
@@ -98,4 +102,17 @@ if ripple31_ps > gd_ripple_ps
   let gd_ripple_ps = ripple31_ps
 end
 print gd_ripple_ps
+
+* SUPPLY IMPEDANCE
+* Iinj is the only AC drive of this run, so |v(VDD)| reads ohms. The ports stay 50 ohm loads.
+set spplot = $curplot
+alter iinj acmag=1
+alter v1 acmag=0
+alter v2 acmag=0
+alter v3 acmag=0
+ac lin 141 1G 8G
+let zvdd_max_ohm = vecmax(abs(v(vdd)))
+print zvdd_max_ohm
+* Lines after this block read the S-parameters again
+setplot $spplot
 .endc"}
