@@ -134,6 +134,8 @@ def bias_gen_sizes(design, state):
 
     - The replicas of M1 and M3 have the stage's finger count over model.REPLICA_RATIO,
       rounded half up, at least one finger, and the cascode copies M2R and M4R equal them.
+      The M1 replica has at least model.WAKE_REPLICA_FINGERS, because it charges the gate
+      line and the input block after power-down.
     - The reference current is one 4 um finger of the first stage's current density at tt.
       It runs through a single 2 um finger (MA) and eight of them (MB), both cascoded by vc1
       so that their drains sit alike at every corner.
@@ -158,7 +160,7 @@ def bias_gen_sizes(design, state):
     first, second = state.first, state.second
 
     # REPLICAS
-    replica_first = max(1, _whole(design.first_fingers / model.REPLICA_RATIO))
+    replica_first = max(model.WAKE_REPLICA_FINGERS, _whole(design.first_fingers / model.REPLICA_RATIO))
     replica_second = max(1, _whole(design.second_fingers / model.REPLICA_RATIO))
 
     # REFERENCE AND MIRROR

@@ -18,8 +18,12 @@ FOOTER_LIMIT = 0.02            # V, the most the footer may drop (design review,
 FOOTER_PROBE = 0.1             # V across the footer where its on-resistance is read from the tables
 GATE_BIAS_RESISTANCE = 10e3    # ohm, rppd from the M1 replica into the gate-line end
 REPLICA_RATIO = 8              # bias replicas are this many times smaller than the stage they copy
+# After power-down the M1 replica charges the fixture's 100 pF input block through the gate line.
+# With fewer than nine fingers its 1/gm lets that charge creep, and the stage current misses
+# 1 % of its final value 200 ns after PD falls (pd bench, startup_ratio).
+WAKE_REPLICA_FINGERS = 9
 REFERENCE_BRANCHES = 2         # the reference pair, each branch one 4 um finger at the first stage's density
-DETECT_SHARE = 0.75            # bias_gen's wake detector current over one first-stage finger's
+DETECT_SHARE = 0.875           # bias_gen's wake detector current over one first-stage finger's
 CASCODE_MARGIN = 0.12          # V above 2/(gm/ID) at which bias_gen's cascode diodes hold the lower device at tt
 BODY_EFFECT = 0.10             # rise of VGS per volt of source above bulk, sg13_lv_nmos at 0.13 um
 NMOS, PMOS = devices.DEVICES
@@ -257,7 +261,7 @@ def bias_generator_current(design, first_density, second_density):
     over REPLICA_RATIO, rounded half up.
     """
     finger = FINGER_WIDTH * 1e6
-    replica_first = max(1, math.floor(design.first_fingers / REPLICA_RATIO + 0.5))
+    replica_first = max(WAKE_REPLICA_FINGERS, math.floor(design.first_fingers / REPLICA_RATIO + 0.5))
     replica_second = max(1, math.floor(design.second_fingers / REPLICA_RATIO + 0.5))
     return (first_density * finger * (REFERENCE_BRANCHES + 1 + DETECT_SHARE + replica_first)
             + second_density * finger * (1 + replica_second))

@@ -277,6 +277,29 @@ def size_termination(target):
             "r_shunt": best[6]}
 
 
+def start_parameters(target):
+    """The target's [start] design as search parameters: every name of SPACE, each within its range."""
+    start = target.start
+    unknown = sorted(set(start) - set(SPACE))
+    if unknown:
+        raise SizerError(f"target file {target.path}: start.{unknown[0]} is not a search parameter")
+    missing = [name for name in SPACE if name not in start]
+    if missing:
+        raise SizerError(f"target file {target.path}: [start] has no {missing[0]}")
+    parameters = {}
+    for name, (low, high, kind) in SPACE.items():
+        value = start[name]
+        if not low <= value <= high:
+            raise SizerError(f"target file {target.path}: start.{name} = {value:g} lies outside {low:g} to {high:g}")
+        if kind in ("int", "even"):
+            if value != int(value) or (kind == "even" and int(value) % 2):
+                wanted = "an even whole number" if kind == "even" else "a whole number"
+                raise SizerError(f"target file {target.path}: start.{name} = {value:g} must be {wanted}")
+            value = int(value)
+        parameters[name] = value
+    return parameters
+
+
 def _suggest(trial):
     parameters = {}
     for name, (low, high, kind) in SPACE.items():
@@ -335,6 +358,8 @@ def search(target, trials, seed):
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=min(20, trials))
     study = optuna.create_study(direction="minimize", sampler=sampler)
     study.enqueue_trial(START)
+    if target.start:
+        study.enqueue_trial(start_parameters(target))
     study.optimize(objective, n_trials=trials, n_jobs=1)
 
     # BEST: the lowest supply among trials that meet everything, else the least total violation

@@ -25,6 +25,7 @@ SECTIONS = {
 }
 TEXT_KEYS = ("limits", "cell")
 TOP_KEYS = TEXT_KEYS + tuple(SECTIONS) + ("margin",)
+OPTIONAL_KEYS = ("start",)
 
 # A band counts as whole steps when it is within this fraction of a step of one.
 STEP_TOLERANCE = 1e-9
@@ -111,6 +112,7 @@ class Target:
     constraints: Constraints
     corners: tuple
     rows: tuple
+    start: dict = None    # a known design that the search tries after its budget design
 
     def row(self, name):
         for row in self.rows:
@@ -170,8 +172,8 @@ def _table(where, value):
     return value
 
 
-def _keys(where, table, known):
-    unknown = [key for key in table if key not in known]
+def _keys(where, table, known, optional=()):
+    unknown = [key for key in table if key not in known and key not in optional]
     if unknown:
         raise TargetError(f"{where}: unknown key {unknown[0]!r}")
     missing = [key for key in known if key not in table]
@@ -184,7 +186,7 @@ def load(path=DEFAULT_PATH):
     path = Path(path)
     data = _read(path, "target file")
     where = f"target file {path}"
-    _keys(where, data, TOP_KEYS)
+    _keys(where, data, TOP_KEYS, OPTIONAL_KEYS)
     text = {key: _text(f"{where}, {key}", data[key]) for key in TEXT_KEYS}
 
     values = {}
@@ -205,6 +207,13 @@ def load(path=DEFAULT_PATH):
     if band.points > MAX_POINTS:
         raise TargetError(f"{where}: band.step ({band.step:g} Hz) gives {band.points} points, more than {MAX_POINTS}")
 
+    start = {}
+    if "start" in data:
+        start = {name: _number(f"{where}, start.{name}", value, ZERO_OR_MORE)
+                 for name, value in _table(f"{where}, [start]", data["start"]).items()}
+        if not start:
+            raise TargetError(f"{where}: [start] is empty")
+
     margin_table = _table(f"{where}, [margin]", data["margin"])
     margins = {name: _number(f"{where}, margin.{name}", value, ZERO_OR_MORE) for name, value in margin_table.items()}
 
@@ -224,7 +233,7 @@ def load(path=DEFAULT_PATH):
     return Target(
         path=path, limits_path=limits_path, cell=cell, band=band, vdd=values["supply"]["vdd"],
         fixture=Fixture(**values["fixture"]), margins=margins, constraints=Constraints(**values["constraints"]),
-        corners=corners, rows=rows,
+        corners=corners, rows=rows, start=start,
     )
 
 

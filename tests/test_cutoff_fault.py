@@ -30,11 +30,6 @@ def sized_copy(tmp_path):
     return run, output
 
 
-# The model predicts S11 and S21 from the sections' own L and C, not from the cutoff formula, so
-# the faulty sizer still holds them, and the cutoff bound does not bind in the honest sizing.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: with the fault the sizer puts the real cutoff at 21.6 GHz (20.1 GHz without it), above "
-    "twice the band top (16 GHz), because the cutoff bound does not bind and the model holds S11 and S21 itself"))
 def test_cutoff_fault_lets_the_real_cutoff_into_the_guard_band(tmp_path):
     run, output = sized_copy(tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr

@@ -234,10 +234,7 @@ def within(predicted, measured, tolerance):
 
 # COMPARISONS
 # Misses of the transconductance, by corner and figure, with the numbers of the run that found them.
-LOW_GM = {
-    ("tt", "gm_a_8g_ms"): "model 32.92 mS against bench 34.94 mS (-5.8%)",
-    ("tt", "gm_b_8g_ms"): "model 32.92 mS against bench 34.94 mS (-5.8%)",
-}
+LOW_GM = {}
 
 
 def gm_cases():

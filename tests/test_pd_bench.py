@@ -346,8 +346,6 @@ def test_pd_bench_prints_its_figures_at_tt(pd_at_tt):
     assert 0 < pd_at_tt["down_ratio"] < 0.5
 
 
-@pytest.mark.xfail(strict=True, reason="gl and the gate line behind the 100 pF input block are still rising "
-                                       "200 ns after release: startup_ratio 0.971 at tt")
 def test_startup_ratio_row_at_tt(pd_at_tt):
     row = spec_row("startup_ratio")
     assert row["min"] <= pd_at_tt["startup_ratio"] <= row["max"]

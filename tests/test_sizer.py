@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -201,6 +202,42 @@ def test_start_is_inside_the_search_space():
             assert isinstance(sizer.START[name], int), name
         if kind == "even":
             assert sizer.START[name] % 2 == 0, name
+
+
+def test_design_target_start_is_the_earlier_sizing(design_target):
+    parameters = sizer.start_parameters(design_target)
+    assert set(parameters) == set(sizer.SPACE)
+    assert parameters["first_fingers"] == 22 and parameters["second_fingers"] == 18
+
+
+def with_start(design_target, **changes):
+    start = dict(design_target.start, **changes)
+    return dataclasses.replace(design_target, start={name: value for name, value in start.items() if value is not None})
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"probe": 1.0}, "start.probe is not a search parameter"),
+    ({"r1": None}, r"\[start\] has no r1"),
+    ({"r1": 300.001}, "start.r1 = 300.001 lies outside 60 to 300"),
+    ({"ld1": 0.29e-9}, "start.ld1 = 2.9e-10 lies outside"),
+    ({"first_fingers": 23}, "start.first_fingers = 23 must be an even whole number"),
+    ({"second_fingers": 17.5}, "start.second_fingers = 17.5 must be a whole number"),
+])
+def test_bad_start_fails(design_target, changes, message):
+    with pytest.raises(SizerError, match=message):
+        sizer.start_parameters(with_start(design_target, **changes))
+
+
+def test_start_at_the_edges_of_the_space(design_target):
+    parameters = sizer.start_parameters(with_start(design_target, r1=300.0, ld1=0.3e-9, first_fingers=32))
+    assert (parameters["r1"], parameters["ld1"], parameters["first_fingers"]) == (300.0, 0.3e-9, 32)
+    assert isinstance(parameters["first_fingers"], int)
+
+
+def test_search_tries_the_start_second(design_target):
+    outcome = sizer.search(design_target, trials=2, seed=1)
+    start = sizer.design_from(sizer.start_parameters(design_target), sizer.size_termination(design_target))
+    assert outcome.supply <= sizer.supply_objective(sizer.predict(start, design_target))
 
 
 def test_every_held_figure_is_predicted(design_target):

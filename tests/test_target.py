@@ -179,3 +179,31 @@ def test_non_finite_margin_fails(tmp_path, value):
 def test_single_step_band(tmp_path):
     path = edited(tmp_path, "step", "7e9")
     assert list(target.load(path).band.frequencies) == [1e9, 8e9]
+
+
+# START DESIGN
+def with_start_table(tmp_path, table):
+    text = (CASES / "good.toml").read_text().replace('"../../../signoff/splitter.limits.toml"', f'"{LIMITS}"')
+    path = tmp_path / "target.toml"
+    path.write_text(text + "\n[start]\n" + table)
+    return path
+
+
+def test_start_table_is_read(tmp_path):
+    loaded = target.load(with_start_table(tmp_path, "r1 = 96.6\nsections = 3\n"))
+    assert loaded.start == {"r1": 96.6, "sections": 3.0}
+
+
+def test_no_start_table(tmp_path):
+    assert target.load(edited(tmp_path, "vdd", "1.2")).start == {}
+
+
+@pytest.mark.parametrize("table, message", [
+    ("", r"\[start\] is empty"),
+    ('r1 = "96.6"\n', "start.r1 must be a number, not text"),
+    ("r1 = -1\n", "start.r1 must be zero or positive"),
+    ("r1 = nan\n", "start.r1 must be finite"),
+])
+def test_bad_start_table_fails(tmp_path, table, message):
+    with pytest.raises(TargetError, match=message):
+        target.load(with_start_table(tmp_path, table))
