@@ -105,6 +105,12 @@ report: $(STAMP)
 tables: $(STAMP)
 	$(PYTHON) -m kunline.tables
 
+# TOUCHSTONE OF THE TT SCHEMATIC
+# Plain AC runs of the sp bench at tt, so the file does not rest on ngspice's own .sp.
+build/datasheet/splitter_tt.s3p: build/bench/sp.sp signoff/splitter.limits.toml kunline/sparams.py kunline/corners.py $(STAMP)
+	@mkdir -p build/datasheet
+	$(PYTHON) -m kunline.sparams $< --corner tt -o $@
+
 # SUMMARY
 summary: netlists layout $(STAMP)
 	$(PYTHON) -m kunline.summary

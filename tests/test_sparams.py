@@ -1,0 +1,379 @@
+import math
+import shutil
+
+import numpy as np
+import pytest
+import skrf
+
+from kunline import corners, sparams
+from kunline.sparams import SparamsError
+
+from conftest import built
+
+Z0 = 50.0
+ARMS = (10.0, 20.0, 30.0)           # ohm, port k to the centre
+CENTRE = 1e-12                      # F, centre to ground
+GRID = (141, 1e9, 8e9)
+FORMULA_TOLERANCE = 1e-6
+S_NAMES = [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
+
+STAR = f"""* passive star
+Rarm1 p1 centre {ARMS[0]:g}
+Rarm2 p2 centre {ARMS[1]:g}
+Rarm3 p3 centre {ARMS[2]:g}
+Ccentre centre 0 {CENTRE:g}
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 1 portnum 2 z0 50
+V3 p3 0 dc 0 ac 1 portnum 3 z0 50
+.control
+sp lin 141 1G 8G
+.endc
+.end
+"""
+
+
+# CLOSED FORM OF THE STAR
+def star_s(frequency, arms=ARMS, centre=CENTRE):
+    """S of the star, from a 1 V source behind Z0 at port k and Z0 at the others.
+
+    The centre sees Y = sum 1/(Zj + Z0) + jwC, so Vc = 1/((Zk + Z0) Y) and port j reads
+    Vc Z0/(Zj + Z0). With a_k = 1/(2 sqrt Z0) and b_j = Vj/sqrt Z0, S_jk = 2 Z0/((Zj + Z0)(Zk + Z0) Y).
+    Port k itself sees Zin = Zk + 1/(Y - 1/(Zk + Z0)).
+    """
+    total = sum(1 / (arm + Z0) for arm in arms) + 2j * math.pi * frequency * centre
+    s = np.zeros((3, 3), dtype=complex)
+    for k, arm_k in enumerate(arms):
+        for j, arm_j in enumerate(arms):
+            if j == k:
+                inward = arm_k + 1 / (total - 1 / (arm_k + Z0))
+                s[j, k] = (inward - Z0) / (inward + Z0)
+            else:
+                s[j, k] = 2 * Z0 / ((arm_j + Z0) * (arm_k + Z0) * total)
+    return s
+
+
+@pytest.fixture(scope="module")
+def star_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("star")
+    network = sparams.measure(STAR, folder, kit=False, name="star")
+    return folder, network
+
+
+def star_ports():
+    title, circuit, control = sparams.split_deck(STAR)
+    return sparams.ports(circuit), sparams.grid(control)
+
+
+def test_star_against_its_formula(star_run):
+    folder, network = star_run
+    expected = np.array([star_s(frequency) for frequency in network.f])
+    assert network.nports == 3 and len(network.f) == GRID[0]
+    assert np.allclose(network.f, np.linspace(GRID[1], GRID[2], GRID[0]), rtol=0, atol=1e-3)
+    assert np.abs(network.s - expected).max() < FORMULA_TOLERANCE
+    assert abs(network.s[0, 2, 1] - network.s[0, 1, 2]) < FORMULA_TOLERANCE   # reciprocal
+    assert abs(network.s[0, 1, 0]) != pytest.approx(abs(network.s[0, 2, 0]), rel=1e-3)
+
+
+def test_star_formula_on_the_resistive_divider():
+    s = star_s(1e9, arms=(Z0 / 3,) * 3, centre=0.0)
+    assert np.allclose(s, np.full((3, 3), 0.5) - 0.5 * np.eye(3), atol=1e-12)
+
+
+# THE AC FORM
+def test_ac_deck_splits_the_port_sources():
+    deck = sparams.ac_deck(STAR, header=".temp 27\n")
+    lines = deck.splitlines()
+    assert lines[:2] == ["* passive star", ".temp 27"]
+    assert "V2 p2_drive 0 dc 0 ac 0" in lines and "Rport2 p2_drive p2 50" in lines
+    assert "portnum" not in deck and "sp lin" not in deck
+    assert deck.count("ac lin 141 1G 8G") == 3
+    assert lines.index("alter @v1[acmag]=0") < lines.index("alter @v2[acmag]=1") < lines.index("wrdata port2.data "
+                                                                                                "v(p1) v(p2) v(p3) i(V1) i(V2) i(V3)")
+    assert lines[-1] == ".end" and deck.count(".end\n") == 1
+
+
+def test_ac_deck_touches_top_level_ports_only():
+    text = STAR.replace(".control", ".subckt inner a b\nV1 a b dc 0\n.ends\n.control")
+    lines = sparams.ac_deck(text.replace("V3 p3 0 dc 0 ac", "V3 p3 0 dc 0.25 ac")).splitlines()
+    assert "V1 a b dc 0" in lines and "V1 p1_drive 0 dc 0 ac 0" in lines
+    assert "V3 p3_drive 0 dc 0.25 ac 0" in lines
+
+
+def test_ac_deck_keeps_the_bench():
+    text = built("build/bench/sp.sp").read_text()
+    before = text
+    deck = sparams.ac_deck(text, corners.header("tt"))
+    assert text == before
+    assert "xdut in out_a out_b VDD GND PD splitter" in deck and "Rport3 p3_drive p3 50" in deck
+    assert deck.count(".subckt splitter ") == 1 and "vecmin" not in deck
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("V2 p2 0 dc 0 ac 1 portnum 2 z0 50\n", "", r"ports \[1, 3\]"),
+    ("portnum 3", "portnum 2", "placed twice"),
+    ("portnum 2 z0 50", "portnum 2", "no port number and z0"),
+    ("z0 50\nV3", "z0 50 pulse\nV3", "does not read"),
+    ("z0 50\nV3", "z0 50 pulse 0\nV3", "'pulse 0'"),
+    ("z0 50\nV3", "z0 50 acphase 90\nV3", "acphase 90"),
+    ("V1 p1 0 dc", "V1 p1 p2 dc", "does not return to ground"),
+    ("z0 50\nV2", "z0 -50\nV2", "z0 -50"),
+    ("sp lin 141 1G 8G", "sp dec 20 1G 8G", "is not 'sp lin"),
+    ("sp lin 141 1G 8G", "sp lin 141 8G 1G", "no grid"),
+    ("sp lin 141 1G 8G", "op", "0 sp analyses"),
+    (".endc\n", "", "no .endc"),
+    ("Ccentre centre 0", "Ccentre centre p1_drive", "already uses p1_drive"),
+])
+def test_bad_decks_fail(old, new, message):
+    text = STAR.replace(old, new)
+    assert text != STAR
+    with pytest.raises(SparamsError, match=message):
+        sparams.ac_deck(text)
+
+
+def test_no_control_block_fails():
+    with pytest.raises(SparamsError, match="0 control blocks"):
+        sparams.ac_deck(STAR.replace(".control\n", "").replace(".endc\n", ""))
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(SparamsError, match="ngspice"):
+        sparams.measure(STAR.replace("Rarm2 p2 centre 20", "Xarm2 p2 centre nosuchcell"), tmp_path, kit=False)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SparamsError, match="ngspice is not on this machine"):
+        sparams.measure(STAR, tmp_path, kit=False)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SparamsError, match="kit has no"):
+        sparams.measure(STAR, tmp_path, kit=True)
+    assert not list(tmp_path.glob("port*.data"))
+
+
+# BROKEN AC OUTPUT
+def broken_copy(star_run, tmp_path, name, change):
+    folder, _ = star_run
+    copy = tmp_path / "copy"
+    shutil.copytree(folder, copy)
+    path = copy / name
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(change(lines)) + "\n")
+    return copy
+
+
+def rename(lines, old, new):
+    heading = " ".join(lines[0].split())
+    assert old in heading
+    return [heading.replace(old, new)] + lines[1:]
+
+
+def set_field(lines, line, field, value):
+    fields = lines[line].split()
+    fields[field] = value
+    lines[line] = " ".join(fields)
+    return lines
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("port2.data", lambda lines: set_field(lines, 5, 3, "0.3x1"), "line 6: .* does not read as numbers"),
+    ("port2.data", lambda lines: set_field(lines, 5, 3, "nan"), "line 6: a value is not finite"),
+    ("port1.data", lambda lines: lines[:40] + [" ".join(lines[40].split()[:-1])] + lines[41:], "line 41: 12 columns, not 13"),
+    ("port3.data", lambda lines: lines[:40] + [lines[40] + " 0.0"] + lines[41:], "line 41: 14 columns, not 13"),
+    ("port3.data", lambda lines: lines[:-1], "140 frequency points, not the grid's 141"),
+    ("port3.data", lambda lines: lines + lines[-1:], "142 frequency points"),
+    ("port1.data", lambda lines: lines[:1], "0 frequency points"),
+    ("port1.data", lambda lines: [], "is empty"),
+    ("port2.data", lambda lines: set_field(lines, 3, 0, "1.11e9"), "leaves the grid"),
+    ("port2.data", lambda lines: rename(lines, "v(p2) v(p2)", "v(p9) v(p9)"), r"no column of v\(p2\)"),
+    ("port2.data", lambda lines: rename([" ".join(line.split()[:-2]) for line in lines], "", ""),
+     r"no column of i\(V3\)"),
+    ("port1.data", lambda lines: rename(lines, "v(p1) v(p1) v(p2) v(p2)", "v(p2) v(p2) v(p1) v(p1)"),
+     "heads its columns"),
+])
+def test_broken_output_fails(star_run, tmp_path, name, change, message):
+    folder = broken_copy(star_run, tmp_path, name, change)
+    port_list, sweep = star_ports()
+    with pytest.raises(SparamsError, match=message):
+        sparams.network(folder, port_list, sweep)
+
+
+def test_missing_run_fails(star_run, tmp_path):
+    folder = broken_copy(star_run, tmp_path, "port1.data", lambda lines: lines)
+    (folder / "port3.data").unlink()
+    port_list, sweep = star_ports()
+    with pytest.raises(SparamsError, match="port3.data is missing"):
+        sparams.network(folder, port_list, sweep)
+
+
+def test_runs_swapped_fail(star_run, tmp_path):
+    folder = broken_copy(star_run, tmp_path, "port1.data", lambda lines: lines)
+    (folder / "port2.data").rename(folder / "held.data")
+    (folder / "port3.data").rename(folder / "port2.data")
+    (folder / "held.data").rename(folder / "port3.data")
+    port_list, sweep = star_ports()
+    with pytest.raises(SparamsError, match="incident wave at port [23] in the run of port [23]"):
+        sparams.network(folder, port_list, sweep)
+
+
+def test_stale_output_is_cleared(tmp_path):
+    (tmp_path / "port3.data").write_text("left from an earlier run\n")
+    text = STAR.replace("V3 p3 0 dc 0 ac 1 portnum 3 z0 50\n", "Rload3 p3 0 50\n")
+    network = sparams.measure(text, tmp_path, kit=False)
+    assert network.nports == 2 and not (tmp_path / "port3.data").exists()
+
+
+# AGREEMENT CHECK
+def made_up_pair(row, column, db=0.0, degrees=0.0):
+    frequency = skrf.Frequency.from_f(np.linspace(1e9, 8e9, 5), unit="Hz")
+    s = np.tile(np.array([[0.1, 0.5, 0.4], [0.5, 0.2, 0.05], [0.4, 0.05, 0.3]], dtype=complex), (5, 1, 1))
+    changed = s.copy()
+    changed[2, row - 1, column - 1] *= 10 ** (db / 20) * np.exp(1j * np.radians(degrees))
+    return skrf.Network(frequency=frequency, s=changed, z0=50), skrf.Network(frequency=frequency, s=s, z0=50)
+
+
+@pytest.mark.parametrize("db, degrees", [(0.049, 0.0), (0.0, 0.49), (0.049, 0.49)])
+def test_agreement_within_limits(db, degrees):
+    found = sparams.check_agreement(*made_up_pair(2, 1, db, degrees))
+    assert found.db == pytest.approx(db, abs=1e-9) and found.degrees == pytest.approx(degrees, abs=1e-9)
+
+
+@pytest.mark.parametrize("db, degrees, message", [
+    (0.051, 0.0, "S21 differs by 0.051 dB at 4.5 GHz"),
+    (-0.051, 0.0, "S21 differs by 0.051 dB"),
+    (0.0, 0.51, "S21 differs by 0.51 degree"),
+    (0.0, -0.51, "S21 differs by 0.51 degree"),
+])
+def test_agreement_past_limits_fails(db, degrees, message):
+    with pytest.raises(SparamsError, match=message):
+        sparams.check_agreement(*made_up_pair(2, 1, db, degrees))
+
+
+@pytest.mark.parametrize("first, second", [((1, 2), (3, 2)), ((3, 2), (1, 2))])
+def test_agreement_finds_the_worst_entry(first, second):
+    small, reference = made_up_pair(*first, db=0.01, degrees=0.1)
+    large, _ = made_up_pair(*second, db=0.03, degrees=0.3)
+    both = small.copy()
+    both.s[2, second[0] - 1, second[1] - 1] = large.s[2, second[0] - 1, second[1] - 1]
+    for network, other in ((both, reference), (reference, both)):
+        found = sparams.differences(network, other)
+        assert found.db_at == (*second, 4.5e9) and found.degrees_at == (*second, 4.5e9)
+        assert found.db == pytest.approx(0.03, abs=1e-9)
+
+
+def test_agreement_on_unequal_grids_fails():
+    network, reference = made_up_pair(1, 1)
+    with pytest.raises(SparamsError, match="differ in grid"):
+        sparams.differences(network, reference[1:])
+    zero = reference.copy()
+    zero.s[0, 0, 2] = 0
+    with pytest.raises(SparamsError, match="zero or not finite"):
+        sparams.differences(network, zero)
+
+
+# THE SPLITTER AT TT
+def sp_reference(text, folder):
+    """ngspice's own .sp of the bench at tt, dumped on its grid."""
+    title, circuit, control = sparams.split_deck(text)
+    lines = text.splitlines()
+    dump = "set wr_singlescale\nset wr_vecnames\nwrdata sp.data " + " ".join(S_NAMES) + "\n.endc"
+    body = "\n".join(lines[1:])
+    assert body.count(".endc") == 1
+    sparams.run(f"{lines[0]}\n{corners.header('tt')}{body.replace('.endc', dump)}\n", folder)
+    sweep = sparams.grid(control)
+    data = sparams.read_columns(folder / "sp.data", S_NAMES, sweep)
+    s = np.stack([np.stack([data[f"s_{row}_{column}"] for column in (1, 2, 3)], axis=-1) for row in (1, 2, 3)], axis=1)
+    return skrf.Network(frequency=skrf.Frequency.from_f(sweep.frequencies(), unit="Hz"), s=s, z0=Z0)
+
+
+@pytest.fixture(scope="module")
+def splitter_tt(tmp_path_factory):
+    text = built("build/bench/sp.sp").read_text()
+    folder = tmp_path_factory.mktemp("splitter_tt")
+    network = sparams.measure(text, folder / "ac", corners.header("tt"))
+    return network, sp_reference(text, folder / "sp")
+
+
+def test_splitter_tt_against_sp(splitter_tt):
+    network, reference = splitter_tt
+    assert network.nports == 3 and len(network.f) == GRID[0]
+    found = sparams.check_agreement(network, reference)
+    print(f"largest difference: {found.db:.3g} dB at S{found.db_at[0]}{found.db_at[1]}, {found.db_at[2] / 1e9:g} GHz; "
+          f"{found.degrees:.3g} degree at S{found.degrees_at[0]}{found.degrees_at[1]}, {found.degrees_at[2] / 1e9:g} GHz")
+
+
+# TOUCHSTONE
+def test_touchstone_round_trip(splitter_tt, tmp_path):
+    network, _ = splitter_tt
+    path = sparams.write_touchstone(network, tmp_path / "splitter_tt.s3p", "build/bench/sp.sp at corner tt")
+    assert path.read_text().startswith("! written by kunline.sparams from build/bench/sp.sp")
+    again = sparams.read_touchstone(path, 3)
+    assert np.array_equal(again.f, network.f)
+    assert np.array_equal(again.s, network.s)
+    assert np.array_equal(again.z0, network.z0)
+
+
+def test_touchstone_command(tmp_path):
+    output = tmp_path / "datasheet" / "splitter_tt.s3p"
+    assert sparams.main([str(built("build/bench/sp.sp")), "--corner", "tt", "-o", str(output)]) == 0
+    network = skrf.Network(str(output))
+    assert network.nports == 3 and len(network.f) == GRID[0]
+    assert (tmp_path / "datasheet" / "splitter_tt.ac" / "run.log").is_file()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["nowhere.sp", "-o", "out.s3p"], "nowhere.sp"),
+    ([None, "--corner", "nokit", "-o", "out.s3p"], "corner nokit"),
+    ([None, "-o", "out.s2p"], "no name for a 3-port"),
+])
+def test_touchstone_command_fails(tmp_path, capsys, arguments, message):
+    arguments = [str(built("build/bench/sp.sp")) if word is None else word for word in arguments]
+    arguments[-1] = str(tmp_path / arguments[-1])
+    assert sparams.main(arguments) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out.s3p").exists() and not (tmp_path / "out.s2p").exists()
+
+
+@pytest.mark.parametrize("change, nports, message", [
+    (lambda text: text, 2, "3 ports, not 2"),
+    (lambda text: text.replace("# Hz S RI R 50.0", "# Hz Q RI R 50.0"), 3, "cannot read"),
+    (lambda text: "\n".join(text.splitlines()[:-2]) + "\n", 3, "cannot read"),
+    (lambda text: text.replace("\n1000000000.0 ", "\n1000000000.0 0.1x "), 3, "cannot read"),
+])
+def test_bad_touchstone_fails(star_run, tmp_path, change, nports, message):
+    _, network = star_run
+    path = sparams.write_touchstone(network, tmp_path / "star.s3p", "the star")
+    text = path.read_text()
+    assert change(text) != text or nports != 3
+    path.write_text(change(text))
+    with pytest.raises(SparamsError, match=message):
+        sparams.read_touchstone(path, nports)
+    with pytest.raises(SparamsError, match="no name for a 3-port"):
+        sparams.write_touchstone(network, tmp_path / "star.s2p", "the star")
+
+
+# CORNER HEADER
+def test_tt_header():
+    lines = corners.header("tt").splitlines()
+    models = corners.kit() / "libs.tech" / "ngspice" / "models"
+    assert lines[0] == f".lib {models}/cornerMOSlv.lib mos_tt"
+    assert f".lib {models}/cornerDIO.lib dio_tt" in lines
+    assert lines[-4:] == [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", ".param vdd=1.2"]
+    assert ".temp 125" in corners.header("ss_hot") and f".lib {models}/cornerMOShv.lib mos_ss" in corners.header("ss_hot")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\n', "temp None"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "1.2"\ntemp = 27\n', "vdd '1.2'"),
+    ('[[corner]]\nname = "tt"\nprocess = "sf"\nvdd = 1.2\ntemp = 27\n', "process 'sf'"),
+    ('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.2\ntemp = 27\n', "0 times"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n' * 2, "2 times"),
+    ('[[corner]\nname = "tt"\n', "cannot read"),
+])
+def test_bad_corner_fails(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(corners.CornerError, match=message):
+        corners.header("tt", path)
