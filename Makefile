@@ -34,7 +34,7 @@ venv: $(STAMP)
 $(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e '.[test]'
+	$(PYTHON) -m pip install --quiet -e '.[test,datasheet]'
 	touch $@
 
 # NETLISTS
@@ -98,6 +98,13 @@ sizing-check: $(STAMP)
 .PHONY: report
 report: $(STAMP)
 	$(PYTHON) -m kunline.report
+
+# DATASHEET
+# Not part of `make`: CACE at every corner, or the built benches in plain ngspice if CACE fails.
+# It writes doc/datasheet.rst and its plots, both committed, and build/datasheet/splitter_tt.s3p.
+.PHONY: datasheet
+datasheet: netlists $(STAMP)
+	$(PYTHON) -m kunline.datasheet
 
 # GM/ID TABLES
 # Not part of `make`: run it when the kit or the sweep changes. It writes data/gmid and doc/gmid.png, both committed.

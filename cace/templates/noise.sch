@@ -1,0 +1,119 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -140 0 -160 0 {}
+N 140 -20 160 -20 {}
+N 140 20 160 20 {}
+N 0 -100 0 -120 {}
+N -20 100 -20 120 {}
+N 20 100 20 120 {}
+N -350 270 -350 250 {}
+N -350 330 -350 350 {}
+N -100 270 -100 250 {}
+N -100 330 -100 350 {}
+N 150 270 150 250 {}
+N 150 330 150 350 {}
+N 400 270 400 250 {}
+N 400 330 400 350 {}
+N 400 410 400 430 {}
+N 550 270 550 250 {}
+C {lab_pin.sym} -160 0 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 160 -20 2 0 {name=l2 sig_type=std_logic lab=out_a}
+C {lab_pin.sym} 160 20 2 0 {name=l3 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 0 -120 1 0 {name=l4 sig_type=std_logic lab=VDD}
+C {gnd.sym} -20 120 0 0 {name=l5 lab=GND}
+C {lab_pin.sym} 20 120 3 0 {name=l6 sig_type=std_logic lab=PD}
+C {splitter.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -350 250 1 0 {name=l7 sig_type=std_logic lab=in}
+C {capa.sym} -350 300 0 0 {name=Cblock1 value=100p m=1}
+C {lab_wire.sym} -350 340 3 0 {name=lp1 sig_type=std_logic lab=p1}
+C {vsource.sym} -350 380 0 0 {name=V1 value="dc 0 ac 1 portnum 1 z0 50"}
+C {gnd.sym} -350 410 0 0 {name=l8 lab=GND}
+C {lab_pin.sym} -100 250 1 0 {name=l9 sig_type=std_logic lab=out_a}
+C {capa.sym} -100 300 0 0 {name=Cblock2 value=100p m=1}
+C {lab_wire.sym} -100 340 3 0 {name=lp2 sig_type=std_logic lab=p2}
+C {vsource.sym} -100 380 0 0 {name=V2 value="dc 0 ac 1 portnum 2 z0 50"}
+C {gnd.sym} -100 410 0 0 {name=l10 lab=GND}
+C {lab_pin.sym} 150 250 1 0 {name=l11 sig_type=std_logic lab=out_b}
+C {capa.sym} 150 300 0 0 {name=Cblock3 value=100p m=1}
+C {lab_wire.sym} 150 340 3 0 {name=lp3 sig_type=std_logic lab=p3}
+C {vsource.sym} 150 380 0 0 {name=V3 value="dc 0 ac 1 portnum 3 z0 50"}
+C {gnd.sym} 150 410 0 0 {name=l12 lab=GND}
+C {lab_pin.sym} 400 250 1 0 {name=l13 sig_type=std_logic lab=VDD}
+C {res.sym} 400 300 0 0 {name=Rneedle value=0.1 m=1}
+C {ind.sym} 400 380 0 0 {name=Lneedle value=1n m=1}
+C {vsource.sym} 400 460 0 0 {name=Vvdd value=\{vdd\}}
+C {gnd.sym} 400 490 0 0 {name=l14 lab=GND}
+C {lab_pin.sym} 550 250 1 0 {name=l15 sig_type=std_logic lab=PD}
+C {vsource.sym} 550 300 0 0 {name=Vpd value=0}
+C {gnd.sym} 550 330 0 0 {name=l16 lab=GND}
+C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value=".control
+set num_threads=1
+
+* SIGNAL ON BOTH OUTPUTS
+* A dead output reads as noiseless, because .noise refers it to the input through a gain floored at 1e-10.
+sp lin 141 1G 8G
+set sparameters = $curplot
+let weakest = vecmin(abs(s_2_1))
+if vecmin(abs(s_3_1)) < weakest
+  let weakest = vecmin(abs(s_3_1))
+end
+
+* NOISE TO EACH OUTPUT
+* The port sources' own 50 ohm is noiseless here, so inoise_spectrum holds the splitter alone.
+noise v(out_a) v1 lin 141 1G 8G
+setplot previous
+set noise_a = $curplot
+noise v(out_b) v1 lin 141 1G 8G
+setplot previous
+set noise_b = $curplot
+
+* NOISE FIGURE AGAINST 290 K
+setplot $sparameters
+let kt0 = 1.380649e-23*290
+let factor_a = 1 + \{$noise_a\}.inoise_spectrum^2/(4*kt0*50)
+let factor_b = 1 + \{$noise_b\}.inoise_spectrum^2/(4*kt0*50)
+let worse_db = 10*log10((factor_a + factor_b + abs(factor_a - factor_b))/2)
+
+* FIGURES ON THE 1 GHZ POINTS
+* Both outputs must stay above -60 dB on the whole grid.
+if weakest > 1e-3
+  let nf_db = worse_db[80]
+  let nf_1g_db = worse_db[0]
+  let nf_2g_db = worse_db[20]
+  let nf_3g_db = worse_db[40]
+  let nf_4g_db = worse_db[60]
+  let nf_5g_db = worse_db[80]
+  let nf_6g_db = worse_db[100]
+  let nf_7g_db = worse_db[120]
+  let nf_8g_db = worse_db[140]
+  print nf_db
+  print nf_1g_db
+  print nf_2g_db
+  print nf_3g_db
+  print nf_4g_db
+  print nf_5g_db
+  print nf_6g_db
+  print nf_7g_db
+  print nf_8g_db
+else
+  echo no noise figure is printed because an output carries no signal
+end
+
+* CACE RESULTS
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+if weakest > 1e-3
+  wrdata CACE\{simpath\}/nf.txt worse_db
+  echo $&nf_db > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
+.endc"}
+C {code_shown.sym} 700 -600 0 0 {name=setup only_toplevel=false value="
+.include CACE\{templates\}/corner_CACE\{corner\}_CACE\{models\}.spice
+.option seed=CACE\{iterations=1\}
+.include CACE\{DUT_path\}
+"}

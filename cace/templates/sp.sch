@@ -1,0 +1,131 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -140 0 -160 0 {}
+N 140 -20 160 -20 {}
+N 140 20 160 20 {}
+N 0 -100 0 -120 {}
+N -20 100 -20 120 {}
+N 20 100 20 120 {}
+N -350 270 -350 250 {}
+N -350 330 -350 350 {}
+N -100 270 -100 250 {}
+N -100 330 -100 350 {}
+N 150 270 150 250 {}
+N 150 330 150 350 {}
+N 400 270 400 250 {}
+N 400 330 400 350 {}
+N 400 410 400 430 {}
+N 550 270 550 250 {}
+N 700 270 700 250 {}
+C {lab_pin.sym} -160 0 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 160 -20 2 0 {name=l2 sig_type=std_logic lab=out_a}
+C {lab_pin.sym} 160 20 2 0 {name=l3 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 0 -120 1 0 {name=l4 sig_type=std_logic lab=VDD}
+C {gnd.sym} -20 120 0 0 {name=l5 lab=GND}
+C {lab_pin.sym} 20 120 3 0 {name=l6 sig_type=std_logic lab=PD}
+C {splitter.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -350 250 1 0 {name=l7 sig_type=std_logic lab=in}
+C {capa.sym} -350 300 0 0 {name=Cblock1 value=100p m=1}
+C {lab_wire.sym} -350 340 3 0 {name=lp1 sig_type=std_logic lab=p1}
+C {vsource.sym} -350 380 0 0 {name=V1 value="dc 0 ac 1 portnum 1 z0 50"}
+C {gnd.sym} -350 410 0 0 {name=l8 lab=GND}
+C {lab_pin.sym} -100 250 1 0 {name=l9 sig_type=std_logic lab=out_a}
+C {capa.sym} -100 300 0 0 {name=Cblock2 value=100p m=1}
+C {lab_wire.sym} -100 340 3 0 {name=lp2 sig_type=std_logic lab=p2}
+C {vsource.sym} -100 380 0 0 {name=V2 value="dc 0 ac 1 portnum 2 z0 50"}
+C {gnd.sym} -100 410 0 0 {name=l10 lab=GND}
+C {lab_pin.sym} 150 250 1 0 {name=l11 sig_type=std_logic lab=out_b}
+C {capa.sym} 150 300 0 0 {name=Cblock3 value=100p m=1}
+C {lab_wire.sym} 150 340 3 0 {name=lp3 sig_type=std_logic lab=p3}
+C {vsource.sym} 150 380 0 0 {name=V3 value="dc 0 ac 1 portnum 3 z0 50"}
+C {gnd.sym} 150 410 0 0 {name=l12 lab=GND}
+C {lab_pin.sym} 400 250 1 0 {name=l13 sig_type=std_logic lab=VDD}
+C {res.sym} 400 300 0 0 {name=Rneedle value=0.1 m=1}
+C {ind.sym} 400 380 0 0 {name=Lneedle value=1n m=1}
+C {vsource.sym} 400 460 0 0 {name=Vvdd value=\{vdd\}}
+C {gnd.sym} 400 490 0 0 {name=l14 lab=GND}
+C {lab_pin.sym} 550 250 1 0 {name=l15 sig_type=std_logic lab=PD}
+C {vsource.sym} 550 300 0 0 {name=Vpd value=0}
+C {gnd.sym} 550 330 0 0 {name=l16 lab=GND}
+C {lab_pin.sym} 700 250 1 0 {name=l17 sig_type=std_logic lab=VDD}
+C {isource.sym} 700 300 0 0 {name=Iinj value="dc 0 ac 0"}
+C {gnd.sym} 700 330 0 0 {name=l18 lab=GND}
+C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value=".control
+set num_threads=1
+
+* OPERATING POINT
+op
+let idd_ma = -1000*i(vvdd)
+print idd_ma
+
+* S-PARAMETERS ON THE 50 MHZ GRID
+sp lin 141 1G 8G
+let s21_min_db = vecmin(db(s_2_1))
+let s31_min_db = vecmin(db(s_3_1))
+let s11_max_db = vecmax(db(s_1_1))
+let s22_max_db = vecmax(db(s_2_2))
+let s33_max_db = vecmax(db(s_3_3))
+let s23_max_db = vecmax(db(s_2_3))
+let s32_max_db = vecmax(db(s_3_2))
+if s32_max_db > s23_max_db
+  let s23_max_db = s32_max_db
+end
+print s21_min_db
+print s31_min_db
+print s11_max_db
+print s22_max_db
+print s33_max_db
+print s23_max_db
+
+* IMBALANCE
+let ratio = s_2_1/s_3_1
+let imbalance_db = vecmax(abs(db(ratio)))
+let imbalance_deg = vecmax(abs(ph(ratio)))*180/pi
+print imbalance_db
+print imbalance_deg
+
+* GROUP DELAY RIPPLE
+* Forward differences of the continuous phase over the grid step
+let last = length(frequency) - 1
+let step = real(frequency[1]) - real(frequency[0])
+let phase21 = cph(s_2_1)
+let phase31 = cph(s_3_1)
+let delay21 = -(phase21[1,last] - phase21[0,last - 1])/(2*pi*step)
+let delay31 = -(phase31[1,last] - phase31[0,last - 1])/(2*pi*step)
+let gd_ripple_ps = 1e12*(vecmax(delay21) - vecmin(delay21))
+let ripple31_ps = 1e12*(vecmax(delay31) - vecmin(delay31))
+if ripple31_ps > gd_ripple_ps
+  let gd_ripple_ps = ripple31_ps
+end
+print gd_ripple_ps
+
+* SUPPLY IMPEDANCE
+* Iinj is the only AC drive of this run, so |v(VDD)| reads ohms. The ports stay 50 ohm loads.
+set spplot = $curplot
+alter iinj acmag=1
+alter v1 acmag=0
+alter v2 acmag=0
+alter v3 acmag=0
+ac lin 141 1G 8G
+let zvdd_max_ohm = vecmax(abs(v(vdd)))
+print zvdd_max_ohm
+* Lines after this block read the S-parameters again
+setplot $spplot
+
+* CACE RESULTS
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+let cace_idd_ma = op1.idd_ma
+wrdata CACE\{simpath\}/sparams.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+echo $&cace_idd_ma $&s21_min_db $&s31_min_db $&s11_max_db $&s22_max_db $&s33_max_db $&s23_max_db $&imbalance_db $&imbalance_deg $&gd_ripple_ps > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc"}
+C {code_shown.sym} 700 -600 0 0 {name=setup only_toplevel=false value="
+.include CACE\{templates\}/corner_CACE\{corner\}_CACE\{models\}.spice
+.option seed=CACE\{iterations=1\}
+.include CACE\{DUT_path\}
+"}
