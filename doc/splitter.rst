@@ -765,6 +765,107 @@ with 0.35 dB to spare at ss_hot. The noise figure is highest in the lower part
 of the band. At the two hot corners it is above 7 dB there (up to 3 GHz at
 ss_hot and up to 4 GHz at ff_hot), where the row does not look.
 
+Input compression
+=================
+
+The p1db bench (``xschem/tb_p1db.sch``) places the splitter in the fixture of
+the sp bench and drives the input port source with a 5 GHz sine, while the two
+output port sources stay at 0 V and act as 50 Ω loads. We step the available
+power of the source (P = A²/(8 · 50 Ω) for an EMF amplitude A) through −30,
+−18, −15, −12, −9 and −6 dBm. At each power a transient starts from the
+operating point on a 2 ps step. After 5 periods of settling, the fundamental of
+each output is taken over the next 5 periods by a single-bin Fourier sum on the
+linearized grid. The gain of an output is the power in its 50 Ω load over the
+available power, so at −30 dBm it is the transducer gain \|S21\| or \|S31\| at
+5 GHz, and a test holds the two within 0.1 dB at tt.
+
+The 1 dB point of an output is the power at which its gain has fallen 1 dB
+below its gain at −30 dBm, interpolated linearly in dBm between the two powers
+that bracket it. The bench prints ss_gain_a_db, ss_gain_b_db, p1db_a_dbm,
+p1db_b_dbm and p1db_dbm, the lower of the two points, which the stretch row
+input_p1db holds to at least −10 dBm. Two cases leave p1db_dbm unprinted, so
+the row fails:
+
+- neither output loses 1 dB of gain up to −6 dBm,
+- the gain of either output is not finite at some power (a dead output).
+
+An output that stays within 1 dB up to −6 dBm while the other one crosses is
+taken to compress above the other one.
+
+``signoff sim signoff/splitter.toml p1db --schematic`` gave these figures. The
+two outputs read alike because the schematic has no mismatch. One corner takes
+about 12 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Limit
+   * - small-signal gain, A = B (dB)
+     - 9.00
+     - 9.20
+     - 8.29
+     - 9.19
+     - 8.52
+     -
+   * - input P1dB (dBm), stretch
+     - −13.50
+     - −14.48
+     - −12.98
+     - −13.89
+     - −12.37
+     - ≥ −10
+
+The splitter misses the stretch row by 2.4 to 4.5 dB at every corner. Every
+point lies between −15 and −12 dBm, more than 3 dB inside the range from −18
+to −6 dBm.
+
+We compared the bench once with a long form of itself at tt. ``python -m
+kunline.p1db_sweep`` runs the built deck with the kit models that signoff loads,
+first as it is and then with 21 powers from −30 to −6 dBm (0.5 dB apart from
+−16 to −11 dBm), 200 periods of settling and a 50-period window. Nothing else
+in the deck changes, and its run of the bench as built repeats the tt figure
+of signoff sim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Powers
+     - Settling (ns)
+     - Window (ns)
+     - Input P1dB at tt (dBm)
+   * - short (the bench)
+     - 6
+     - 1
+     - 1
+     - −13.50
+   * - long
+     - 21
+     - 40
+     - 10
+     - −12.12
+
+The short form reads the point 1.38 dB low, on the safe side of a minimum
+limit. At −30 dBm the two forms agree within 0.02 dB (9.00 and 9.01 dB).
+Interpolating the gains of the long form on the six powers of the short form
+gives −12.16 dBm, so the coarser steps account for 0.03 dB and the short
+settling under drive for the rest. The long run took 18 minutes. Even in the
+long form the splitter misses the row by 2.1 dB at tt.
+
+``tests/test_p1db_bench.py`` runs the built deck with the splitter replaced by a
+memoryless stand-in, whose outputs are a₁x − a₃x³ of the input voltage behind
+50 Ω. Its gains and 1 dB points are known in closed form. The cases hold the
+printed point within 0.02 dB of the bench's own interpolation of the exact
+gains and within 0.5 dB of the exact 1 dB point, with either output
+compressing first, and check that no figure is printed for a linear, an
+expanding or a dead output or for a point 0.2 dB above the top power.
+
 Known weaknesses
 ================
 
