@@ -202,11 +202,9 @@ parameters:
       corner:
         enumerate: [tt, ss_cold, ss_hot, ff_cold, ff_hot]
 
-  # The p1db testbench is not written yet, so this parameter has no template and is skipped.
   input_p1db:
     display: Input P1dB
     description: input-referred 1 dB compression at 5 GHz, the lower of the two outputs (stretch)
-    status: skip
     spec:
       p1db_dbm:
         display: Input P1dB

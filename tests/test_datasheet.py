@@ -221,7 +221,7 @@ def test_cace_runs_every_corner_and_the_samples():
     assert {entry.samples for entry in datasheet.rows() if entry.samples} == {datasheet.SAMPLES}
 
 
-@pytest.mark.parametrize("bench", ["sp", "noise", "pd"])
+@pytest.mark.parametrize("bench", ["sp", "noise", "pd", "p1db"])
 def test_cace_templates_keep_the_bench(bench):
     project = (ROOT / "xschem" / f"tb_{bench}.sch").read_text().rstrip()
     template = (ROOT / "cace" / "templates" / f"{bench}.sch").read_text()
