@@ -23,16 +23,16 @@ and 8 GHz, the A/B ratio and the lowest real part of the output impedance from 1
 to 40 GHz, as stretch rows of the project's own. The kick bench holds the
 binding row ring_ratio.
 
-The same run holds the schematic of splitter_core to every binding row of the
-splitter at all five corners: the sp rows, the supply current and the project's
-own core_ring_ratio of the core kick bench, and the imbalance rows in 40
-mismatch samples at each corner. In the sign-off run of the committed sizing
-every one of them is met on the schematic, with the worst values below. The rows
-stay pending until the core is laid out (step 6). The line equations, the gm/ID
-tables and the sizer exist, and the sizer holds the constraints of findings 1, 2
-and 4 on its model at every corner (design note Sizer). The layout of the core
-and of its other cells, the noise, p1db and pd benches and the CACE datasheets
-are not built yet.
+The same run holds the schematic of splitter_core to every row of the splitter
+at all five corners. The sp, core kick, noise, p1db, pd, off and ramp benches
+run on splitter_core and the term bench on gate_term, and the imbalance rows
+run in 40 mismatch samples at each corner. In the sign-off run of commit
+a798825 every binding row, of the specification and of our own, is met on the
+schematic, with the worst values below. The rows stay pending until the core is
+laid out (step 6). The line equations, the gm/ID tables and the sizer exist,
+and the sizer holds the constraints of findings 1, 2 and 4 on its model at
+every corner (design note Sizer). The CACE datasheet runs on the schematic
+only. The layout of the core and of its other cells is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -43,36 +43,52 @@ are not built yet.
      - At
    * - s21, s31 (lowest from 1 to 8 GHz)
      - at least 3 dB
-     - 6.50 dB
-     - ss_hot
+     - 6.04 dB
+     - ff_hot
    * - s11 (highest)
      - at most −10 dB
-     - −13.3 dB
+     - −13.1 dB
      - ss_cold
    * - s22, s33 (highest)
      - at most −10 dB
-     - −21.1 dB
-     - ff_cold
+     - −22.5 dB
+     - ff_hot
    * - s23 (highest)
      - at most −20 dB
-     - −34.7 dB
-     - ff_cold
+     - −39.3 dB
+     - ff_hot
    * - magnitude_imbalance
      - at most 0.5 dB
-     - 0.21 dB
-     - ff_cold, sample 33
+     - 0.24 dB
+     - ff_cold, sample 26
    * - phase_imbalance
      - at most 5°
-     - 0.52°
-     - ff_cold, sample 33
+     - 0.67°
+     - ss_cold, sample 26
    * - supply_current
      - at most 40 mA
-     - 28.7 mA
+     - 27.3 mA
      - ff_hot
    * - core_ring_ratio
      - at most 0.01
-     - 0.0030
+     - 0.0032
      - ss_hot
+   * - startup_ratio
+     - 0.99 to 1.01
+     - 0.9962
+     - ss_cold
+   * - off_current
+     - at most 17 µA
+     - 3.16 µA
+     - ff_hot
+   * - power_down_again
+     - at most 0.5
+     - 0.302
+     - ss_cold
+   * - power_on_fast, power_on_slow
+     - 0.99 to 1.01
+     - 1.000
+     - every corner
 
 Findings on the plan
 ====================
@@ -112,11 +128,13 @@ Findings on the plan
        termination_rin_1g, termination_rin_5g and termination_rin_8g hold
        the input resistance on the schematic of gate_term to 34.9 to 71.6 Ω,
        the real parts that the sizer's reflection goal allows (design note
-       Splitter, Supporting figures). ``signoff sim`` reads 39.8 to 65.1 Ω
-       at the five corners, and ``tests/test_term_bench.py`` checks the
-       measurement on an R parallel C stand-in. The sp rows s11 and s21 are
-       met on the core schematic at every corner. Planned: the term rows on
-       the gate_term layout and the sp rows on the extracted core, step 6.
+       Splitter, Supporting figures). In the sign-off run of commit a798825
+       they read 39.8 to 65.1 Ω at the five corners, the largest reflection
+       is 0.170 and the footer drops at most 17 mV.
+       ``tests/test_term_bench.py`` checks the measurement on an R parallel
+       C stand-in. The sp rows s11 and s21 are met on the core schematic at
+       every corner. Planned: the term rows on the gate_term layout and the
+       sp rows on the extracted core, step 6.
    * - 2
      - S23 through the shared supply node
      - high
@@ -130,11 +148,12 @@ Findings on the plan
        both terminations share VDD.
      - Exists now: the sizer's supply_impedance constraint (\|Z_VDD\| ≤ 5 Ω
        from 1 to 8 GHz with the needle) at every corner, with tests just past
-       its limit. The committed sizing predicts 1.82 Ω with 125 pF of bypass.
-       The sp bench prints the largest \|Z_VDD\| from 1 to 8 GHz as
-       zvdd_max_ohm, and the stretch row supply_impedance holds it to 5 Ω on
-       the schematic of splitter_core. ``signoff sim`` reads 1.79 to 1.82 Ω
-       at the five corners, 0.6 % under the model at tt
+       its limit. The committed sizing predicts at most 2.06 Ω with
+       117.5 pF of direct and damped bypass. The sp bench prints the largest
+       \|Z_VDD\| from 1 to 8 GHz as zvdd_max_ohm, and the stretch row
+       supply_impedance holds it to 5 Ω on the schematic of splitter_core.
+       The sign-off run of commit a798825 reads 2.03 to 2.04 Ω at the five
+       corners, 0.8 % under the model at tt
        (``tests/test_supply_impedance.py``, which also checks the
        measurement on a capacitor stand-in). The sp rows s23, s22 and s33
        are met on the core schematic at every corner. Planned:
@@ -170,15 +189,15 @@ Findings on the plan
        project's own binding row ring_ratio ≤ 0.01 at every corner. The
        interstage is modelled as R1 with Ld1 shunt peaking and no longer as
        an Lg section.
-     - Exists now: the damping resistor (62.6 Ω in the committed sizing) is
+     - Exists now: the damping resistor (74.1 Ω in the committed sizing) is
        drawn in gain_cell, and the kick bench row ring_ratio runs on the
        extracted gain_cell at tt, ss_cold, ss_hot, ff_cold and ff_hot in
        ``signoff run signoff/splitter.toml``. The core kick bench row
        core_ring_ratio runs on the schematic of splitter_core at every
        corner. The fault gate_damping_removed (RG drawn 16 µm by 0.5 µm,
        about 12.5 Ω, with Lg 5 nH) fails ring_ratio at all five corners,
-       with ring ratios of 0.15 to 0.33 in the sign-off run of the committed
-       sizing. The sizer's gate_loop and output_resistance constraints hold
+       with ring ratios of 2.48 to 2.84 in the sign-off run of commit
+       a798825. The sizer's gate_loop and output_resistance constraints hold
        at every corner, with tests just past each limit. Planned:
        core_ring_ratio on the extracted core, step 6.
    * - 5
@@ -194,14 +213,16 @@ Findings on the plan
        fault stays listed as a miss with its analysis.
      - Exists now: ``tests/faults/cutoff_formula.patch`` and
        ``tests/test_cutoff_fault.py``, which reruns the sizer with the patch
-       and reads the real cutoff of the result. The test is a listed miss,
-       because the faulty sizing keeps the real cutoff above twice the band
-       top (design note Sizer, Cutoff fault). Its [[fault]] entries on
-       spec:s21 and spec:s11 are in ``signoff/splitter.toml`` and are listed
-       as pending with a tool reason, because signoff judges a spec fault
-       only on a row that passes without it, and both rows stay open until
-       the core is laid out. Planned: both entries on the extracted core,
-       step 6.
+       and reads the real cutoff of the result. On the committed sizing the
+       test passes: the faulty sizer puts the real cutoff at 13.7 GHz
+       (17.3 GHz without it), inside twice the band top (design note Sizer,
+       Cutoff fault). The schematic with the faulty sizing still meets s21
+       (4.79 dB at ss_hot) and s11 (−12.7 dB at ss_cold), so the fault is
+       not caught. Its [[fault]] entries on spec:s21 and spec:s11 are in
+       ``signoff/splitter.toml`` and are listed as pending, also because
+       signoff judges a spec fault only on a row that passes without it,
+       and both rows stay open until the core is laid out. Planned: both
+       entries on the extracted core, step 6.
    * - 6
      - A coarse sp grid reads resonant peaks low
      - medium
@@ -217,7 +238,7 @@ Findings on the plan
        most 50 MHz, with sweeps just past the step and garbled sweeps that
        fail. ``tests/test_s23_grid.py`` runs the sp bench at tt on the 50 MHz
        grid and on a 10 MHz grid of 701 points and requires the two S23
-       peaks to agree within 0.5 dB. Both read −35.9 dB. The finer grid is
+       peaks to agree within 0.5 dB. Both read −39.8 dB. The finer grid is
        not run at the other corners.
    * - 7
      - Wake time was set by the fixture, and start-up was never tested
@@ -233,8 +254,15 @@ Findings on the plan
        current 200 ns after release over the enabled current) must lie
        between 0.99 and 1.01 at every corner. Case 9 shows that this bench
        still hides a slow gate line.
-     - Planned: pd bench rows wake_time and startup_ratio at every corner,
-       step 6.
+     - Exists now: the pd bench (``xschem/tb_pd.sch``) starts from the
+       powered-down operating point with the outputs DC-coupled through
+       50 Ω to their enabled levels and runs in ``signoff run`` at every
+       corner. In the sign-off run of commit a798825 startup_ratio reads
+       0.9962 to 0.9987 on the schematic of splitter_core, and the stretch
+       row wake_time reads 107 to 150 ns against 20 ns. The datasheet does
+       not state the fixture floor yet. ``tests/test_pd_bench.py`` checks
+       the measurements on stand-ins. Planned: both rows on the extracted
+       core, step 6.
    * - 8
      - CI time did not close
      - high
@@ -248,9 +276,10 @@ Findings on the plan
        with short windows and is compared once, outside CI, with a long
        sweep. CI time is recorded at every landing and budgeted at 45 minutes
        on two cores.
-     - Planned: CI time in the closing note of every landing, held against
-       the budget once the sp, noise, p1db and pd benches and the faults run,
-       steps 5 and 6.
+     - Planned: the CI time of the whole run recorded and held against the
+       budget, step 6. The sp, noise, p1db, pd, off, ramp and term benches
+       and the faults run today. In the sign-off run of commit a798825 the
+       spec check took 80 s and the faults 408 s of wall time.
 
 Power-down and start-up
 =======================
@@ -258,8 +287,10 @@ Power-down and start-up
 A second review of the plan found three cases in power-down and start-up. They
 were found by reading alone. Nothing was simulated for them, because the parts
 they concern (bias_gen, the pd bench and the splitter core) were not built then.
-bias_gen and the core are now drawn in xschem, and the pd bench is not built.
-Each row gives the rule that the part must follow.
+bias_gen and the core are now drawn in xschem, and the pd, off and ramp benches
+run in ``signoff run`` on the schematic of splitter_core at every corner
+(design note Splitter, Power-down and power-on). Each row gives the rule that
+the part must follow.
 
 .. list-table::
    :header-rows: 1
@@ -285,13 +316,18 @@ Each row gives the rule that the part must follow.
        the outputs, and the bias generator has a wake-up path (for example a
        switch that bypasses the large rppd until the gate line settles).
      - Exists now: bias_gen drives gl, which reaches the gate line through
-       the termination shunt (130 Ω), and has a wake-up boost into gl. Its
-       own bench (``xschem/tb_bias.sch``, run by
+       the termination shunt (130 Ω), and has a wake-up boost into gl. The
+       pd bench keeps the 100 pF input block and DC-couples only the
+       outputs. Its first runs showed the case: startup_ratio missed at
+       every corner (0.966 to 0.977), because gl and the gate line were
+       still creeping 200 ns after release. The M1 replica now has at least
+       nine fingers and the wake detector runs at 7/8 of a finger, and the
+       sign-off run of commit a798825 reads startup_ratio 0.9962 to 0.9987.
+       bias_gen's own bench (``xschem/tb_bias.sch``, run by
        ``tests/test_bias_gen.py``) settles the stage current within 1 % in
-       252 to 276 ns after release at the five corners, not yet within the
-       200 ns of the planned startup_ratio. The pd bench does not exist.
-       Planned: pd bench rows wake_time and startup_ratio with the input
-       block in place, step 6.
+       102 to 143 ns after release. The replica takes bias_gen to 1.70 and
+       1.74 mA at ss_hot and ff_hot, past the 1.5 mA of its bench (a listed
+       miss). Planned: the rows on the extracted core, step 6.
    * - 10
      - No figure checks that power-down turns the core off
      - medium
@@ -303,10 +339,18 @@ Each row gives the rule that the part must follow.
        binding row of the project's own for the supply current with PD high
        at every corner, with every RF port DC-blocked and a stated maximum
        set by leakage.
-     - Exists now: bias_gen's own bench holds its current in power-down
-       under 5 µA and every bias node under 50 mV at every corner
-       (``tests/test_bias_gen.py``), for bias_gen alone. Planned: the
-       off-current row on the pd bench, step 6.
+     - Exists now: the off bench (``xschem/tb_off.sch``) is an operating
+       point with PD high and every RF port DC-blocked, and the binding row
+       of our own off_current holds it to 17 µA, twice the leakage estimate
+       of 8.45 µA at ff_hot (``tests/test_pd_bench.py``). The sign-off run
+       of commit a798825 reads 0.0003 to 3.16 µA. The row power_down_again
+       holds the pd bench's current after PD is asserted again to 0.5 of the
+       enabled current, which the output sources' share of about 0.3 stays
+       under and a core left on (about 1.3) does not, and reads 0.287 to
+       0.302. bias_gen's own bench holds its current in power-down under
+       5 µA and every bias node under 50 mV at every corner
+       (``tests/test_bias_gen.py``). Planned: both rows on the extracted
+       core, step 6.
    * - 11
      - Start-up with a rising supply is never simulated
      - medium
@@ -317,10 +361,14 @@ Each row gives the rule that the part must follow.
      - None yet for the core. Rule: a transient at every corner with PD low
        and VDD ramped from 0 V, once fast and once slowly, whose settled
        supply current must lie within 0.99 to 1.01 of the enabled current.
-     - Exists now: bias_gen's own bench ramps VDD in 10 ns and in 20 µs at
-       tt and ss_hot and requires the stage current to end within 1 % of the
-       enabled current (``tests/test_bias_gen.py``). Planned: the
-       supply-ramp transient of the core at every corner, step 6.
+     - Exists now: the ramp bench (``xschem/tb_ramp.sch``) ramps VDD from
+       0 V in 10 ns and in 10 µs with PD low, and the binding rows of our own
+       power_on_fast and power_on_slow hold the current 3 µs after each ramp
+       to 0.99 to 1.01 of the enabled current. Both read 1.000 at every
+       corner in the sign-off run of commit a798825. bias_gen's own bench
+       ramps VDD in 10 ns and in 20 µs at tt and ss_hot
+       (``tests/test_bias_gen.py``). Planned: both rows on the extracted
+       core, step 6.
 
 Found by the sizer
 ==================
@@ -347,13 +395,14 @@ Found by the sizer
      - An rppd shunt from the gate-line end to the bypassed gate-line bias
        node, which also carries the bias, beside a smaller inverter. The
        sizer picks the largest shunt whose termination reflects 3 dB under
-       the held S11 at every corner (130 Ω in the committed sizing, which
-       reflects at most 0.18 and draws 0.26 to 1.78 mA).
+       the held S11 at every corner (130 Ω in the committed sizing, whose
+       termination reflects at most 0.170 and draws 0.26 to 1.77 mA in the
+       term bench).
      - Exists now: the termination grid and its choice in the sizer, and the
-       predicted S11 of at most −13.5 dB (design note Sizer). gate_term is
+       predicted S11 of at most −13.0 dB (design note Sizer). gate_term is
        drawn in xschem with the shunt, its bench runs in
        ``tests/test_cells.py`` at every corner (finding 1), and the core
-       schematic reads S11 of at most −13.3 dB. The bench is the sign-off
+       schematic reads S11 of at most −13.1 dB. The bench is the sign-off
        bench term (finding 1). Planned: the gate_term layout, step 6.
 
 The first review found the following parts of the plan sound, from hand
@@ -373,4 +422,8 @@ calculation and short ngspice runs:
 
 Noise figure, P1dB and the sizer's run time were not recomputed. They are
 stretch rows or software budgets. The sizer's run time is now measured
-(design note Sizer), and noise and P1dB will be once their benches exist.
+(design note Sizer), and the noise and p1db benches run at every corner. In
+the sign-off run of commit a798825 the noise figure at 5 GHz reads 4.67 to
+6.87 dB and meets its stretch row of 7 dB, and the input P1dB reads −13.6 to
+−11.5 dBm and misses its stretch row of −10 dBm at every corner (design note
+Splitter, Noise and Input compression).

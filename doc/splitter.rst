@@ -39,7 +39,7 @@ Cells
      - a constant-gm reference (beta multiplier, K = 8) with start-up, the
        cascoded replicas of M1 and M3 that set gl and vb3, the cascode diodes
        that set vc1 and vc2, the PD inverter and pull-downs, a wake-up boost
-       into gl, and cap_cmim bypass on every bias node
+       into gl with its detector, and cap_cmim bypass on every bias node
    * - supply
      - the direct VDD bypass, the damped bypass behind its rppd, and the rppd
        and cap_cmim filter of the first-stage supply vdd1
@@ -88,28 +88,84 @@ Ports of splitter_core
 Testbenches
 ===========
 
-The sp bench (``xschem/tb_sp.sch``) drives the splitter level as the fixture of
-the architecture notes does: three 50 Ω ngspice port sources, each behind a
+Every bench below except core_kick and term places the splitter level in the
+fixture of the architecture notes: 50 Ω ngspice port sources, each behind a
 100 pF DC block, VDD from a {vdd} source behind a 1 nH and 0.1 Ω probe needle,
-PD at 0 V and ideal ground. After the operating point it runs ``sp`` on the
-141-point grid from 1 to 8 GHz in 50 MHz steps and prints s21_min_db,
-s31_min_db, s11_max_db, s22_max_db, s33_max_db, s23_max_db (the larger of
-\|S23\| and \|S32\|), imbalance_db, imbalance_deg, idd_ma and gd_ripple_ps.
-``signoff`` runs it at every corner and, for the two imbalance rows, in 40
-mismatch samples at each. The core kick bench (``xschem/tb_core_kick.sch``)
-puts a 1 mA, 10 ps pulse into all six lg pins of the core, with the RF ports
-terminated in 50 Ω, and prints ring_ratio as the gain-cell kick bench does. It
-instantiates splitter_core with its own copy of the spirals, because the
-splitter level does not bring the lg pins out, and a test holds that copy equal
-to the wrapper's. Its row core_ring_ratio (at most 0.01 at every corner) is one
-of our own.
+PD at 0 V unless the bench drives it, and ideal ground. The pd bench changes
+the output ports as described in section Power-down and power-on. ``signoff run signoff/splitter.toml``
+runs every bench below at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the sp
+bench also in 40 mismatch samples at each corner for the two imbalance rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic
+     - Analysis
+     - Prints
+   * - sp
+     - ``xschem/tb_sp.sch``
+     - operating point, ``sp`` from 1 to 8 GHz on the 141-point grid (50 MHz
+       steps), then ``ac`` on the same grid with a 1 A current into VDD
+     - idd_ma, s21_min_db, s31_min_db, s11_max_db, s22_max_db, s33_max_db,
+       s23_max_db (the larger of \|S23\| and \|S32\|), imbalance_db,
+       imbalance_deg, gd_ripple_ps, zvdd_max_ohm
+   * - core_kick
+     - ``xschem/tb_core_kick.sch``
+     - transient after a 1 mA, 10 ps pulse into all six lg pins, with the RF
+       ports terminated in 50 Ω
+     - ring_ratio
+   * - noise
+     - ``xschem/tb_noise.sch``
+     - ``sp``, then ``noise`` from the port 1 source to each output on the
+       141-point grid
+     - nf_db (5 GHz), nf_1g_db to nf_8g_db
+   * - p1db
+     - ``xschem/tb_p1db.sch``
+     - six transients with a 5 GHz sine at the input
+     - ss_gain_a_db, ss_gain_b_db, p1db_a_dbm, p1db_b_dbm, p1db_dbm
+   * - pd
+     - ``xschem/tb_pd.sch``
+     - two operating points, then a 3.51 µs transient from power-down with PD
+       released and asserted again
+     - idd_ma, wake_ns, startup_ratio, down_ratio
+   * - off
+     - ``xschem/tb_off.sch``
+     - operating point with PD high and every RF port DC-blocked
+     - off_ua
+   * - ramp
+     - ``xschem/tb_ramp.sch``
+     - operating point, then two transients with VDD ramped from 0 V and PD
+       low
+     - idd_ma, power_on_fast_ratio, power_on_slow_ratio
+   * - term
+     - ``xschem/tb_term.sch``
+     - operating point and ``ac`` of gate_term alone, driven at its in pin
+     - idd_ma, footer_mv, trip_v, rin_1g_ohm, rin_5g_ohm, rin_8g_ohm,
+       xin_1g_ohm, xin_5g_ohm, xin_8g_ohm, reflection_max
+
+The gain and kick benches of the extracted gain cell run in the same call and
+are described in the design note Gain cell.
+
+The core kick bench instantiates splitter_core with its own copy of the
+spirals, because the splitter level does not bring the lg pins out, and a test
+holds that copy equal to the wrapper's. It prints ring_ratio as the gain-cell
+kick bench does.
+
+The methods of the noise, p1db, pd, off, ramp and term benches and of the
+\|Z_VDD\| measurement are given with their results below.
 
 Results on the schematic
 ========================
 
-``signoff run signoff/splitter.toml`` on the committed sizing held the
-schematic of splitter_core to every row (the ROW/schematic items), because the
-core is not laid out yet. Every binding row was met at every corner:
+The core is not laid out yet, so the sign-off run of commit a798825 holds the
+schematic of splitter_core to every row (the ROW/schematic items). Every binding
+row of the specification and every binding row of our own is met at every
+corner. They stay open in ``signoff/pending`` until the extracted core is run
+(step 6).
+
+Rows of the specification
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -122,73 +178,75 @@ core is not laid out yet. Every binding row was met at every corner:
      - ff_hot
      - Limit
    * - lowest S21 = S31 (dB)
-     - 7.18
-     - 7.13
-     - 6.50
-     - 7.28
-     - 6.84
+     - 6.70
+     - 7.01
+     - 6.05
+     - 6.77
+     - 6.04
      - ≥ 3
    * - highest S11 (dB)
-     - −17.7
-     - −13.3
-     - −16.2
+     - −17.5
+     - −13.1
+     - −16.0
      - −17.9
-     - −18.1
+     - −18.2
      - ≤ −10
    * - highest S22 = S33 (dB)
-     - −21.5
-     - −21.3
-     - −21.9
-     - −21.1
-     - −21.8
+     - −22.9
+     - −22.9
+     - −22.6
+     - −22.8
+     - −22.5
      - ≤ −10
    * - highest S23 (dB)
-     - −35.9
-     - −36.7
-     - −36.2
-     - −34.7
-     - −35.0
+     - −39.8
+     - −39.8
+     - −39.9
+     - −39.8
+     - −39.3
      - ≤ −20
    * - supply current (mA)
-     - 23.0
-     - 20.3
-     - 27.6
-     - 21.8
-     - 28.7
+     - 21.9
+     - 19.2
+     - 25.4
+     - 20.9
+     - 27.3
      - ≤ 40
    * - largest magnitude imbalance, 40 samples (dB)
-     - 0.132
      - 0.148
-     - 0.103
-     - 0.212
-     - 0.082
+     - 0.190
+     - 0.095
+     - 0.245
+     - 0.084
      - ≤ 0.5
    * - largest phase imbalance, 40 samples (°)
-     - 0.40
-     - 0.44
-     - 0.44
-     - 0.52
-     - 0.52
+     - 0.55
+     - 0.67
+     - 0.54
+     - 0.63
+     - 0.53
      - ≤ 5
-   * - core ring ratio
-     - 1.7e-3
-     - 1.8e-3
-     - 3.0e-3
-     - 1.5e-3
-     - 2.0e-3
-     - ≤ 0.01
    * - group delay ripple (ps), stretch
-     - 27.8
-     - 18.6
-     - 23.3
-     - 32.7
-     - 33.3
+     - 29.3
+     - 28.9
+     - 28.3
+     - 30.5
+     - 31.6
+     - ≤ 20
+   * - wake time (ns), stretch
+     - 114.7
+     - 118.0
+     - 150.4
+     - 115.4
+     - 107.0
      - ≤ 20
 
-The group delay ripple misses its stretch row at four corners. The gain rises
-to a peak in the upper band and the ripple follows it. The core ring ratio reads
-the slow recovery of the shared vc2 node after six simultaneous kicks rather
-than ringing, so a smaller vc2 bypass could fail that row with no oscillation.
+The noise_figure and input_p1db stretch rows are given in sections Noise and
+Input compression, and the wake time in section Power-down and power-on. The
+group delay ripple misses its stretch row at every corner. The gain is not
+flat either. At tt, ss_hot, ff_cold and ff_hot it rises from its lowest point
+between 2.5 and 3.6 GHz to a peak between 6.3 and 6.7 GHz, 1.3 to 1.8 dB
+higher.
 
 .. image:: splitter_imbalance.png
    :width: 100 %
@@ -196,88 +254,55 @@ than ringing, so a smaller vc2 bypass could fail that row with no oscillation.
 The histograms hold the 40 mismatch samples of both imbalance rows at every
 corner from the same run (``make report`` draws them from its values.csv).
 
-Power-down and power-on
-=======================
-
-Three benches check that PD turns the core off and on and that the core starts
-with the supply. They all keep the fixture of the sp bench around the splitter
-level, and their rows of our own are held to the schematic of splitter_core at
-every corner.
-
-- The pd bench (``xschem/tb_pd.sch``) keeps the 100 pF input block and the
-  50 Ω input port, and DC-couples each output through 50 Ω to a source at its
-  enabled level. The levels come from an operating point with PD low and the
-  outputs open, and a second operating point with the sources set gives the
-  enabled current. The transient starts from the powered-down operating
-  point, releases PD at 10 ns with a 1 ns edge, asserts it again at 3010 ns
-  and ends at 3510 ns. It prints wake_ns (from the release until the supply
-  current stays within 1 % of the enabled current, and no figure if it is
-  still outside at 3010 ns), startup_ratio (the current 200 ns after the
-  release over the enabled current) and down_ratio (the current at the end of
-  the run over the enabled current).
-- The off bench (``xschem/tb_off.sch``) is an operating point with PD high and
-  every RF port DC-blocked. It prints off_ua.
-- The ramp bench (``xschem/tb_ramp.sch``) holds PD low and ramps VDD from 0 V,
-  once in 10 ns and once in 10 µs, and lets each run settle for 3 µs after the
-  ramp. It prints power_on_fast_ratio and power_on_slow_ratio, the last
-  current of each run over the enabled current.
-
-The pd bench starts from the operating point because the PD source carries a
-dc value of 0 V for the operating points and a pwl waveform that starts high
-for the transient. The ramp bench uses the same split on its VDD source.
-
-Results
--------
-
-The figures come from ``signoff sim signoff/splitter.toml pd off ramp
---schematic --samples 0`` (one bench per call) on the committed sizing:
+Rows of our own
+---------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
      - Limit
-   * - wake_ns, stretch
-     - 266.1
-     - 275.7
-     - 277.2
-     - 259.4
-     - 251.3
-     - ≤ 20
+   * - core_ring_ratio
+     - 2.0e-3
+     - 2.0e-3
+     - 3.2e-3
+     - 1.9e-3
+     - 2.2e-3
+     - ≤ 0.01
    * - startup_ratio
-     - 0.971
-     - 0.966
-     - 0.966
-     - 0.973
-     - 0.977
+     - 0.9974
+     - 0.9962
+     - 0.9971
+     - 0.9972
+     - 0.9987
      - 0.99 to 1.01
-   * - down_ratio
-     - 0.299
-     - 0.306
-     - 0.303
+   * - off_current (µA)
+     - 0.0132
+     - 0.0003
+     - 0.267
+     - 0.0055
+     - 3.16
+     - ≤ 17
+   * - power_down_again
      - 0.295
-     - 0.292
-     - none
-   * - off_ua (µA)
-     - 0.0117
-     - 0.00022
-     - 0.183
-     - 0.0045
-     - 2.76
-     - ≤ 16
-   * - power_on_fast_ratio
+     - 0.302
+     - 0.298
+     - 0.291
+     - 0.287
+     - ≤ 0.5
+   * - power_on_fast
      - 1.000
      - 1.000
      - 1.000
      - 1.000
      - 1.000
      - 0.99 to 1.01
-   * - power_on_slow_ratio
+   * - power_on_slow
      - 1.000
      - 1.000
      - 1.000
@@ -285,20 +310,116 @@ The figures come from ``signoff sim signoff/splitter.toml pd off ramp
      - 1.000
      - 0.99 to 1.01
 
-startup_ratio misses its row at every corner, and wake_ns misses its stretch
-row by more than ten times. We reran the ss_hot and ff_hot decks of that run
-with a wrdata line added. In both, vb3, vc1 and vc2 settle within about 150 ns
-of the release, while gl and the gate line behind the 100 pF input block are
-still rising with a time constant of about 60 ns. At ss_hot gl reads 0.662 V
-200 ns after the release against 0.672 V final, and at ff_hot 0.544 V against
-0.551 V. The first-stage current follows the gate line, so the row needs gl to settle
-sooner, for example through a longer wake-up boost or a stiffer gl node.
+The stretch rows of our own on the gate termination and the supply impedance
+are given in section Supporting figures.
+
+Power-down and power-on
+=======================
+
+Three benches check that PD turns the core off and on and that the core starts
+with the supply. All of them keep the fixture around the splitter level.
+
+- The pd bench keeps the 100 pF input block and the 50 Ω input port, and
+  DC-couples each output through 50 Ω to a source at its enabled level. The
+  levels come from an operating point with PD low and the outputs open, and a
+  second operating point with the sources set gives the enabled current. The
+  transient starts from the powered-down operating point, releases PD at 10 ns
+  with a 1 ns edge, asserts it again at 3010 ns and ends at 3510 ns. wake_ns
+  runs from the release until the supply current stays within 1 % of the
+  enabled current, and no figure is printed if it is still outside at 3010 ns.
+  startup_ratio is the current 200 ns after the release over the enabled
+  current, and down_ratio the current at the end of the run over the enabled
+  current.
+- The off bench is an operating point with PD high and every RF port
+  DC-blocked.
+- The ramp bench holds PD low and ramps VDD from 0 V, once in 10 ns and once
+  in 10 µs, and lets each run settle for 3 µs after the ramp. Each ratio is the
+  last current of its run over the enabled current.
+
+The pd bench starts from the operating point because the PD source carries a
+dc value of 0 V for the operating points and a pwl waveform that starts high
+for the transient. The ramp bench uses the same split on its VDD source.
+
+Wake-up
+-------
+
+With the first pd bench, on the earlier sizing (22-finger first stage), the
+startup_ratio row missed at every corner with 0.966 to 0.977. vb3, vc1 and vc2
+had settled 200 ns after the release, but gl and the gate line behind the
+100 pF input block were still creeping up with a time constant of about 60 ns
+after the wake-up boost had turned off. The first-stage current follows the
+gate line.
+
+Two parts of bias_gen set that tail. The M1 replica charges the input block
+through the gate line once the boost is off, and its 1/gm sets how stiff gl
+is. The wake detector sets a PMOS mirror output (MPDET) at a share of one
+first-stage finger's current against one 4 µm NMOS finger (MDET) on gl, and
+the boost MBST stays on until MDET carries that share. A larger share holds
+the boost on until gl is closer to its final level. We tried these changes with the pd bench at the
+five corners, all on the earlier sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 replica (fingers)
+     - Detector share
+     - startup_ratio
+   * - 3
+     - 3/4
+     - 0.966 to 0.977
+   * - 3
+     - 7/8
+     - 0.974 to 0.983
+   * - 6
+     - 3/4
+     - 0.985 to 0.992
+   * - 6
+     - 7/8
+     - 0.988 to 0.994
+   * - 9
+     - 7/8
+     - 0.992 to 0.997
+   * - 12
+     - 7/8
+     - 0.993 to 0.998
+
+A narrower MDET (2.8 µm), tried instead, reached 0.995 to 0.998, but only
+because the boost then never turned off and held gl itself, which moved the
+enabled current. We rejected it.
+
+We chose nine replica fingers and a share of 7/8 (model.WAKE_REPLICA_FINGERS
+and model.DETECT_SHARE), the smallest replica of the set that meets the row at
+every corner with margin. Twelve fingers gain only 0.001 and cost three more
+fingers of bias current. The replica no longer follows the first stage's
+finger count over eight when that gives fewer than nine. With the 26-finger
+first stage of the committed sizing, the six fingers above the rounded 26/8
+carry about 0.5 mA at tt (84 µA per finger from the first stage's 2.195 mA in
+``design/sizing.json``). The sizer was rerun with the new bias current.
+
+On the committed sizing startup_ratio reads 0.9962 to 0.9987. We reran the tt
+and ss_hot decks of the sign-off run with a wrdata line added. The boost turns
+off 80 to 120 ns after the release, and the gate line behind the input block
+then settles with a time constant of about 27 ns. 200 ns after the release it
+is 0.9 mV (tt) and 1.5 mV (ss_hot) under its final level, and vc1 is 1.6 and
+1.7 mV above its own. In bias_gen's own bench (``xschem/tb_bias.sch``, with
+the run functions of ``tests/test_bias_gen.py``) the stage current settles
+within 1 % in 102 to 143 ns after release at the five corners.
+
+The wake time row (at most 20 ns, stretch) is still missed by five to eight
+times. 20 ns after the release the supply current is at 0.34 of its enabled
+value at tt and 0.33 at ss_hot, and gl is still about 0.65 V short. Meeting it
+would need the bias nodes and the 100 pF input block charged about ten times
+faster than they are now.
+
+Power-down and power-on figures
+-------------------------------
 
 down_ratio is about 0.3 at every corner because the output sources stay at the
 enabled level in power-down and drive current through the drain terminations
-(6.9 mA of the 23.0 mA at tt). The off bench, with its DC blocks, carries none
-of it. After the 10 ns and the 10 µs ramps the current ends within 1e-8 of the
-enabled current at every corner.
+(6.5 mA of the 21.9 mA at tt). A core left on reads about 1.3, so the row
+power_down_again holds down_ratio to at most 0.5. The off bench, with its DC
+blocks, carries none of that current. After the 10 ns and the 10 µs ramps the
+current ends within 1e-7 of the enabled current at every corner.
 
 Off-current limit
 -----------------
@@ -308,7 +429,8 @@ that holds the supply off in power-down, take each alone with the full 1.2 V
 across it at ff_hot, and sum the drain currents. A stack counts once, by its
 upper device (M2 over M1 in each first stage, M4 over M3 in each second
 stage, MBC over MB in bias_gen). The single-device runs are made by
-``tests/test_pd_bench.py`` (test_off_limit_follows_the_leakage_estimate):
+``tests/test_pd_bench.py`` (test_off_limit_follows_the_leakage_estimate) on
+the committed sizing:
 
 .. list-table::
    :header-rows: 1
@@ -319,227 +441,48 @@ stage, MBC over MB in bias_gen). The single-device runs are made by
      - Off current at ff_hot (µA)
    * - M2, M4A and M4B of the three gain cells, MF of gate_term, MBC, MSI and MBN of bias_gen
      - sg13_lv_nmos, L = 130 nm
-     - 794
-     - 7.20
+     - 818
+     - 7.42
    * - MIP and MBST of bias_gen
      - sg13_lv_pmos, L = 130 nm
      - 20
      - 0.23
    * - MPA, MP1, MP3, MPC1, MPC2 and MPDET of bias_gen
      - sg13_lv_pmos, L = 1 µm
-     - 584
-     - 0.44
+     - 1048
+     - 0.79
    * - MSU of bias_gen
      - sg13_lv_pmos, L = 10 µm
      - 0.5
      - 0.0001
 
-The sum is 7.88 µA. The row allows twice that, rounded up to 16 µA, to leave
-room for the junctions that the layout adds and for model spread. One stage
-left on draws about 2 mA and exceeds the limit more than a hundred times. At
-ff_hot the bench reads 2.76 µA, 0.35 of the estimate, because a stacked pair
-leaks less than its upper device alone. The lower device holds the middle node
-above ground, which takes VDS from the upper device and biases its gate below
-its source.
-
-Prediction against simulation
-=============================
-
-The sizer's committed prediction includes the wiring estimate of the extracted
-gain cell, which the schematic does not have, so it is shown beside the model
-run without it. Both are at the committed sizing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Sizer (with wiring)
-     - Model without wiring
-     - Schematic
-   * - lowest S21 (dB)
-     - tt
-     - 4.78
-     - 6.93
-     - 7.18
-   * -
-     - ss_cold
-     - 4.99
-     - 7.13
-     - 7.13
-   * -
-     - ss_hot
-     - 4.44
-     - 6.66
-     - 6.50
-   * -
-     - ff_cold
-     - 4.71
-     - 6.78
-     - 7.28
-   * -
-     - ff_hot
-     - 4.26
-     - 6.40
-     - 6.84
-   * - highest S11 (dB)
-     - tt
-     - −18.1
-     - −18.2
-     - −17.7
-   * -
-     - ss_cold
-     - −13.5
-     - −13.5
-     - −13.3
-   * -
-     - ss_hot
-     - −16.5
-     - −16.5
-     - −16.2
-   * -
-     - ff_cold
-     - −18.8
-     - −18.9
-     - −17.9
-   * -
-     - ff_hot
-     - −18.5
-     - −18.7
-     - −18.1
-   * - highest S22 (dB)
-     - tt
-     - −21.1
-     - −21.2
-     - −21.5
-   * -
-     - ss_cold
-     - −21.0
-     - −21.1
-     - −21.3
-   * -
-     - ss_hot
-     - −22.2
-     - −22.4
-     - −21.9
-   * -
-     - ff_cold
-     - −20.5
-     - −20.6
-     - −21.1
-   * -
-     - ff_hot
-     - −21.6
-     - −21.8
-     - −21.8
-   * - highest S23 (dB)
-     - tt
-     - −34.3
-     - −34.3
-     - −35.9
-   * -
-     - ss_cold
-     - −34.9
-     - −34.9
-     - −36.7
-   * -
-     - ss_hot
-     - −34.9
-     - −34.9
-     - −36.2
-   * -
-     - ff_cold
-     - −33.7
-     - −33.7
-     - −34.7
-   * -
-     - ff_hot
-     - −33.8
-     - −33.8
-     - −35.0
-   * - supply current (mA)
-     - tt
-     - 23.2
-     - 23.2
-     - 23.0
-   * -
-     - ss_cold
-     - 20.8
-     - 20.8
-     - 20.3
-   * -
-     - ss_hot
-     - 28.1
-     - 28.1
-     - 27.6
-   * -
-     - ff_cold
-     - 21.5
-     - 21.5
-     - 21.8
-   * -
-     - ff_hot
-     - 28.2
-     - 28.2
-     - 28.7
-
-``tests/test_splitter_prediction.py`` runs the sp bench at tt and holds the
-model without wiring to it: S21 and S31 within 0.5 dB (half the margin held on
-S21), S11, S22 and S33 within 1.5 dB, S23 within 3 dB and the current within
-3 %. Every tt figure lies inside. At the other corners every figure lies within
-the same tolerances, S21 at ff_cold just so (6.78 against 7.28 dB). The model
-puts S23 1.0 to 1.8 dB high, on the pessimistic side, at every corner.
-
-For the imbalance the model is pessimistic in magnitude and partly optimistic
-in phase. Its schematic sigma at 3.5σ is 0.39 to 0.44 dB and 0.31 to 0.61°. The
-40 samples reach at most 0.08 to 0.21 dB and 0.40 to 0.52°, above the model's
-3.5σ phase at ff_cold and ff_hot. The model counts M3 only; bias_gen's replicas, M4, Rd
-and the termination are matched in it.
-
-Faults
-======
-
-The same run planted each fault in a copy of the project:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Fault
-     - Planted
-     - Result
-   * - first_stage_halved
-     - M1 and M2 of every cell drawn at half width in the sizing, bias_gen's
-       replica unchanged
-     - caught by spec:s21 on the schematic: S21 falls to 0.94 to 1.89 dB at
-       the five corners
-   * - cutoff_formula_s21, cutoff_formula_s11
-     - the section cutoff written as 1/√(LC), the sizer rerun
-     - not caught: the faulty sizing still meets s21 and s11 on the schematic,
-       and its real cutoff stays above twice the band top (design note Sizer,
-       Cutoff fault). Listed in ``signoff/pending``
-   * - gate_damping_removed, cascode_shorted, poly_space_cut
-     - the gain cell (design note Gain cell)
-     - caught by spec:ring_ratio, lvs and drc
+The sum is 8.45 µA. The row allows twice that, rounded up to 17 µA, to leave
+room for the junctions that the layout adds and for model spread. The larger
+first stage and the nine-finger M1 replica (MP1 is its PMOS mirror output)
+raised the estimate, so the limit rose from 16 to 17 µA. One first stage left
+on draws about 2 mA and exceeds the limit more than a hundred times. At ff_hot
+the bench reads 3.16 µA, 0.37 of the estimate, because a stacked pair leaks
+less than its upper device alone. The lower device holds the middle node above
+ground, which takes VDS from the upper device and biases its gate below its
+source.
 
 Supporting figures
 ==================
 
 The gate termination's input resistance and the supply impedance back the
 binding rows and are stretch rows of our own in ``signoff/splitter.toml``. The
-values below come from ``signoff sim signoff/splitter.toml term --schematic``
-and ``signoff sim signoff/splitter.toml sp --schematic`` at all five corners on
-the committed sizing. A test of the sp grid on S23 completes the set.
+figures below come from the sign-off run of commit a798825. A test of the sp
+grid on S23 completes the set.
 
 Gate termination input resistance
 ---------------------------------
 
-The term bench (``xschem/tb_term.sch``) drives the in pin of gate_term alone
-through a 100 pF block, with gl and VDD on ideal sources and the footer
-enabled. It prints the real and imaginary parts of the input impedance at 1, 5
-and 8 GHz, the largest reflection against 50 Ω over the 141-point grid, and the
-termination's current, footer drop and trip point. It is a sign-off bench, and
-the rows termination_rin_1g, termination_rin_5g and termination_rin_8g hold its
-real parts on gate_term.
+The term bench drives the in pin of gate_term alone through a 100 pF block,
+with gl and VDD on ideal sources and the footer enabled. It prints the real
+and imaginary parts of the input impedance at 1, 5 and 8 GHz, the largest
+reflection against 50 Ω over the 141-point grid, and the termination's
+current, footer drop and trip point. The rows termination_rin_1g,
+termination_rin_5g and termination_rin_8g hold its real parts on gate_term.
 
 The bounds come from the goal that the sizer gives the termination when it
 picks the shunt. The termination alone must reflect 3 dB under the held S11,
@@ -594,13 +537,20 @@ it to the goal at every corner.
      - 0.121
      - 0.135
      - ≤ 0.178, tests only
+   * - termination current (mA)
+     - 0.79
+     - 0.26
+     - 0.68
+     - 1.05
+     - 1.77
+     -
 
-The sizer's model gives 48.7, 65.1, 54.7, 42.1 and 40.7 Ω at 1 GHz at the same
-corners. ``tests/test_term_bench.py`` checks the measurement by replacing
-gate_term with 80 Ω parallel to 0.5 pF and with 30 Ω parallel to 2 pF. The
-printed real and imaginary parts must equal R/(1 + jωRC) at all three
-frequencies within 1e-5. The same file holds the rows' bounds to the sizer's
-goal within 0.05 Ω.
+gate_term did not change with the resizing. The sizer's model gives 48.7,
+65.1, 54.7, 42.1 and 40.7 Ω at 1 GHz at the same corners.
+``tests/test_term_bench.py`` checks the measurement by replacing gate_term with
+80 Ω parallel to 0.5 pF and with 30 Ω parallel to 2 pF. The printed real and
+imaginary parts must equal R/(1 + jωRC) at all three frequencies within 1e-5.
+The same file holds the rows' bounds to the sizer's goal within 0.05 Ω.
 
 Supply impedance
 ----------------
@@ -609,13 +559,9 @@ After the S-parameters the sp bench measures \|Z_VDD\| at the splitter's VDD
 pin. The current source Iinj is placed from VDD to ground with ac 0, and the
 control block switches it to 1 A with ``alter``, sets the AC magnitude of the
 three port sources to 0 so that they stay 50 Ω loads, and reruns ``ac`` on the
-same 50 MHz grid. The largest \|v(VDD)\| is printed as zvdd_max_ohm. At tt,
-nominal and in mismatch sample 5, the figures printed before it read the same
-to every printed digit as without the extra run. The extra run costs about
-0.07 s of CPU on top of 0.45 s per sp run (medians of 12 runs at tt), which is
-about 15 s over the 205 runs of the five corners and their mismatch samples. The row supply_impedance (at most 5 Ω, the
-sizer's zvdd_max) is judged on splitter_core, because the bypass is part of the
-core.
+same 50 MHz grid. The largest \|v(VDD)\| is printed as zvdd_max_ohm. The row
+supply_impedance (at most 5 Ω, the sizer's zvdd_max) is judged on
+splitter_core, because the bypass is part of the core.
 
 .. list-table::
    :header-rows: 1
@@ -627,46 +573,52 @@ core.
      - ff_cold
      - ff_hot
    * - schematic
-     - 1.807
-     - 1.813
-     - 1.793
-     - 1.817
-     - 1.798
+     - 2.036
+     - 2.044
+     - 2.030
+     - 2.041
+     - 2.028
    * - sizer's prediction
-     - 1.819
-     - 1.819
-     - 1.817
-     - 1.819
-     - 1.816
+     - 2.052
+     - 2.056
+     - 2.053
+     - 2.051
+     - 2.048
 
-The 40 mismatch samples at each corner read 1.792 to 1.825 Ω. The needle
-resonates with the 125 pF of bypass near 450 MHz, below the band, so the peak
+The 200 mismatch samples read 2.028 to 2.048 Ω. The needle resonates with the
+117.5 pF of direct and damped bypass near 460 MHz, below the band, so the peak
 lies at 1 GHz at every corner. ``tests/test_supply_impedance.py`` checks the
 measurement by replacing the splitter with a capacitor from VDD to VSS (8, 100
 and 0.2 pF, so that the peak falls inside the band, at 1 GHz and at 8 GHz) and
 a resistive star from the ports to VDD. The printed figure must equal the
 closed-form peak of the needle, the capacitor and the star over the grid within
 1e-5, which a port left driving misses by 3 %. At tt the schematic must lie
-within 10 % of the sizer's prediction, and it lies 0.6 % under it.
+within 10 % of the sizer's prediction, and it lies 0.8 % under it.
+
+The extra run leaves the other figures alone. We ran the tt deck of the
+sign-off run, nominal and mismatch sample 5, with and without the block, and
+every figure printed before it reads the same to every printed digit. It costs
+0.09 s of CPU at tt nominal on top of 0.97 s, and 0.18 s in sample 5 on top of
+0.83 s (medians of 12 runs each on the shared machine), which is under 40 s
+over the 205 sp runs of the five corners and their mismatch samples.
 
 S23 on a finer grid
 -------------------
 
 ``tests/test_s23_grid.py`` runs the sp bench at tt on the 141-point grid and on
 a 701-point grid in 10 MHz steps and requires the two S23 peaks (the larger of
-S23 and S32) to agree within 0.5 dB. Both read −35.893 dB, with the peak at
-3.50 and 3.48 GHz. The S23 response of the schematic is broad at tt, so no
+S23 and S32) to agree within 0.5 dB. Both read −39.77 dB, with the peak at
+4.95 and 4.97 GHz. The S23 response of the schematic is broad at tt, so no
 peak hides between the points of the 50 MHz grid there. The other corners and
 the mismatch samples are not run on the finer grid.
 
-Noise bench
-===========
+Noise
+=====
 
-The noise bench (``xschem/tb_noise.sch``) places the splitter level in the
-same fixture as the sp bench. It runs two ``noise`` analyses from the port 1
-source, one to out_a and one to out_b, on the 141-point grid from 1 to 8 GHz,
-with the other ports terminated by their port sources. The noise figure of each
-output follows from the input-referred spectrum with the source at T0 = 290 K:
+The noise bench runs two ``noise`` analyses from the port 1 source, one to
+out_a and one to out_b, on the 141-point grid, with the other ports terminated
+by their port sources. The noise figure of each output follows from the
+input-referred spectrum with the source at T0 = 290 K:
 
    F = 1 + inoise² / (4 k T0 · 50 Ω)
 
@@ -677,10 +629,9 @@ the two outputs. The bench prints nf_db at 5 GHz for the noise_figure row and
 nf_1g_db to nf_8g_db for the datasheet.
 
 The termination of the other output is noiseless in the bench as well. A real
-50 Ω load at T0 would add \|S23\|²/\|S21\|² to F. With S23 at most −34.7 dB
-and S21 at least 6.50 dB at every corner (section Results on the schematic),
-that is below 1e-4 and changes the noise figure by less than 0.001 dB, so we
-leave it out.
+50 Ω load at T0 would add \|S23\|²/\|S21\|² to F. With S23 at most −39.3 dB
+and S21 at least 6.04 dB at every corner, that is below 1e-4 and changes the
+noise figure by less than 0.001 dB, so we leave it out.
 
 ``.noise`` floors the squared gain at 1e-20 when it refers the output noise to
 the input, so an output that carries no signal and no noise reads as a perfect
@@ -696,11 +647,7 @@ the worse one, and with one stand-in whose worse output changes across the
 band. Lossless paths must read 0 dB. The figures must be missing when either
 output is dead or sits 0.2 dB under the −60 dB floor.
 
-Noise results on the schematic
-------------------------------
-
-``signoff sim signoff/splitter.toml noise --schematic`` gave these figures at
-the committed sizing (worse output, dB):
+The sign-off run of commit a798825 gave these figures (worse output, dB):
 
 .. list-table::
    :header-rows: 1
@@ -712,64 +659,63 @@ the committed sizing (worse output, dB):
      - ff_cold
      - ff_hot
    * - 1 GHz
-     - 6.21
-     - 4.63
-     - 7.11
-     - 5.67
-     - 7.86
+     - 6.51
+     - 4.89
+     - 7.41
+     - 5.94
+     - 8.18
    * - 2 GHz
-     - 6.22
-     - 4.71
-     - 7.16
-     - 5.64
-     - 7.82
+     - 6.38
+     - 4.89
+     - 7.33
+     - 5.76
+     - 7.96
    * - 3 GHz
-     - 6.06
-     - 4.73
-     - 7.07
-     - 5.39
-     - 7.51
+     - 6.27
+     - 5.02
+     - 7.33
+     - 5.53
+     - 7.65
    * - 4 GHz
-     - 5.78
-     - 4.68
-     - 6.88
-     - 5.02
-     - 7.05
+     - 6.02
+     - 5.07
+     - 7.20
+     - 5.14
+     - 7.16
    * - 5 GHz (nf_db)
-     - 5.47
-     - 4.59
-     - 6.65
-     - 4.63
-     - 6.58
+     - 5.61
+     - 4.89
+     - 6.87
+     - 4.67
+     - 6.60
    * - 6 GHz
-     - 5.20
-     - 4.48
-     - 6.44
+     - 5.23
+     - 4.57
+     - 6.49
      - 4.32
-     - 6.20
+     - 6.19
    * - 7 GHz
-     - 5.02
-     - 4.37
-     - 6.29
-     - 4.14
-     - 5.99
-   * - 8 GHz
-     - 4.98
-     - 4.30
+     - 5.05
+     - 4.32
      - 6.26
-     - 4.13
-     - 5.99
+     - 4.20
+     - 6.06
+   * - 8 GHz
+     - 5.09
+     - 4.24
+     - 6.26
+     - 4.31
+     - 6.19
 
 The noise_figure stretch row (at most 7 dB at 5 GHz) is met at every corner,
-with 0.35 dB to spare at ss_hot. The noise figure is highest in the lower part
-of the band. At the two hot corners it is above 7 dB there (up to 3 GHz at
-ss_hot and up to 4 GHz at ff_hot), where the row does not look.
+with only 0.13 dB to spare at ss_hot. The noise figure is highest in the lower
+part of the band. At the two hot corners it is above 7 dB from 1 to 4 GHz,
+where the row does not look.
 
 Input compression
 =================
 
-The p1db bench (``xschem/tb_p1db.sch``) places the splitter in the fixture of
-the sp bench and drives the input port source with a 5 GHz sine, while the two
+The p1db bench drives the input port source with a 5 GHz sine, while the two
 output port sources stay at 0 V and act as 50 Ω loads. We step the available
 power of the source (P = A²/(8 · 50 Ω) for an EMF amplitude A) through −30,
 −18, −15, −12, −9 and −6 dBm. At each power a transient starts from the
@@ -781,10 +727,9 @@ available power, so at −30 dBm it is the transducer gain \|S21\| or \|S31\| at
 
 The 1 dB point of an output is the power at which its gain has fallen 1 dB
 below its gain at −30 dBm, interpolated linearly in dBm between the two powers
-that bracket it. The bench prints ss_gain_a_db, ss_gain_b_db, p1db_a_dbm,
-p1db_b_dbm and p1db_dbm, the lower of the two points, which the stretch row
-input_p1db holds to at least −10 dBm. Two cases leave p1db_dbm unprinted, so
-the row fails:
+that bracket it. p1db_dbm is the lower of the two points, and the stretch row
+input_p1db holds it to at least −10 dBm. Two cases leave p1db_dbm unprinted,
+so the row fails:
 
 - neither output loses 1 dB of gain up to −6 dBm,
 - the gain of either output is not finite at some power (a dead output).
@@ -792,9 +737,16 @@ the row fails:
 An output that stays within 1 dB up to −6 dBm while the other one crosses is
 taken to compress above the other one.
 
-``signoff sim signoff/splitter.toml p1db --schematic`` gave these figures. The
-two outputs read alike because the schematic has no mismatch. One corner takes
-about 12 s of wall time.
+``tests/test_p1db_bench.py`` runs the built deck with the splitter replaced by a
+memoryless stand-in, whose outputs are a₁x − a₃x³ of the input voltage behind
+50 Ω. Its gains and 1 dB points are known in closed form. The cases hold the
+printed point within 0.02 dB of the bench's own interpolation of the exact
+gains and within 0.5 dB of the exact 1 dB point, with either output
+compressing first, and check that no figure is printed for a linear, an
+expanding or a dead output or for a point 0.2 dB above the top power.
+
+The sign-off run of commit a798825 gave these figures. The two outputs read
+alike because the schematic has no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -807,30 +759,30 @@ about 12 s of wall time.
      - ff_hot
      - Limit
    * - small-signal gain, A = B (dB)
-     - 9.00
-     - 9.20
-     - 8.29
-     - 9.19
-     - 8.52
+     - 7.42
+     - 7.27
+     - 6.56
+     - 7.77
+     - 7.22
      -
    * - input P1dB (dBm), stretch
-     - −13.50
-     - −14.48
-     - −12.98
-     - −13.89
-     - −12.37
+     - −12.50
+     - −13.63
+     - −11.80
+     - −13.03
+     - −11.49
      - ≥ −10
 
-The splitter misses the stretch row by 2.4 to 4.5 dB at every corner. Every
-point lies between −15 and −12 dBm, more than 3 dB inside the range from −18
-to −6 dBm.
+The splitter misses the stretch row by 1.5 to 3.6 dB at every corner. Every
+point lies between −14 and −11 dBm, at least 4 dB inside the range from −18 to
+−6 dBm.
 
-We compared the bench once with a long form of itself at tt. ``python -m
-kunline.p1db_sweep`` runs the built deck with the kit models that signoff loads,
-first as it is and then with 21 powers from −30 to −6 dBm (0.5 dB apart from
-−16 to −11 dBm), 200 periods of settling and a 50-period window. Nothing else
-in the deck changes, and its run of the bench as built repeats the tt figure
-of signoff sim.
+We compared the bench with a long form of itself at tt on the committed sizing.
+``python -m kunline.p1db_sweep`` runs the built deck with the kit models that
+signoff loads, first as it is and then with 21 powers from −30 to −6 dBm
+(0.5 dB apart from −16 to −11 dBm), 200 periods of settling and a 50-period
+window. Nothing else in the deck changes, and its run of the bench as built
+repeats the tt figure of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -844,42 +796,265 @@ of signoff sim.
      - 6
      - 1
      - 1
-     - −13.50
+     - −12.50
    * - long
      - 21
      - 40
      - 10
-     - −12.12
+     - −11.41
 
-The short form reads the point 1.38 dB low, on the safe side of a minimum
-limit. At −30 dBm the two forms agree within 0.02 dB (9.00 and 9.01 dB).
+The short form reads the point 1.09 dB low, on the safe side of a minimum
+limit. At −30 dBm the two forms agree within 0.01 dB (7.42 dB both).
 Interpolating the gains of the long form on the six powers of the short form
-gives −12.16 dBm, so the coarser steps account for 0.03 dB and the short
-settling under drive for the rest. The long run took 18 minutes. Even in the
-long form the splitter misses the row by 2.1 dB at tt.
+gives −11.52 dBm, so the coarser steps account for 0.11 dB and the short
+settling under drive for the rest. The long run took 20 minutes. Even in the
+long form the splitter misses the row by 1.4 dB at tt.
 
-``tests/test_p1db_bench.py`` runs the built deck with the splitter replaced by a
-memoryless stand-in, whose outputs are a₁x − a₃x³ of the input voltage behind
-50 Ω. Its gains and 1 dB points are known in closed form. The cases hold the
-printed point within 0.02 dB of the bench's own interpolation of the exact
-gains and within 0.5 dB of the exact 1 dB point, with either output
-compressing first, and check that no figure is printed for a linear, an
-expanding or a dead output or for a point 0.2 dB above the top power.
+Prediction against simulation
+=============================
+
+The sizer's committed prediction includes the wiring estimate of the extracted
+gain cell, which the schematic does not have, so it is shown beside the model
+run without it (``model.evaluate`` with wiring off, as
+``tests/test_splitter_prediction.py`` calls it). Both are at the committed
+sizing, and the schematic column is the sign-off run of commit a798825.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Sizer (with wiring)
+     - Model without wiring
+     - Schematic
+   * - lowest S21 (dB)
+     - tt
+     - 4.72
+     - 6.54
+     - 6.70
+   * -
+     - ss_cold
+     - 5.23
+     - 7.11
+     - 7.01
+   * -
+     - ss_hot
+     - 4.56
+     - 6.55
+     - 6.05
+   * -
+     - ff_cold
+     - 4.53
+     - 6.30
+     - 6.77
+   * -
+     - ff_hot
+     - 4.09
+     - 5.68
+     - 6.04
+   * - highest S11 (dB)
+     - tt
+     - −17.9
+     - −18.0
+     - −17.5
+   * -
+     - ss_cold
+     - −13.0
+     - −13.2
+     - −13.1
+   * -
+     - ss_hot
+     - −15.9
+     - −16.2
+     - −16.0
+   * -
+     - ff_cold
+     - −18.8
+     - −19.0
+     - −17.9
+   * -
+     - ff_hot
+     - −18.6
+     - −18.8
+     - −18.2
+   * - highest S22 (dB)
+     - tt
+     - −21.8
+     - −23.0
+     - −22.9
+   * -
+     - ss_cold
+     - −21.8
+     - −22.8
+     - −22.9
+   * -
+     - ss_hot
+     - −21.8
+     - −23.4
+     - −22.6
+   * -
+     - ff_cold
+     - −21.8
+     - −22.1
+     - −22.8
+   * -
+     - ff_hot
+     - −21.7
+     - −23.2
+     - −22.5
+   * - highest S23 (dB)
+     - tt
+     - −40.3
+     - −40.1
+     - −39.8
+   * -
+     - ss_cold
+     - −40.0
+     - −39.8
+     - −39.8
+   * -
+     - ss_hot
+     - −39.3
+     - −38.9
+     - −39.9
+   * -
+     - ff_cold
+     - −41.1
+     - −41.0
+     - −39.8
+   * -
+     - ff_hot
+     - −40.0
+     - −39.7
+     - −39.3
+   * - supply current (mA)
+     - tt
+     - 21.5
+     - 21.5
+     - 21.9
+   * -
+     - ss_cold
+     - 19.2
+     - 19.2
+     - 19.2
+   * -
+     - ss_hot
+     - 25.9
+     - 25.9
+     - 25.4
+   * -
+     - ff_cold
+     - 20.0
+     - 20.0
+     - 20.9
+   * -
+     - ff_hot
+     - 26.2
+     - 26.2
+     - 27.3
+
+``tests/test_splitter_prediction.py`` runs the sp bench at tt and holds the
+model without wiring to it: S21 and S31 within 0.5 dB (half the margin held on
+S21), S11, S22 and S33 within 1.5 dB, S23 within 3 dB and the current within
+3 %. Every tt figure lies inside, the current 2.0 % low. At the other corners
+every S-parameter lies within the same tolerances, S21 at ss_hot just so (6.55
+against 6.05 dB). The current does not. The model reads it 4.3 % low at
+ff_cold and 3.7 % low at ff_hot, so the sizer's worst-corner 26.2 mA is
+27.3 mA on the schematic. S23 of the model lies 1.2 dB under to 1.0 dB over
+the schematic, so it is not on the pessimistic side at every corner.
+
+For the imbalance the model is pessimistic in magnitude and partly optimistic
+in phase. The model without wiring puts 3.5σ of the schematic at 0.39 to
+0.45 dB and 0.44 to 0.79°. The 40 samples reach at most 0.08 to 0.24 dB and
+0.53 to 0.67°, above the model's 3.5σ phase at ff_cold (0.63 against 0.49°)
+and ff_hot (0.53 against 0.44°) and just under it at tt (0.549 against
+0.550°). The model counts M3 only; bias_gen's replicas, M4, Rd and the
+termination are matched in it.
+
+Faults
+======
+
+The sign-off run of commit a798825 planted each fault in a copy of the
+project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted
+     - Result
+   * - first_stage_halved
+     - M1 and M2 of every cell drawn at half width in the sizing, bias_gen's
+       replica unchanged
+     - caught by spec:s21 on the schematic: S21 falls to −0.30 to 0.85 dB at
+       the five corners
+   * - cutoff_formula_s21, cutoff_formula_s11
+     - the section cutoff written as 1/√(LC), the sizer rerun
+     - not caught. The faulty sizer puts the real section cutoff at 13.7 GHz
+       (17.3 GHz without it), inside twice the band top, and
+       ``tests/test_cutoff_fault.py`` passes. The schematic with the faulty
+       sizing still meets s21 (lowest 4.79 dB, at ss_hot, against 6.04 dB
+       without the fault) and s11 (highest −12.7 dB, at ss_cold, against
+       −13.1 dB) in
+       ``signoff sim signoff/splitter.toml sp --schematic`` on the faulty
+       sizing at every corner. Both entries are listed in
+       ``signoff/pending`` (design note Sizer, Cutoff fault)
+   * - gate_damping_removed
+     - RG drawn 16 µm by 0.5 µm and Lg 5 nH in the sizing, the gain cell
+       rebuilt
+     - caught by spec:ring_ratio: 2.48 to 2.84 at the five corners
+   * - cascode_shorted, poly_space_cut
+     - the gain cell layout (design note Gain cell)
+     - caught by lvs and drc
+
+No fault was planted for the rows of the noise, p1db, pd, off, ramp and term
+benches. These rows see failures that no named fault covers:
+
+- startup_ratio: a bias generator that stays at zero current after PD falls,
+  or wakes too slowly (the first pd bench saw the slow case before the
+  wake-up change)
+- off_current: a power-down path that leaves a stage, the reference or the
+  termination running
+- power_down_again: a core that does not turn off again when PD rises
+- power_on_fast and power_on_slow: a reference that does not start while VDD
+  rises with PD low
+- the stretch rows termination_rin_1g to 8g, supply_impedance, noise_figure,
+  input_p1db and wake_time, which gate nothing
+
+The fault patches that change the sizing are written from the committed
+``design/sizing.json`` by ``tests/faults/sizing_patches.py``, and
+``tests/test_fault_patches.py`` holds them to it.
 
 Known weaknesses
 ================
 
 - The core is drawn for three sections. The sizer holds its section count at
   three, and a test fails if the sizing holds another count.
-- bias_gen settles the stage current within 1 % in 252 to 276 ns after PD
-  falls in its own bench, longer than the 200 ns at which the planned
-  startup_ratio row reads it, and its replicas carried about 7 % sigma of
-  current mismatch in a 40-sample mismatch run of that bench made while it was
-  designed (not part of any test). That mismatch is common to A and B,
-  so it moves S21 and the supply current, not the imbalance.
-- Some devices inside bias_gen sit under their saturation voltage at some
-  corners: the reference device MA at every corner, and the copies of M2 and
-  M4 at ff_hot. The reference's cascodes hang on vc1, so the reference and the
-  vc1 branch form one loop.
-- The 125 pF of bypass and the 10 pF termination coupling will dominate the
-  core's area once it is laid out.
+- bias_gen draws 1.70 and 1.74 mA at ss_hot and ff_hot against the 1.5 mA
+  budget of its own bench, because of the nine-finger M1 replica that the
+  wake-up needs. The six extra replica fingers carry about 0.5 mA at tt. Both
+  corners are listed misses in ``tests/test_bias_gen.py``.
+- The model's second-stage current runs 5.9 % under bias_gen's M3 replica at
+  ff_cold, past the 5 % of bias_gen's bench (a listed miss in
+  ``tests/test_bias_gen.py``). The model also reads the splitter's supply
+  current 4.3 % low at ff_cold and 3.7 % low at ff_hot against the schematic,
+  past the 3 % held at tt.
+- Some devices inside bias_gen sit under their saturation voltage in its own
+  bench: the reference device MA at every corner (26 to 41 mV under), the
+  copies M2R and M4R at ff_hot (60 and 50 mV under), the PMOS mirror output
+  MPC1 of the vc1 diode at ss_hot (29 mV under), and MPC2 of the vc2 diode at
+  ss_hot and ff_hot (74 and 10 mV under). Only the stage devices are held to
+  saturation by a test. The reference's cascodes hang on vc1, so the
+  reference and the vc1 branch form one loop.
+- The noise figure meets its stretch row at ss_hot with little to spare, and
+  at the hot corners it is above 7 dB in the lower half of the band.
+- Input P1dB misses its stretch row at every corner, and the long form at tt
+  misses it too.
+- The group delay ripple misses its stretch row at every corner.
+- The wake time misses its stretch row at every corner by five to eight
+  times.
+- The core ring ratio reads the slow recovery of the shared vc2 node after six
+  simultaneous kicks rather than ringing, so a smaller vc2 bypass could fail
+  that row with no oscillation.
+- The 117.5 pF of supply bypass and the 10 pF termination coupling will
+  dominate the core's area once it is laid out.
