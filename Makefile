@@ -101,9 +101,9 @@ report: $(STAMP)
 
 # DATASHEET
 # Not part of `make`: CACE at every corner, or the built benches in plain ngspice if CACE fails.
-# It writes doc/datasheet.rst and its plots, both committed, and build/datasheet/splitter_tt.s3p.
+# It writes doc/datasheet.rst and its plots, both committed, and names build/datasheet/splitter_tt.s3p.
 .PHONY: datasheet
-datasheet: netlists $(STAMP)
+datasheet: netlists build/datasheet/splitter_tt.s3p $(STAMP)
 	$(PYTHON) -m kunline.datasheet
 
 # GM/ID TABLES

@@ -30,6 +30,10 @@ writes a Touchstone file in Hz and real-imaginary form at full precision. The
 run folder next to it (``build/datasheet/splitter_tt.ac``) keeps the deck, the
 ngspice log and the three port files.
 
+This is the only Touchstone file of the project. ``make datasheet`` depends on
+it, so the datasheet names a file from plain AC runs, not from the ``.sp``
+data that it plots.
+
 Checks on the input
 ===================
 
@@ -52,7 +56,7 @@ Results
 =======
 
 Both runs below come from ``tests/test_sparams.py`` with ngspice-45 on one
-thread.
+thread, the splitter on the committed sizing.
 
 .. list-table::
    :header-rows: 1
@@ -69,12 +73,16 @@ thread.
    * - ``test_splitter_tt_against_sp``: splitter schematic at tt, all nine
        entries on the 141-point grid
      - ngspice ``.sp`` of the same bench
-     - 4.5e-7 dB (S22, 5.8 GHz), 2.9e-6 degree (S33, 3.85 GHz)
+     - 5.9e-6 dB (S11, 8 GHz), 6.3e-5 degree (S11, 7.95 GHz)
      - 0.05 dB, 0.5 degree
 
-Note that the splitter agrees to the nine digits that ``wrdata`` writes. Both
-paths solve the same ngspice AC matrix, so the comparison proves the port model
-and the wave arithmetic of ``.sp``, not the device models.
+The splitter agrees to within the nine digits that ``wrdata`` writes. The
+largest differences sit at S11 near 8 GHz, where the input match dips to
+−57 dB and the reflected wave is the small difference of V and Z0·I, so about
+three of those digits are lost. Wherever an entry lies above −40 dB the
+difference stays under 6e-7 dB and 1.4e-5 degree. Both paths solve the same
+ngspice AC matrix, so the comparison proves the port model and the wave
+arithmetic of ``.sp``, not the device models.
 
 Limitations
 ===========

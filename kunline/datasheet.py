@@ -10,10 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import datasheet_cace, datasheet_runs
+from . import corners, datasheet_cace, datasheet_runs
 from .datasheet_runs import ROOT, RunError
 
 LIMITS = ROOT / "signoff" / "splitter.limits.toml"
+TOUCHSTONE = ROOT / "build" / "datasheet" / "splitter_tt.s3p"    # written by kunline.sparams through make
 ROWS = ("s21", "s31", "s11", "s22", "s33", "s23", "magnitude_imbalance", "phase_imbalance", "supply_current",
         "group_delay_ripple", "noise_figure", "input_p1db", "wake_time")
 SAMPLES = 40
@@ -203,28 +204,27 @@ def produce(row_list, corner_list, samples, work, bench_folder, cace_program, lo
     return results
 
 
-# TOUCHSTONE
-def write_touchstone(frequency, matrix, path, source):
-    import skrf
-
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix, z0=50.0,
-                           name=Path(path).stem)
-    text = network.write_touchstone(return_string=True, skrf_comment=False)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"! written by kunline.datasheet from {source}\n{text}")
-
-
 # PLOTS
+def plotting():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    return pyplot
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plotting().close(figure)
+
+
 def run_line(results, what):
     corners = ", ".join(results.corners)
     return f"{what} by {results.tool}, {results.ngspice}, {results.date}, commit {results.commit}, corners {corners}"
 
 
 def plot_sparams(results, row_list, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
+    pyplot = plotting()
 
     by_name = {row.name: row for row in row_list}
     figure, axes = pyplot.subplots(3, 2, figsize=(9, 8.5), sharex=True)
@@ -244,15 +244,11 @@ def plot_sparams(results, row_list, path):
     for axis in axes[-1]:
         axis.set_xlabel("frequency (GHz)")
     axes[0][0].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    save(figure, path)
 
 
 def plot_imbalance(results, row_list, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
+    pyplot = plotting()
 
     sampled = [row for row in row_list if row.name in SAMPLED_ROWS]
     figure, axes = pyplot.subplots(1, len(sampled), figsize=(9, 3.6), squeeze=False)
@@ -267,15 +263,11 @@ def plot_imbalance(results, row_list, path):
         axis.set_xlabel(f"{row.about.split(',')[0]} ({row.unit})", fontsize=8)
         axis.set_ylabel("samples")
     axes[0][0].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    save(figure, path)
 
 
 def plot_noise(results, row_list, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
+    pyplot = plotting()
 
     figure, axis = pyplot.subplots(figsize=(7, 3.8))
     for corner in results.corners:
@@ -288,9 +280,7 @@ def plot_noise(results, row_list, path):
     axis.set_ylabel("NF of the worse output (dB)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    pyplot.close(figure)
+    save(figure, path)
 
 
 # DOCUMENT
@@ -372,7 +362,8 @@ def document(results, row_list, figures, samples_note):
                  f".. figure:: {figures['sparams']}", "   :width: 100 %", "",
                  f"   S-parameters of the sp testbench from 1 to 8 GHz on the 50 MHz grid, every corner. "
                  f"Run: {run_line(results, 'sp bench')}. Dashed lines are the limits.", "",
-                 f"The tt three-port is written as ``{figures['touchstone']}`` (Touchstone, 50 ohm).", ""]
+                 f"``make datasheet`` also writes the tt three-port as ``{TOUCHSTONE.relative_to(ROOT)}`` "
+                 f"(Touchstone, 50 ohm), from plain AC runs of the sp testbench.", ""]
     if "imbalance" in figures:
         text += ["Mismatch", "========", "",
                  f".. figure:: {figures['imbalance']}", "   :width: 100 %", "",
@@ -389,20 +380,14 @@ def document(results, row_list, figures, samples_note):
     return "\n".join(text)
 
 
-def write(results, row_list, corner_list, doc, touchstone):
-    """doc/datasheet.rst with its plots, and the tt Touchstone file."""
+def write(results, row_list, corner_list, doc):
+    """doc/datasheet.rst with its plots."""
     doc = Path(doc)
     doc.mkdir(parents=True, exist_ok=True)
     figures = {"corners": corner_list}
     if results.sparams:
-        if "tt" not in results.sparams:
-            raise DatasheetError("the sp bench has no tt run to write as Touchstone")
-        frequency, matrix = results.sparams["tt"]
-        write_touchstone(frequency, matrix, touchstone, f"the sp testbench at tt ({results.tool})")
         plot_sparams(results, row_list, doc / "datasheet_sparams.png")
         figures["sparams"] = "datasheet_sparams.png"
-        touchstone = Path(touchstone)
-        figures["touchstone"] = touchstone.relative_to(ROOT) if touchstone.is_relative_to(ROOT) else touchstone
     if results.samples and all(row.key in results.sampled for row in row_list if row.name in SAMPLED_ROWS) \
             and any(row.name in SAMPLED_ROWS for row in row_list):
         plot_imbalance(results, row_list, doc / "datasheet_imbalance.png")
@@ -426,12 +411,11 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples at each corner")
     parser.add_argument("--doc", default=str(ROOT / "doc"))
     parser.add_argument("--work", default=str(ROOT / "build" / "datasheet"))
-    parser.add_argument("--touchstone", default=str(ROOT / "build" / "datasheet" / "splitter_tt.s3p"))
     parser.add_argument("--benches", default=str(ROOT / "build" / "bench"))
     parser.add_argument("--cace", default=None, help="the cace program (default: the one beside this Python)")
     arguments = parser.parse_args(argv)
     try:
-        corner_list = datasheet_runs.corners(LIMITS)
+        corner_list = corners.corners(LIMITS)
         if arguments.corners:
             wanted = arguments.corners.split(",")
             unknown = [name for name in wanted if name not in {corner.name for corner in corner_list}]
@@ -447,8 +431,8 @@ def main(argv=None):
         row_list = rows(LIMITS, names)
         results = produce(row_list, corner_list, arguments.samples, arguments.work, arguments.benches,
                           arguments.cace)
-        write(results, row_list, corner_list, arguments.doc, arguments.touchstone)
-    except (DatasheetError, RunError) as error:
+        write(results, row_list, corner_list, arguments.doc)
+    except (DatasheetError, RunError, corners.CornerError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 2
     print(f"datasheet: {results.tool} in {results.seconds:.0f} s, written to {arguments.doc}/datasheet.rst")

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import sizing
-from .datasheet_runs import JOBS, ROOT, RunError, Collected, header, read_columns, read_sparams
+from .corners import header
+from .datasheet_runs import JOBS, ROOT, RunError, Collected, read_columns, read_sparams
 
 DATASHEET = ROOT / "cace" / "splitter.yaml"
 TEMPLATES = ROOT / "cace" / "templates"
@@ -37,15 +38,10 @@ def parameter_of(figure):
 # PREPARATION
 def sized_schematic(text, data, source):
     """A schematic with every escaped {section.key} replaced by the sizing's number."""
-    def value(match):
-        section, key = match.group(1), match.group(2)
-        values = data.get(section)
-        if not isinstance(values, dict) or key not in values:
-            raise CaceError(f"{source} asks for {section}.{key}, which the sizing does not hold")
-        number = values[key]
-        return str(number) if key.endswith("_ng") else sizing.engineering(number)
-
-    return PLACEHOLDER.sub(value, text)
+    try:
+        return PLACEHOLDER.sub(lambda match: sizing.placeholder_value(data, *match.groups(), source), text)
+    except sizing.SizingError as error:
+        raise CaceError(str(error)) from None
 
 
 def prepare(work, corner_list, data):

@@ -1,77 +1,25 @@
-import math
 import os
 import re
 import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from .corners import Corner, header, kit
+from .printed import read_printed
+
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "splitter.limits.toml"
-PROCESSES = ("tt", "ss", "ff")
 RUN_LIMIT = 600             # s, one ngspice run
 JOBS = 2                    # ngspice processes at once, one thread each
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SPARAMS = tuple(f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
 ERROR_LINE = re.compile(r"\berror\b|no such vector|aborted|interrupted|timestep too small|cannot open", re.I)
 
 
 class RunError(ValueError):
     pass
-
-
-def kit():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-
-
-# CORNERS
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def corners(limits=LIMITS):
-    """Every corner of the limits table, in its order."""
-    try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RunError(f"cannot read the corners of {limits}: {error}") from None
-    if table.get("kit") != "ihp-sg13g2":
-        raise RunError(f"{limits} is for kit {table.get('kit')!r}, and the benches need ihp-sg13g2")
-    found = []
-    for entry in table.get("corner", []):
-        name = entry.get("name")
-        if entry.get("process") not in PROCESSES:
-            raise RunError(f"corner {name} has process {entry.get('process')!r}, not one of {', '.join(PROCESSES)}")
-        for key in ("vdd", "temp"):
-            value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise RunError(f"corner {name} has {key} {value!r}, not a number")
-        found.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
-    names = [corner.name for corner in found]
-    if not found or len(set(names)) != len(names):
-        raise RunError(f"{limits} must name each corner once, and names {names}")
-    return found
-
-
-def header(corner, seed=None):
-    """Model, seed, temperature and supply lines in signoff's form; a seed draws one mismatch sample."""
-    models = kit() / "libs.tech" / "ngspice" / "models"
-    end = "_mismatch" if seed is not None else ""
-    sections = (("MOSlv", f"mos_{corner.process}{end}"), ("MOShv", f"mos_{corner.process}{end}"),
-                ("RES", f"res_typ{end}"), ("CAP", f"cap_typ{end}"), ("HBT", f"hbt_typ{end}"),
-                ("DIO", f"dio_{corner.process}"))
-    lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections]
-    lines += [f".include {models}/sg13g2_bondpad.lib", f".option seed={seed or 1}",
-              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-    return "\n".join(lines) + "\n"
 
 
 # DECKS
@@ -90,22 +38,6 @@ def with_dump(text, lines):
         raise RunError(f"the bench deck has {len(ends)} .endc lines, not one")
     dump = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n" + "".join(f"{line}\n" for line in lines)
     return text[:ends[0]] + dump + text[ends[0]:]
-
-
-def read_printed(output, wanted):
-    """Every `name = number` line of a run; a wanted figure missing, repeated or not finite fails."""
-    found = {}
-    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", output, re.M):
-        if name in found:
-            raise RunError(f"the bench prints {name} twice")
-        found[name] = float(value)
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise RunError(f"the bench does not print {', '.join(missing)}")
-    bad = [name for name in wanted if not math.isfinite(found[name])]
-    if bad:
-        raise RunError(f"the bench prints {', '.join(bad)} as not finite")
-    return found
 
 
 def read_columns(path, names):
@@ -184,7 +116,7 @@ def run_deck(folder, deck, wanted):
     for line in (result.stdout + result.stderr).splitlines():
         if ERROR_LINE.search(line):
             raise RunError(f"ngspice reported '{line.strip()}' in {folder}")
-    return read_printed(result.stdout, wanted)
+    return read_printed(result.stdout, wanted, RunError)
 
 
 # PLAIN NGSPICE RUNS

@@ -1,12 +1,11 @@
 import math
-import os
 import re
-from pathlib import Path
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from . import devices, lines
+from .corners import Corner, kit
 from .spiral import Spiral
 
 # FIXED CHOICES
@@ -100,14 +99,6 @@ class Fixture:
     dc_block: float = 100e-12
     needle_inductance: float = 1e-9
     needle_resistance: float = 0.1
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 # TABLE ACCESS
@@ -676,7 +667,7 @@ def mismatch_coefficients(device=NMOS):
     """Per-instance mismatch of the kit: delvto (V um), factuo (um), dw and dl (m)."""
     from .sizing import SizingError, parse_engineering
 
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models" / MISMATCH_FILE
+    path = kit() / "libs.tech" / "ngspice" / "models" / MISMATCH_FILE
     try:
         text = path.read_text()
     except OSError as error:

@@ -1,17 +1,15 @@
 import argparse
-import math
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import tables
+from . import corners, tables
+from .printed import read_printed
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "build" / "bench" / "p1db.sp"
-LIMITS = ROOT / "signoff" / "splitter.limits.toml"
 BUILD = ROOT / "build" / "p1db_sweep"
 GENERATOR = "written by python -m kunline.p1db_sweep"
 CORNER = "tt"
@@ -22,7 +20,6 @@ POWERS = (-30, -24, -21, -19, -18, -17, -16, -15.5, -15, -14.5, -14, -13.5, -13,
 SETTLE_PERIODS = 200        # 40 ns, several time constants of the bias drift under drive
 WINDOW_PERIODS = 50
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("ss_gain_a_db", "ss_gain_b_db", "p1db_dbm")
 
 
@@ -31,21 +28,6 @@ class SweepError(RuntimeError):
 
 
 # DECK
-def corner_header(name):
-    """The kit's model sections that signoff loads for a corner of the limits table, its temperature and vdd."""
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])}
-    if name not in corners:
-        raise SweepError(f"the limits table has no corner {name}")
-    corner = corners[name]
-    process = corner["process"]
-    models = tables.kit() / "libs.tech" / "ngspice" / "models"
-    sections = (("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", "res_typ"), ("CAP", "cap_typ"),
-                ("HBT", "hbt_typ"), ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}"))
-    lines = [f".lib {models}/corner{file}.lib {section}" for file, section in sections]
-    lines += [f".include {models}/sg13g2_bondpad.lib", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
-    return "\n".join(lines) + "\n"
-
-
 def replace_once(text, pattern, line):
     found = re.findall(pattern, text, re.M)
     if len(found) != 1:
@@ -65,7 +47,7 @@ def long_form(text, powers=POWERS, settle=SETTLE_PERIODS, window=WINDOW_PERIODS)
 
 def deck(text, form):
     title, body = text.split("\n", 1)
-    return f"* p1db bench at {CORNER}, {form} form, {GENERATOR}\n{corner_header(CORNER)}{body}"
+    return f"* p1db bench at {CORNER}, {form} form, {GENERATOR}\n{corners.header(CORNER)}{body}"
 
 
 # RUN
@@ -74,15 +56,10 @@ def figures(output, messages, folder):
     for line in (messages + output).splitlines():
         if re.search(r"\berror\b|no such vector|aborted|not available|timestep too small", line, re.I):
             raise SweepError(f"ngspice reported '{line.strip()}' in {folder}")
-    found = {}
-    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", output, re.M):
-        if name in found:
-            raise SweepError(f"the bench printed {name} twice in {folder}")
-        found[name] = float(value)
-    missing = [name for name in FIGURES if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise SweepError(f"the bench printed no {', '.join(missing)} in {folder}, so the 1 dB point is undecided")
-    return found
+    try:
+        return read_printed(output, FIGURES, SweepError)
+    except SweepError as error:
+        raise SweepError(f"{error} in {folder}, so the 1 dB point is undecided") from None
 
 
 def run(form, text):
@@ -112,7 +89,7 @@ def main(argv=None):
         forms = {"short": text, "long": long_form(text)}
         with ThreadPoolExecutor(max_workers=2) as pool:
             results = dict(zip(forms, pool.map(lambda form: run(form, forms[form]), forms)))
-    except (SweepError, tables.SweepError) as error:
+    except (SweepError, tables.SweepError, corners.CornerError) as error:
         print(f"p1db_sweep: {error}", file=sys.stderr)
         return 1
 

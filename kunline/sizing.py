@@ -148,17 +148,18 @@ def parse_engineering(text):
 PLACEHOLDER = re.compile(r"\{([a-z][a-z0-9_]*)\.([a-z][a-z0-9_]*)\}")
 
 
+def placeholder_value(data, section, key, source):
+    """The sizing's number for {section.key}, as a netlist writes it."""
+    values = data.get(section)
+    if not isinstance(values, dict) or key not in values:
+        raise SizingError(f"{source} asks for {section}.{key}, which the sizing does not hold")
+    number = values[key]
+    return str(number) if key.endswith("_ng") else engineering(number)
+
+
 def substitute(text, data, source="netlist"):
     """Replace every {section.key} in a netlist with the sizing's plain number."""
-    def value(match):
-        section, key = match.group(1), match.group(2)
-        values = data.get(section)
-        if not isinstance(values, dict) or key not in values:
-            raise SizingError(f"{source} asks for {section}.{key}, which the sizing does not hold")
-        number = values[key]
-        return str(number) if key.endswith("_ng") else engineering(number)
-
-    result = PLACEHOLDER.sub(value, text)
+    result = PLACEHOLDER.sub(lambda match: placeholder_value(data, *match.groups(), source), text)
     leftover = re.search(r"\{\w*\.\w*\}", result)
     if leftover:
         raise SizingError(f"{source} keeps a placeholder the sizing cannot fill: {leftover.group(0)}")

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import devices
+from .corners import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "tables"
@@ -31,10 +32,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 class SweepError(RuntimeError):
     pass
-
-
-def kit():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 # DECK

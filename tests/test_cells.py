@@ -10,12 +10,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kunline import model, netlist, sizer, sizing, target
+from kunline import corners, model, netlist, sizer, sizing, target
 
 from printed import read_printed
 from conftest import ROOT
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = corners.kit()
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 SCHEMATICS = ROOT / "xschem"
 CASES = ROOT / "tests" / "cases" / "cells"
@@ -280,12 +280,6 @@ def reflection(impedance):
     return np.abs((impedance - PORT_RESISTANCE) / (impedance + PORT_RESISTANCE))
 
 
-def corner_header(corner):
-    # As signoff chooses a corner: the process's MOS section, typical passives, its temperature.
-    return [f".lib {MODELS}/cornerMOSlv.lib mos_{corner.process}", f".lib {MODELS}/cornerRES.lib res_typ",
-            f".lib {MODELS}/cornerCAP.lib cap_typ", f".temp {corner.temp:g}", f".param vdd={corner.vdd:.6g}"]
-
-
 def bench_deck(text, header):
     lines = text.splitlines()
     if len(lines) < 2 or not lines[0].startswith("*") or sum(line.strip() == ".control" for line in lines) != 1:
@@ -312,7 +306,7 @@ def run_bench(folder, source, name):
     status, message = fill(source, folder / "term.sp", sizing.DEFAULT_PATH)
     if status != 0:
         raise CellError(f"kunline netlist failed on the bench: {message[-1000:]}")
-    (folder / "run.sp").write_text(bench_deck((folder / "term.sp").read_text(), corner_header(model_corner(name))))
+    (folder / "run.sp").write_text(bench_deck((folder / "term.sp").read_text(), corners.header(model_corner(name)).splitlines()))
     if shutil.which("ngspice") is None:
         raise CellError("ngspice is not on this machine")
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
@@ -447,7 +441,7 @@ def test_bad_output_fails(output):
 
 
 def test_deck_carries_the_corner():
-    deck = bench_deck("* title\nR1 a 0 1\n.control\nop\n.endc\n", corner_header(model_corner("ss_cold")))
+    deck = bench_deck("* title\nR1 a 0 1\n.control\nop\n.endc\n", corners.header(model_corner("ss_cold")).splitlines())
     lines = deck.splitlines()
     assert lines[0] == "* title"
     assert f".lib {MODELS}/cornerMOSlv.lib mos_ss" in lines and ".temp -40" in lines and ".param vdd=1.2" in lines

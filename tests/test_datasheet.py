@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -9,7 +10,7 @@ import numpy as np
 import pytest
 import yaml
 
-from kunline import datasheet, datasheet_cace, datasheet_runs
+from kunline import corners, datasheet, datasheet_cace, datasheet_runs, sparams
 from kunline.datasheet import Results, Row
 
 from conftest import ROOT, built
@@ -29,7 +30,7 @@ def results(figures=None, sampled=None, samples=0, corners=("tt", "ss_cold")):
 def drive(tmp_path, *options):
     """Run the datasheet driver as `make datasheet` does, into a scratch folder."""
     command = [sys.executable, "-m", "kunline.datasheet", "--doc", str(tmp_path / "doc"), "--work",
-               str(tmp_path / "work"), "--touchstone", str(tmp_path / "splitter_tt.s3p"), *options]
+               str(tmp_path / "work"), *options]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800,
                             env=dict(os.environ, PYTHONPATH=str(ROOT)))
     return result, tmp_path / "doc" / "datasheet.rst"
@@ -60,34 +61,6 @@ def test_a_bad_row_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.rows(path, ("s21",))
-
-
-def test_corners_follow_the_limits_table():
-    assert [corner.name for corner in datasheet_runs.corners()] == CORNER_NAMES
-
-
-@pytest.mark.parametrize("text", [
-    "kit = 'nokit'\n[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.2\ntemp = 27\n",
-    "kit = 'ihp-sg13g2'\n[[corner]]\nname = 'tt'\nprocess = 'xx'\nvdd = 1.2\ntemp = 27\n",
-    "kit = 'ihp-sg13g2'\n[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 'high'\ntemp = 27\n",
-    "kit = 'ihp-sg13g2'\n" + "[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.2\ntemp = 27\n" * 2,
-    "kit = 'ihp-sg13g2'\n",
-], ids=["nokit", "process", "vdd", "twice", "none"])
-def test_a_bad_corner_fails(tmp_path, text):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    with pytest.raises(datasheet_runs.RunError):
-        datasheet_runs.corners(path)
-
-
-def test_header_of_a_mismatch_sample():
-    corner = datasheet_runs.Corner("ss_hot", "ss", 1.2, 125)
-    lines = datasheet_runs.header(corner, 7).splitlines()
-    sections = [line.split()[-1] for line in lines if line.startswith(".lib")]
-    assert sections == ["mos_ss_mismatch", "mos_ss_mismatch", "res_typ_mismatch", "cap_typ_mismatch",
-                        "hbt_typ_mismatch", "dio_ss"]
-    assert lines[-3:] == [".option seed=7", ".temp 125", ".param vdd=1.2"]
-    assert "mos_ss\n" in datasheet_runs.header(corner)
 
 
 # MARGINS AND THE WORST CORNER
@@ -131,17 +104,6 @@ def test_a_short_sample_set_fails():
 
 
 # BENCH OUTPUT
-@pytest.mark.parametrize("output, match", [
-    ("idd_ma = 2.3e+01\n", "does not print s21_min_db"),
-    ("idd_ma = 2.3e+01\ns21_min_db = 7.1\ns21_min_db = 7.2\n", "twice"),
-    ("idd_ma = 2.3e+01\ns21_min_db = 7.1e+0.1x\n", "does not print s21_min_db"),
-    ("", "does not print"),
-], ids=["missing", "repeated", "garbled", "empty"])
-def test_bad_printed_figures_fail(output, match):
-    with pytest.raises(datasheet_runs.RunError, match=match):
-        datasheet_runs.read_printed(output, ["idd_ma", "s21_min_db"])
-
-
 def sparams_text(points=3):
     names = " ".join(f"{name} {name}" for name in datasheet_runs.SPARAMS)
     lines = [f" frequency {names}"]
@@ -249,7 +211,7 @@ def fake_run(tmp_path, runs):
 
 
 def corner_list(*names):
-    return [corner for corner in datasheet_runs.corners() if corner.name in names]
+    return [corner for corner in corners.corners() if corner.name in names]
 
 
 def test_cace_results_are_collected(tmp_path):
@@ -310,23 +272,36 @@ def test_fallback_runs_when_cace_fails(tmp_path, program, failure):
     assert "2 mismatch samples at each corner, with seeds 1 to 2" in document.read_text()
     assert (tmp_path / "work" / "fallback" / "sp" / "tt" / "sample_2" / "run.log").is_file()
     assert (tmp_path / "doc" / "datasheet_imbalance.png").stat().st_size > 1000
+    assert "``build/datasheet/splitter_tt.s3p`` (Touchstone, 50 ohm)" in document.read_text()
 
 
-def test_touchstone_reads_back(tmp_path):
+def make_tree(folder):
+    """A scratch tree in which the project's Makefile sees the built sp bench and nothing else of build/."""
+    folder.mkdir(parents=True)
+    for name in ("Makefile", "kunline", "signoff", ".venv"):
+        (folder / name).symlink_to(ROOT / name)
+    (folder / "build" / "bench").mkdir(parents=True)
+    shutil.copy(built("build/bench/sp.sp"), folder / "build" / "bench" / "sp.sp")
+    return folder
+
+
+def test_touchstone_of_make_reads_back(tmp_path):
     import skrf
 
-    built("build/bench/sp.sp")
-    result, _ = drive(tmp_path, "--corners", "tt", "--rows", "s21", "--samples", "0", "--cace",
-                      str(tmp_path / "none"))
-    assert result.returncode == 0, result.stderr
-    network = skrf.Network(str(tmp_path / "splitter_tt.s3p"))
-    frequency, matrix = datasheet_runs.read_sparams(tmp_path / "work" / "fallback" / "sp" / "tt" / "sparams.txt")
-    assert network.nports == 3
-    assert np.allclose(network.f, frequency)
-    assert np.allclose(network.s, matrix, rtol=1e-6, atol=1e-9)
-    printed = datasheet_runs.read_printed((tmp_path / "work" / "fallback" / "sp" / "tt" / "run.log").read_text(),
-                                          ["s21_min_db"])
-    assert network.s_db[:, 1, 0].min() == pytest.approx(printed["s21_min_db"], abs=1e-4)
+    tree = make_tree(tmp_path / "tree")
+    target = "build/datasheet/splitter_tt.s3p"
+    result = subprocess.run(["make", "-o", ".venv/.installed", "-o", "build/bench/sp.sp", target], cwd=tree,
+                            capture_output=True, text=True, timeout=1800)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "written by kunline.sparams" in (tree / target).read_text().splitlines()[0]
+    network = sparams.read_touchstone(tree / target, 3)
+
+    plain = datasheet_runs.run_fallback({"sp": ["s21_min_db"]}, corner_list("tt"), 0, [], tmp_path / "plain")
+    frequency, matrix = plain.sparams["tt"]
+    assert np.allclose(network.f, frequency, rtol=1e-9, atol=0)
+    reference = skrf.Network(frequency=skrf.Frequency.from_f(network.f, unit="Hz"), s=matrix, z0=50.0)
+    sparams.check_agreement(network, reference)
+    assert network.s_db[:, 1, 0].min() == pytest.approx(plain.figures["tt"]["sp.s21_min_db"], abs=1e-4)
 
 
 # THE COMMITTED DATASHEET

@@ -10,12 +10,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kunline import model, passives, sizer, sizing, target
+from kunline import corners, model, passives, sizer, sizing, target
 
 from printed import read_printed
 from conftest import ROOT
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT = corners.kit()
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 SIZING = sizing.DEFAULT_PATH
 
@@ -124,9 +124,7 @@ def netlist_source(folder):
 
 
 def corner_header(corner, supply):
-    # The corner is chosen as signoff chooses it: the process's MOS section, typical passives, its temperature.
-    return [f".lib {MODELS}/cornerMOSlv.lib mos_{corner.process}", f".lib {MODELS}/cornerRES.lib res_typ",
-            f".lib {MODELS}/cornerCAP.lib cap_typ", f".temp {corner.temp:g}", f".param vdd={supply:.6g}"]
+    return corners.header(replace(corner, vdd=supply)).splitlines()
 
 
 def bench_deck(text, header):

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from conftest import built
-from test_splitter_netlist import (BAND, DeckError, check_grid, check_ports, check_supply, corner_header, instances,
+from kunline import corners
+from test_splitter_netlist import (BAND, DeckError, check_grid, check_ports, check_supply, instances,
                                    pin_nets, read_deck, run_ngspice, sp_deck, sweep, wrapper)
 
 T0 = 290.0
@@ -200,6 +201,6 @@ def test_output_without_signal_prints_no_figure(tmp_path, path_a, path_b):
 # THE BENCH ON THE SCHEMATIC
 def test_noise_bench_prints_every_figure_at_tt(tmp_path):
     title, body = noise_text().split("\n", 1)
-    printed = run_ngspice(tmp_path, f"{title}\n{corner_header('tt')}{body}", FIGURES, kit=True)
+    printed = run_ngspice(tmp_path, f"{title}\n{corners.header('tt')}{body}", FIGURES, kit=True)
     assert 0 < printed["nf_db"] < 20
     assert printed["nf_db"] == printed["nf_5g_db"]

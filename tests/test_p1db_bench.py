@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from conftest import built
-from kunline import p1db_sweep
-from test_splitter_netlist import (DeckError, check_dc_block, check_supply, corner_header, instances, pin_nets,
+from kunline import corners, p1db_sweep
+from test_splitter_netlist import (DeckError, check_dc_block, check_supply, instances, pin_nets,
                                    read_deck, run_ngspice, with_dump, wrapper)
 
 SOURCE_RESISTANCE = 50.0
@@ -194,7 +194,7 @@ def test_small_signal_gain_matches_s21_at_tt(tmp_path):
     """The tran gain at the lowest power against |S21| and |S31| of the sp bench at 5 GHz."""
     def at_tt(path):
         title, body = built(path).read_text().split("\n", 1)
-        return f"{title}\n{corner_header('tt')}{body}"
+        return f"{title}\n{corners.header('tt')}{body}"
 
     sp_control = re.search(r"(?ms)^\.control$.*?^\.endc$", built("build/bench/sp.sp").read_text())[0]
     index = round((CARRIER - 1e9) / 50e6)
@@ -247,7 +247,7 @@ def test_sweep_figures_read():
 
 @pytest.mark.parametrize("output, messages, message", [
     (GOOD_OUTPUT.replace("p1db_dbm = -13.0\n", ""), "", "undecided"),
-    (GOOD_OUTPUT.replace("ss_gain_b_db = 8.9", "ss_gain_b_db = -inf"), "", "no ss_gain_b_db"),
+    (GOOD_OUTPUT.replace("ss_gain_b_db = 8.9", "ss_gain_b_db = -inf"), "", "print ss_gain_b_db in run, so"),
     (GOOD_OUTPUT + "p1db_dbm = -12.0\n", "", "twice"),
     (GOOD_OUTPUT, "Error: no such vector p2", "reported"),
     (GOOD_OUTPUT, "Warning from checkvalid: vector found_a is not available", "reported"),
@@ -257,8 +257,8 @@ def test_sweep_figures_fail(output, messages, message):
         p1db_sweep.figures(output, messages, "run")
 
 
-def test_sweep_header_names_the_corner():
-    header = p1db_sweep.corner_header("tt")
-    assert "cornerMOSlv.lib mos_tt" in header and ".temp 27" in header and ".param vdd=1.2" in header
-    with pytest.raises(p1db_sweep.SweepError, match="no corner nocorner"):
-        p1db_sweep.corner_header("nocorner")
+def test_sweep_deck_carries_the_tt_header():
+    lines = p1db_sweep.deck("* p1db bench\nR1 a 0 1\n.end\n", "long").splitlines()
+    assert lines[0].startswith("* p1db bench at tt, long form, written by")
+    assert lines[1:-2] == corners.header("tt").splitlines()
+    assert lines[-2:] == ["R1 a 0 1", ".end"]

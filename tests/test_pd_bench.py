@@ -4,10 +4,10 @@ import tomllib
 
 import pytest
 
-from kunline import netlist
+from kunline import corners, netlist
 
 from conftest import ROOT, built
-from test_splitter_netlist import DeckError, corner_header, instances, read_deck, run_ngspice
+from test_splitter_netlist import DeckError, instances, read_deck, run_ngspice
 
 CONFIG = ROOT / "signoff" / "splitter.toml"
 VDD = 1.2
@@ -49,7 +49,7 @@ def stand_in_deck(name, stand_in):
 
 def kit_deck(name, corner="tt"):
     title, body = built(f"build/bench/{name}.sp").read_text().split("\n", 1)
-    return f"{title}\n{corner_header(corner)}{body}"
+    return f"{title}\n{corners.header(corner)}{body}"
 
 
 def spec_row(name):
@@ -397,7 +397,7 @@ def off_devices():
 
 
 def leakage_deck(devices, corner):
-    lines = ["* off-state current of single devices", corner_header(corner).rstrip(), "Vsupply vdd 0 {vdd}"]
+    lines = ["* off-state current of single devices", corners.header(corner).rstrip(), "Vsupply vdd 0 {vdd}"]
     for index, (model, parameters, _) in enumerate(devices):
         sizes = " ".join(f"{key}={parameters[key]}" for key in ("w", "l", "ng"))
         if model == "sg13_lv_nmos":

@@ -3,7 +3,8 @@ import re
 import pytest
 
 from conftest import built
-from test_splitter_netlist import DeckError, corner_header, run_ngspice
+from kunline import corners
+from test_splitter_netlist import DeckError, run_ngspice
 
 COARSE = "sp lin 141 1G 8G"
 FINE = "sp lin 701 1G 8G"      # 10 MHz
@@ -24,7 +25,7 @@ def peaks_agree(coarse, fine):
 @pytest.fixture(scope="module")
 def peaks(tmp_path_factory):
     title, body = built("build/bench/sp.sp").read_text().split("\n", 1)
-    deck = f"{title}\n{corner_header('tt')}{body}"
+    deck = f"{title}\n{corners.header('tt')}{body}"
     found = {}
     for name, sweep in (("coarse", COARSE), ("fine", FINE)):
         folder = tmp_path_factory.mktemp(name)

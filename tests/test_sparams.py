@@ -352,28 +352,3 @@ def test_bad_touchstone_fails(star_run, tmp_path, change, nports, message):
         sparams.read_touchstone(path, nports)
     with pytest.raises(SparamsError, match="no name for a 3-port"):
         sparams.write_touchstone(network, tmp_path / "star.s2p", "the star")
-
-
-# CORNER HEADER
-def test_tt_header():
-    lines = corners.header("tt").splitlines()
-    models = corners.kit() / "libs.tech" / "ngspice" / "models"
-    assert lines[0] == f".lib {models}/cornerMOSlv.lib mos_tt"
-    assert f".lib {models}/cornerDIO.lib dio_tt" in lines
-    assert lines[-4:] == [f".include {models}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", ".param vdd=1.2"]
-    assert ".temp 125" in corners.header("ss_hot") and f".lib {models}/cornerMOShv.lib mos_ss" in corners.header("ss_hot")
-
-
-@pytest.mark.parametrize("text, message", [
-    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\n', "temp None"),
-    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "1.2"\ntemp = 27\n', "vdd '1.2'"),
-    ('[[corner]]\nname = "tt"\nprocess = "sf"\nvdd = 1.2\ntemp = 27\n', "process 'sf'"),
-    ('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.2\ntemp = 27\n', "0 times"),
-    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n' * 2, "2 times"),
-    ('[[corner]\nname = "tt"\n', "cannot read"),
-])
-def test_bad_corner_fails(tmp_path, text, message):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    with pytest.raises(corners.CornerError, match=message):
-        corners.header("tt", path)

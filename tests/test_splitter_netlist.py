@@ -6,18 +6,16 @@ import subprocess
 import tomllib
 from collections import Counter
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kunline import netlist, sizing
+from kunline import corners, netlist, sizing
 
 from printed import read_printed
 from conftest import ROOT, built
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
+KIT = corners.kit()
 LIMITS = ROOT / "signoff" / "splitter.limits.toml"
 
 BAND = (1e9, 8e9)
@@ -129,6 +127,14 @@ def pin_nets(element, ports):
 
 def is_ground(node):
     return node.lower() in GROUNDS
+
+
+def without_subcircuit(text, name, bench):
+    """The deck with its one definition of a subcircuit taken out, for a stand-in to replace."""
+    rest, count = re.subn(rf"^\.subckt {name}\b.*?^\.ends[ \t]*\n", "", text, flags=re.M | re.S | re.I)
+    if count != 1:
+        raise DeckError(f"the {bench} bench defines {name} {count} times")
+    return rest
 
 
 # SWEEP
@@ -455,15 +461,6 @@ def sp_limit_figures():
     if not names:
         raise DeckError("the limits table asks the sp bench for no figure")
     return names
-
-
-def corner_header(name):
-    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])}
-    if name not in corners:
-        raise DeckError(f"the limits table has no corner {name}")
-    corner = corners[name]
-    return (f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}\n.lib {MODELS}/cornerRES.lib res_typ\n"
-            f".lib {MODELS}/cornerCAP.lib cap_typ\n.temp {corner['temp']:g}\n.param vdd={corner['vdd']:g}\n")
 
 
 # THE SP BENCH
@@ -851,12 +848,12 @@ def test_kick_measurement_fails_without_a_pin(tmp_path):
 def test_sp_bench_prints_every_limited_figure_at_tt(tmp_path):
     text = built("build/bench/sp.sp").read_text()
     title, body = text.split("\n", 1)
-    printed = run_ngspice(tmp_path, f"{title}\n{corner_header('tt')}{body}", sp_limit_figures(), kit=True)
+    printed = run_ngspice(tmp_path, f"{title}\n{corners.header('tt')}{body}", sp_limit_figures(), kit=True)
     assert printed["idd_ma"] > 0
 
 
 def test_kick_bench_prints_ring_ratio_at_tt(tmp_path):
     text = built("build/bench/core_kick.sp").read_text()
     title, body = text.split("\n", 1)
-    printed = run_ngspice(tmp_path, f"{title}\n{corner_header('tt')}{body}", ["ring_ratio"], kit=True)
+    printed = run_ngspice(tmp_path, f"{title}\n{corners.header('tt')}{body}", ["ring_ratio"], kit=True)
     assert printed["ring_ratio"] >= 0

@@ -2,10 +2,10 @@ import json
 
 import pytest
 
-from kunline import model, sizer, target
+from kunline import corners, model, sizer, target
 
 from conftest import ROOT, built
-from test_splitter_netlist import corner_header, run_ngspice
+from test_splitter_netlist import run_ngspice
 
 # The schematic has no wiring, so the model is run without its wiring estimate. Tolerances of the
 # tt comparison: the gain within 0.5 dB (half the margin held on S21), the reflections within
@@ -31,7 +31,7 @@ def compared(tmp_path_factory):
     text = built("build/bench/sp.sp").read_text()
     title, body = text.split("\n", 1)
     names = list(TOLERANCES) + ["idd_ma"]
-    simulated = run_ngspice(tmp_path_factory.mktemp("prediction"), f"{title}\n{corner_header(corner.name)}{body}",
+    simulated = run_ngspice(tmp_path_factory.mktemp("prediction"), f"{title}\n{corners.header(corner.name)}{body}",
                             names, kit=True)
     return {name: (predicted[name], simulated[name]) for name in names}
 

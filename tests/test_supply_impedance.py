@@ -4,10 +4,10 @@ import tomllib
 import numpy as np
 import pytest
 
-from kunline import sizing, target
+from kunline import corners, sizing, target
 
 from conftest import ROOT, built
-from test_splitter_netlist import DeckError, corner_header, run_ngspice
+from test_splitter_netlist import DeckError, run_ngspice, without_subcircuit
 
 GRID = np.linspace(1e9, 8e9, 141)
 NEEDLE = (1e-9, 0.1)            # H, ohm
@@ -33,17 +33,10 @@ Cstand VDD VSS {capacitance}
 """
 
 
-def without_splitter(text):
-    rest, count = re.subn(r"^\.subckt splitter\b.*?^\.ends[ \t]*\n", "", text, flags=re.M | re.S | re.I)
-    if count != 1:
-        raise DeckError(f"the sp bench defines splitter {count} times")
-    return rest
-
-
 def stand_in_deck(capacitance, text=None):
     title, rest = (text or built("build/bench/sp.sp").read_text()).split("\n", 1)
     stand_in = STAND_IN.format(star=f"{STAR:.10g}", tie=TIE, capacitance=capacitance)
-    return f"{title}\n.param vdd=1.2\n{stand_in}{without_splitter(rest)}"
+    return f"{title}\n.param vdd=1.2\n{stand_in}{without_subcircuit(rest, 'splitter', 'sp')}"
 
 
 def closed_form(capacitance, frequencies=GRID):
@@ -92,7 +85,7 @@ def test_bench_without_the_injection_fails(tmp_path):
                          ids=["none", "twice"])
 def test_bench_without_one_splitter_fails(text, count):
     with pytest.raises(DeckError, match=f"{count} times"):
-        without_splitter(text)
+        without_subcircuit(text, "splitter", "sp")
 
 
 # THE MODEL AGAINST THE SCHEMATIC AT TT
@@ -109,7 +102,7 @@ def predicted_at(data, corner):
 
 def test_model_predicts_the_schematic_at_tt(tmp_path):
     title, body = built("build/bench/sp.sp").read_text().split("\n", 1)
-    printed = run_ngspice(tmp_path, f"{title}\n{corner_header('tt')}{body}", ["zvdd_max_ohm"], kit=True)
+    printed = run_ngspice(tmp_path, f"{title}\n{corners.header('tt')}{body}", ["zvdd_max_ohm"], kit=True)
     predicted, measured = predicted_at(sizing.load(), "tt"), printed["zvdd_max_ohm"]
     assert within(predicted, measured), f"|Z_VDD| peak at tt: model {predicted:.3f}, schematic {measured:.3f} ohm"
 

@@ -1,5 +1,4 @@
 import math
-import re
 import tomllib
 
 import pytest
@@ -7,7 +6,7 @@ import pytest
 from kunline import sizer, target
 
 from conftest import ROOT, built
-from test_splitter_netlist import DeckError, run_ngspice
+from test_splitter_netlist import DeckError, run_ngspice, without_subcircuit
 
 CONFIG = ROOT / "signoff" / "splitter.toml"
 PORT_RESISTANCE = 50.0
@@ -109,17 +108,10 @@ Rfoot foot vss 1k
 """
 
 
-def without_termination(text):
-    rest, count = re.subn(r"^\.subckt gate_term\b.*?^\.ends[ \t]*\n", "", text, flags=re.M | re.S | re.I)
-    if count != 1:
-        raise DeckError(f"the term bench defines gate_term {count} times")
-    return rest
-
-
 def stand_in_deck(resistance, capacitance, body=STAND_IN):
     title, rest = built("build/bench/term.sp").read_text().split("\n", 1)
     stand_in = body.format(resistance=resistance, capacitance=capacitance)
-    return f"{title}\n.param vdd=1.2\n{stand_in}{without_termination(rest)}"
+    return f"{title}\n.param vdd=1.2\n{stand_in}{without_subcircuit(rest, 'gate_term', 'term')}"
 
 
 def closed_form(resistance, capacitance, frequency):
@@ -154,4 +146,4 @@ def test_stand_in_without_its_probed_nets_fails(tmp_path):
 ], ids=["none", "twice"])
 def test_bench_without_one_termination_fails(text, count):
     with pytest.raises(DeckError, match=f"{count} times"):
-        without_termination(text)
+        without_subcircuit(text, "gate_term", "term")
