@@ -64,35 +64,35 @@ and holds:
      - Drawn
      - Value
    * - M1, M2
-     - sg13_lv_nmos, 88 µm in 22 fingers of 4 µm, 0.13 µm
-     - 2.45 mA at tt
+     - sg13_lv_nmos, 104 µm in 26 fingers of 4 µm, 0.13 µm
+     - 2.195 mA at tt
    * - M3, M4 (each side)
-     - sg13_lv_nmos, 72 µm in 18 fingers of 4 µm, 0.13 µm
-     - 2.313 mA at tt
+     - sg13_lv_nmos, 68 µm in 17 fingers of 4 µm, 0.13 µm
+     - 2.111 mA at tt
    * - R1
-     - rppd, 6 µm by 1.965 µm
-     - 96.6 Ω
+     - rppd, 6 µm by 1.575 µm
+     - 79.82 Ω
    * - RBA, RBB
      - rppd, 0.5 µm by 9.57 µm
      - 5 kΩ
    * - RGA, RGB
-     - rppd, 4 µm by 0.695 µm
-     - 62.64 Ω
+     - rppd, 4 µm by 0.875 µm
+     - 74.07 Ω
    * - CA, CB
-     - cap_cmim, 18.62 µm square
-     - 0.52 pF
+     - cap_cmim, 14.505 µm square
+     - 0.318 pF
    * - Ld1
      - bench model
-     - 2.78 nH, 8.73 Ω
+     - 2.756 nH, 8.66 Ω
    * - Lg (each side)
      - bench model
-     - 0.231 nH, 0.725 Ω
+     - 0.102 nH, 0.320 Ω
    * - Ld2 (each side)
      - bench model
-     - 0.166 nH, 0.521 Ω
+     - 0.652 nH, 2.05 Ω
 
-The bias at tt places the cascode gates at vc1 = 0.9855 V and vc2 = 1.017 V and
-the drain line at 0.8503 V. Every spiral has Q = 10 at 5 GHz, and the sizer
+The bias at tt places the cascode gates at vc1 = 0.9301 V and vc2 = 1.007 V and
+the drain line at 0.8899 V. Every spiral has Q = 10 at 5 GHz, and the sizer
 writes its series resistance into the file (``spirals.ld1_r``, ``spirals.lg_r``,
 ``spirals.ld2_r``), so the benches and the sizer's model use the same loss.
 
@@ -121,8 +121,8 @@ transistors, and the coupling capacitors sit above it. Their top plates meet on
 TopMetal1 over the axis, where a via stack brings up the M2 drain, and each M3
 gate reaches the bottom plate of its capacitor through a stack beside its column
 up to Metal5. A substrate tie runs along the bottom edge. The sized cell is
-42.44 µm by 38.96 µm by the ``make`` summary (1653 µm² by the LVS figure of
-the sign-off run of the committed sizing). ``make pictures`` writes the image
+41.56 µm by 34.85 µm by the ``make`` summary (1448 µm² by the LVS figure of
+the sign-off run of commit a798825). ``make pictures`` writes the image
 above from the built GDS with ``layout/render.py``.
 
 The floor plan follows the sizing over the sizer's ranges:
@@ -158,11 +158,11 @@ because the nmos PCell marks pins on some strips only.
 Extraction
 ==========
 
-Magic extracts every finger as its own instance. In the sign-off run of the
-committed sizing, the extracted netlist of gain_cell holds 116 sg13_lv_nmos
-instances, each 4 µm wide (22 for each of M1 and M2 and 18 for each of the four
-second-stage devices), together with 130 wiring capacitors (134 fF in all). The
-schematic holds one instance with ng = 22 or 18 for each device. The kit draws
+Magic extracts every finger as its own instance. In the sign-off run of commit
+a798825, the extracted netlist of gain_cell holds 120 sg13_lv_nmos instances,
+each 4 µm wide (26 for each of M1 and M2 and 17 for each of the four
+second-stage devices), together with 124 wiring capacitors (134 fF in all). The
+schematic holds one instance with ng = 26 or 17 for each device. The kit draws
 the length and width errors once for each instance, so a Monte Carlo of the
 extracted netlist averages them over the fingers, while a schematic Monte Carlo
 draws them once for the whole device and is pessimistic. Wire resistance is not
@@ -182,14 +182,14 @@ top of its stack, which ``bias.i_first`` or ``bias.i_second`` feeds, and the
 first reaches the gate-line tap through 10 kΩ. Each drain tap is loaded by 25 Ω
 to the drain-line voltage, which stands for a doubly terminated 50 Ω line. vdd1
 is held at the full 1.2 V, while the sizer hangs the first stage from the
-filtered supply (1.121 V at tt).
+filtered supply (1.114 V at tt).
 
 The bias is ideal. The currents are the tt values at every corner, so the hot
 corners lose gm that the constant-gm reference of bias_gen would restore. The
 cascode gates are fixed as well, and at ff_hot they push the copies of M2 and M4
 out of saturation. An operating point of the gain decks of the sign-off run of
-the committed sizing gives VDS − VDSsat of −108 mV and −113 mV for these copies
-at ff_hot, against 104 mV and 96 mV at tt.
+commit a798825 gives VDS − vdss of −101 mV and −109 mV for these copies at
+ff_hot, against 118 mV and 101 mV at tt.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ at ff_hot, against 104 mV and 96 mV at tt.
 Results
 =======
 
-These figures come from the sign-off run of the committed sizing (``signoff run
+These figures come from the sign-off run of commit a798825 (``signoff run
 signoff/splitter.toml``, extracted gain_cell, 134 fF of wiring).
 
 .. list-table::
@@ -227,67 +227,69 @@ signoff/splitter.toml``, extracted gain_cell, 134 fF of wiring).
      - ff_hot
      - Row
    * - cell current (mA)
-     - 7.14
-     - 7.10
-     - 7.14
-     - 7.13
-     - 7.26
-     - at most 7.2 (stretch)
+     - 6.49
+     - 6.45
+     - 6.50
+     - 6.48
+     - 6.61
+     - at most 6.5 (stretch)
    * - gm at 1 GHz (mS)
-     - 34.2
-     - 37.4
-     - 25.1
-     - 39.8
-     - 27.5
-     - at least 31.2 (stretch)
+     - 24.1
+     - 26.6
+     - 18.0
+     - 28.0
+     - 19.4
+     - at least 21.8 (stretch)
    * - gm at 8 GHz (mS)
-     - 29.2
-     - 32.1
-     - 21.5
-     - 33.4
-     - 23.1
-     - at least 24.6 (stretch)
+     - 30.6
+     - 33.9
+     - 22.7
+     - 35.0
+     - 24.1
+     - at least 25.0 (stretch)
    * - lowest real part of Zout from 1 to 40 GHz (Ω)
-     - 14.3
-     - 10.5
-     - 14.2
-     - 15.2
-     - 19.7
+     - 22.8
+     - 19.6
+     - 22.3
+     - 24.1
+     - 27.2
      - at least 0 (stretch)
    * - ring_ratio
+     - 1.0e-11
+     - 9.9e-12
+     - 9.4e-12
      - 1.1e-11
-     - 1.4e-11
-     - 1.1e-11
-     - 9.1e-12
      - 9.9e-12
      - at most 0.01 (binding)
 
-A and B agree to within 3.8e-11 dB and 8.1e-11° at every corner, as the mirrored
+A and B agree to within 3.9e-11 dB and 8.3e-11° at every corner, as the mirrored
 layout should give without mismatch (stretch rows of 0.1 dB and 1°).
 
 The current and transconductance rows are the sizer's budget for the cell. They
-are the sizing's tt prediction (7.08 mA, 32.8 mS at 1 GHz and 25.9 mS at
+are the sizing's tt prediction (6.42 mA, 23.0 mS at 1 GHz and 26.3 mS at
 8 GHz) widened by the model's stated tolerance against the gain bench, 2 % on
-current and 5 % on transconductance. The tt column meets them. At 8 GHz it lies
-13 % above the prediction. About half of that is the model's own shortfall
-against the schematic gain bench, and the rest comes from the wiring estimate,
-which counts the coupling between signal nets as capacitance to ground at both
-ends (design note Sizer, Second simulations). The current is missed at ff_hot
-(7.26 mA), and both transconductance rows at ss_hot and ff_hot, because the
-bench holds the tt currents at every corner. These misses are listed in
-``signoff/pending`` until a bench is biased by the constant-gm reference of
-bias_gen.
+current and 5 % on transconductance, and rounded to 0.1 (``tests/test_budget.py``).
+The tt column meets them. At 8 GHz it lies 16 % above the prediction. About 8 %
+of that comes from the wiring estimate, which counts the coupling between signal
+nets as capacitance to ground at both ends, about 5 % is the model's own
+shortfall against the schematic gain bench, and about 2 % comes from the bench's
+bias, which holds vdd1 at 1.2 V and leaves the replica currents untrimmed
+(design note Sizer, Second simulations). The current row is missed at ff_hot
+(6.61 mA) and by 0.2 µA at ss_hot, and both transconductance rows at ss_hot and
+ff_hot, because the bench holds the tt currents at every corner. These misses
+are listed in ``signoff/pending`` until a bench is biased by the constant-gm
+reference of bias_gen.
 
 Hand calculation
 ================
 
 At low frequency the tap-to-output transconductance is about gm1·R1·gm3, less
-the coupling divider Cc/(Cc + Cin3) (about 0.81 with 0.52 pF against 0.12 pF)
+the coupling divider Cc/(Cc + Cin3) (about 0.71 with 0.318 pF against 0.13 pF)
 and the current gain of the two cascodes (about 0.95 each).
 ``tests/test_gain_hand.py`` runs the schematic cell at tt in plain ngspice. Its
 deck still biases the cell from diode-connected replicas of M1 and M3, not from
-the cascoded replicas of the benches, so M1 carries 2.10 mA and M3 1.99 mA,
-both 14 % below the sizing's currents. Its spirals have no loss, and Ld2 is
+the cascoded replicas of the benches, so M1 carries 1.85 mA and M3 1.81 mA,
+16 % and 14 % below the sizing's currents. Its spirals have no loss, and Ld2 is
 left out. A rerun of its deck on the committed sizing reads:
 
 .. list-table::
@@ -296,23 +298,24 @@ left out. A rerun of its deck on the committed sizing reads:
    * - Quantity
      - Value
    * - gm1 (operating point)
-     - 20.74 mS
+     - 20.22 mS
    * - R1 (drop over current)
-     - 96.6 Ω
+     - 79.8 Ω
    * - gm3 (operating point)
-     - 18.61 mS
+     - 17.18 mS
    * - gm1·R1·gm3
-     - 37.3 mS
-   * - with divider and cascodes (0.81 × 0.95²)
-     - 27.3 mS
+     - 27.7 mS
+   * - with divider and cascodes (0.71 × 0.95²)
+     - 17.8 mS
    * - simulated at 1 GHz
-     - 26.6 mS
+     - 18.2 mS
 
-The simulated value is 0.71 of gm1·R1·gm3 and lies 2 % below the fuller
+The simulated value is 0.657 of gm1·R1·gm3 and lies 2 % above the fuller
 estimate. The test requires the ratio to lie between 0.65 and 0.95, so a factor
 of two in any term fails it. The ratio falls as the coupling capacitor shrinks,
-and with the sized 0.52 pF it lies 10 % above the lower limit. The hand-set cell
-(0.8 pF) had a divider of about 0.88.
+and with the sized 0.318 pF it lies only 1 % above the lower limit. A sizing
+with a slightly smaller coupling capacitor will fail the test although the cell
+is sound. The hand-set cell (0.8 pF) had a divider of about 0.88.
 
 Stability
 =========
@@ -329,9 +332,11 @@ Faults
 ======
 
 Each fault is a patch in ``tests/faults`` that ``signoff`` applies to a copy of
-the project. In the sign-off run of the committed sizing, every one of these was
-caught. The sizer's cutoff fault is described in design note Sizer, Cutoff
-fault.
+the project. The two that change the sizing are written from the committed
+``design/sizing.json`` by ``tests/faults/sizing_patches.py``, and
+``tests/test_fault_patches.py`` fails when they no longer match it. In the
+sign-off run of commit a798825, every one of these was caught. The sizer's
+cutoff fault is described in design note Sizer, Cutoff fault.
 
 .. list-table::
    :header-rows: 1
@@ -341,11 +346,11 @@ fault.
      - Caught by
    * - gate_damping_removed
      - RG drawn 16 µm by 0.5 µm (about 12.5 Ω) and Lg 5 nH
-     - spec:ring_ratio, 0.15 to 0.33 at all five corners
+     - spec:ring_ratio, 2.48 to 2.84 at all five corners (the ringing grows)
    * - first_stage_halved
      - M1 and M2 drawn at half their width with the same finger count, while
        bias_gen's replica keeps its size
-     - spec:s21 on the core schematic, 0.94 to 1.89 dB against at least 3 dB
+     - spec:s21 on the core schematic, −0.30 to 0.85 dB against at least 3 dB
        at all five corners
    * - cascode_shorted
      - Metal2 joins the M3A and M4A drain plates

@@ -4,7 +4,8 @@ Line equations and gm/ID data
 
 The sizer predicts the splitter from two things: the equations of the
 artificial lines and the small-signal data of the kit's devices at every
-corner. Both are in the package now, and the sizer that uses them is not.
+corner. Both are in the package, and design note Sizer describes how the sizer
+uses them.
 
 Line equations
 ==============

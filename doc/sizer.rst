@@ -36,10 +36,11 @@ Bias
 The constant-gm reference of bias_gen holds gm·R constant, so the sizer states
 each stage by the gm/ID that its replica has at tt, 27 °C and VDS = 0.4 V, and
 at another corner finds the bias that gives the same gm per µm divided by the
-rppd temperature factor. bias_gen's own bench follows that law within −2.8 to
-+1.2 % in gm per µm at the five corners (design note Splitter). M1 and M3 carry
-their cascoded replicas' current density. The first stage hangs from the
-filtered supply (VDD less every R1 current through the filter resistor) and R1.
+rppd temperature factor. In the enabled runs of ``tests/test_bias_gen.py`` on
+the committed sizing, M1 and M3 come within −2.8 to +3.3 % of the model's gm per
+µm at the five corners. M1 and M3 carry their cascoded replicas' current
+density. The first stage hangs from the filtered supply (VDD less every R1
+current through the filter resistor) and R1.
 The second stages hang from the drain line, which sits below VDD by the line
 current through Rd. bias_gen's cascode diodes put the drain of M1 and of M3 at
 2/(gm/ID) + 0.12 V at tt, and that voltage scales with the stage's current
@@ -48,8 +49,21 @@ carries the upper device's body effect (0.10 V per volt of source above bulk).
 The headroom of a device is its VDS above the kit model's own saturation
 voltage (vdss), which the gm/ID tables carry. bias_gen's current is counted as
 its circuit draws it: the reference pair and both cascode diodes at one 4 µm
-finger of their stage's density each, the wake detector at 0.75 of one, and the
-replicas at the stages' finger counts over 8.
+finger of their stage's density each, the wake detector at 7/8 of one
+(``model.DETECT_SHARE``), and the replicas at the stages' finger counts over 8,
+rounded half up. The M1 replica never has fewer than nine fingers
+(``model.WAKE_REPLICA_FINGERS``).
+
+The floor and the detector share come from the wake-up. After power-down the M1
+replica charges the fixture's 100 pF input block through the gate line. With
+the three-finger replica and the detector at 0.75 of a finger, gl and the gate
+line crept with a time constant of about 60 ns once the boost turned off, and
+startup_ratio missed at every corner (0.966 to 0.977). The attempts and the
+choice are described in design note Splitter. With nine fingers and the detector
+at 7/8, startup_ratio reads 0.9962 to 0.9987 in the sign-off run of commit
+a798825. The cost is bias current. The sizer counts it, and the committed design
+has a nine-finger M1 replica where its 26 first-stage fingers alone would give
+three.
 
 The gate termination is self-biased, so its trip point is where the NMOS and
 PMOS currents meet. The NMOS stands on the PD footer, which is drawn 2.5 times
@@ -112,8 +126,8 @@ follows its trip point. The best inverter on the grid whose capacitance fits
 half of the largest section that the cutoff bound allows (80 µm NMOS and PMOS,
 200 Ω feedback, 20 pF coupling) draws 1.36 mA at tt and 0.45 mA at ss_cold, its
 input resistance spans 34 Ω (ff_hot) to 77 Ω (ss_cold), and its worst reflection
-is 0.32. In the sized splitter it takes S11 to −10.4 dB at ss_cold, past the
-−12 dB held with margin, and its capacitance exceeds half a section at ff_hot.
+is 0.32. In the committed splitter it takes S11 to −10.4 dB at ss_cold, past
+the −12 dB held with margin.
 
 The termination therefore gains an rppd from the gate-line end to the bypassed
 gate-line bias node gl, which also brings the bias to the line. The sizer picks
@@ -209,8 +223,14 @@ resistor and capacitor. The section count was searched from 2 to 8 while the
 sizer was built, and the runs gave 3 or 6. It is held at 3 now, because the core
 is drawn in xschem with three sections. The bias resistor RB is fixed at
 5 kΩ, and every resistor range can be drawn in rppd. Every value is rounded to
-four significant figures before the model sees it, and the first trial is the
-budget design of the architecture notes. The best trial is the one with the
+four significant figures before the model sees it. The first trial is the
+budget design of the architecture notes, and the second is the ``[start]``
+design of the target file, which holds the sizing committed before the wake-up
+rules (22 and 18 fingers). A model change that leaves a known design feasible
+therefore cannot make the search end at a worse current than that design draws
+under the new model. ``kunline size`` refuses a ``[start]`` entry that is not a
+search value, lies outside its range or is not a whole (or even) number where
+one is needed. The best trial is the one with the
 lowest worst-corner current among those that meet every constraint. If none
 does, ``kunline size`` exits with status 1 and prints each constraint that the
 least-violating trial missed, with its figure and limit.
@@ -220,7 +240,7 @@ the drawn values of every cell (gain_cell, gate_term, drain_term, supply, the
 padding and bias_gen, the last by the rules of ``kunline/bias.py``), the
 spirals with their series resistance, the bias at tt, the line sections, every
 chosen value and the predicted figures at every corner. The run that wrote the
-committed file took 274 s of wall time for 600 trials on one core of the
+committed file took 226 s of wall time for 600 trials on one core of the
 development machine, with other simulations running beside it. ``make
 sizing-check``, part of ``make test``, reruns the sizer into ``build/sizer`` and
 fails with the difference unless the committed file comes back unchanged.
@@ -229,19 +249,22 @@ numpy and optuna are pinned in ``pyproject.toml`` for that reason.
 The search is not robust against small changes of the model. Four runs with
 successive model corrections gave worst-corner currents of 25.7, 29.0, 32.2 and
 28.2 mA, and one run with the section count held at 3 found no trial that met
-every constraint. 600 trials of 18 values leave TPE short of convergence.
+every constraint. The wake-up rules then added bias current to every design. The
+earlier sizing still meets every constraint under them and draws 29.0 mA at
+ff_hot, yet the rerun search found a design of 26.24 mA. 600 trials of 18 values
+leave TPE short of convergence.
 
 Result
 ======
 
 The committed ``design/sizing.json`` (``make sizing``, 600 trials, seed 1) sizes
-three sections. M1 and M2 are 88 µm in 22 fingers, M3 and M4 are 72 µm in 18
-fingers, all at 0.13 µm. The stages run at 2.45 mA and 2.31 mA at tt. R1 is
-96.6 Ω with Ld1 2.78 nH, the coupling capacitors 0.52 pF, RG 62.6 Ω with Lg
-0.23 nH, and Ld2 0.17 nH. The gate line is 46.6 Ω with 0.34 pF sections and the
-drain lines 50.4 Ω with 0.31 pF sections, both padded. The supply carries
-50.6 pF of direct and 74.8 pF of damped bypass (1.72 Ω), and the first-stage
-supply is filtered by 10.8 Ω and 10.9 pF.
+three sections. M1 and M2 are 104 µm in 26 fingers, M3 and M4 are 68 µm in 17
+fingers, all at 0.13 µm. The stages run at 2.195 mA and 2.111 mA at tt. R1 is
+79.8 Ω with Ld1 2.76 nH, the coupling capacitors 0.318 pF, RG 74.1 Ω with Lg
+0.10 nH, and Ld2 0.65 nH. The gate line is 45.2 Ω with 0.41 pF sections and the
+drain lines 49.0 Ω with 0.38 pF sections, both padded. The supply carries
+48.6 pF of direct and 68.9 pF of damped bypass (1.91 Ω), and the first-stage
+supply is filtered by 13.1 Ω and 2.43 pF.
 
 Predicted figures of that file at every corner:
 
@@ -256,67 +279,67 @@ Predicted figures of that file at every corner:
      - ff_hot
      - Held at
    * - lowest S21 = S31 (dB)
-     - 4.78
-     - 4.99
-     - 4.44
-     - 4.71
-     - 4.26
+     - 4.72
+     - 5.23
+     - 4.56
+     - 4.53
+     - 4.09
      - ≥ 4
    * - highest S11 (dB)
-     - −18.1
-     - −13.5
-     - −16.5
+     - −17.9
+     - −13.0
+     - −15.9
      - −18.8
-     - −18.5
+     - −18.6
      - ≤ −12
    * - highest S22 = S33 (dB)
-     - −21.1
-     - −21.0
-     - −22.2
-     - −20.5
-     - −21.6
+     - −21.8
+     - −21.8
+     - −21.8
+     - −21.8
+     - −21.7
      - ≤ −12
    * - highest S23 (dB)
-     - −34.3
-     - −34.9
-     - −34.9
-     - −33.7
-     - −33.8
+     - −40.3
+     - −40.0
+     - −39.3
+     - −41.1
+     - −40.0
      - ≤ −23
    * - supply current (mA)
-     - 23.2
-     - 20.8
-     - 28.1
      - 21.5
-     - 28.2
+     - 19.2
+     - 25.9
+     - 20.0
+     - 26.2
      - ≤ 36
    * - imbalance sigma, extracted (dB)
-     - 0.074
-     - 0.083
-     - 0.061
-     - 0.082
+     - 0.077
+     - 0.086
      - 0.063
+     - 0.084
+     - 0.065
      - 3.5σ ≤ 0.45
    * - imbalance sigma, schematic (dB)
-     - 0.119
-     - 0.126
+     - 0.120
+     - 0.127
      - 0.112
      - 0.124
-     - 0.113
+     - 0.112
      - reported
    * - imbalance sigma, extracted (°)
-     - 0.062
-     - 0.105
-     - 0.059
-     - 0.060
-     - 0.048
+     - 0.092
+     - 0.138
+     - 0.083
+     - 0.089
+     - 0.068
      - 3.5σ ≤ 4.5
    * - least headroom above vdss (V)
-     - 0.13
-     - 0.12
-     - 0.083
-     - 0.11
-     - 0.11
+     - 0.121
+     - 0.114
+     - 0.142
+     - 0.109
+     - 0.148
      - ≥ 0.05
    * - footer drop (mV)
      - 6.8
@@ -326,58 +349,60 @@ Predicted figures of that file at every corner:
      - 18.3
      - ≤ 20
    * - largest \|Z_VDD\| (Ω)
-     - 1.82
-     - 1.82
-     - 1.82
-     - 1.82
-     - 1.82
+     - 2.05
+     - 2.06
+     - 2.05
+     - 2.05
+     - 2.05
      - ≤ 5
    * - gate-loop margin (Ω)
-     - 60.7
-     - 59.4
-     - 63.5
-     - 60.7
-     - 63.7
+     - 86.0
+     - 85.7
+     - 85.5
+     - 86.0
+     - 85.9
      - ≥ 0
    * - least output resistance (Ω)
-     - 6.1
-     - 0.6
-     - 13.2
-     - 5.7
-     - 14.9
+     - 15.8
+     - 4.1
+     - 19.4
+     - 14.5
+     - 22.5
      - ≥ 0
    * - cutoff over band top
-     - 2.51
-     - 2.50
-     - 2.64
-     - 2.38
-     - 2.53
+     - 2.17
+     - 2.15
+     - 2.28
+     - 2.05
+     - 2.18
      - ≥ 2
    * - termination capacitance over half a section
+     - 0.39
+     - 0.36
+     - 0.37
+     - 0.42
      - 0.46
-     - 0.44
-     - 0.45
-     - 0.50
-     - 0.55
      - ≤ 1
    * - group delay ripple (ps)
-     - 22.0
-     - 21.1
-     - 18.3
-     - 27.1
-     - 27.9
+     - 21.5
+     - 31.4
+     - 22.4
+     - 24.8
+     - 24.5
      - stretch row, not held
 
-The output resistance at ss_cold (0.6 Ω) and the footer drop at ff_hot are the
-constraints that bind. The worst-corner current is 28.2 mA at ff_hot, against
-the architecture's estimate of about 32 mA. The bypass is 125 pF, about twice
-the architecture's 60 pF, because area is not part of the objective.
+The lowest gain at ff_hot (4.09 dB against 4 dB) is the constraint that binds.
+The cutoff at ff_cold (2.05 times the band top), the output resistance at
+ss_cold (4.1 Ω) and the footer drop at ff_hot (18.3 mV) come next. The
+worst-corner current is 26.24 mA at ff_hot, against the architecture's estimate
+of about 32 mA. The bypass is 117.5 pF, about twice the architecture's
+60 pF, because area is not part of the objective.
 
 Sections against N_opt
 ======================
 
 From the Beyer losses of the device arms alone at 8 GHz (Ri and Cgs of M1, the
-M3–M4 cascode output with Cds + Cgd of M4), N_opt is 156 for the sized cell.
+M3–M4 cascode output with Cds + Cgd of M4), N_opt is 136 for the sized cell.
 The tables carry only the intrinsic gate resistance, so the gate-line loss is
 tiny and N_opt says nothing useful here. N = 3 is the count of the drawn core.
 
@@ -389,9 +414,9 @@ Second simulations
   every R, C, spiral and transconductance as the model stamps it and the three
   ports as ngspice port sources. On the committed sizing at 1, 4.5 and 8 GHz the
   largest difference between the model's and ngspice's S11, S21, S31, S22, S33
-  and S23 is 6.8e-11 dB and 9.9e-10°. ``tests/test_equivalent.py`` holds this
-  within 0.1 dB and 1° and shows that a doubled transconductance or swapped
-  output ports would fail.
+  and S23 is 9.8e-11 dB and 2.9e-10°. ``tests/test_equivalent.py`` holds the
+  same comparison on the budget design within 0.1 dB and 1° and shows that a
+  doubled transconductance or swapped output ports would fail.
 - The gain cell against the transistor-level gain bench.
   ``tests/test_model_bench.py`` runs the schematic gain bench at tt and ss_hot
   with the bench's replica currents trimmed until M1 and M3 carry the model's
@@ -407,44 +432,54 @@ Second simulations
        - Bench
        - Difference
      * - tt, gm at 1 GHz (mS)
-       - 33.62
-       - 34.50
-       - −2.6 %
+       - 23.67
+       - 24.39
+       - −2.9 %
      * - tt, gm at 8 GHz (mS)
-       - 32.92
-       - 34.94
-       - −5.8 %, a listed miss
+       - 34.66
+       - 36.31
+       - −4.5 %
      * - tt, cell current (mA)
-       - 7.076
-       - 7.076
+       - 6.417
+       - 6.417
        - 0.0 %
      * - ss_hot, gm at 1 GHz (mS)
-       - 32.61
-       - 33.61
-       - −3.0 %
+       - 23.06
+       - 23.89
+       - −3.4 %
      * - ss_hot, gm at 8 GHz (mS)
-       - 32.84
-       - 34.37
-       - −4.5 %
+       - 35.02
+       - 36.25
+       - −3.4 %
      * - ss_hot, cell current (mA)
-       - 8.672
-       - 8.672
+       - 7.806
+       - 7.806
        - 0.0 %
 
-  With the model's currents put straight into the bench's replicas, which are
-  cascoded like the stages they copy, the cell draws 7.139 mA at tt and
-  8.720 mA at ss_hot, 0.9 % and 0.6 % above the model. The replicas were first
-  plain diodes at VDS = VGS, and the cell then drew 12.8 % and 16.3 % less than
-  the model.
-- The gain cell against its extracted netlist. ``signoff run
-  signoff/splitter.toml`` on the committed sizing ran the gain bench on the
-  extracted cell (134 fF of wiring). At tt it read 7.14 mA, 34.2 mS at 1 GHz
-  and 29.2 mS at 8 GHz, where the model with its wiring estimate predicts
-  7.08 mA, 32.8 mS and 25.9 mS. The wiring estimate is therefore pessimistic by
-  about 11 % at 8 GHz, because it counts each capacitor between two signal nets
-  as capacitance to ground at both ends.
+  The model stays low on transconductance at both corners, and at tt and 8 GHz
+  it is 4.5 % under the bench, close to the 5 % allowed. With the model's currents put straight
+  into the bench's replicas, which are cascoded like the stages they copy, the
+  cell draws 6.492 mA at tt and 7.876 mA at ss_hot, 1.2 % and 0.9 % above the
+  model. The replicas were first plain diodes at VDS = VGS, and the cell then
+  drew 12.8 % and 16.3 % less than the model.
+- The splitter against its schematic. ``tests/test_splitter_prediction.py`` runs
+  the sp bench at tt and compares the model without wiring capacitance. On the
+  committed sizing the model gives S21 0.16 dB low (6.54 against 6.70 dB), S11
+  0.50 dB lower (−17.96 against −17.46 dB), S22 and S23 within 0.3 dB, and a
+  current 2.0 % low (21.50 against 21.93 mA). The test allows 0.5 dB on S21 and
+  S31, 1.5 dB on the reflections, 3 dB on S23 and 3 % on the current.
+- The gain cell against its extracted netlist. The sign-off run of commit
+  a798825 ran the gain bench on the extracted cell (134 fF of wiring). At tt it
+  read 6.49 mA, 24.1 mS at 1 GHz and 30.6 mS at 8 GHz, where the model with its
+  wiring estimate predicts 6.42 mA, 23.0 mS and 26.3 mS. The model's wiring takes
+  24 % off its own 8 GHz transconductance (34.7 to 26.3 mS at tt), while the
+  extraction takes 18 % off the same bench on the schematic (37.2 to 30.6 mS,
+  ``signoff sim signoff/splitter.toml gain --schematic``). The wiring estimate
+  is therefore pessimistic by about 8 % at 8 GHz, because it counts each
+  capacitor between two signal nets as capacitance to ground at both ends. For
+  this cell it also adds up to 168 fF, against the 134 fF extracted.
 - N_opt. ``tests/test_nopt.py`` works the Beyer a and b, the per-section losses
-  and N_opt out from their formulas for the start design and holds
+  and N_opt out from their formulas for the budget design and holds
   ``kunline/lines.py`` and the model's N_opt to them.
 
 Cutoff fault
@@ -455,16 +490,21 @@ times high. ``tests/test_cutoff_fault.py`` applies it to a copy, reruns the
 sizer on the committed target with the same seed and trial count, and reads the
 real cutoff of the faulty sizing with the unpatched formula.
 
-The fault does not bring the real cutoff under twice the band top, and the test
-is kept as a listed miss. With the fault the sizer's search takes another path
-and ends at a real cutoff of 21.6 GHz (padding 0.65), against 20.1 GHz (padding
-1.08) for the committed sizing, both above the 16 GHz bound. The cutoff bound is
-not what holds the sizing back (the committed sizing sits at 2.4 to 2.6 times
-the band top), and the model computes S11 and S21 from the sections' own L and
-C, so the faulty sizer still meets every held S-parameter in its own prediction.
-A sign-off fault on spec:s21 and spec:s11 is therefore not expected to catch it
-either, and while the core has no layout signoff cannot judge those entries at
-all (signoff/pending).
+The test passes. With the fault the search takes
+another path (30 and 15 fingers, padding 1.33) and ends at a real cutoff of
+13.7 GHz, inside the 16 GHz bound, against 17.3 GHz (padding 1.14) for the
+committed sizing. The cutoff bound is close to binding in the committed sizing
+(2.05 to 2.28 times the band top), so a formula that reads π times high lets the
+search pad the lines past it.
+
+The model computes S11 and S21 from the sections' own L and C, so the faulty
+sizing still meets every held S-parameter in its own prediction (S21 at least
+4.24 dB, S11 at most −12.6 dB). It also meets both rows on the schematic: the sp
+bench at every corner on the faulty sizing gives S21 of 4.79 dB at ss_hot and
+S11 of −12.7 dB at ss_cold, against 6.04 dB and −13.1 dB in the sign-off run of
+commit a798825. The sign-off faults on spec:s21 and spec:s11 therefore do not
+catch it, and while the core has no layout signoff refuses those entries in any
+case. Both stay pending (signoff/pending).
 
 Known weaknesses
 ================
@@ -473,15 +513,22 @@ Known weaknesses
   the gate-line loss is optimistic and N_opt meaningless.
 - The wiring capacitance is scaled from one extracted cell. A cell of other
   proportions will differ, and coupling between signal nets is counted as
-  capacitance to ground at both ends, which makes the model about 11 % low at
+  capacitance to ground at both ends, which makes the model about 8 % low at
   8 GHz against the extracted cell.
-- The bias nodes vc1, vc2 and vb3 are ideal AC grounds, the bias generator's
-  current is an estimate, and the PD footer is a fixed 20 mV.
+- The bias nodes vc1, vc2 and vb3 are ideal AC grounds. bias_gen's current is
+  counted from its branches' densities, and it lies within −2.2 to +3.5 % of
+  what bias_gen's own bench draws at the five corners.
+- In bias_gen's own bench the M3 replica sets a second-stage current 5.9 %
+  above the model's at ff_cold, past the 5 % that ``tests/test_bias_gen.py``
+  allows, and bias_gen draws 1.70 and 1.74 mA at ss_hot and ff_hot against the
+  bench's 1.5 mA budget, because of the nine-finger M1 replica. Both are listed
+  misses of that test.
 - The rppd temperature factor is that of a 1 µm by 10 µm resistor, while R1, RB,
   RG and Rd are stamped at their 27 °C values.
 - Resistor and capacitor process corners are not modelled, because the limits
   table sets none.
-- Area is not part of the objective. The sized bypass is 125 pF, against about
-  60 pF in the architecture notes, and will cost about 84,000 µm² of cap_cmim.
+- Area is not part of the objective. The sized bypass is 117.5 pF, against
+  about 60 pF in the architecture notes, and its drawn arrays take about
+  78,000 µm² of cap_cmim.
 - The imbalance sigma counts M3 only. M4, Rd and the spirals are taken as
   matched.
