@@ -350,6 +350,12 @@ def document(results, row_list, figures, samples_note):
         "Stretch rows are printed but do not gate the design.",
         "",
         table(["Row", "Unit", "Limit min", "Limit max", "Min", "Typical", "Max", "Margin", "Status"], spec_lines),
+        "The wake time is read with the input behind the fixture's 100 pF block and the outputs DC-coupled "
+        "through 50 ohm to their enabled levels. With 100 pF blocks on the outputs too, each block recharges "
+        "through Rd and 50 ohm with a time constant of about 10 ns while it carries half of its line's "
+        "current, which alone holds the supply current off its final value for about 33 ns. That floor "
+        "belongs to the fixture, not to the splitter.",
+        "",
         "Corners",
         "=======",
         "",

@@ -27,7 +27,7 @@ CASCODE_MARGIN = 0.12          # V above 2/(gm/ID) at which bias_gen's cascode d
 BODY_EFFECT = 0.10             # rise of VGS per volt of source above bulk, sg13_lv_nmos at 0.13 um
 NMOS, PMOS = devices.DEVICES
 # Wiring capacitance to ground at the cell's inner nodes, per um of the width of the device named,
-# read off the extracted gain_cell of the signoff run on the sized cell (105 fF in all).
+# read off the extracted gain_cell of the earlier sizing (22 and 18 fingers, 105 fF in all).
 WIRING = {
     "tap": ("first", 0.074e-15),
     "x1": ("first", 0.333e-15),

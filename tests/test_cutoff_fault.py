@@ -4,8 +4,6 @@ import shutil
 import subprocess
 import sys
 
-import pytest
-
 from kunline import lines, target
 
 from conftest import ROOT

@@ -248,6 +248,25 @@ def test_cace_measures_the_supply_current_at_tt(tmp_path):
     assert current == pytest.approx(plain.figures["tt"]["sp.idd_ma"], rel=1e-5)
 
 
+def test_fallback_on_a_copy_without_cace(tmp_path):
+    """A copy of the project whose cace program is missing makes its datasheet by the fallback and says so."""
+    built("build/bench/sp.sp")
+    tree = tmp_path / "tree"
+    for name in ("kunline", "cace", "xschem", "signoff", "design", "data"):
+        shutil.copytree(ROOT / name, tree / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "build" / "bench", tree / "build" / "bench")
+    (tree / "doc").mkdir()
+    command = [sys.executable, "-m", "kunline.datasheet", "--corners", "tt", "--rows", "supply_current,s21",
+               "--samples", "0", "--cace", str(tree / "no_cace" / "cace")]
+    result = subprocess.run(command, cwd=tree, capture_output=True, text=True, timeout=1800,
+                            env=dict(os.environ, PYTHONPATH=str(tree)))
+    assert result.returncode == 0, result.stderr
+    opening = first_paragraph(tree / "doc" / "datasheet.rst")
+    assert opening.startswith("This datasheet was made by the plain-ngspice fallback, because CACE failed")
+    assert "no_cace" in opening
+    assert (tree / "build" / "datasheet" / "fallback" / "sp" / "tt" / "run.log").is_file()
+
+
 @pytest.mark.parametrize("program, failure", [
     ("missing", "there is no cace program at"),
     ("crashing", "cace exited with 1"),

@@ -12,8 +12,8 @@ from conftest import ROOT, built
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
-# gm1 R1 gm3 leaves out the coupling divider Cc/(Cc + Cin3), about 0.81 for the sized cell,
-# and the two cascodes' current gain, about 0.95 each, so the simulated ratio is near 0.7.
+# gm1 R1 gm3 leaves out the coupling divider Cc/(Cc + Cin3), about 0.71 for the sized cell,
+# and the two cascodes' current gain, about 0.95 each, so the simulated ratio is near 0.65.
 EXPECTED = (0.65, 0.95)
 
 
