@@ -106,6 +106,13 @@ report: $(STAMP)
 datasheet: netlists build/datasheet/splitter_tt.s3p $(STAMP)
 	$(PYTHON) -m kunline.datasheet
 
+# P1DB LONG SWEEP
+# Not part of `make`: 21 powers with long windows at tt, to hold the p1db bench's short form against
+# (about 20 minutes on one core). It writes build/p1db_sweep.
+.PHONY: p1db-sweep
+p1db-sweep: netlists $(STAMP)
+	$(PYTHON) -m kunline.p1db_sweep
+
 # GM/ID TABLES
 # Not part of `make`: run it when the kit or the sweep changes. It writes data/gmid and doc/gmid.png, both committed.
 .PHONY: tables

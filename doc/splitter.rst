@@ -778,7 +778,7 @@ point lies between −14 and −11 dBm, at least 4 dB inside the range from −1
 −6 dBm.
 
 We compared the bench with a long form of itself at tt on the committed sizing.
-``python -m kunline.p1db_sweep`` runs the built deck with the kit models that
+``make p1db-sweep`` (``python -m kunline.p1db_sweep``) runs the built deck with the kit models that
 signoff loads, first as it is and then with 21 powers from −30 to −6 dBm
 (0.5 dB apart from −16 to −11 dBm), 200 periods of settling and a 50-period
 window. Nothing else in the deck changes, and its run of the bench as built
