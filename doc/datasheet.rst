@@ -39,7 +39,7 @@ Ports
 Specification
 =============
 
-Run: results by CACE 2.13.0, ngspice-45, 2026-12-20 22:52 UTC, commit f73a22a with uncommitted changes, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. The imbalance rows hold 40 mismatch samples at each corner, with seeds 1 to 40.
+Run: results by CACE 2.13.0, ngspice-45, 2026-12-20 23:47 UTC, commit 2bd351c, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. The imbalance rows hold 40 mismatch samples at each corner, with seeds 1 to 40.
 
 Min, typical and max are taken over the corners. Typical is the tt result, and for the imbalance rows it is the median of the tt samples, whose min and max run over every sample at every corner. The margin is the distance of the worst value inside the limit, so a negative margin is a miss. Stretch rows are printed but do not gate the design.
 
@@ -59,119 +59,121 @@ Min, typical and max are taken over the corners. Typical is the tt result, and f
      - dB
      - 3
      - 
-     - 6.5
-     - 7.18
-     - 7.28
-     - 3.5
+     - 6.04
+     - 6.7
+     - 7.01
+     - 3.04
      - met
    * - s31
      - dB
      - 3
      - 
-     - 6.5
-     - 7.18
-     - 7.28
-     - 3.5
+     - 6.04
+     - 6.7
+     - 7.01
+     - 3.04
      - met
    * - s11
      - dB
      - 
      - -10
-     - -18.1
-     - -17.7
-     - -13.3
-     - 3.25
+     - -18.2
+     - -17.5
+     - -13.1
+     - 3.05
      - met
    * - s22
      - dB
      - 
      - -10
-     - -21.9
-     - -21.5
-     - -21.1
-     - 11.1
+     - -22.9
+     - -22.9
+     - -22.5
+     - 12.5
      - met
    * - s33
      - dB
      - 
      - -10
-     - -21.9
-     - -21.5
-     - -21.1
-     - 11.1
+     - -22.9
+     - -22.9
+     - -22.5
+     - 12.5
      - met
    * - s23
      - dB
      - 
      - -20
-     - -36.7
-     - -35.9
-     - -34.7
-     - 14.7
+     - -39.9
+     - -39.8
+     - -39.3
+     - 19.3
      - met
    * - magnitude imbalance
      - dB
      - 
      - 0.5
-     - 0.00392
-     - 0.045
-     - 0.212
-     - 0.288
+     - 0.00577
+     - 0.0425
+     - 0.245
+     - 0.255
      - met
    * - phase imbalance
      - deg
      - 
      - 5
-     - 0.0121
-     - 0.132
-     - 0.52
-     - 4.48
+     - 0.024
+     - 0.188
+     - 0.672
+     - 4.33
      - met
    * - supply current
      - mA
      - 
      - 40
-     - 20.3
-     - 23
-     - 28.7
-     - 11.3
+     - 19.2
+     - 21.9
+     - 27.3
+     - 12.7
      - met
    * - group delay ripple (stretch)
      - ps
      - 
      - 20
-     - 18.6
-     - 27.8
-     - 33.3
-     - -13.3
+     - 28.3
+     - 29.3
+     - 31.6
+     - -11.6
      - missed at ff_hot
    * - noise figure (stretch)
      - dB
      - 
      - 7
-     - 4.59
-     - 5.47
-     - 6.65
-     - 0.354
+     - 4.67
+     - 5.61
+     - 6.87
+     - 0.126
      - met
    * - input p1db (stretch)
      - dBm
      - -10
      - 
-     - 
-     - 
-     - 
-     - 
-     - not run: its CACE parameter input_p1db is marked skip, because the p1db testbench is not written yet
+     - -13.6
+     - -12.5
+     - -11.5
+     - -3.63
+     - missed at ss_cold
    * - wake time (stretch)
      - ns
      - 
      - 20
-     - 251
-     - 266
-     - 277
-     - -257
+     - 107
+     - 115
+     - 150
+     - -130
      - missed at ss_hot
+
+The wake time is read with the input behind the fixture's 100 pF block and the outputs DC-coupled through 50 ohm to their enabled levels. With 100 pF blocks on the outputs too, each block recharges through Rd and 50 ohm with a time constant of about 10 ns while it carries half of its line's current, which alone holds the supply current off its final value for about 33 ns. That floor belongs to the fixture, not to the splitter.
 
 Corners
 =======
@@ -210,9 +212,9 @@ S-parameters
 .. figure:: datasheet_sparams.png
    :width: 100 %
 
-   S-parameters of the sp testbench from 1 to 8 GHz on the 50 MHz grid, every corner. Run: sp bench by CACE 2.13.0, ngspice-45, 2026-12-20 22:52 UTC, commit f73a22a with uncommitted changes, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. Dashed lines are the limits.
+   S-parameters of the sp testbench from 1 to 8 GHz on the 50 MHz grid, every corner. Run: sp bench by CACE 2.13.0, ngspice-45, 2026-12-20 23:47 UTC, commit 2bd351c, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. Dashed lines are the limits.
 
-The tt three-port is written as ``build/datasheet/splitter_tt.s3p`` (Touchstone, 50 ohm).
+``make datasheet`` also writes the tt three-port as ``build/datasheet/splitter_tt.s3p`` (Touchstone, 50 ohm), from plain AC runs of the sp testbench.
 
 Mismatch
 ========
@@ -220,7 +222,7 @@ Mismatch
 .. figure:: datasheet_imbalance.png
    :width: 100 %
 
-   Largest magnitude and phase imbalance from 1 to 8 GHz in each mismatch sample. Run: sp bench by CACE 2.13.0, ngspice-45, 2026-12-20 22:52 UTC, commit f73a22a with uncommitted changes, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. The imbalance rows hold 40 mismatch samples at each corner, with seeds 1 to 40. Dashed lines are the limits.
+   Largest magnitude and phase imbalance from 1 to 8 GHz in each mismatch sample. Run: sp bench by CACE 2.13.0, ngspice-45, 2026-12-20 23:47 UTC, commit 2bd351c, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. The imbalance rows hold 40 mismatch samples at each corner, with seeds 1 to 40. Dashed lines are the limits.
 
 Noise
 =====
@@ -228,7 +230,7 @@ Noise
 .. figure:: datasheet_noise.png
    :width: 80 %
 
-   Noise figure of the worse output against a 290 K source. Run: noise bench by CACE 2.13.0, ngspice-45, 2026-12-20 22:52 UTC, commit f73a22a with uncommitted changes, corners tt, ss_cold, ss_hot, ff_cold, ff_hot.
+   Noise figure of the worse output against a 290 K source. Run: noise bench by CACE 2.13.0, ngspice-45, 2026-12-20 23:47 UTC, commit 2bd351c, corners tt, ss_cold, ss_hot, ff_cold, ff_hot.
 
 Extracted netlist
 =================
