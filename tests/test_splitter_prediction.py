@@ -55,3 +55,30 @@ def test_current_tolerance_edges():
     assert within("idd_ma", 20.0 * (1 + 0.99 * CURRENT_TOLERANCE), 20.0)
     assert not within("idd_ma", 20.0 * (1 + 1.01 * CURRENT_TOLERANCE), 20.0)
     assert not within("idd_ma", 20.0 * (1 - 1.01 * CURRENT_TOLERANCE), 20.0)
+
+
+# CURRENT AT EVERY CORNER
+# Listed misses, with the figures of the run that found them: the model reads the fast corners' current low.
+CURRENT_MISSES = {
+    "ff_cold": "model 4.3 % under the schematic's supply current",
+    "ff_hot": "model 3.7 % under the schematic's supply current",
+}
+
+
+def current_cases():
+    for name in ("ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        marks = [pytest.mark.xfail(strict=True, reason=CURRENT_MISSES[name])] if name in CURRENT_MISSES else []
+        yield pytest.param(name, marks=marks, id=name)
+
+
+@pytest.mark.parametrize("name", list(current_cases()))
+def test_model_predicts_the_current_at_every_corner(tmp_path, name):
+    goal = target.load(ROOT / "design" / "target.toml")
+    corner = next(entry for entry in goal.corners if entry.name == name)
+    design = sizer.Design(**json.loads((ROOT / "design" / "sizing.json").read_text())["design"])
+    predicted = model.evaluate(design, sizer._corner(corner), goal.band.frequencies, sizer._fixture(goal),
+                               goal.constraints.imbalance_sigmas, wiring=False).figures["idd_ma"]
+    text = built("build/bench/sp.sp").read_text()
+    title, body = text.split("\n", 1)
+    simulated = run_ngspice(tmp_path, f"{title}\n{corners.header(name)}{body}", ["idd_ma"], kit=True)["idd_ma"]
+    assert within("idd_ma", predicted, simulated), f"model {predicted:.3f} mA, schematic {simulated:.3f} mA"
