@@ -335,10 +335,9 @@ the part must follow.
        passes LVS and every planned row. In the planned pd bench the output
        sources also draw about 3.5 mA each through Rd while the core is off,
        which masks the true off current.
-     - None yet, because the pd bench is not built. Rule when built: a
-       binding row of the project's own for the supply current with PD high
-       at every corner, with every RF port DC-blocked and a stated maximum
-       set by leakage.
+     - A binding row of the project's own for the supply current with PD
+       high at every corner, with every RF port DC-blocked and a stated
+       maximum set by leakage.
      - Exists now: the off bench (``xschem/tb_off.sch``) is an operating
        point with PD high and every RF port DC-blocked, and the binding row
        of our own off_current holds it to 17 µA, twice the leakage estimate
@@ -358,9 +357,9 @@ the part must follow.
        constant-gm reference with a stable zero-current state that starts on
        that edge, but not when VDD rises with PD held low, would pass every
        row.
-     - None yet for the core. Rule: a transient at every corner with PD low
-       and VDD ramped from 0 V, once fast and once slowly, whose settled
-       supply current must lie within 0.99 to 1.01 of the enabled current.
+     - A transient at every corner with PD low and VDD ramped from 0 V,
+       once fast and once slowly, whose settled supply current must lie
+       within 0.99 to 1.01 of the enabled current.
      - Exists now: the ramp bench (``xschem/tb_ramp.sch``) ramps VDD from
        0 V in 10 ns and in 10 µs with PD low, and the binding rows of our own
        power_on_fast and power_on_slow hold the current 3 µs after each ramp
