@@ -14,7 +14,6 @@ from .datasheet_runs import JOBS, ROOT, RunError, Collected, read_columns, read_
 DATASHEET = ROOT / "cace" / "splitter.yaml"
 TEMPLATES = ROOT / "cace" / "templates"
 SCHEMATICS = ROOT / "xschem"
-CACE_LIMIT = 3600           # s, one whole CACE run
 ACCEPTED_EXITS = {0, 2}     # 2: a limit is missed, which the datasheet reports itself
 SAMPLED = "imbalance"
 PLACEHOLDER = re.compile(r"\\\{([a-z][a-z0-9_]*)\.([a-z][a-z0-9_]*)\\\}")
@@ -175,8 +174,8 @@ def default_program():
 
 def version(program):
     try:
-        result = subprocess.run([str(program), "--version"], capture_output=True, text=True, timeout=120)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run([str(program), "--version"], capture_output=True, text=True)
+    except OSError as error:
         raise CaceError(f"cannot start {program}: {error}") from None
     found = re.search(r"(\d+\.\d+\.\d+)", result.stdout + result.stderr)
     if result.returncode != 0 or not found:
@@ -229,9 +228,7 @@ def run(row_list, corner_list, samples, work, program=None, log=print):
     log(f"datasheet: {tool} on {', '.join(parameters)} at {', '.join(corner.name for corner in corner_list)}")
     try:
         result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
-                                timeout=CACE_LIMIT, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise CaceError(f"CACE ran longer than {CACE_LIMIT} s") from None
+                                stdin=subprocess.DEVNULL)
     except OSError as error:
         raise CaceError(f"cannot start {program}: {error}") from None
     output = result.stdout + result.stderr

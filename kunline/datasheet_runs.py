@@ -12,7 +12,6 @@ from .corners import Corner, header, kit
 from .printed import read_printed
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN_LIMIT = 600             # s, one ngspice run
 JOBS = 2                    # ngspice processes at once, one thread each
 SPARAMS = tuple(f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
 ERROR_LINE = re.compile(r"\berror\b|no such vector|aborted|interrupted|timestep too small|cannot open", re.I)
@@ -84,8 +83,8 @@ def read_sparams(path):
 
 def ngspice_version():
     try:
-        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except OSError as error:
         raise RunError(f"cannot run ngspice: {error}") from None
     found = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
     if not found:
@@ -105,11 +104,8 @@ def run_deck(folder, deck, wanted):
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "run.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit().parent), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice ran longer than {RUN_LIMIT} s in {folder}") from None
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                            text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"ngspice exited with {result.returncode} in {folder}")

@@ -17,7 +17,6 @@ GROUND = (0, "0", None)
 LEGAL_NODE = re.compile(r"[a-z][a-z0-9_]*")
 UNIFORM = 1e-9      # relative spacing error under which a frequency list is one linear sweep
 MATCH = 1e-9        # relative error allowed between the recorded elements and the matrix
-RUN_LIMIT = 600     # s, one ngspice run of the deck
 
 
 class EquivalentError(ValueError):
@@ -313,11 +312,8 @@ def simulate(path, frequencies, program="ngspice"):
     output = data_path(path)
     output.unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([program, "-b", path.name], cwd=path.parent, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise EquivalentError(f"ngspice ran longer than {RUN_LIMIT} s on {path}") from None
+    result = subprocess.run([program, "-b", path.name], cwd=path.parent, env=environment,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     if result.returncode != 0:
         raise EquivalentError(f"ngspice failed with status {result.returncode} on {path}:\n{log[-2000:]}")

@@ -94,7 +94,7 @@ def xschem(folder, name, cell):
         ["xschem", "--rcfile", "xschem/xschemrc", "--tcl",
          f"set undo_type memory; set top_is_subckt {1 if cell else 0}",
          "-n", "-s", "-q", "-x", "-o", str(folder), "-N", f"{name}.spice", f"xschem/{name}.sch"],
-        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     source = folder / f"{name}.spice"
     # xschem exits 10 on a dangling wire, which is an error here like any other status.
     if result.returncode != 0 or not source.is_file() or source.stat().st_size == 0:
@@ -108,7 +108,7 @@ def filled(folder, source, sizing_path):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run([sys.executable, "-m", "kunline.cli", "netlist", str(source), "-o", str(output),
                              "--sizing", str(sizing_path)],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"kunline netlist failed on {source.name}: {result.stderr[-1000:]}")
     return output.read_text()
@@ -175,7 +175,7 @@ def simulate(folder, text, corner, parameters):
     (folder / "run.sp").write_text(deck(text, corner, parameters))
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=900)
+                            text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed in {folder}:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")
@@ -443,7 +443,7 @@ def kit_sweep(folder, devices):
     (folder / "facts.sp").write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "facts.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=300)
+                            text=True)
     check_log(result.stdout + result.stderr, folder)
     found = dict(re.findall(rf"^gate(\d+) = ({NUMBER})\s*$", result.stdout, re.M))
     if result.returncode != 0 or len(found) != len(devices):

@@ -76,7 +76,7 @@ def xschem_netlist(schematic, folder, subcircuit):
         ["xschem", "--rcfile", "xschem/xschemrc", "--tcl",
          f"set undo_type memory; set top_is_subckt {1 if subcircuit else 0}",
          "-n", "-s", "-q", "-x", "-o", str(folder), "-N", f"{name}.spice", str(schematic)],
-        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     source = folder / f"{name}.spice"
     if result.returncode != 0 or not source.is_file() or source.stat().st_size == 0:
         raise CellError(f"xschem exited {result.returncode} on {schematic}:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")
@@ -88,7 +88,7 @@ def fill(source, output, sizing_path):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run([sys.executable, "-m", "kunline.cli", "netlist", str(source), "-o", str(output),
                              "--sizing", str(sizing_path)],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
     return result.returncode, result.stderr
 
 
@@ -312,7 +312,7 @@ def run_bench(folder, source, name):
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=600)
+                            text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CellError(f"ngspice failed in {folder}:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")

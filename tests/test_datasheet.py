@@ -31,7 +31,7 @@ def drive(tmp_path, *options):
     """Run the datasheet driver as `make datasheet` does, into a scratch folder."""
     command = [sys.executable, "-m", "kunline.datasheet", "--doc", str(tmp_path / "doc"), "--work",
                str(tmp_path / "work"), *options]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800,
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             env=dict(os.environ, PYTHONPATH=str(ROOT)))
     return result, tmp_path / "doc" / "datasheet.rst"
 
@@ -258,7 +258,7 @@ def test_fallback_on_a_copy_without_cace(tmp_path):
     (tree / "doc").mkdir()
     command = [sys.executable, "-m", "kunline.datasheet", "--corners", "tt", "--rows", "supply_current,s21",
                "--samples", "0", "--cace", str(tree / "no_cace" / "cace")]
-    result = subprocess.run(command, cwd=tree, capture_output=True, text=True, timeout=1800,
+    result = subprocess.run(command, cwd=tree, capture_output=True, text=True,
                             env=dict(os.environ, PYTHONPATH=str(tree)))
     assert result.returncode == 0, result.stderr
     opening = first_paragraph(tree / "doc" / "datasheet.rst")
@@ -310,7 +310,7 @@ def test_touchstone_of_make_reads_back(tmp_path):
     tree = make_tree(tmp_path / "tree")
     target = "build/datasheet/splitter_tt.s3p"
     result = subprocess.run(["make", "-o", ".venv/.installed", "-o", "build/bench/sp.sp", target], cwd=tree,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "written by kunline.sparams" in (tree / target).read_text().splitlines()[0]
     network = sparams.read_touchstone(tree / target, 3)

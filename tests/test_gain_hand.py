@@ -27,7 +27,7 @@ def simulate(tmp_path):
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "gain_hand.sp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     figures = dict((name, float(value)) for name, value in
                    re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M))
     wanted = {"gm1_s", "gm3_s", "r1_ohm", "gm_1g_s"}

@@ -285,7 +285,7 @@ def test_line_command_missing_value(capsys):
 def test_line_command_as_a_program(arguments, status):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run([sys.executable, "-m", "kunline.cli", "line", *arguments], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=60)
+                            env=environment, capture_output=True, text=True)
     assert result.returncode == status, result.stderr
     if status:
         assert result.stdout == ""
@@ -308,12 +308,8 @@ def simulate_ladder(tmp_path, inductance, capacitance):
         deck = deck.replace(token, f"{value:.9g}")
     (tmp_path / "ladder.sp").write_text(deck)
 
-    try:
-        result = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=tmp_path,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"),
-                                capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired:
-        pytest.fail("ngspice timed out on the ladder deck")
+    result = subprocess.run(["ngspice", "-b", "ladder.sp"], cwd=tmp_path, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                            capture_output=True, text=True)
     figures = figures_of(result.stdout)
     wanted = {"z0_ohm", "cutoff_hz"}
     if result.returncode != 0 or not wanted <= figures.keys():

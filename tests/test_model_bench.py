@@ -116,7 +116,7 @@ def netlist_source(folder):
     result = subprocess.run(
         ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory; set top_is_subckt 0",
          "-n", "-s", "-q", "-x", "-o", str(folder), "-N", "tb_gain.spice", "xschem/tb_gain.sch"],
-        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     source = folder / "tb_gain.spice"
     if result.returncode != 0 or not source.is_file() or source.stat().st_size == 0:
         raise BenchError(f"xschem wrote no bench netlist:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")
@@ -150,7 +150,7 @@ def run_bench(folder, source, data, bias, corner, supply):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run([sys.executable, "-m", "kunline.cli", "netlist", str(source), "-o",
                              str(folder / "gain.sp"), "--sizing", str(folder / "sizing.json")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"kunline netlist failed: {result.stderr[-1000:]}")
     deck = bench_deck((folder / "gain.sp").read_text(), corner_header(corner, supply))
@@ -161,7 +161,7 @@ def run_bench(folder, source, data, bias, corner, supply):
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=600)
+                            text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed in {folder}:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")

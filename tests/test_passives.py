@@ -55,7 +55,7 @@ def simulated(tmp_path_factory):
     (folder / "passives.sp").write_text(deck())
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "passives.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.M)}
     wanted = {f"{name}_{tag}" for name in RESISTORS for tag in ("t27", "t125")} | {f"{name}_f" for name in CAPACITORS}

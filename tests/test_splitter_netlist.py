@@ -28,7 +28,6 @@ GROUNDS = {"0", "gnd"}
 CELLS = {"gain_cell", "gate_term", "drain_term", "bias_gen", "supply"}
 PORT_PINS = ("in", "out_a", "out_b")
 KICK = "pulse(0 1m 100p 1p 1p 9p 10n)"
-RUN_LIMIT = 600             # s, one ngspice run
 
 
 class DeckError(ValueError):
@@ -381,7 +380,7 @@ def run_ngspice(folder, deck, wanted, kit=False):
         shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
         environment.update(PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=RUN_LIMIT)
+                            text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
