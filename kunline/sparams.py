@@ -18,6 +18,10 @@ PORT_KEYS = {"dc", "ac", "portnum", "z0"}
 GRID_TOLERANCE = 1e-6               # relative to the stop frequency
 DRIVE_TOLERANCE = 1e-6              # relative to the incident wave of a 1 V drive
 AGREEMENT = (0.05, 0.5)             # dB, degree: AC runs against ngspice's own .sp
+# Entries whose complex difference stays under FLOOR agree whatever their dB and phase read. On a
+# -40 dB isolation figure 1e-5 is 0.009 dB and 0.06 degree, so the floor only decides entries under
+# about -55 dB, where a few lost digits make the dB difference meaningless (1e-4 would pass 0.09 dB).
+FLOOR = 1e-5
 LOG_ERRORS = re.compile(r"\berror\b|aborted|no such vector|unable to open|undefined parameter|"
                         r"too (few|many) parameters|not a valid", re.I)
 
@@ -52,6 +56,8 @@ class Difference:
     db_at: tuple                    # (row, column, frequency in Hz), ports counted from 1
     degrees: float
     degrees_at: tuple
+    magnitude: float                # largest |S - S_reference|, over every entry
+    magnitude_at: tuple
 
 
 # DECK READING
@@ -319,26 +325,57 @@ def measure(text, folder, header="", kit=True, name="splitter"):
     return network(folder, ports(circuit), grid(control), name)
 
 
-def differences(network, reference):
-    """Largest magnitude and phase differences between two networks on one grid."""
+def differences(network, reference, floor=FLOOR):
+    """Largest differences between two networks on one grid.
+
+    dB and degrees cover the entries whose complex difference reaches the floor (0 and no place
+    when none does); the magnitude covers every entry.
+    """
     s, r = network.s, reference.s
     if s.shape != r.shape or not np.array_equal(network.f, reference.f):
         raise SparamsError(f"the networks differ in grid or ports ({s.shape} against {r.shape})")
-    if not (np.isfinite(s).all() and np.isfinite(r).all()) or (s == 0).any() or (r == 0).any():
-        raise SparamsError("an S-parameter is zero or not finite, so its dB and phase are undefined")
-    db = np.abs(20 * np.log10(np.abs(s)) - 20 * np.log10(np.abs(r)))
-    degrees = np.abs(np.angle(s / r, deg=True))
+    if not 0 <= floor < math.inf:
+        raise SparamsError(f"the agreement floor {floor} is no magnitude")
 
-    def where(values):
-        point, row, column = np.unravel_index(values.argmax(), values.shape)
+    def place(index):
+        point, row, column = index
         return int(row) + 1, int(column) + 1, float(network.f[point])
 
-    return Difference(float(db.max()), where(db), float(degrees.max()), where(degrees))
+    def entry(at):
+        row, column, frequency = at
+        return f"S{row}{column} at {frequency / 1e9:g} GHz"
+
+    for values, side in ((s, "network"), (r, "reference")):
+        if not np.isfinite(values).all():
+            raise SparamsError(f"{entry(place(np.argwhere(~np.isfinite(values))[0]))} of the {side} is not finite")
+
+    delta = np.abs(s - r)
+    compared = delta >= floor
+    for values, side in ((s, "network"), (r, "reference")):
+        zero = compared & (values == 0)
+        if zero.any():
+            index = tuple(np.argwhere(zero)[0])
+            raise SparamsError(f"{entry(place(index))} is zero in the {side} and {delta[index]:.3g} from the other, "
+                               f"over the {floor:g} floor, so its dB and phase are undefined")
+
+    # Entries under the floor are set to 1 on both sides so that they give 0 dB and 0 degree.
+    s_compared, r_compared = np.where(compared, s, 1), np.where(compared, r, 1)
+    db = np.abs(20 * np.log10(np.abs(s_compared)) - 20 * np.log10(np.abs(r_compared)))
+    degrees = np.abs(np.angle(s_compared / r_compared, deg=True))
+
+    def worst(values):
+        if not compared.any():
+            return 0.0, None
+        index = np.unravel_index(np.where(compared, values, -1).argmax(), values.shape)
+        return float(values[index]), place(index)
+
+    largest = np.unravel_index(delta.argmax(), delta.shape)
+    return Difference(*worst(db), *worst(degrees), float(delta[largest]), place(largest))
 
 
-def check_agreement(network, reference, limits=AGREEMENT):
-    """The differences, if no entry at any frequency is past either limit."""
-    found = differences(network, reference)
+def check_agreement(network, reference, limits=AGREEMENT, floor=FLOOR):
+    """The differences, if no entry at or over the floor is past either limit at any frequency."""
+    found = differences(network, reference, floor)
     for value, at, limit, unit in ((found.db, found.db_at, limits[0], "dB"),
                                    (found.degrees, found.degrees_at, limits[1], "degree")):
         if value > limit:

@@ -16,12 +16,37 @@ CENTRE = 1e-12                      # F, centre to ground
 GRID = (141, 1e9, 8e9)
 FORMULA_TOLERANCE = 1e-6
 S_NAMES = [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
+FLOOR = sparams.FLOOR
+GAIN = 0.08                         # S, port 1 voltage to the current into ports 2 and 3
+LEAK = 25e9                         # ohm, port 2 to port 3
+SHUNT = 1e-20                       # F, each port to ground
+ROUNDING = 1e-8                     # |S| that the digits written by wrdata can lose
 
 STAR = f"""* passive star
 Rarm1 p1 centre {ARMS[0]:g}
 Rarm2 p2 centre {ARMS[1]:g}
 Rarm3 p3 centre {ARMS[2]:g}
 Ccentre centre 0 {CENTRE:g}
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 1 portnum 2 z0 50
+V3 p3 0 dc 0 ac 1 portnum 3 z0 50
+.control
+sp lin 141 1G 8G
+.endc
+.end
+"""
+
+
+MATCHED = f"""* matched and isolated three-port
+Rin p1 0 50
+Gout2 0 p2 p1 0 {GAIN:g}
+Gout3 0 p3 p1 0 {GAIN:g}
+Rout2 p2 0 50
+Rout3 p3 0 50
+Rleak p2 p3 {LEAK:g}
+Cshunt1 p1 0 {SHUNT:g}
+Cshunt2 p2 0 {SHUNT:g}
+Cshunt3 p3 0 {SHUNT:g}
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50
 V3 p3 0 dc 0 ac 1 portnum 3 z0 50
@@ -52,6 +77,31 @@ def star_s(frequency, arms=ARMS, centre=CENTRE):
     return s
 
 
+# CLOSED FORM OF THE MATCHED THREE-PORT
+def matched_s(frequency, gain=GAIN, leak=LEAK, shunt=SHUNT):
+    """S of the matched three-port, with u = Z0 (1/50 + jwC) at every port and x = Z0/leak.
+
+    Port 1 sees nothing of ports 2 and 3, so S11 = (1 - u)/(1 + u) and S12 = S13 = 0. Driven
+    from port 1, V1 = 1/(1 + u), ports 2 and 3 carry equal voltages and Rleak carries nothing,
+    so V2 = gain V1 Z0/(1 + u) and S21 = 2 V2. Ports 2 and 3 split into an even mode of
+    admittance u and an odd mode of u + 2x.
+    """
+    u = 1 + 2j * math.pi * frequency * shunt * Z0
+    x = Z0 / leak
+    even, odd = (1 - u) / (1 + u), (1 - u - 2 * x) / (1 + u + 2 * x)
+    s = np.zeros((3, 3), dtype=complex)
+    s[0, 0] = (1 - u) / (1 + u)
+    s[1, 0] = s[2, 0] = 2 * gain * Z0 / (1 + u) ** 2
+    s[1, 1] = s[2, 2] = (even + odd) / 2
+    s[1, 2] = s[2, 1] = (even - odd) / 2
+    return s
+
+
+def matched_network(frequency, gain=GAIN, leak=LEAK):
+    s = np.array([matched_s(point, gain, leak) for point in frequency])
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=Z0)
+
+
 @pytest.fixture(scope="module")
 def star_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("star")
@@ -77,6 +127,39 @@ def test_star_against_its_formula(star_run):
 def test_star_formula_on_the_resistive_divider():
     s = star_s(1e9, arms=(Z0 / 3,) * 3, centre=0.0)
     assert np.allclose(s, np.full((3, 3), 0.5) - 0.5 * np.eye(3), atol=1e-12)
+
+
+@pytest.mark.parametrize("leak, shunt", [(LEAK, SHUNT), (50.0, 1e-12), (20.0, 3e-13)])
+def test_matched_formula_against_its_admittances(leak, shunt):
+    port = 1 / Z0 + 2j * math.pi * 4e9 * shunt
+    y = np.array([[port, 0, 0],
+                  [-GAIN, port + 1 / leak, -1 / leak],
+                  [-GAIN, -1 / leak, port + 1 / leak]])
+    expected = skrf.network.y2s(y[np.newaxis], z0=Z0)[0]
+    assert np.allclose(expected, matched_s(4e9, leak=leak, shunt=shunt), rtol=0, atol=1e-13)
+
+
+@pytest.fixture(scope="module")
+def matched_run(tmp_path_factory):
+    return sparams.measure(MATCHED, tmp_path_factory.mktemp("matched"), kit=False, name="matched")
+
+
+def test_matched_three_port_agrees(matched_run):
+    network = matched_run
+    reference = matched_network(network.f)
+    assert (reference.s[:, 0, 1:] == 0).all() and np.abs(reference.s[:, 1, 1:]).max() < 2e-8
+    found = sparams.check_agreement(network, reference)
+    assert found.magnitude < ROUNDING
+    assert found.db_at is None and found.degrees_at is None
+
+
+@pytest.mark.parametrize("gain, leak, message", [
+    (1.0125 * GAIN, LEAK, "S21 differs by 0.1079 dB at 1 GHz"),
+    (GAIN, 2.5e5, r"S(23|32) differs by 100 dB"),
+])
+def test_matched_three_port_against_a_wrong_form_fails(matched_run, gain, leak, message):
+    with pytest.raises(SparamsError, match=message):
+        sparams.check_agreement(matched_run, matched_network(matched_run.f, gain, leak))
 
 
 # THE AC FORM
@@ -269,11 +352,100 @@ def test_agreement_on_unequal_grids_fails():
         sparams.differences(network, reference[1:])
     zero = reference.copy()
     zero.s[0, 0, 2] = 0
-    with pytest.raises(SparamsError, match="zero or not finite"):
+    with pytest.raises(SparamsError, match="S13 at 1 GHz is zero in the reference and 0.4 from the other"):
         sparams.differences(network, zero)
 
 
+def test_largest_difference_in_both_orders():
+    for first, second in (((2, 3), (3, 1)), ((3, 1), (2, 3))):
+        network, reference = made_up_pair(1, 1)
+        network.s[1, first[0] - 1, first[1] - 1] += 2e-6
+        network.s[3, second[0] - 1, second[1] - 1] -= 3e-6j
+        for one, other in ((network, reference), (reference, network)):
+            found = sparams.differences(one, other)
+            assert found.magnitude == pytest.approx(3e-6, rel=1e-9)
+            assert found.magnitude_at == (*second, 6.25e9)
+            assert found.db == 0 and found.db_at is None and found.degrees_at is None
+
+
+def test_compared_entry_beats_a_larger_db_under_the_floor():
+    for order in (0, 1):
+        network, reference = made_up_pair(2, 1, db=0.03, degrees=0.2)
+        network.s[2, 1, 2], reference.s[2, 1, 2] = 1e-8, 1e-6
+        pair = (network, reference) if order == 0 else (reference, network)
+        found = sparams.check_agreement(*pair)
+        assert found.db == pytest.approx(0.03, abs=1e-9) and found.db_at == (2, 1, 4.5e9)
+        assert found.degrees == pytest.approx(0.2, abs=1e-9) and found.degrees_at == (2, 1, 4.5e9)
+        assert found.magnitude_at == (2, 1, 4.5e9)
+
+
+def small_entry_pair(value, other):
+    network, reference = made_up_pair(1, 1)
+    network.s[2, 1, 2], reference.s[2, 1, 2] = value, other
+    return network, reference
+
+
+@pytest.mark.parametrize("value, other, message", [
+    (1.01 * FLOOR, 0.0, "S23 at 4.5 GHz is zero in the {zero} and 1.01e-05 from the other, over the 1e-05 floor"),
+    (1e-9 + 1.01 * FLOOR, 1e-9, "S23 differs by 80.09 dB at 4.5 GHz"),
+    (0.505 * FLOOR, -0.505 * FLOOR, "S23 differs by 180 degree at 4.5 GHz"),
+])
+@pytest.mark.parametrize("swapped", [False, True])
+def test_agreement_just_past_the_floor_fails(value, other, message, swapped):
+    network, reference = small_entry_pair(value, other)
+    if swapped:
+        network, reference = reference, network
+    with pytest.raises(SparamsError, match=message.format(zero="network" if swapped else "reference")):
+        sparams.check_agreement(network, reference)
+
+
+@pytest.mark.parametrize("value, other", [
+    (0.99 * FLOOR, 0.0),
+    (1e-9 + 0.99 * FLOOR, 1e-9),
+    (0.495 * FLOOR, -0.495 * FLOOR),
+    (0.0, 0.0),
+])
+@pytest.mark.parametrize("swapped", [False, True])
+def test_agreement_just_under_the_floor_holds(value, other, swapped):
+    network, reference = small_entry_pair(value, other)
+    if swapped:
+        network, reference = reference, network
+    found = sparams.check_agreement(network, reference)
+    assert found.db == 0 and found.db_at is None and found.degrees == 0 and found.degrees_at is None
+    assert found.magnitude == pytest.approx(abs(value - other), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("side, index, value, message", [
+    (0, (2, 1, 2), np.nan, "S23 at 4.5 GHz of the network is not finite"),
+    (1, (2, 1, 2), np.inf, "S23 at 4.5 GHz of the reference is not finite"),
+    (1, (4, 1, 0), complex(0.5, np.inf), "S21 at 8 GHz of the reference is not finite"),
+    (0, (0, 0, 0), complex(np.nan, 0), "S11 at 1 GHz of the network is not finite"),
+])
+def test_agreement_on_non_finite_entries_fails(side, index, value, message):
+    pair = small_entry_pair(0.0, 0.0)
+    pair[side].s[index] = value
+    with pytest.raises(SparamsError, match=message):
+        sparams.check_agreement(*pair)
+
+
+@pytest.mark.parametrize("floor", [-1e-5, math.nan, math.inf])
+def test_agreement_with_a_garbled_floor_fails(floor):
+    with pytest.raises(SparamsError, match="is no magnitude"):
+        sparams.check_agreement(*small_entry_pair(0.0, 0.0), floor=floor)
+
+
 # THE SPLITTER AT TT
+def summary(found):
+    def place(at):
+        return f"S{at[0]}{at[1]}, {at[2] / 1e9:g} GHz"
+
+    text = f"largest |dS| {found.magnitude:.3g} at {place(found.magnitude_at)}; "
+    if found.db_at is None:
+        return text + f"no entry reaches the {sparams.FLOOR:g} floor"
+    return text + (f"above the floor {found.db:.3g} dB at {place(found.db_at)}, "
+                   f"{found.degrees:.3g} degree at {place(found.degrees_at)}")
+
+
 def sp_reference(text, folder):
     """ngspice's own .sp of the bench at tt, dumped on its grid."""
     title, circuit, control = sparams.split_deck(text)
@@ -299,9 +471,7 @@ def splitter_tt(tmp_path_factory):
 def test_splitter_tt_against_sp(splitter_tt):
     network, reference = splitter_tt
     assert network.nports == 3 and len(network.f) == GRID[0]
-    found = sparams.check_agreement(network, reference)
-    print(f"largest difference: {found.db:.3g} dB at S{found.db_at[0]}{found.db_at[1]}, {found.db_at[2] / 1e9:g} GHz; "
-          f"{found.degrees:.3g} degree at S{found.degrees_at[0]}{found.degrees_at[1]}, {found.degrees_at[2] / 1e9:g} GHz")
+    print(summary(sparams.check_agreement(network, reference)))
 
 
 # TOUCHSTONE
