@@ -52,11 +52,25 @@ stop with an error in these cases:
   value. A 1 V source behind 50 ohm launches exactly 1/(2 sqrt(50)) at its own
   port and nothing at the others, so this catches swapped runs or columns.
 
+Comparing two networks
+======================
+
+Two networks on one grid agree when every entry lies within 0.05 dB and
+0.5 degree of the other, or when the magnitude of their complex difference
+\|ΔS\| stays under 1e-5. The floor is there because a matched or isolated
+entry near 1e-9 is a few lost digits, and its dB difference means nothing
+(without the floor a matched and isolated 3-port read 445 dB apart on S33,
+Design review of the architecture, Review of the sized schematic, finding 18). At
+−40 dB the floor is 0.009 dB and 0.06 degree, so it only decides entries
+below about −55 dB. An entry that is zero or not finite on either side fails
+unless both sides lie within the floor of each other, and a non-finite entry
+always fails.
+
 Results
 =======
 
-Both runs below come from ``tests/test_sparams.py`` with ngspice-45 on one
-thread, the splitter on the committed sizing.
+The runs below come from ``tests/test_sparams.py`` at commit ac0ad5a with
+ngspice-45 on one thread, the splitter on the committed sizing.
 
 .. list-table::
    :header-rows: 1
@@ -73,14 +87,21 @@ thread, the splitter on the committed sizing.
    * - ``test_splitter_tt_against_sp``: splitter schematic at tt, all nine
        entries on the 141-point grid
      - ngspice ``.sp`` of the same bench
-     - 5.9e-6 dB (S11, 8 GHz), 6.3e-5 degree (S11, 7.95 GHz)
-     - 0.05 dB, 0.5 degree
+     - \|ΔS\| 1.95e-8 (S21, 2.35 GHz), so no entry reaches the floor
+     - 0.05 dB and 0.5 degree, or \|ΔS\| under 1e-5
+   * - ``test_matched_three_port_agrees``: 50 ohm shunts at the three
+       ports, 0.08 S sources from port 1 into ports 2 and 3, 25 GΩ between
+       ports 2 and 3, no kit
+     - closed form in scikit-rf (S21 = S31 = 2, S11, S22 and S23 near 1e-9,
+       S12 and S13 exactly 0)
+     - \|ΔS\| 1.0e-9 (S22, 5.9 GHz)
+     - 0.05 dB and 0.5 degree, or \|ΔS\| under 1e-5
 
-The splitter agrees to within the nine digits that ``wrdata`` writes. The
-largest differences sit at S11 near 8 GHz, where the input match dips to
-−57 dB and the reflected wave is the small difference of V and Z0·I, so about
-three of those digits are lost. Wherever an entry lies above −40 dB the
-difference stays under 6e-7 dB and 1.4e-5 degree. Both paths solve the same
+The splitter agrees to within the nine digits that ``wrdata`` writes. Before
+the floor was added, the same comparison read at most 5.9e-6 dB and
+6.3e-5 degree, both at S11 near 8 GHz, where the input match dips to −57 dB
+and the reflected wave is the small difference of V and Z0·I, so about three
+of those digits are lost. Both paths solve the same
 ngspice AC matrix, so the comparison proves the port model and the wave
 arithmetic of ``.sp``, not the device models.
 
