@@ -404,6 +404,110 @@ Found by the sizer
        schematic reads S11 of at most −13.1 dB. The bench is the sign-off
        bench term (finding 1). Planned: the gate_term layout, step 6.
 
+Review of the sized schematic
+=============================
+
+A review of the sized schematic (Design review of the architecture, Review of
+the sized schematic) ran decks of its own against the splitter schematic, tried
+the sizer on other targets and on bad inputs, and took the S-parameter path
+through a matched and isolated 3-port. Its deck agreed with the design note
+within 0.05 dB and 0.3 % at tt, ss_hot and ff_hot, and it found K ≥ 9.2 and
+μ ≥ 1.13 for every port pair from 50 MHz to 30 GHz. It found six more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 6 30 27 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - Common ground inductance destabilises the splitter
+     - high
+     - The ports return to the fixture's ground. 0.2 nH between it and the
+       core's VSS gives S11 −8.7 dB, S23 −13.5 dB and K −0.035 at
+       12.65 GHz, and 1 nH with 0.1 Ω takes S21 to 0.35 to 0.84 dB and
+       \|S11\| to 2.6 at 11.7 GHz. Extraction with "c" has no R or L, so no
+       row sees a thin ground.
+     - VSS is drawn as a mesh that reaches every port's ground pin short and
+       symmetric. A binding row of our own, stability, holds the smallest μ
+       of each port pair from 50 MHz to 30 GHz at 1 or more on the extracted
+       core. The tolerated common ground inductance is measured at every
+       corner and stated in the datasheet, and design changes are tried if
+       it is under 0.3 nH.
+     - Planned: the stability row and the ground_inductance stretch row on
+       the extracted core, with the tolerated inductance in the splitter
+       note and the datasheet, step 6 (the core's faults, cutoff and
+       stability rows).
+   * - 14
+     - Bias generator devices below saturation
+     - medium
+     - VDS − VDSsat of MA is 26 to 42 mV under at all five corners, the M2
+       and M4 copies 59 and 50 mV under at ff_hot, MPC1 31 mV and MPC2
+       75 mV under at ss_hot and MPC2 12 mV under at ff_hot. With MA in
+       triode the K = 8 beta multiplier does not hold, so the reference is
+       not constant-gm.
+     - bias_gen is resized before it is laid out, and every bias_gen device
+       is held at or above saturation at every corner in its own test.
+     - Planned: the bias_gen saturation test at five corners, with the
+       layout of the terminations, bias generator and supply network,
+       step 6. Today bias_gen's own test holds only the stage devices.
+   * - 15
+     - The sizer sizes only the proof design
+     - high
+     - The section count is held at three and the search bounds are those
+       of the 1–8 GHz design. On a lower band no trial of 600 met the
+       supply impedance at the band's low edge, and on a band above 8 GHz
+       three sections gave under 1 dB of S21 at ss_hot. The schematic and
+       the benches' grids are fixed for three sections and 1–8 GHz.
+     - The section count is searched, the bounds follow the target's band,
+       supply and fixture, and the core schematic, the bench grids and the
+       layout are written for N and the band from the sizing.
+     - Planned: retarget runs on targets of other bands, each signed off on
+       the schematic, step 3 completed (the order of work, item 6).
+   * - 16
+     - The sizer fails after a success and leaves its output
+     - medium
+     - The sizer wrote design/sizing.json, then its linear-equivalent deck
+       into build/sizer under the working folder. Where that folder could
+       not be made it ended in a traceback with exit 1, the code of an
+       unmet target, with the sizing already written, and two runs in one
+       folder wrote the same deck.
+     - The deck goes beside the output or into a folder given on the
+       command line, named after the output. The sizing is written last and
+       whole, and a failure to write is one line with its own exit code
+       and leaves no output.
+     - SIZER_COVERAGE
+   * - 17
+     - The cutoff fault passes every S-parameter row
+     - medium
+     - The faulty sizer puts the real section cutoff at 13.7 GHz (17.3 GHz
+       without it), and the schematic still meets s21 (4.79 dB) and s11
+       (−12.7 dB).
+     - A binding row of our own, gate_cutoff, measured on the core and at
+       least twice the band top, which the sizer already holds as a
+       constraint. The design is not changed.
+     - Planned: the gate_cutoff row on the extracted core and the
+       cutoff_formula faults named on it, step 6 (the core's faults, cutoff
+       and stability rows). Until then both cutoff_formula entries stay in
+       signoff/pending.
+   * - 18
+     - The S-parameter agreement check fails on small entries
+     - low
+     - On a matched and isolated 3-port (S11 and S23 near 1e-9) the check
+       reported that S33 differs by 445 dB, because it compared decibels.
+     - An absolute floor of 1e-5 on \|ΔS\|, under which two entries agree
+       whatever their dB and phase read (design note S-parameters from AC
+       analyses, Comparing two networks).
+     - Exists now: ``tests/test_sparams.py`` measures a matched and
+       isolated 3-port built in ngspice against its closed form in
+       scikit-rf (largest \|ΔS\| 1.0e-9, which failed before the floor),
+       with cases just past and just under the floor in both orders, and
+       keeps the cases where two unequal large entries fail in both orders.
+
 The first review found the following parts of the plan sound, from hand
 calculation and short ngspice runs:
 
