@@ -83,9 +83,9 @@ doc/%_layout.png: build/gds/%.gds layout/render.py
 
 # SIZING
 # Not part of `make`: design/sizing.json is committed. Run it when the target, the model or the tables change.
+# The deck of the committed sizing goes to its own folder, apart from the deck of sizing-check.
 sizing: $(STAMP)
-	@mkdir -p build/sizer
-	$(SIZER) -o design/sizing.json
+	$(SIZER) -o design/sizing.json --deck-folder build/sizer/design
 
 sizing-check: $(STAMP)
 	@mkdir -p build/sizer

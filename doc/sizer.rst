@@ -22,6 +22,20 @@ corners and the limits come from ``signoff/splitter.limits.toml`` and are not
 repeated in the target. Another band or another limits table is a new target
 file.
 
+The ``limits`` path is read relative to the folder of the target file, not to
+the working folder, so a copy of the target in another folder needs its path
+adjusted. For a copy in ``study/copy/target.toml`` the first line becomes::
+
+   limits = "../../signoff/splitter.limits.toml"
+
+and the copy is sized from the top of the repository with::
+
+   .venv/bin/kunline size --target study/copy/target.toml -o study/copy/sizing.json
+
+which writes ``study/copy/sizing.json`` and its deck ``study/copy/sizing_tt.sp``.
+Left at ``../signoff/splitter.limits.toml``, the copy is refused with exit
+status 2, because ``study/copy/../signoff/splitter.limits.toml`` does not exist.
+
 The margins are 1 dB on S21 and S31, 2 dB on S11, S22 and S33, 3 dB on S23,
 0.05 dB and 0.5° on the imbalance rows and 4 mA on the supply current.
 
@@ -233,7 +247,7 @@ search value, lies outside its range or is not a whole (or even) number where
 one is needed. The best trial is the one with the
 lowest worst-corner current among those that meet every constraint. If none
 does, ``kunline size`` exits with status 1 and prints each constraint that the
-least-violating trial missed, with its figure and limit.
+least-violating trial missed (see Running the sizer).
 
 The sizing file records the generator, the seed, the trial count, the target,
 the drawn values of every cell (gain_cell, gate_term, drain_term, supply, the
@@ -253,6 +267,86 @@ every constraint. The wake-up rules then added bias current to every design. The
 earlier sizing still meets every constraint under them and draws 29.0 mA at
 ff_hot, yet the rerun search found a design of 26.24 mA. 600 trials of 18 values
 leave TPE short of convergence.
+
+Running the sizer
+=================
+
+After ``make`` (or ``make venv``) the command is ``.venv/bin/kunline``, and
+``.venv/bin/python -m kunline`` does the same:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``--target FILE``
+     - target file
+   * - ``-o FILE``
+     - sizing file to write, in a folder that exists
+   * - ``--trials N``
+     - trial count (600 by default)
+   * - ``--seed S``
+     - seed of the TPE sampler (1 by default)
+   * - ``--deck-folder DIR``
+     - folder of the linear-equivalent deck, made if missing (the sizing
+       file's own folder by default)
+
+After every 50 trials, and after the last one, the sizer prints on stderr the
+trials done, the trials so far that meet every constraint, and the least
+worst-corner supply current among them. ``make sizing-check`` begins and ends
+with::
+
+   kunline: 50 of 600 trials, 1 feasible, best worst-corner supply current 29.00 mA
+   kunline: 100 of 600 trials, 1 feasible, best worst-corner supply current 29.00 mA
+   kunline: 150 of 600 trials, 3 feasible, best worst-corner supply current 29.00 mA
+   ...
+   kunline: 550 of 600 trials, 124 feasible, best worst-corner supply current 27.26 mA
+   kunline: 600 of 600 trials, 140 feasible, best worst-corner supply current 26.24 mA
+
+The lines are set by the trial count alone. The callback that prints them only
+reads the finished trials, and ``make sizing-check`` reproduces the committed
+sizing with the lines printed.
+
+When some trial meets the target, the sizer writes the linear equivalent at tt
+(see Second simulations) and then the sizing. The deck is named after the
+sizing file (``sizing_tt.sp`` for ``sizing.json``), so two runs in one folder
+with different sizing files never write the same deck. Each file is written
+under a scratch name in its own folder and renamed into place, the sizing last.
+Before the search the sizer checks that the deck folder can be made and
+written and that no folder takes either name, so such a refusal comes at once
+and not after minutes of search. ``make sizing`` puts its deck in
+``build/sizer/design`` and ``make sizing-check`` puts its deck beside its sizing
+in ``build/sizer``, so neither writes into ``design/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - the sizing and its deck were written
+   * - 1
+     - no trial meets the target
+   * - 2
+     - the command line or the target was refused, or the model could not
+       size it
+   * - 3
+     - the sizing or its deck could not be written (a plain file in place of
+       the deck folder, a folder that cannot be written, a failure of the deck
+       writer)
+
+Every status but 0 leaves the sizing and the deck as they were before the run,
+with no scratch file and no folder made by the run. Each refusal is one line on
+stderr starting with ``kunline:``. With status 1 the line is followed by each
+constraint that the least-violating trial missed, at its worst corner, with the
+limit of the specification and the margin apart. Design constraints carry no
+margin. The target ``tests/cases/sizer/unreachable.toml`` asks for 30 dB of
+S21, and ``kunline size --target tests/cases/sizer/unreachable.toml -o
+unmet.json --trials 60`` (seed 1) ends with::
+
+   kunline: no trial of 60 meets the target; the best misses 2 constraints
+     s21 at ff_hot: s21_min_db = 5.175, must be at least 30 + margin 1 = 31
+     output_resistance at ss_cold: rout_min_ohm = -40.62, must be at least 0
 
 Result
 ======
@@ -410,7 +504,7 @@ Second simulations
 ==================
 
 - The linear equivalent. ``kunline size`` writes the model's network at tt as an
-  ngspice deck, ``build/sizer/splitter_tt.sp`` (``kunline/equivalent.py``), with
+  ngspice deck named after the sizing file (``kunline/equivalent.py``), with
   every R, C, spiral and transconductance as the model stamps it and the three
   ports as ngspice port sources. On the committed sizing at 1, 4.5 and 8 GHz the
   largest difference between the model's and ngspice's S11, S21, S31, S22, S33

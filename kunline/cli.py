@@ -8,6 +8,11 @@ from . import lines, sizing
 DEFAULT_TRIALS = 600
 DEFAULT_SEED = 1
 
+# EXIT STATUS
+UNMET = 1
+BAD_INPUT = 2
+NOT_WRITTEN = 3
+
 
 def _netlist(arguments):
     data = sizing.load(arguments.sizing)
@@ -71,13 +76,21 @@ def _size(arguments):
     output = Path(arguments.output)
     if not output.parent.is_dir():
         raise sizer.SizerError(f"the folder of {output} does not exist")
+
+    def report(line):
+        print(line, file=sys.stderr, flush=True)
+
     try:
-        outcome = sizer.run(arguments.target, output, counts["--trials"], counts["--seed"])
+        outcome = sizer.run(arguments.target, output, counts["--trials"], counts["--seed"],
+                            deck_folder=arguments.deck_folder, report=report)
     except sizer.Unmet as unmet:
         print(f"kunline: {unmet}", file=sys.stderr)
         for line in unmet.outcome.misses():
             print(f"  {line}", file=sys.stderr)
-        return 1
+        return UNMET
+    except sizer.WriteError as error:
+        print(f"kunline: {error}", file=sys.stderr)
+        return NOT_WRITTEN
     print(f"kunline: wrote {output} from {outcome.trials} trials (seed {outcome.seed}) in {outcome.seconds:.0f} s; "
           f"worst-corner supply current {outcome.supply:.2f} mA; linear equivalent in {outcome.deck}")
     return 0
@@ -103,11 +116,14 @@ def main(argv=None):
     line.add_argument("--resistance", help="termination resistance, e.g. 45")
     line.set_defaults(run=_line)
 
-    size = commands.add_parser("size", help="size the splitter for a target and write the sizing file")
+    size = commands.add_parser("size", help="size the splitter for a target and write the sizing file",
+                               epilog=f"exit status: 0 written, {UNMET} target not met, {BAD_INPUT} input refused, "
+                                      f"{NOT_WRITTEN} sizing or deck not written")
     size.add_argument("--target", required=True, help="target file, e.g. design/target.toml")
     size.add_argument("-o", "--output", required=True, help="sizing file to write")
     size.add_argument("--trials", default=str(DEFAULT_TRIALS))
     size.add_argument("--seed", default=str(DEFAULT_SEED))
+    size.add_argument("--deck-folder", help="folder of the linear-equivalent deck (default: the sizing file's own)")
     size.set_defaults(run=_size)
 
     arguments = parser.parse_args(argv)
@@ -123,7 +139,7 @@ def main(argv=None):
         status = arguments.run(arguments)
     except errors as error:
         print(f"kunline: {error}", file=sys.stderr)
-        return 2
+        return BAD_INPUT
     return status or 0
 
 

@@ -1,13 +1,17 @@
 import itertools
 import json
 import math
+import os
+import re
+import shutil
+import tempfile
 import time
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import bias, model, passives, target as targets
+from . import bias, equivalent, model, passives, target as targets
 from .model import Design, ModelError
 
 GENERATOR = "kunline size (kunline/sizer.py)"
@@ -57,6 +61,10 @@ class SizerError(ValueError):
     pass
 
 
+class WriteError(Exception):
+    """The sizing or its deck could not be written where asked."""
+
+
 # CONSTRAINTS
 @dataclass(frozen=True)
 class Constraint:
@@ -69,6 +77,7 @@ class Constraint:
     scale: float  # a unit of violation, so that different figures weigh alike
     corner: str = ""
     corners: tuple = ()  # where the row holds; empty for every corner
+    margin: float = 0.0  # already inside `limit`, towards the met side
 
     def __post_init__(self):
         if self.sense not in ("min", "max"):
@@ -77,6 +86,8 @@ class Constraint:
             raise SizerError(f"constraint {self.name}: scale must be positive, not {self.scale!r}")
         if not math.isfinite(self.limit):
             raise SizerError(f"constraint {self.name}: limit must be finite, not {self.limit!r}")
+        if not (isinstance(self.margin, (int, float)) and math.isfinite(self.margin) and self.margin >= 0):
+            raise SizerError(f"constraint {self.name}: margin must be zero or more, not {self.margin!r}")
 
     def holds_at(self, corner):
         return not self.corners or corner in self.corners
@@ -92,7 +103,12 @@ class Constraint:
         word = "at least" if self.sense == "min" else "at most"
         where = f" at {self.corner}" if self.corner else ""
         shown = "no value" if value is None else f"{value:.4g}"
-        return f"{self.name}{where}: {self.figure} = {shown}, must be {word} {self.limit:.4g}"
+        bound = f"{self.limit:.4g}"
+        if self.margin:
+            specified = self.limit - self.margin if self.sense == "min" else self.limit + self.margin
+            sign = "+" if self.sense == "min" else "-"
+            bound = f"{specified:.4g} {sign} margin {self.margin:.4g} = {bound}"
+        return f"{self.name}{where}: {self.figure} = {shown}, must be {word} {bound}"
 
 
 DESIGN_SCALES = {"headroom_min_v": 0.05, "footer_drop_mv": 2.0, "termination_c_ratio": 0.1, "zvdd_max_ohm": 1.0,
@@ -111,9 +127,11 @@ def constraints(target):
                              f"(known: {', '.join(ROW_SCALES)})")
         scale = ROW_SCALES[row.unit]
         if row.minimum is not None:
-            held.append(Constraint(row.name, figure, row.minimum + margin, "min", scale, corners=row.corners))
+            held.append(Constraint(row.name, figure, row.minimum + margin, "min", scale, corners=row.corners,
+                                   margin=margin))
         if row.maximum is not None:
-            held.append(Constraint(row.name, figure, row.maximum - margin, "max", scale, corners=row.corners))
+            held.append(Constraint(row.name, figure, row.maximum - margin, "max", scale, corners=row.corners,
+                                   margin=margin))
     limits = target.constraints
     held += [
         Constraint("headroom", "headroom_min_v", limits.headroom_min, "min", DESIGN_SCALES["headroom_min_v"]),
@@ -333,7 +351,43 @@ class Outcome:
 FAILED = 1e3  # violation given to every constraint of a design the model cannot bias
 
 
-def search(target, trials, seed):
+def feasible(trial):
+    return trial.value is not None and all(value <= 0 for value in trial.constraints.values())
+
+
+# PROGRESS
+PROGRESS_STEP = 50
+
+
+class Progress:
+    """Optuna callback that reports the search after every `step` trials and after the last."""
+
+    def __init__(self, total, write, step=PROGRESS_STEP):
+        self.total = total
+        self.write = write
+        self.step = step
+        self.done = 0
+        self.feasible = 0
+        self.best = None
+
+    def __call__(self, study, trial):
+        self.done += 1
+        if feasible(trial):
+            self.feasible += 1
+            if self.best is None or trial.value < self.best:
+                self.best = trial.value
+        if self.done % self.step == 0 or self.done == self.total:
+            self.write(self.line())
+
+    def line(self):
+        if self.best is None:
+            found = "none feasible so far"
+        else:
+            found = f"{self.feasible} feasible, best worst-corner supply current {self.best:.2f} mA"
+        return f"kunline: {self.done} of {self.total} trials, {found}"
+
+
+def search(target, trials, seed, report=None):
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -360,13 +414,14 @@ def search(target, trials, seed):
     study.enqueue_trial(START)
     if target.start:
         study.enqueue_trial(start_parameters(target))
-    study.optimize(objective, n_trials=trials, n_jobs=1)
+    callbacks = [Progress(trials, report)] if report else None
+    study.optimize(objective, n_trials=trials, n_jobs=1, callbacks=callbacks)
 
     # BEST: the lowest supply among trials that meet everything, else the least total violation
     finished = [trial for trial in study.trials if trial.value is not None]
-    feasible = [trial for trial in finished if all(v <= 0 for v in trial.constraints.values())]
-    if feasible:
-        best = min(feasible, key=lambda trial: (trial.value, trial.number))
+    meeting = [trial for trial in finished if feasible(trial)]
+    if meeting:
+        best = min(meeting, key=lambda trial: (trial.value, trial.number))
     else:
         best = min(finished, key=lambda trial: (sum(max(v, 0) for v in trial.constraints.values()), trial.number))
     design = design_from(best.params, termination)
@@ -515,33 +570,145 @@ def typical(target):
     return target.corners[0]
 
 
-def write(data, path):
-    text = json.dumps(data, indent=2) + "\n"
-    with open(path, "w") as handle:
-        handle.write(text)
+# OUTPUT
+# The deck names its ngspice data file after itself, and the deck writer takes plain names only.
+PLAIN_NAME = re.compile(r"[A-Za-z0-9_.-]+")
 
 
-DECK_FOLDER = Path("build/sizer")
+def deck_path(output, deck_folder, target):
+    """The linear-equivalent deck of a sizing file: named after its stem, beside it unless a folder is given."""
+    output = Path(output)
+    folder = output.parent if deck_folder is None else Path(deck_folder)
+    return folder / f"{output.stem}_{typical(target).name}.sp"
 
 
-def run(target_path, output, trials, seed, deck_folder=DECK_FOLDER):
-    """Search, write the sizing, and write the linear equivalent at the typical corner as an ngspice deck."""
-    from . import equivalent
+def check_places(output, deck):
+    """Refuse, before the search, a sizing or deck that could not be written."""
+    if not PLAIN_NAME.fullmatch(deck.name):
+        raise WriteError(f"the deck {deck} would be named after {output.name}, but its name may hold only "
+                         "letters, digits, '_', '.' and '-'")
+    if output.is_dir():
+        raise WriteError(f"cannot write the sizing {output}: it is a folder")
+    if not os.access(output.parent, os.W_OK | os.X_OK):
+        raise WriteError(f"cannot write the sizing {output}: its folder is not writable")
+    if output.resolve() in deck.resolve().parents:
+        raise WriteError(f"the deck {deck} would lie inside the sizing {output}")
+    if deck.is_dir():
+        raise WriteError(f"cannot write the deck {deck}: it is a folder")
+    for folder in (deck.parent, *deck.parent.parents):
+        if folder.exists():
+            break
+    if not folder.is_dir():
+        raise WriteError(f"cannot make the deck folder {deck.parent}: {folder} is not a folder")
+    if not os.access(folder, os.W_OK | os.X_OK):
+        raise WriteError(f"cannot make the deck folder {deck.parent}: {folder} is not writable")
 
+
+def _make_folders(folder):
+    """Make a folder with its missing parents; the ones made here, outermost first."""
+    missing = []
+    for path in (folder, *folder.parents):
+        if path.exists():
+            break
+        missing.append(path)
+    made = []
+    for path in reversed(missing):
+        try:
+            path.mkdir()
+        except FileExistsError:
+            continue
+        made.append(path)
+    return made
+
+
+def write(text, deck_text, output, deck):
+    """Write the deck, then the sizing, each under a scratch name first and renamed into place.
+
+    `deck_text(path)` writes the deck at `path`. A failure leaves the sizing and the deck as
+    they were before the run and removes every scratch file and every folder made here.
+    """
+    made, scratch, temporary, previous, placed, done = [], None, None, None, False, False
+    step = f"the deck {deck}"
+    try:
+        made = _make_folders(deck.parent)
+        scratch = Path(tempfile.mkdtemp(prefix=f".{deck.name}.", dir=deck.parent))
+        deck_text(scratch / deck.name)
+
+        # mkstemp makes the file readable by its owner alone, so it is given the usual mode.
+        step = f"the sizing {output}"
+        handle, name = tempfile.mkstemp(prefix=f".{output.name}.", suffix=".tmp", dir=output.parent)
+        temporary = Path(name)
+        mask = os.umask(0)
+        os.umask(mask)
+        os.fchmod(handle, 0o666 & ~mask)
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+
+        # The deck already in place is kept aside until the sizing is in place too.
+        step = f"the deck {deck}"
+        if deck.exists():
+            previous = scratch / "previous"
+            os.replace(deck, previous)
+        os.replace(scratch / deck.name, deck)
+        placed = True
+        step = f"the sizing {output}"
+        os.replace(temporary, output)
+        temporary = None
+        done = True
+    except OSError as error:
+        raise WriteError(f"cannot write {step} ({error.strerror or error}); nothing was written") from None
+    except equivalent.EquivalentError as error:
+        raise WriteError(f"cannot write {step}: {error}; nothing was written") from None
+    finally:
+        if not done:
+            _restore(deck, previous, placed)
+        if scratch is not None:
+            shutil.rmtree(scratch, ignore_errors=True)
+        if temporary is not None:
+            temporary.unlink(missing_ok=True)
+        if not done:
+            for folder in reversed(made):
+                try:
+                    folder.rmdir()
+                except OSError:
+                    pass
+
+
+def _restore(deck, previous, placed):
+    try:
+        if previous is not None:
+            os.replace(previous, deck)
+        elif placed:
+            deck.unlink(missing_ok=True)
+    except OSError:
+        pass
+
+
+def run(target_path, output, trials, seed, deck_folder=None, report=None):
+    """Search, then write the linear equivalent at the typical corner as an ngspice deck and the sizing."""
+    output = Path(output)
     target = targets.load(target_path)
-    outcome = search(target, trials, seed)
+    deck = deck_path(output, deck_folder, target)
+    check_places(output, deck)
+
+    outcome = search(target, trials, seed, report)
     if not outcome.met:
         raise Unmet(outcome)
-    write(sizing(outcome, target_path, target), output)
-    corner = typical(target)
-    prediction = outcome.predictions[corner.name]
-    outcome.deck = equivalent.write_deck(outcome.design, prediction.state, prediction.sections, _fixture(target),
-                                         Path(deck_folder) / f"splitter_{corner.name}.sp", target.band.frequencies)
+    text = json.dumps(sizing(outcome, target_path, target), indent=2) + "\n"
+    prediction = outcome.predictions[typical(target).name]
+
+    def deck_text(path):
+        equivalent.write_deck(outcome.design, prediction.state, prediction.sections, _fixture(target), path,
+                              target.band.frequencies)
+
+    write(text, deck_text, output, deck)
+    outcome.deck = deck
     return outcome
 
 
 class Unmet(SizerError):
     def __init__(self, outcome):
         self.outcome = outcome
+        count = len(outcome.misses())
         super().__init__(f"no trial of {outcome.trials} meets the target; the best misses "
-                         f"{len(outcome.misses())} constraints")
+                         f"{count} constraint{'' if count == 1 else 's'}")

@@ -86,6 +86,21 @@ def test_describe():
             == "s11: s11_max_db = -11.5, must be at most -12")
 
 
+def test_describe_limit_and_margin_apart():
+    assert (Constraint("s21", "s21_min_db", 4.0, "min", 0.5, "ss_hot", margin=1.0).describe(0.476)
+            == "s21 at ss_hot: s21_min_db = 0.476, must be at least 3 + margin 1 = 4")
+    assert (Constraint("s11", "s11_max_db", -12.0, "max", 0.5, "ss_cold", margin=2.0).describe(-10.4)
+            == "s11 at ss_cold: s11_max_db = -10.4, must be at most -10 - margin 2 = -12")
+    assert (Constraint("magnitude_imbalance", "imbalance_db", 0.45, "max", 0.5, margin=0.05).describe(0.5)
+            == "magnitude_imbalance: imbalance_db = 0.5, must be at most 0.5 - margin 0.05 = 0.45")
+
+
+@pytest.mark.parametrize("margin", [-0.5, math.nan, math.inf])
+def test_garbled_margin_fails(margin):
+    with pytest.raises(SizerError, match="margin"):
+        Constraint("s21", "s21_min_db", 4.0, "min", 0.5, margin=margin)
+
+
 def test_describe_missing_value():
     assert "must be at least 31" in Constraint("s21", "s21_min_db", 31.0, "min", 0.5).describe(None)
 
@@ -97,8 +112,10 @@ def test_constraints_of_the_design_target(design_target):
     for constraint, (name, figure, limit, sense, scale) in zip(result, ROW_CONSTRAINTS):
         assert (constraint.name, constraint.figure, constraint.sense, constraint.scale) == (name, figure, sense, scale)
         assert constraint.limit == pytest.approx(limit, abs=1e-12), name
+        assert constraint.margin == design_target.margins[name], name
     for constraint, (name, figure, limit, sense) in zip(result[len(ROW_CONSTRAINTS):], DESIGN_CONSTRAINTS):
         assert (constraint.name, constraint.figure, constraint.limit, constraint.sense) == (name, figure, limit, sense)
+        assert constraint.margin == 0, name
     assert all(constraint.corner == "" for constraint in result)
 
 
@@ -252,7 +269,7 @@ def test_every_held_figure_is_predicted(design_target):
 def kunline_size(*arguments):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "kunline.cli", "size", *map(str, arguments)], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=600)
+                          env=environment, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("target_path, trials, reason", [
@@ -289,7 +306,8 @@ def test_unreachable_fixture_follows_the_limits_file():
     assert target.load(CASES / "unreachable.toml").bound("s21") == 31.0
 
 
-MISS = re.compile(r"  (\w+) at (\w+): (\w+) = (\S+), must be at (least|most) (\S+)")
+MISS = re.compile(r"  (\w+) at (\w+): (\w+) = (\S+), must be at (least|most) (\S+)(?: ([+-]) margin (\S+) = (\S+))?")
+PROGRESS = re.compile(r"kunline: \d+ of \d+ trials, .*")
 
 
 def test_command_line_target_not_met(tmp_path):
@@ -297,16 +315,34 @@ def test_command_line_target_not_met(tmp_path):
     result = kunline_size("--target", CASES / "unreachable.toml", "-o", output, "--trials", 2, "--seed", 1)
     assert result.returncode == 1, result.stderr
     assert result.stdout == ""
-    first, *misses = result.stderr.splitlines()
-    assert re.fullmatch(r"kunline: no trial of 2 meets the target; the best misses (\d+) constraints", first)
-    assert int(first.split("misses ")[1].split()[0]) == len(misses) >= 1
+    progress, first, *misses = result.stderr.splitlines()
+    assert PROGRESS.fullmatch(progress)
+    count = re.fullmatch(r"kunline: no trial of 2 meets the target; the best misses (\d+) constraints?", first)
+    assert count and int(count.group(1)) == len(misses) >= 1, first
+    assert first.endswith("constraint" if len(misses) == 1 else "constraints")
     parsed = [MISS.fullmatch(line) for line in misses]
     assert all(parsed), misses
     s21 = [match for match in parsed if match.group(1) == "s21"]
     assert len(s21) == 1
-    assert s21[0].group(3, 5, 6) == ("s21_min_db", "least", "31")
+    assert s21[0].group(3, 5, 6, 7, 8, 9) == ("s21_min_db", "least", "30", "+", "1", "31")
     assert float(s21[0].group(4)) < 31
+    assert all(match.group(7) is None for match in parsed if match.group(3) in sizer.DESIGN_SCALES)
     assert not output.exists()
+    assert not list(tmp_path.iterdir())
+
+
+def outcome_missing(count):
+    held = [Constraint(f"row{index}", "figure", 4.0, "min", 0.5, margin=1.0) for index in range(3)]
+    judged = [(constraint, 1.0 if index < count else -1.0, 3.0, "ss_hot") for index, constraint in enumerate(held)]
+    return sizer.Outcome(design=None, predictions={}, judged=judged, supply=30.0, trials=2, seed=1, seconds=0.0)
+
+
+@pytest.mark.parametrize("count, words", [(1, "1 constraint"), (2, "2 constraints")])
+def test_unmet_counts_in_words(count, words):
+    unmet = sizer.Unmet(outcome_missing(count))
+    assert str(unmet) == f"no trial of 2 meets the target; the best misses {words}"
+    assert len(unmet.outcome.misses()) == count
+    assert unmet.outcome.misses()[0] == "row0 at ss_hot: figure = 3, must be at least 3 + margin 1 = 4"
 
 
 # CELLS AROUND THE GAIN CELLS
