@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PRODUCT = sorted((ROOT / "kunline").glob("*.py")) + sorted((ROOT / "layout").glob("*.py"))
+TESTS = sorted((ROOT / "tests").glob("*.py"))
 CLOCK_STOPS = {"TimeoutExpired", "alarm", "setitimer"}
 
 
@@ -25,6 +26,12 @@ def time_limits(source, name="<source>"):
 def test_product_code_has_no_time_limit():
     assert len(PRODUCT) > 20
     found = [line for path in PRODUCT for line in time_limits(path.read_text(), str(path.relative_to(ROOT)))]
+    assert not found, found
+
+
+def test_tests_have_no_time_limit():
+    assert len(TESTS) > 30
+    found = [line for path in TESTS for line in time_limits(path.read_text(), str(path.relative_to(ROOT)))]
     assert not found, found
 
 
