@@ -480,7 +480,12 @@ within 0.05 dB and 0.3 % at tt, ss_hot and ff_hot, and it found K ≥ 9.2 and
        command line, named after the output. The sizing is written last and
        whole, and a failure to write is one line with its own exit code
        and leaves no output.
-     - SIZER_COVERAGE
+     - Exists now: ``tests/test_sizer_output.py`` blocks the deck folder
+       with a plain file and fails the deck and the sizing at write time,
+       each ending in exit 3 with one line and no output left, and runs two
+       short searches in one folder with different outputs, each deck
+       intact and named after its output (design note Sizer, Running the
+       sizer).
    * - 17
      - The cutoff fault passes every S-parameter row
      - medium
