@@ -173,23 +173,37 @@ Testbenches
 
 Both testbenches are drawn in xschem (``xschem/tb_gain.sch``,
 ``xschem/tb_kick.sch``) and run by ``signoff`` on the extracted cell at every
-corner. The bias currents, the cascode and drain-line voltages and every spiral
-come from the sizing, at their tt values. The gate-line tap and vb3 come from
-replicas of M1 and M3 that are cascoded like the stages they copy. Mreplica1
-sits under Mreplica2, a copy of M2 with its gate on vc1, and Mreplica3 under
-Mreplica4, a copy of M4 with its gate on vc2. Each replica's gate is tied to the
-top of its stack, which ``bias.i_first`` or ``bias.i_second`` feeds, and the
-first reaches the gate-line tap through 10 kΩ. Each drain tap is loaded by 25 Ω
-to the drain-line voltage, which stands for a doubly terminated 50 Ω line. vdd1
-is held at the full 1.2 V, while the sizer hangs the first stage from the
-filtered supply (1.114 V at tt).
+corner. They bias the cell as splitter_core biases its middle cell (xcell2),
+from the same drawn cells, so each corner sees its own bias:
 
-The bias is ideal. The currents are the tt values at every corner, so the hot
-corners lose gm that the constant-gm reference of bias_gen would restore. The
-cascode gates are fixed as well, and at ff_hot they push the copies of M2 and M4
-out of saturation. An operating point of the gain decks of the sign-off run of
-commit a798825 gives VDS − vdss of −101 mV and −109 mV for these copies at
-ff_hot, against 118 mV and 101 mV at tt.
+- bias_gen, with PD low, drives gl, vb3, vc1 and vc2. gl reaches the gate-line
+  tap through 10 kΩ, which carries no DC current, as the gate termination's
+  shunt does in the core. A 100 fF capacitor on en stands for the gate of the
+  termination's footer.
+- The supply cell makes vdd1 from VDD. Its filter resistor carries the cell's
+  first-stage current and two copies of it from a current-controlled source,
+  one for each of the other sections.
+- The drain_term cell feeds both drain lines. Each tap is reached through the
+  series resistance of the line's end half section and of one full section,
+  and the second-stage currents of the other two sections are drawn as copies
+  of the cell's own where they join the line in the core.
+- VDD comes from a {vdd} source through the needle's 0.1 Ω.
+
+The AC loads are those of the sizer's model. Each drain tap sees 25 Ω through
+a 1 µF block, which stands for a doubly terminated 50 Ω line, and takes its DC
+through a 1 mH choke and a 0 V sense source. vdd1 is held at AC ground by
+1 µF. Every spiral comes from the sizing. bias_gen's own bypass on vc1, vc2 and
+vb3 is the one AC difference from the model, which takes these nodes as AC
+ground. On the schematic cell at tt it lowers gm by 0.7 % at 1 GHz and by 1.1 %
+at 8 GHz against a run with 1 µF added on each of them.
+
+The copies stand for the other two of three sections, so the benches follow
+the drawn core and must be redrawn with it. ``tests/test_gain_bench.py`` runs
+the operating point of the gain bench and of the sp bench at every corner and
+holds the cell to the core's middle cell: M1, M3A and M3B within 1 %, and the
+drain taps, vdd1, vc1, vc2, vb3 and the gate tap within 5 mV. On the committed
+sizing they agree within 0.004 % and 0.23 mV (ff_hot). The remainder is the
+gate termination's current, which the bench's needle does not carry.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +211,8 @@ ff_hot, against 118 mV and 101 mV at tt.
    * - Figure
      - Measured as
    * - idd_ma
-     - current from vdd1 and both drain-line sources at the operating point
+     - current through the three sense sources (vdd1 and both drain taps) at
+       the operating point
    * - gm_a_1g_ms, gm_b_1g_ms, gm_a_8g_ms, gm_b_8g_ms
      - current into each 25 Ω load over the tap voltage, at 1 and 8 GHz
    * - ratio_db, ratio_deg
@@ -210,11 +225,19 @@ ff_hot, against 118 mV and 101 mV at tt.
        1 mA, 10 ps pulse into each of them, over the largest deviation in the
        first 0.5 ns
 
+``tests/test_model_bench.py`` holds the sizer's model against a copy of the
+earlier bench with ideal bias (``tests/cases/tb_gain_model.sch``), whose
+replica currents, cascode gates and supplies it sets to the model's operating
+point.
+
 Results
 =======
 
-These figures come from the sign-off run of commit a798825 (``signoff run
-signoff/splitter.toml``, extracted gain_cell, 134 fF of wiring).
+These figures come from ``signoff sim signoff/splitter.toml gain`` and
+``signoff sim signoff/splitter.toml kick`` at every corner, on the extracted
+gain_cell with the schematics of bias_gen, supply and drain_term. The earlier
+bench, with the tt bias currents and fixed cascode gates at every corner, read
+the values in parentheses (sign-off run of commit a798825).
 
 .. list-table::
    :header-rows: 1
@@ -225,60 +248,92 @@ signoff/splitter.toml``, extracted gain_cell, 134 fF of wiring).
      - ss_hot
      - ff_cold
      - ff_hot
-     - Row
    * - cell current (mA)
-     - 6.49
-     - 6.45
-     - 6.50
-     - 6.48
-     - 6.61
-     - at most 6.5 (stretch)
-   * - gm at 1 GHz (mS)
-     - 24.1
-     - 26.6
-     - 18.0
-     - 28.0
-     - 19.4
-     - at least 21.8 (stretch)
-   * - gm at 8 GHz (mS)
-     - 30.6
-     - 33.9
-     - 22.7
-     - 35.0
-     - 24.1
-     - at least 25.0 (stretch)
+     - 6.57 (6.49)
+     - 5.87 (6.45)
+     - 7.67 (6.50)
+     - 6.17 (6.48)
+     - 7.92 (6.61)
+   * - gm at 1 GHz, A = B (mS)
+     - 23.9 (24.1)
+     - 24.0 (26.6)
+     - 21.6 (18.0)
+     - 25.3 (28.0)
+     - 23.4 (19.4)
+   * - gm at 8 GHz, A = B (mS)
+     - 30.0 (30.6)
+     - 30.0 (33.9)
+     - 27.2 (22.7)
+     - 31.1 (35.0)
+     - 29.1 (24.1)
    * - lowest real part of Zout from 1 to 40 GHz (Ω)
-     - 22.8
-     - 19.6
-     - 22.3
-     - 24.1
-     - 27.2
-     - at least 0 (stretch)
+     - 22.8 (22.8)
+     - 19.4 (19.6)
+     - 23.1 (22.3)
+     - 23.6 (24.1)
+     - 27.3 (27.2)
    * - ring_ratio
-     - 1.0e-11
-     - 9.9e-12
-     - 9.4e-12
-     - 1.1e-11
-     - 9.9e-12
-     - at most 0.01 (binding)
+     - 7.4e-4 (1.0e-11)
+     - 7.5e-4 (9.9e-12)
+     - 1.2e-3 (9.4e-12)
+     - 7.0e-4 (1.1e-11)
+     - 8.3e-4 (9.9e-12)
 
-A and B agree to within 3.9e-11 dB and 8.3e-11° at every corner, as the mirrored
-layout should give without mismatch (stretch rows of 0.1 dB and 1°).
+A and B agree within 1.4e-11 dB and 2.8e-11° at every corner (stretch rows of
+0.1 dB and 1°). Every rout_min_ohm meets its stretch row of at least 0 Ω.
 
-The current and transconductance rows are the sizer's budget for the cell. They
-are the sizing's tt prediction (6.42 mA, 23.0 mS at 1 GHz and 26.3 mS at
-8 GHz) widened by the model's stated tolerance against the gain bench, 2 % on
-current and 5 % on transconductance, and rounded to 0.1 (``tests/test_budget.py``).
-The tt column meets them. At 8 GHz it lies 16 % above the prediction. About 8 %
-of that comes from the wiring estimate, which counts the coupling between signal
-nets as capacitance to ground at both ends, about 5 % is the model's own
-shortfall against the schematic gain bench, and about 2 % comes from the bench's
-bias, which holds vdd1 at 1.2 V and leaves the replica currents untrimmed
-(design note Sizer, Second simulations). The current row is missed at ff_hot
-(6.61 mA) and by 0.2 µA at ss_hot, and both transconductance rows at ss_hot and
-ff_hot, because the bench holds the tt currents at every corner. These misses
-are listed in ``signoff/pending`` until a bench is biased by the constant-gm
-reference of bias_gen.
+The current and transconductance rows are the sizer's budget for the cell, one
+row for each corner. Each is the sizing's prediction at that corner widened by
+the model's stated tolerance against the gain bench, 2 % on current and 5 % on
+transconductance, and rounded to 0.1 (``tests/test_budget.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - cell current at most (mA)
+     - 6.5, missed
+     - 6.0, met
+     - 8.0, met
+     - 6.0, missed
+     - 7.7, missed
+   * - gm at 1 GHz at least (mS)
+     - 21.8, met
+     - 22.6, met
+     - 21.3, met
+     - 22.1, met
+     - 20.8, met
+   * - gm at 8 GHz at least (mS)
+     - 25.0, met
+     - 26.0, met
+     - 25.0, met
+     - 24.3, met
+     - 23.6, met
+
+Every transconductance row holds. The lowest margin is at ss_hot and 1 GHz,
+where the cell reads 21.6 against 21.3 mS. The current rows miss at tt, ff_cold
+and ff_hot because bias_gen's replicas set more current than the model
+predicts. Against the model's bias at each corner (``model.bias`` on the
+committed design), the gain bench's schematic cell carries 1.6, 3.4 and 4.1 %
+more in M1 and 2.7, 5.8 and 4.7 % more in M3. The ff_cold offset of M3 is the
+one that bias_gen's own bench lists (design note Splitter, Known weaknesses).
+These misses are listed in ``signoff/pending``.
+
+At ss_hot the replicas set 0.5 % less in M1 and 2.5 % less in M3 than the
+model, and bias_gen places vc2 at 1.036 V where the model takes 1.155 V, so
+the cell reads 3.4 % under the prediction at 1 GHz and meets its row with 1.5 %
+to spare. At 8 GHz the cell reads 3 % (ss_hot) to 22 % (ff_cold) above the
+prediction and 14 % above it at tt, where the wiring estimate accounts for
+about 8 % (design note Sizer, Second simulations).
+
+With bias_gen in the benches, signoff holds ring_ratio and the stretch rows on
+the schematics of bias_gen, supply and drain_term until they are laid out
+(ROW/schematic items), and ring_ratio stands in ``signoff/pending`` until then.
 
 Hand calculation
 ================
@@ -323,7 +378,10 @@ Stability
 The kick bench holds the binding row ring_ratio at every corner, because no
 small-signal figure can see the loop formed by Lg, the M4 gate and the M3
 drain. The fault gate_damping_removed (Faults) makes that loop ring, and the
-bench reads it at every corner. Note that rout_min_ohm and ring_ratio measure
+bench reads it at every corner. With bias_gen in the bench, ring_ratio reads the
+slow recovery of vc2 after the two kicks rather than ringing (7.0e-4 to 1.2e-3
+at the five corners). Taken against vc2, the swing at lg_a from 2.0 to 2.5 ns
+is 5.7e-9 of the first peak at tt. Note that rout_min_ohm and ring_ratio measure
 different things. In an earlier scan of the hand-set cell with RG near 20 Ω and
 Lg 0.8 nH, the output impedance went negative (−96 Ω at ss_cold) while the kick
 still decayed.
@@ -346,7 +404,10 @@ cutoff fault is described in design note Sizer, Cutoff fault.
      - Caught by
    * - gate_damping_removed
      - RG drawn 16 µm by 0.5 µm (about 12.5 Ω) and Lg 5 nH
-     - spec:ring_ratio, 2.48 to 2.84 at all five corners (the ringing grows)
+     - spec:ring_ratio on the schematics of the bias cells, 2.50 to 3.02 at all
+       five corners with the core's bias (the ringing grows), in ``signoff run
+       --only faults`` of a copy of the configuration that lists this fault
+       alone; 2.48 to 2.84 with the earlier bench
    * - first_stage_halved
      - M1 and M2 drawn at half their width with the same finger count, while
        bias_gen's replica keeps its size
@@ -361,6 +422,20 @@ cutoff fault is described in design note Sizer, Cutoff fault.
 
 Known hazards
 =============
+
+- ngspice's first Newton step can run away on nodes that only MOS channels and
+  rppd resistors feed, such as ga and gb behind their 5 kΩ, and the kit's rppd
+  model then warns that a terminal lies more than vmax (9.9e9 V) from its body.
+  The converged point does not change beyond ngspice's tolerance, but the
+  warning hides real ones, so every bench that showed it starts from
+  ``.nodeset`` levels. Before them, the logs of ``signoff sim`` at every corner
+  showed it in the gain and kick benches at tt, ss_cold and ff_cold, core_kick
+  at tt, off at ss_cold, pd at ss_cold and ff_cold, and in 32 of the 200
+  mismatch samples of the sp bench, and the tests' runs of the schematic cell
+  showed it in the gain and kick benches at ss_hot. Now no bench shows it at
+  any corner, and ``tests/test_gain_bench.py`` fails if the gain or kick bench
+  does. Three of the 200 sp samples still do, and which three changes with the
+  last bit of the starting levels.
 
 - The kit's PyCell library writes a preprocessed copy of each module under a
   fixed name in the temporary folder and deletes it after loading, so two

@@ -144,8 +144,11 @@ bench also in 40 mismatch samples at each corner for the two imbalance rows.
      - idd_ma, footer_mv, trip_v, rin_1g_ohm, rin_5g_ohm, rin_8g_ohm,
        xin_1g_ohm, xin_5g_ohm, xin_8g_ohm, reflection_max
 
-The gain and kick benches of the extracted gain cell run in the same call and
-are described in the design note Gain cell.
+The gain and kick benches of the extracted gain cell run in the same call. They
+bias the cell from bias_gen, supply and drain_term as the core biases its
+middle cell, and they are described in the design note Gain cell, which also
+gives the reason for the starting levels (``.nodeset``) of the gain, kick, sp,
+core_kick, pd and off benches.
 
 The core kick bench instantiates splitter_core with its own copy of the
 spirals, because the splitter level does not bring the lg pins out, and a test

@@ -18,6 +18,7 @@ from conftest import ROOT
 KIT = corners.kit()
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
 SIZING = sizing.DEFAULT_PATH
+FIXTURE = ROOT / "tests" / "cases" / "tb_gain_model.sch"
 
 CORNERS = ("tt", "ss_hot")
 LOAD = 25.0                 # ohm on each drain tap, as in the bench
@@ -109,15 +110,18 @@ def model_figures(design, state):
 
 # BENCH SIDE
 def netlist_source(folder):
-    """The bench as xschem writes it, before the sizing is filled in."""
+    """The fixed-bias gain bench as xschem writes it, before the sizing is filled in.
+
+    The sign-off gain bench takes its bias from bias_gen, so the model is held against this copy,
+    whose ideal replica currents, cascode gates and supplies can be set to the model's."""
     if shutil.which("xschem") is None:
         raise BenchError("xschem is not on this machine")
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     result = subprocess.run(
         ["xschem", "--rcfile", "xschem/xschemrc", "--tcl", "set undo_type memory; set top_is_subckt 0",
-         "-n", "-s", "-q", "-x", "-o", str(folder), "-N", "tb_gain.spice", "xschem/tb_gain.sch"],
-        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    source = folder / "tb_gain.spice"
+         "-n", "-s", "-q", "-x", "-o", str(folder), "-N", "tb_gain_model.spice", str(FIXTURE)],
+        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    source = folder / "tb_gain_model.spice"
     if result.returncode != 0 or not source.is_file() or source.stat().st_size == 0:
         raise BenchError(f"xschem wrote no bench netlist:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")
     return source
@@ -150,7 +154,7 @@ def run_bench(folder, source, data, bias, corner, supply):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run([sys.executable, "-m", "kunline.cli", "netlist", str(source), "-o",
                              str(folder / "gain.sp"), "--sizing", str(folder / "sizing.json")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"kunline netlist failed: {result.stderr[-1000:]}")
     deck = bench_deck((folder / "gain.sp").read_text(), corner_header(corner, supply))
@@ -160,8 +164,7 @@ def run_bench(folder, source, data, bias, corner, supply):
         raise BenchError("ngspice is not on this machine")
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed in {folder}:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")

@@ -319,7 +319,12 @@ C {gnd.sym} 1400 1630 0 0 {name=l108 lab=GND}
 C {lab_pin.sym} 1700 1550 1 0 {name=l109 sig_type=std_logic lab=lg_b_3}
 C {isource.sym} 1700 1600 2 0 {name=Ikick6 value="pulse(0 1m 100p 1p 1p 9p 10n)"}
 C {gnd.sym} 1700 1630 0 0 {name=l110 lab=GND}
-C {code_shown.sym} 1800 -300 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 1800 -300 0 0 {name=control only_toplevel=false value="* Starting levels for the first Newton step, which can otherwise run away and make the rppd model warn about vmax.
+.nodeset v(xdut.gl)=\{bias.v_gate_line\} v(xdut.vb3)=\{bias.v_b3\} v(xdut.vc1)=\{bias.v_cascode1\} v(vc2)=\{bias.v_cascode2\} v(xdut.vdd1)=\{bias.v_filtered\} v(xdut.en)=\{bias.vdd\}
+.nodeset v(g1)=\{bias.v_gate_line\} v(g2)=\{bias.v_gate_line\} v(g3)=\{bias.v_gate_line\} v(gt)=\{bias.v_gate_line\}
+.nodeset v(a1)=\{bias.v_drain_line\} v(a2)=\{bias.v_drain_line\} v(a3)=\{bias.v_drain_line\} v(at)=\{bias.v_drain_line\}
+.nodeset v(b1)=\{bias.v_drain_line\} v(b2)=\{bias.v_drain_line\} v(b3)=\{bias.v_drain_line\} v(bt)=\{bias.v_drain_line\}
+.control
 set num_threads=1
 
 * KICK

@@ -4,6 +4,10 @@ K {}
 V {}
 S {}
 E {}
+T {DRAIN TAPS} -940 -240 0 0 0.4 0.4 {}
+T {BIAS AS IN THE CORE} -480 200 0 0 0.4 0.4 {}
+T {SUPPLY AND FIRST-STAGE FILTER} 160 200 0 0 0.4 0.4 {}
+T {DRAIN TERMINATION AND LINES} 160 600 0 0 0.4 0.4 {}
 N -120 -170 -120 -140 {}
 N 0 140 0 170 {}
 N -80 140 -80 170 {}
@@ -30,45 +34,11 @@ N 180 -400 180 -380 {}
 N 360 -560 360 -540 {}
 N 360 -480 360 -460 {}
 N 360 -400 360 -380 {}
-N -600 -160 -600 -140 {}
-N -600 -80 -600 -60 {}
 N -460 -160 -460 -140 {}
-N 600 -160 600 -140 {}
-N 600 -80 600 -60 {}
 N 460 -160 460 -140 {}
 N -600 260 -600 280 {}
 N -600 340 -600 360 {}
 N -400 260 -400 280 {}
-N -400 340 -400 370 {}
-N -400 370 -400 390 {}
-N -400 370 -300 370 {}
-N -300 290 -300 310 {}
-N -400 450 -400 480 {}
-N -400 420 -370 420 {}
-N -370 420 -370 510 {}
-N -370 510 -370 570 {}
-N -400 510 -370 510 {}
-N -400 540 -400 570 {}
-N -400 570 -370 570 {}
-N -460 420 -440 420 {}
-N -460 510 -440 510 {}
-N -100 260 -100 370 {}
-N -100 370 -100 390 {}
-N -100 370 0 370 {}
-N 0 290 0 310 {}
-N -100 450 -100 480 {}
-N -100 420 -70 420 {}
-N -70 420 -70 510 {}
-N -70 510 -70 570 {}
-N -100 510 -70 510 {}
-N -100 540 -100 570 {}
-N -100 570 -70 570 {}
-N -160 420 -140 420 {}
-N -160 510 -140 510 {}
-N 200 260 200 280 {}
-N 320 260 320 280 {}
-N 440 260 440 280 {}
-N 560 260 560 280 {}
 C {gain_cell.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -120 -170 1 0 {name=l1 sig_type=std_logic lab=vdd1}
 C {gnd.sym} 0 170 0 0 {name=l2 lab=GND}
@@ -101,57 +71,110 @@ C {lab_pin.sym} 360 -560 1 0 {name=l29 sig_type=std_logic lab=vc2}
 C {ind.sym} 360 -510 0 0 {name=Llg_b value=\{spirals.lg\} m=1}
 C {res.sym} 360 -430 0 0 {name=Rlg_b value=\{spirals.lg_r\} m=1}
 C {lab_pin.sym} 360 -380 3 0 {name=l32 sig_type=std_logic lab=lg_b}
-C {lab_pin.sym} -600 -160 1 0 {name=l33 sig_type=std_logic lab=da}
-C {res.sym} -600 -110 0 0 {name=Rload_a value=25 m=1}
-C {vsource.sym} -600 -30 0 0 {name=Vline_a value=\{bias.v_drain_line\}}
-C {gnd.sym} -600 0 0 0 {name=l36 lab=GND}
 C {lab_pin.sym} -460 -160 1 0 {name=l37 sig_type=std_logic lab=lg_a}
 C {isource.sym} -460 -110 2 1 {name=Ikick_a value="pulse(0 1m 100p 1p 1p 9p 10n)"}
 C {gnd.sym} -460 -80 0 0 {name=l39 lab=GND}
-C {lab_pin.sym} 600 -160 1 0 {name=l40 sig_type=std_logic lab=db}
-C {res.sym} 600 -110 0 0 {name=Rload_b value=25 m=1}
-C {vsource.sym} 600 -30 0 0 {name=Vline_b value=\{bias.v_drain_line\}}
-C {gnd.sym} 600 0 0 0 {name=l43 lab=GND}
+C {lab_pin.sym} -600 -140 1 0 {name=l101 sig_type=std_logic lab=da}
+C {capa.sym} -600 -110 0 0 {name=Cblock_a value=1u m=1}
+C {lab_pin.sym} -600 -80 3 0 {name=l102 sig_type=std_logic lab=load_a}
+C {lab_pin.sym} -600 -30 1 0 {name=l103 sig_type=std_logic lab=load_a}
+C {res.sym} -600 0 0 0 {name=Rload_a value=25 m=1}
+C {gnd.sym} -600 30 0 0 {name=l104 lab=GND}
+C {lab_pin.sym} -740 -140 1 0 {name=l105 sig_type=std_logic lab=feed_a}
+C {ind.sym} -740 -110 0 0 {name=Lchoke_a value=1m m=1}
+C {lab_pin.sym} -740 -80 3 0 {name=l106 sig_type=std_logic lab=da}
+C {lab_pin.sym} -880 -140 1 0 {name=l107 sig_type=std_logic lab=a2}
+C {vsource.sym} -880 -110 0 0 {name=Vsense_a value=0}
+C {lab_pin.sym} -880 -80 3 0 {name=l108 sig_type=std_logic lab=feed_a}
 C {lab_pin.sym} 460 -160 1 0 {name=l44 sig_type=std_logic lab=lg_b}
 C {isource.sym} 460 -110 2 0 {name=Ikick_b value="pulse(0 1m 100p 1p 1p 9p 10n)"}
 C {gnd.sym} 460 -80 0 0 {name=l46 lab=GND}
+C {lab_pin.sym} 600 -140 1 0 {name=l109 sig_type=std_logic lab=db}
+C {capa.sym} 600 -110 0 0 {name=Cblock_b value=1u m=1}
+C {lab_pin.sym} 600 -80 3 0 {name=l110 sig_type=std_logic lab=load_b}
+C {lab_pin.sym} 600 -30 1 0 {name=l111 sig_type=std_logic lab=load_b}
+C {res.sym} 600 0 0 0 {name=Rload_b value=25 m=1}
+C {gnd.sym} 600 30 0 0 {name=l112 lab=GND}
+C {lab_pin.sym} 740 -140 1 0 {name=l113 sig_type=std_logic lab=feed_b}
+C {ind.sym} 740 -110 0 0 {name=Lchoke_b value=1m m=1}
+C {lab_pin.sym} 740 -80 3 0 {name=l114 sig_type=std_logic lab=db}
+C {lab_pin.sym} 880 -140 1 0 {name=l115 sig_type=std_logic lab=b2}
+C {vsource.sym} 880 -110 0 0 {name=Vsense_b value=0}
+C {lab_pin.sym} 880 -80 3 0 {name=l116 sig_type=std_logic lab=feed_b}
 C {lab_pin.sym} -600 260 1 0 {name=l47 sig_type=std_logic lab=g}
 C {capa.sym} -600 310 0 0 {name=Cblock value=100p m=1}
 C {vsource.sym} -600 390 0 0 {name=Vin value=0}
 C {gnd.sym} -600 420 0 0 {name=l50 lab=GND}
 C {lab_pin.sym} -400 260 1 0 {name=l51 sig_type=std_logic lab=g}
 C {res.sym} -400 310 0 0 {name=Rfeed value=10k m=1}
-C {lab_wire.sym} -400 355 3 0 {name=l53 sig_type=std_logic lab=replica}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 420 0 0 {name=Mreplica2 w=\{gain_cell.m2_w\} l=\{gain_cell.m2_l\} ng=\{gain_cell.m2_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -460 420 0 0 {name=l75 sig_type=std_logic lab=vc1}
-C {lab_wire.sym} -400 465 3 0 {name=l76 sig_type=std_logic lab=replica_s1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 510 0 0 {name=Mreplica1 w=\{gain_cell.m1_w\} l=\{gain_cell.m1_l\} ng=\{gain_cell.m1_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -460 510 0 0 {name=l77 sig_type=std_logic lab=replica}
-C {isource.sym} -300 340 0 0 {name=Ifirst value=\{bias.i_first\}}
-C {lab_pin.sym} -300 290 1 0 {name=l56 sig_type=std_logic lab=vdd}
-C {gnd.sym} -400 570 0 0 {name=l57 lab=GND}
-C {lab_pin.sym} -100 260 1 0 {name=l58 sig_type=std_logic lab=vb3}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 420 0 0 {name=Mreplica4 w=\{gain_cell.m4_w\} l=\{gain_cell.m4_l\} ng=\{gain_cell.m4_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -160 420 0 0 {name=l78 sig_type=std_logic lab=vc2}
-C {lab_wire.sym} -100 465 3 0 {name=l79 sig_type=std_logic lab=replica_s3}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 510 0 0 {name=Mreplica3 w=\{gain_cell.m3_w\} l=\{gain_cell.m3_l\} ng=\{gain_cell.m3_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -160 510 0 0 {name=l80 sig_type=std_logic lab=vb3}
-C {isource.sym} 0 340 0 0 {name=Isecond value=\{bias.i_second\}}
-C {lab_pin.sym} 0 290 1 0 {name=l61 sig_type=std_logic lab=vdd}
-C {gnd.sym} -100 570 0 0 {name=l62 lab=GND}
-C {lab_pin.sym} 200 260 1 0 {name=l63 sig_type=std_logic lab=vdd1}
-C {vsource.sym} 200 310 0 0 {name=Vvdd1 value=\{vdd\}}
-C {gnd.sym} 200 340 0 0 {name=l65 lab=GND}
-C {lab_pin.sym} 320 260 1 0 {name=l66 sig_type=std_logic lab=vdd}
-C {vsource.sym} 320 310 0 0 {name=Vvdd value=\{vdd\}}
-C {gnd.sym} 320 340 0 0 {name=l68 lab=GND}
-C {lab_pin.sym} 440 260 1 0 {name=l69 sig_type=std_logic lab=vc1}
-C {vsource.sym} 440 310 0 0 {name=Vvc1 value=\{bias.v_cascode1\}}
-C {gnd.sym} 440 340 0 0 {name=l71 lab=GND}
-C {lab_pin.sym} 560 260 1 0 {name=l72 sig_type=std_logic lab=vc2}
-C {vsource.sym} 560 310 0 0 {name=Vvc2 value=\{bias.v_cascode2\}}
-C {gnd.sym} 560 340 0 0 {name=l74 lab=GND}
-C {code_shown.sym} 780 -480 0 0 {name=control only_toplevel=false value=".control
+C {lab_pin.sym} -400 340 3 0 {name=l117 sig_type=std_logic lab=gl}
+C {bias_gen.sym} -100 450 0 0 {name=xbias}
+C {lab_pin.sym} -100 330 1 0 {name=l118 sig_type=std_logic lab=vdd}
+C {gnd.sym} -100 570 0 0 {name=l119 lab=GND}
+C {lab_pin.sym} -220 410 0 0 {name=l120 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -220 490 0 0 {name=l121 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 390 2 0 {name=l122 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 20 430 2 0 {name=l123 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 20 470 2 0 {name=l124 sig_type=std_logic lab=vc1}
+C {lab_pin.sym} 20 510 2 0 {name=l125 sig_type=std_logic lab=vc2}
+C {lab_pin.sym} -340 420 1 0 {name=l126 sig_type=std_logic lab=pd}
+C {vsource.sym} -340 450 0 0 {name=Vpd value=0}
+C {gnd.sym} -340 480 0 0 {name=l127 lab=GND}
+C {lab_pin.sym} -460 420 1 0 {name=l128 sig_type=std_logic lab=en}
+C {capa.sym} -460 450 0 0 {name=Cen value=100f m=1}
+C {gnd.sym} -460 480 0 0 {name=l129 lab=GND}
+C {lab_pin.sym} 200 280 1 0 {name=l130 sig_type=std_logic lab=needle}
+C {vsource.sym} 200 310 0 0 {name=Vvdd value=\{vdd\}}
+C {gnd.sym} 200 340 0 0 {name=l131 lab=GND}
+C {lab_pin.sym} 320 280 1 0 {name=l132 sig_type=std_logic lab=needle}
+C {res.sym} 320 310 0 0 {name=Rneedle value=0.1 m=1}
+C {lab_pin.sym} 320 340 3 0 {name=l133 sig_type=std_logic lab=vdd}
+C {supply.sym} 520 450 0 0 {name=xsupply}
+C {lab_pin.sym} 420 450 0 0 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 450 2 0 {name=l135 sig_type=std_logic lab=filt}
+C {gnd.sym} 520 510 0 0 {name=l136 lab=GND}
+C {lab_pin.sym} 740 420 1 0 {name=l137 sig_type=std_logic lab=filt}
+C {vsource.sym} 740 450 0 0 {name=Vsense1 value=0}
+C {lab_pin.sym} 740 480 3 0 {name=l138 sig_type=std_logic lab=vdd1}
+C {lab_pin.sym} 860 420 1 0 {name=l139 sig_type=std_logic lab=filt}
+C {cccs.sym} 860 450 0 0 {name=Fstage1 vnam=Vsense1 value=2}
+C {gnd.sym} 860 480 0 0 {name=l140 lab=GND}
+C {lab_pin.sym} 980 420 1 0 {name=l141 sig_type=std_logic lab=vdd1}
+C {capa.sym} 980 450 0 0 {name=Cvdd1 value=1u m=1}
+C {gnd.sym} 980 480 0 0 {name=l142 lab=GND}
+C {drain_term.sym} 520 700 0 0 {name=xdrain_term}
+C {lab_pin.sym} 420 700 0 0 {name=l143 sig_type=std_logic lab=at}
+C {lab_pin.sym} 620 700 2 0 {name=l144 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 520 640 1 0 {name=l145 sig_type=std_logic lab=vdd}
+C {gnd.sym} 520 760 0 0 {name=l146 lab=GND}
+C {lab_pin.sym} 200 870 1 0 {name=l147 sig_type=std_logic lab=at}
+C {res.sym} 200 900 0 0 {name=Rline_a_end value=\{\{spirals.l_drain_r\}/2\} m=1}
+C {lab_pin.sym} 200 930 3 0 {name=l148 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 320 870 1 0 {name=l149 sig_type=std_logic lab=a1}
+C {res.sym} 320 900 0 0 {name=Rline_a12 value=\{spirals.l_drain_r\} m=1}
+C {lab_pin.sym} 320 930 3 0 {name=l150 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 440 870 1 0 {name=l151 sig_type=std_logic lab=a1}
+C {cccs.sym} 440 900 0 0 {name=Fcell1_a vnam=Vsense_a value=1}
+C {gnd.sym} 440 930 0 0 {name=l152 lab=GND}
+C {lab_pin.sym} 560 870 1 0 {name=l153 sig_type=std_logic lab=a2}
+C {cccs.sym} 560 900 0 0 {name=Fcell3_a vnam=Vsense_a value=1}
+C {gnd.sym} 560 930 0 0 {name=l154 lab=GND}
+C {lab_pin.sym} 700 870 1 0 {name=l155 sig_type=std_logic lab=bt}
+C {res.sym} 700 900 0 0 {name=Rline_b_end value=\{\{spirals.l_drain_r\}/2\} m=1}
+C {lab_pin.sym} 700 930 3 0 {name=l156 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 820 870 1 0 {name=l157 sig_type=std_logic lab=b1}
+C {res.sym} 820 900 0 0 {name=Rline_b12 value=\{spirals.l_drain_r\} m=1}
+C {lab_pin.sym} 820 930 3 0 {name=l158 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 940 870 1 0 {name=l159 sig_type=std_logic lab=b1}
+C {cccs.sym} 940 900 0 0 {name=Fcell1_b vnam=Vsense_b value=1}
+C {gnd.sym} 940 930 0 0 {name=l160 lab=GND}
+C {lab_pin.sym} 1060 870 1 0 {name=l161 sig_type=std_logic lab=b2}
+C {cccs.sym} 1060 900 0 0 {name=Fcell3_b vnam=Vsense_b value=1}
+C {gnd.sym} 1060 930 0 0 {name=l162 lab=GND}
+C {code_shown.sym} 1100 -480 0 0 {name=control only_toplevel=false value="* Starting levels for the first Newton step, which can otherwise run away and make the rppd model warn about vmax.
+.nodeset v(gl)=\{bias.v_gate_line\} v(vb3)=\{bias.v_b3\} v(vc1)=\{bias.v_cascode1\} v(vc2)=\{bias.v_cascode2\} v(vdd1)=\{bias.v_filtered\} v(en)=\{bias.vdd\}
+.nodeset v(xdut.ga)=\{bias.v_b3\} v(xdut.gb)=\{bias.v_b3\} v(a2)=\{bias.v_drain_line\} v(b2)=\{bias.v_drain_line\}
+.control
 set num_threads=1
 
 * KICK

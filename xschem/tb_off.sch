@@ -50,7 +50,9 @@ C {gnd.sym} 400 490 0 0 {name=l14 lab=GND}
 C {lab_pin.sym} 550 250 1 0 {name=l15 sig_type=std_logic lab=PD}
 C {vsource.sym} 550 300 0 0 {name=Vpd value=\{vdd\}}
 C {gnd.sym} 550 330 0 0 {name=l16 lab=GND}
-C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value="* Starting levels of the powered-down core for the first Newton step, which can otherwise run away and make the rppd model warn about vmax.
+.nodeset v(xdut.xcore.gl)=0 v(xdut.xcore.vb3)=0 v(xdut.xcore.vc1)=0 v(xdut.vc2)=0 v(xdut.xcore.vdd1)=\{bias.vdd\}
+.control
 set num_threads=1
 
 * OPERATING POINT, POWERED DOWN
