@@ -17,11 +17,14 @@ with the kit's PCells, and taken through the kit DRC deck, LVS and extraction by
 ``signoff``. The splitter core is drawn in xschem with three gain cells,
 gate_term, drain_term, bias_gen and supply (design note Splitter), and only
 gain_cell is laid out. ``signoff run signoff/splitter.toml`` runs two
-testbenches on the extracted cell at tt, ss_cold, ss_hot, ff_cold and ff_hot.
-The gain bench prints the cell current, the tap-to-output transconductance at 1
-and 8 GHz, the A/B ratio and the lowest real part of the output impedance from 1
-to 40 GHz, as stretch rows of the project's own. The kick bench holds the
-binding row ring_ratio.
+testbenches on the extracted cell at tt, ss_cold, ss_hot, ff_cold and ff_hot,
+each biasing the cell as the core biases its middle cell, from the schematics of
+bias_gen, supply and drain_term (design note Gain cell). The gain bench prints
+the cell current, the tap-to-output transconductance at 1 and 8 GHz, the A/B
+ratio and the lowest real part of the output impedance from 1 to 40 GHz, as
+stretch rows of the project's own. The kick bench holds the binding row
+ring_ratio, which signoff holds on the bias cells' schematics until they are
+laid out.
 
 The same run holds the schematic of splitter_core to every row of the splitter
 at all five corners. The sp, core kick, noise, p1db, pd, off and ramp benches
@@ -192,8 +195,12 @@ Findings on the plan
      - Exists now: the damping resistor (74.1 Ω in the committed sizing) is
        drawn in gain_cell, and the kick bench row ring_ratio runs on the
        extracted gain_cell at tt, ss_cold, ss_hot, ff_cold and ff_hot in
-       ``signoff run signoff/splitter.toml``. The core kick bench row
-       core_ring_ratio runs on the schematic of splitter_core at every
+       ``signoff run signoff/splitter.toml``. Since commit a25ce7f the kick
+       bench biases the cell from the schematics of bias_gen, supply and
+       drain_term, so signoff holds the row as ring_ratio/schematic until
+       those cells are laid out (step 6). With that bias it reads 7.0e-4 to
+       1.16e-3, mostly the slow recovery of vc2 in bias_gen rather than
+       ringing. The core kick bench row core_ring_ratio runs on the schematic of splitter_core at every
        corner. The fault gate_damping_removed (RG drawn 16 µm by 0.5 µm,
        about 12.5 Ω, with Lg 5 nH) fails ring_ratio at all five corners,
        with ring ratios of 2.48 to 2.84 in the sign-off run of commit

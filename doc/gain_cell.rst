@@ -234,7 +234,7 @@ Results
 =======
 
 These figures come from ``signoff sim signoff/splitter.toml gain`` and
-``signoff sim signoff/splitter.toml kick`` at every corner, on the extracted
+``signoff sim signoff/splitter.toml kick`` at every corner at commit a25ce7f, on the extracted
 gain_cell with the schematics of bias_gen, supply and drain_term. The earlier
 bench, with the tt bias currents and fixed cascode gates at every corner, read
 the values in parentheses (sign-off run of commit a798825).

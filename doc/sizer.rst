@@ -512,9 +512,10 @@ Second simulations
   same comparison on the budget design within 0.1 dB and 1° and shows that a
   doubled transconductance or swapped output ports would fail.
 - The gain cell against the transistor-level gain bench.
-  ``tests/test_model_bench.py`` runs the schematic gain bench at tt and ss_hot
-  with the bench's replica currents trimmed until M1 and M3 carry the model's
-  currents, and compares the model's cell without wiring capacitance. It holds
+  ``tests/test_model_bench.py`` runs a fixed-bias form of the gain bench
+  (``tests/cases/tb_gain_model.sch``, ideal currents into cascoded replicas and
+  ideal cascode gates) on the schematic cell at tt and ss_hot, with the
+  replica currents trimmed until M1 and M3 carry the model's currents, and compares the model's cell without wiring capacitance. It holds
   the transconductance within 5 % and the cell current within 2 %. On the
   committed sizing:
 
