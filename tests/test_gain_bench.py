@@ -1,16 +1,13 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from kunline import corners
 
 from conftest import built
+from ngspice_runs import run_deck
 from printed import read_printed
 
-KIT = corners.kit()
 CORNERS = [corner.name for corner in corners.corners()]
 
 
@@ -37,21 +34,7 @@ def with_control(text, lines):
 
 def run(folder, deck):
     """The log of an ngspice run of the deck with the kit's models; a failed run raises."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on this machine")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} in {folder}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b|no such vector|aborted", line, re.I):
-            raise BenchError(f"ngspice reported '{line.strip()}' in {folder}")
-    return log
+    return run_deck(folder, deck, BenchError)
 
 
 # BIAS AGAINST THE CORE

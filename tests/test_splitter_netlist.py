@@ -1,8 +1,5 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from collections import Counter
 from dataclasses import dataclass, field
@@ -12,10 +9,10 @@ import pytest
 
 from kunline import corners, netlist, sizing
 
+from ngspice_runs import run_deck
 from printed import read_printed
 from conftest import ROOT, built
 
-KIT = corners.kit()
 LIMITS = ROOT / "signoff" / "splitter.limits.toml"
 
 BAND = (1e9, 8e9)
@@ -371,24 +368,7 @@ def check_gain_cells(core, cell_ports, count):
 # NGSPICE
 def run_ngspice(folder, deck, wanted, kit=False):
     """Figures that a deck prints; an ngspice error or a wanted figure missing or repeated fails."""
-    if shutil.which("ngspice") is None:
-        raise DeckError("ngspice is not on this machine")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if kit:
-        shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-        environment.update(PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise DeckError(f"ngspice exited with {result.returncode} in {folder}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b|no such vector|aborted", line, re.I):
-            raise DeckError(f"ngspice reported '{line.strip()}' in {folder}")
-    return read_printed(result.stdout, wanted, DeckError)
+    return read_printed(run_deck(folder, deck, DeckError, kit), wanted, DeckError)
 
 
 def with_dump(control, line):
