@@ -15,6 +15,7 @@ PARAMETERS = {"s11": (1, 1), "s21": (2, 1), "s31": (3, 1), "s22": (2, 2), "s33":
 PORT_COUNT = 3
 GROUND = (0, "0", None)
 LEGAL_NODE = re.compile(r"[a-z][a-z0-9_]*")
+PLAIN_NAME = re.compile(r"[A-Za-z0-9_.-]+")    # a data file name that the deck can carry
 UNIFORM = 1e-9      # relative spacing error under which a frequency list is one linear sweep
 MATCH = 1e-9        # relative error allowed between the recorded elements and the matrix
 
@@ -170,7 +171,7 @@ def netlist(elements, names, resistance, frequencies, data_name, title):
     resistance = _constant(resistance, "port resistance")
     if resistance <= 0:
         raise EquivalentError(f"the port resistance must be positive, not {resistance!r}")
-    if not re.fullmatch(r"[A-Za-z0-9_.-]+", data_name):
+    if not PLAIN_NAME.fullmatch(data_name):
         raise EquivalentError(f"data file name {data_name!r} must be a plain file name")
     spice = node_names(names)
     for port in range(1, PORT_COUNT + 1):

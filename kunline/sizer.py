@@ -2,7 +2,6 @@ import itertools
 import json
 import math
 import os
-import re
 import shutil
 import tempfile
 import time
@@ -571,10 +570,6 @@ def typical(target):
 
 
 # OUTPUT
-# The deck names its ngspice data file after itself, and the deck writer takes plain names only.
-PLAIN_NAME = re.compile(r"[A-Za-z0-9_.-]+")
-
-
 def deck_path(output, deck_folder, target):
     """The linear-equivalent deck of a sizing file: named after its stem, beside it unless a folder is given."""
     output = Path(output)
@@ -584,7 +579,8 @@ def deck_path(output, deck_folder, target):
 
 def check_places(output, deck):
     """Refuse, before the search, a sizing or deck that could not be written."""
-    if not PLAIN_NAME.fullmatch(deck.name):
+    # The deck names its ngspice data file after itself.
+    if not equivalent.PLAIN_NAME.fullmatch(deck.name):
         raise WriteError(f"the deck {deck} would be named after {output.name}, but its name may hold only "
                          "letters, digits, '_', '.' and '-'")
     if output.is_dir():
