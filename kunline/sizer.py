@@ -547,8 +547,10 @@ def sizing(outcome, target_path, target):
             "v_drain_line": _round(state.v_line), "v_gate_line": _round(state.v_gate_line),
             "v_b3": _round(state.v_b3), "v_filtered": _round(state.v_filtered),
         },
+        "band": bench_band(target),
         "lines": {
             "sections": design.sections,
+            "other_sections": design.sections - 1,
             "n_opt": _round(model.beyer_optimum(design, state, sections, target.band.high)),
             "c_gate": _round(sections.c_gate), "c_drain": _round(sections.c_drain),
             "pad_gate": _round(sections.pad_gate), "pad_drain": _round(sections.pad_drain),
@@ -558,6 +560,21 @@ def sizing(outcome, target_path, target):
         "bias_gen": bias.bias_gen_sizes(design, state),
         "design": {field.name: getattr(design, field.name) for field in fields(design)},
         "predicted": {name: _figures(prediction) for name, prediction in outcome.predictions.items()},
+    }
+
+
+ROUT_SPAN = 5       # the output-resistance sweep runs to this many times the band top
+ROUT_STEP = 50e6
+
+
+def bench_band(target):
+    """The grids and spot frequencies that the benches take from the sizing."""
+    band = target.band
+    rout_high = ROUT_SPAN * band.high
+    return {
+        "low": band.low, "high": band.high, "points": band.points,
+        "noise": band.noise_point, "noise_index": band.noise_index, "p1db": band.p1db,
+        "rout_high": rout_high, "rout_points": math.ceil((rout_high - band.low) / ROUT_STEP * (1 - 1e-9)) + 1,
     }
 
 

@@ -24,14 +24,15 @@ DRAIN_TERM_KEYS = ("rd_w", "rd_l")
 SUPPLY_KEYS = ("cdec_w", "cdec_l", "cdec_m", "cdamp_w", "cdamp_l", "cdamp_m", "rdamp_w", "rdamp_l",
                "rfilt_w", "rfilt_l", "cfilt_w", "cfilt_l", "cfilt_m")
 PADDING_KEYS = ("gate_w", "gate_l", "drain_w", "drain_l")
+BAND_KEYS = ("low", "high", "points", "noise", "noise_index", "p1db", "rout_high", "rout_points")
 SECTIONS = {"gain_cell": CELL_KEYS, "spirals": SPIRAL_KEYS, "bias": BIAS_KEYS}
 # Sections of the cells around the gain cells, checked whenever the file holds them.
 # bias_gen's keys follow its sizing rules (kunline/bias.py), so every key it holds is checked.
 OPTIONAL_SECTIONS = {"gate_term": GATE_TERM_KEYS, "drain_term": DRAIN_TERM_KEYS, "supply": SUPPLY_KEYS,
-                     "padding": PADDING_KEYS, "bias_gen": None}
+                     "padding": PADDING_KEYS, "bias_gen": None, "band": BAND_KEYS}
 
 # Spirals may be sized to zero (Ld2); every other value must be positive.
-MAY_BE_ZERO = {("spirals", "ld2"), ("spirals", "ld1"), ("spirals", "lg")}
+MAY_BE_ZERO = {("spirals", "ld2"), ("spirals", "ld1"), ("spirals", "lg"), ("band", "noise_index")}
 
 MIN_LENGTH = 0.13e-6
 MIN_FINGER_WIDTH = 0.15e-6
@@ -94,6 +95,8 @@ def _check_number(path, section, key, value):
         raise SizingError(f"{where} must be finite, not {value!r}")
     if value < 0 or (value == 0 and (section, key) not in MAY_BE_ZERO):
         raise SizingError(f"{where} must be positive, not {value!r}")
+    if key in ("points", "noise_index", "rout_points") and not isinstance(value, int):
+        raise SizingError(f"{where} must be a whole number, not {value!r}")
     if key.endswith("_ng") and (not isinstance(value, int) or value < 1):
         raise SizingError(f"{where} must be a whole number of fingers, not {value!r}")
     if key.endswith("_m") and (not isinstance(value, int) or value < 1):

@@ -16,7 +16,7 @@ POSITIVE = (0.0, True)
 ZERO_OR_MORE = (0.0, False)
 ABOVE_ONE = (1.0, True)
 SECTIONS = {
-    "band": {"low": POSITIVE, "high": POSITIVE, "step": POSITIVE},
+    "band": {"low": POSITIVE, "high": POSITIVE, "noise": POSITIVE, "p1db": POSITIVE},
     "supply": {"vdd": POSITIVE},
     "fixture": {"port_resistance": POSITIVE, "dc_block": POSITIVE,
                 "needle_inductance": ZERO_OR_MORE, "needle_resistance": ZERO_OR_MORE},
@@ -27,7 +27,10 @@ TEXT_KEYS = ("limits", "cell")
 TOP_KEYS = TEXT_KEYS + tuple(SECTIONS) + ("margin",)
 OPTIONAL_KEYS = ("start",)
 
-# A band counts as whole steps when it is within this fraction of a step of one.
+# BENCH GRID
+# The step is at most 50 MHz or a 140th of the band, whichever is finer.
+MAX_STEP = 50e6
+MIN_STEPS = 140
 STEP_TOLERANCE = 1e-9
 MAX_POINTS = 10001
 
@@ -40,15 +43,29 @@ class TargetError(ValueError):
 class Band:
     low: float  # Hz
     high: float  # Hz
-    step: float  # Hz
+    noise: float  # Hz, asked for; the noise figure is read at the nearest grid point
+    p1db: float  # Hz, carrier of the compression bench
 
     @property
     def points(self):
-        return round((self.high - self.low) / self.step) + 1
+        steps = math.ceil((self.high - self.low) / MAX_STEP * (1 - STEP_TOLERANCE))
+        return max(MIN_STEPS, steps) + 1
+
+    @property
+    def step(self):
+        return (self.high - self.low) / (self.points - 1)
 
     @property
     def frequencies(self):
         return np.linspace(self.low, self.high, self.points)
+
+    @property
+    def noise_index(self):
+        return round((self.noise - self.low) / self.step)
+
+    @property
+    def noise_point(self):
+        return float(self.frequencies[self.noise_index])
 
 
 @dataclass(frozen=True)
@@ -192,6 +209,10 @@ def load(path=DEFAULT_PATH):
     values = {}
     for section, bounds in SECTIONS.items():
         table = _table(f"{where}, [{section}]", data[section])
+        if section == "band" and "step" in table:
+            raise TargetError(f"{where}: band.step is not read, because the grid step is at most "
+                              f"{MAX_STEP / 1e6:g} MHz or a {MIN_STEPS}th of the band, whichever is finer; "
+                              "remove it")
         _keys(f"{where}, [{section}]", table, bounds)
         values[section] = {key: _number(f"{where}, {section}.{key}", table[key], bound)
                            for key, bound in bounds.items()}
@@ -200,12 +221,14 @@ def load(path=DEFAULT_PATH):
     band = Band(**values["band"])
     if band.low >= band.high:
         raise TargetError(f"{where}: band.low ({band.low:g} Hz) must be below band.high ({band.high:g} Hz)")
-    steps = (band.high - band.low) / band.step
-    if abs(steps - round(steps)) > STEP_TOLERANCE * max(1, round(steps)) or round(steps) < 1:
-        raise TargetError(f"{where}: band.step ({band.step:g} Hz) does not divide the band from "
-                          f"{band.low:g} to {band.high:g} Hz into whole steps ({steps:.6g})")
     if band.points > MAX_POINTS:
-        raise TargetError(f"{where}: band.step ({band.step:g} Hz) gives {band.points} points, more than {MAX_POINTS}")
+        raise TargetError(f"{where}: the band from {band.low:g} to {band.high:g} Hz needs {band.points} points "
+                          f"at steps of at most {MAX_STEP / 1e6:g} MHz, more than {MAX_POINTS}")
+    for key in ("noise", "p1db"):
+        value = getattr(band, key)
+        if not band.low <= value <= band.high:
+            raise TargetError(f"{where}: band.{key} ({value:g} Hz) lies outside the band from {band.low:g} "
+                              f"to {band.high:g} Hz")
 
     start = {}
     if "start" in data:

@@ -87,7 +87,8 @@ def test_unknown_row_name_fails():
     ("garbled", "is not valid TOML"),
     ("unknown_top", "unknown key 'seed'"),
     ("unknown_nested", r"\[fixture\]: unknown key 'probe_capacitance'"),
-    ("missing_key", r"\[band\]: missing key 'step'"),
+    ("missing_key", r"\[band\]: missing key 'noise'"),
+    ("old_step", "band.step is not read"),
     ("missing_section", "missing key 'constraints'"),
     ("missing_limits", "missing key 'limits'"),
     ("wrong_type", "supply.vdd must be a number, not text"),
@@ -98,7 +99,7 @@ def test_unknown_row_name_fails():
     ("negative", "fixture.needle_resistance must be zero or positive, not -0.1"),
     ("low_above_high", "band.low .* must be below band.high"),
     ("low_zero", "band.low must be positive, not 0.0"),
-    ("step_remainder", "band.step .* does not divide the band"),
+    ("noise_outside", r"band.noise \(9e\+09 Hz\) lies outside the band"),
     ("margin_unknown", "margin.s44 names no row in limits file"),
     ("margin_stretch", "margin.noise_figure names a stretch row in limits file"),
     ("margin_missing", r"\[margin\] has no entry for the binding row 's23'"),
@@ -147,12 +148,11 @@ def test_error_is_a_value_error():
 @pytest.mark.parametrize("key, passing, failing, message", [
     ("s23", "0", "-0.001", "margin.s23 must be zero or positive"),
     ("low", "50e6", "0", "band.low must be positive"),
-    ("low", "7.95e9", "8e9", "must be below band.high"),
-    ("high", "1.05e9", "1e9", "must be below band.high"),
-    ("step", "7e9", "7.0001e9", "does not divide the band"),
-    ("step", "50e6", "50.005e6", "does not divide the band"),
-    ("step", "700e3", "0", "band.step must be positive"),
-    ("step", "700e3", repr(7e9 / 10001), "gives 10002 points, more than 10001"),
+    ("noise", "8e9", "8.001e9", "band.noise .* lies outside the band"),
+    ("noise", "1e9", "0.999e9", "band.noise .* lies outside the band"),
+    ("p1db", "8e9", "8.001e9", "band.p1db .* lies outside the band"),
+    ("p1db", "1e9", "0.999e9", "band.p1db .* lies outside the band"),
+    ("high", "500.95e9", "501.05e9", "needs 10002 points at steps of at most 50 MHz, more than 10001"),
     ("vdd", "0.001", "0", "supply.vdd must be positive"),
     ("port_resistance", "0.001", "0", "fixture.port_resistance must be positive"),
     ("dc_block", "1e-15", "0", "fixture.dc_block must be positive"),
@@ -170,15 +170,50 @@ def test_value_just_inside_and_just_past(tmp_path, key, passing, failing, messag
         target.load(edited(tmp_path, key, failing))
 
 
+@pytest.mark.parametrize("key, passing, failing, spot", [
+    ("low", "7.95e9", "8e9", "8e9"),
+    ("high", "1.05e9", "1e9", "1e9"),
+])
+def test_band_edges_just_apart_and_together(tmp_path, key, passing, failing, spot):
+    for value, fails in ((passing, False), (failing, True)):
+        path = edited(tmp_path, key, value)
+        text = path.read_text().replace("noise = 5e9", f"noise = {spot}").replace("p1db = 5e9", f"p1db = {spot}")
+        path.write_text(text)
+        if fails:
+            with pytest.raises(TargetError, match="must be below band.high"):
+                target.load(path)
+        else:
+            target.load(path)
+
+
 @pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
 def test_non_finite_margin_fails(tmp_path, value):
     with pytest.raises(TargetError, match="margin.s21 must be finite"):
         target.load(edited(tmp_path, "s21", value))
 
 
-def test_single_step_band(tmp_path):
-    path = edited(tmp_path, "step", "7e9")
-    assert list(target.load(path).band.frequencies) == [1e9, 8e9]
+# GRID RULE
+@pytest.mark.parametrize("low, high, points, step", [
+    (1e9, 8e9, 141, 50e6),
+    (0.6e9, 5e9, 141, 4.4e9 / 140),
+    (1.5e9, 10e9, 171, 50e6),
+    (1e9, 1.1e9, 141, 0.1e9 / 140),
+    (1e9, 8.01e9, 142, 7.01e9 / 141),
+])
+def test_grid_step_is_the_finer_of_50_mhz_and_band_over_140(low, high, points, step):
+    band = target.Band(low=low, high=high, noise=low, p1db=low)
+    assert band.points == points
+    assert band.step == pytest.approx(step, rel=1e-12)
+    assert band.step <= min(50e6, (high - low) / 140) * (1 + 1e-12)
+    assert band.frequencies[0] == low and band.frequencies[-1] == high
+
+
+def test_noise_point_is_the_nearest_grid_point():
+    band = target.Band(low=0.6e9, high=5e9, noise=3e9, p1db=3e9)
+    assert band.noise_index == 76
+    assert abs(band.noise_point - 3e9) <= band.step / 2
+    assert target.load().band.noise_index == 80
+    assert target.load().band.noise_point == 5e9
 
 
 # START DESIGN

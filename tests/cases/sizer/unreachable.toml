@@ -4,7 +4,8 @@ cell = "splitter_core"
 [band]
 low = 1e9       # Hz
 high = 8e9      # Hz
-step = 50e6     # Hz
+noise = 5e9
+p1db = 5e9
 
 [supply]
 vdd = 1.2       # V, nominal

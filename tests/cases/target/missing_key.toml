@@ -4,6 +4,7 @@ cell = "splitter_core"
 [band]
 low = 1e9
 high = 8e9
+p1db = 5e9
 
 [supply]
 vdd = 1.2

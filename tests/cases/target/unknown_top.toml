@@ -5,7 +5,8 @@ seed = 1
 [band]
 low = 1e9
 high = 8e9
-step = 50e6
+noise = 5e9
+p1db = 5e9
 
 [supply]
 vdd = 1.2

@@ -5,7 +5,8 @@ supply = 1.2
 [band]
 low = 1e9
 high = 8e9
-step = 50e6
+noise = 5e9
+p1db = 5e9
 
 [fixture]
 port_resistance = 50
