@@ -19,13 +19,33 @@ BENCHES := gain kick sp core_kick noise pd off ramp term p1db
 
 SIZING := design/sizing.json kunline/sizing.py
 
+# SIZING OF THE NETLISTS
+# `make netlists` fills the netlists of design/sizing.json into build with the committed views of
+# xschem/. Another sizing needs its own folder, e.g. `make netlists SIZING_FILE=study/sizing.json
+# BUILD=build/study`, and gets the views of its section count in $(BUILD)/views, which xschem searches
+# ahead of xschem/.
+SIZING_FILE ?= design/sizing.json
+BUILD ?= build
+GENERATED := splitter_core splitter tb_core_kick tb_gain tb_kick
+ifeq ($(SIZING_FILE)$(BUILD),design/sizing.jsonbuild)
+VIEWS := xschem
+XSCHEMRC := xschem/xschemrc
+VIEW_STAMP :=
+else ifeq ($(BUILD),build)
+$(error give another sizing its own BUILD folder, so that build keeps the netlists of design/sizing.json)
+else
+VIEWS := $(BUILD)/views
+XSCHEMRC := $(VIEWS)/xschemrc
+VIEW_STAMP := $(VIEWS)/written
+endif
+
 # The sizer's fixed search; `make sizing-check` reruns it and must reproduce design/sizing.json
 TARGET := design/target.toml
 SIZER_TRIALS := 600
 SIZER_SEED := 1
 SIZER := $(KUNLINE) size --target $(TARGET) --trials $(SIZER_TRIALS) --seed $(SIZER_SEED)
 
-.PHONY: all venv netlists layout summary pictures test pytest signoff clean sizing sizing-check
+.PHONY: all venv netlists views layout summary pictures test pytest signoff clean sizing sizing-check
 
 all: netlists layout summary
 
@@ -37,22 +57,48 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test,datasheet]'
 	touch $@
 
+# VIEWS OF THE SECTION COUNT
+# Not part of `make`: the views in xschem/ are committed. Run it when kunline/views.py or lines.sections
+# of design/sizing.json changes.
+views: $(STAMP)
+	$(KUNLINE) views --sizing design/sizing.json -o xschem
+
+# xschem takes a symbol's schematic from the symbol's own folder, so the splitter symbol is copied
+# next to the generated splitter schematic.
+$(BUILD)/views/written: $(SIZING_FILE) kunline/views.py kunline/sizing.py xschem/splitter.sym xschem/xschemrc $(STAMP)
+	$(KUNLINE) views --sizing $(SIZING_FILE) -o $(@D)
+	cp xschem/splitter.sym $(@D)/
+	printf '%s\n' 'source $(CURDIR)/xschem/xschemrc' \
+	  'set XSCHEM_LIBRARY_PATH [file dirname [file normalize [info script]]]:$$XSCHEM_LIBRARY_PATH' > $(@D)/xschemrc
+	touch $@
+
 # NETLISTS
-# xschem writes build/xschem; kunline fills in the sizing, so LVS sees plain numbers.
+# xschem writes $(BUILD)/xschem; kunline fills in the sizing, so LVS sees plain numbers.
 # Cells netlist as a .subckt for LVS, testbenches as plain decks.
-netlists: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/bench/%.sp)
+define XSCHEM_NETLIST
+@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt $(if $(filter tb_%,$*),0,1)' \
+  -n -s -q -x -o $(BUILD)/xschem -N $*.spice $< < /dev/null
+@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+endef
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschem/xschemrc
-	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt $(if $(filter tb_%,$*),0,1)' \
-	  -n -s -q -x -o build/xschem -N $*.spice $< < /dev/null
-	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+netlists: $(CELLS:%=$(BUILD)/netlist/%.spice) $(BENCHES:%=$(BUILD)/bench/%.sp)
 
-build/netlist/%.spice: build/xschem/%.spice $(SIZING) $(STAMP)
-	$(KUNLINE) netlist $< -o $@
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschem/xschemrc $(VIEW_STAMP)
+	$(XSCHEM_NETLIST)
 
-build/bench/%.sp: build/xschem/tb_%.spice $(SIZING) $(STAMP)
-	$(KUNLINE) netlist $< -o $@
+ifneq ($(VIEWS),xschem)
+$(GENERATED:%=$(BUILD)/xschem/%.spice): $(BUILD)/xschem/%.spice: $(VIEWS)/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) $(VIEW_STAMP)
+	$(XSCHEM_NETLIST)
+
+$(GENERATED:%=$(VIEWS)/%.sch): $(VIEW_STAMP) ;
+endif
+
+$(BUILD)/netlist/%.spice: $(BUILD)/xschem/%.spice $(SIZING_FILE) kunline/sizing.py $(STAMP)
+	$(KUNLINE) netlist $< -o $@ --sizing $(SIZING_FILE)
+
+$(BUILD)/bench/%.sp: $(BUILD)/xschem/tb_%.spice $(SIZING_FILE) kunline/sizing.py $(STAMP)
+	$(KUNLINE) netlist $< -o $@ --sizing $(SIZING_FILE)
 
 # LAYOUT
 # The kit's PyCell library writes preprocessed modules under fixed names in the

@@ -26,6 +26,18 @@ def _netlist(arguments):
     Path(arguments.output).write_text(result)
 
 
+def _views(arguments):
+    from . import views
+
+    try:
+        count = views.write(arguments.sizing, arguments.output)
+    except OSError as error:
+        print(f"kunline: {error}", file=sys.stderr)
+        return NOT_WRITTEN
+    print(f"kunline: wrote the views of {count} sections in {arguments.output}")
+    return 0
+
+
 def _sizing(arguments):
     data = sizing.load(arguments.sizing)
     print(f"generator = {data['generator']}")
@@ -106,6 +118,12 @@ def main(argv=None):
     netlist.add_argument("--sizing", default=sizing.DEFAULT_PATH)
     netlist.set_defaults(run=_netlist)
 
+    view = commands.add_parser("views", help="write the schematics and benches that follow the section count",
+                               epilog=f"exit status: 0 written, {BAD_INPUT} sizing refused, {NOT_WRITTEN} not written")
+    view.add_argument("--sizing", default=sizing.DEFAULT_PATH)
+    view.add_argument("-o", "--output", required=True, help="folder of the views, e.g. xschem")
+    view.set_defaults(run=_views)
+
     show = commands.add_parser("sizing", help="check the sizing file and print its values")
     show.add_argument("--sizing", default=sizing.DEFAULT_PATH)
     show.set_defaults(run=_sizing)
@@ -131,10 +149,10 @@ def main(argv=None):
     # One thread for the linear algebra, set before numpy loads, so that a sizing run repeats exactly.
     for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[name] = "1"
-    from . import bias, devices, model, passives, sizer, spiral, target
+    from . import bias, devices, model, passives, sizer, spiral, target, views
     errors = (sizing.SizingError, lines.LineError, target.TargetError, sizer.SizerError, model.ModelError,
               passives.PassiveError, spiral.SpiralError, devices.TableError, devices.OutsideTableError,
-              bias.BiasError)
+              bias.BiasError, views.ViewError)
     try:
         status = arguments.run(arguments)
     except errors as error:

@@ -11,10 +11,10 @@ from conftest import ROOT
 # widened by the model's tolerance against the gain bench and rounded to 0.1.
 FIGURES = {
     "cell_current": ("gain.idd_ma", "max", "cell_current_ma", 1.02),
-    "cell_gm_a_1g": ("gain.gm_a_1g_ms", "min", "cell_gm_low_ms", 0.95),
-    "cell_gm_b_1g": ("gain.gm_b_1g_ms", "min", "cell_gm_low_ms", 0.95),
-    "cell_gm_a_8g": ("gain.gm_a_8g_ms", "min", "cell_gm_high_ms", 0.95),
-    "cell_gm_b_8g": ("gain.gm_b_8g_ms", "min", "cell_gm_high_ms", 0.95),
+    "cell_gm_a_1g": ("gain.gm_a_low_ms", "min", "cell_gm_low_ms", 0.95),
+    "cell_gm_b_1g": ("gain.gm_b_low_ms", "min", "cell_gm_low_ms", 0.95),
+    "cell_gm_a_8g": ("gain.gm_a_high_ms", "min", "cell_gm_high_ms", 0.95),
+    "cell_gm_b_8g": ("gain.gm_b_high_ms", "min", "cell_gm_high_ms", 0.95),
 }
 OPPOSITE = {"max": "min", "min": "max"}
 
@@ -110,7 +110,7 @@ def changed(name, **values):
     (changed("cell_current_ss_hot", corners=None), "holds at None"),
     (changed("cell_gm_a_8g_tt", reason=""), "gives no reason"),
     (changed("cell_current_tt", min=1.0), "has a min limit"),
-    (changed("cell_gm_a_1g_tt", figure="gain.gm_b_1g_ms"), "judges gain.gm_b_1g_ms"),
+    (changed("cell_gm_a_1g_tt", figure="gain.gm_b_low_ms"), "judges gain.gm_b_low_ms"),
     (dict(good_rows(), cell_current={"name": "cell_current", "figure": "gain.idd_ma", "max": 6.5}),
      "cell_current is not a row of the budget"),
 ], ids=["missing", "two_corners", "every_corner", "no_reason", "both_limits", "wrong_figure", "leftover"])

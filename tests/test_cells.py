@@ -236,9 +236,16 @@ def test_wrong_cell_fails(tmp_path, old, new, problem):
 
 # GATE TERMINATION BENCH
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-FREQUENCIES = {"1g": 1e9, "5g": 5e9, "8g": 8e9}
 PORT_RESISTANCE = 50.0
-BAND = np.linspace(1e9, 8e9, 141)
+
+
+def term_spots(band):
+    """Label -> frequency of the term bench's printed impedances, and its whole grid."""
+    grid = np.linspace(band["low"], band["high"], band["points"])
+    return {"low": grid[0], "noise": grid[band["noise_index"]], "high": grid[-1]}, grid
+
+
+FREQUENCIES, BAND = term_spots(sizing.load()["band"])
 # An impedance error of 5 % of |Z| moves the reflection against 50 ohm by at most 0.025, a third of
 # the 3 dB share (0.178 to 0.251) that the sizer leaves between the termination's goal and the held S11.
 IMPEDANCE_TOLERANCE = 0.05
@@ -414,8 +421,8 @@ def test_impedance_tolerance_edges(measured, direction):
 
 @pytest.mark.parametrize("first, last", [(60.0, 70.0), (70.0, 60.0)])
 def test_band_maximum_check_edges(first, last):
-    figures = {"rin_1g_ohm": first, "xin_1g_ohm": 0.0, "rin_5g_ohm": 50.0, "xin_5g_ohm": 0.0,
-               "rin_8g_ohm": last, "xin_8g_ohm": 0.0}
+    figures = {"rin_low_ohm": first, "xin_low_ohm": 0.0, "rin_noise_ohm": 50.0, "xin_noise_ohm": 0.0,
+               "rin_high_ohm": last, "xin_high_ohm": 0.0}
     largest = 20 / 120
     assert band_maximum_holds(dict(figures, reflection_max=largest * (1 - 0.9e-5)))
     assert not band_maximum_holds(dict(figures, reflection_max=largest * (1 - 1.1e-5)))
@@ -431,8 +438,8 @@ def test_good_output_reads():
 @pytest.mark.parametrize("output", [
     "",
     GOOD_OUTPUT.replace("idd_ma = 1.0e-03", ""),
-    GOOD_OUTPUT.replace("xin_8g_ohm = 1.0e-03", "xin_8g_ohm = nan"),
-    GOOD_OUTPUT.replace("rin_5g_ohm = 1.0e-03", "rin_5g_ohm = garbled"),
+    GOOD_OUTPUT.replace("xin_high_ohm = 1.0e-03", "xin_high_ohm = nan"),
+    GOOD_OUTPUT.replace("rin_noise_ohm = 1.0e-03", "rin_noise_ohm = garbled"),
     GOOD_OUTPUT + "\nfooter_mv = 2.0e-03",
 ], ids=["empty", "missing", "nan", "garbled", "twice"])
 def test_bad_output_fails(output):

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 import yaml
 
-from kunline import corners, datasheet, datasheet_cace, datasheet_runs, sparams
+from kunline import corners, datasheet, datasheet_cace, datasheet_runs, sizing, sparams
 from kunline.datasheet import Results, Row
 
 from conftest import ROOT, built
@@ -183,9 +183,11 @@ def test_cace_runs_every_corner_and_the_samples():
     assert {entry.samples for entry in datasheet.rows() if entry.samples} == {datasheet.SAMPLES}
 
 
+# CACE copies the templates without the sizing, so each holds its bench with the committed band filled in.
 @pytest.mark.parametrize("bench", ["sp", "noise", "pd", "p1db"])
 def test_cace_templates_keep_the_bench(bench):
-    project = (ROOT / "xschem" / f"tb_{bench}.sch").read_text().rstrip()
+    name = f"tb_{bench}.sch"
+    project = datasheet_cace.sized_schematic((ROOT / "xschem" / name).read_text(), sizing.load(), name).rstrip()
     template = (ROOT / "cace" / "templates" / f"{bench}.sch").read_text()
     assert project.endswith('.endc"}')
     assert template.startswith(project[:-len('.endc"}')])

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from kunline import corners
+from kunline import corners, sizing, views
 
 from conftest import built
 from ngspice_runs import run_deck
@@ -38,18 +38,19 @@ def run(folder, deck):
 
 
 # BIAS AGAINST THE CORE
-# Each quantity as the gain bench names it and as the sp bench names it in the middle cell of the core.
+# Each quantity as the gain bench names it and as the sp bench names it in the core's cell on the tested tap.
+TAP = views.tested_tap(views.section_count(sizing.load()))
 PROBES = {
-    "i_m1": ("@n.xdut.xm1.nsg13_lv_nmos[ids]", "@n.xdut.xcore.xcell2.xm1.nsg13_lv_nmos[ids]"),
-    "i_m3a": ("@n.xdut.xm3a.nsg13_lv_nmos[ids]", "@n.xdut.xcore.xcell2.xm3a.nsg13_lv_nmos[ids]"),
-    "i_m3b": ("@n.xdut.xm3b.nsg13_lv_nmos[ids]", "@n.xdut.xcore.xcell2.xm3b.nsg13_lv_nmos[ids]"),
-    "v_tap_a": ("v(da)", "v(xdut.a2)"),
-    "v_tap_b": ("v(db)", "v(xdut.b2)"),
+    "i_m1": ("@n.xdut.xm1.nsg13_lv_nmos[ids]", f"@n.xdut.xcore.xcell{TAP}.xm1.nsg13_lv_nmos[ids]"),
+    "i_m3a": ("@n.xdut.xm3a.nsg13_lv_nmos[ids]", f"@n.xdut.xcore.xcell{TAP}.xm3a.nsg13_lv_nmos[ids]"),
+    "i_m3b": ("@n.xdut.xm3b.nsg13_lv_nmos[ids]", f"@n.xdut.xcore.xcell{TAP}.xm3b.nsg13_lv_nmos[ids]"),
+    "v_tap_a": ("v(da)", f"v(xdut.a{TAP})"),
+    "v_tap_b": ("v(db)", f"v(xdut.b{TAP})"),
     "v_vdd1": ("v(vdd1)", "v(xdut.xcore.vdd1)"),
     "v_vc1": ("v(vc1)", "v(xdut.xcore.vc1)"),
     "v_vc2": ("v(vc2)", "v(xdut.vc2)"),
     "v_vb3": ("v(vb3)", "v(xdut.xcore.vb3)"),
-    "v_gate": ("v(g)", "v(xdut.g2)"),
+    "v_gate": ("v(g)", f"v(xdut.g{TAP})"),
 }
 CURRENT_TOLERANCE = 0.01
 VOLTAGE_TOLERANCE = 5e-3
@@ -81,7 +82,7 @@ def points(tmp_path_factory):
 @pytest.mark.parametrize("quantity", PROBES)
 def test_bench_biases_the_cell_as_the_core(points, corner, quantity):
     bench, core = points[corner]["bench"][quantity], points[corner]["core"][quantity]
-    assert agrees(quantity, bench, core), f"{quantity} at {corner}: gain bench {bench:.6g}, core's middle cell {core:.6g}"
+    assert agrees(quantity, bench, core), f"{quantity} at {corner}: gain bench {bench:.6g}, core's cell {TAP} {core:.6g}"
 
 
 @pytest.mark.parametrize("core", [2e-3, 0.5e-3])
@@ -103,7 +104,8 @@ def test_voltage_tolerance_edges(core, sign):
 # runaway Newton step reaches.
 WARNING = re.compile(r"greater than specified by vmax", re.I)
 FIGURES = {
-    "gain": ["idd_ma", "gm_a_1g_ms", "gm_b_1g_ms", "gm_a_8g_ms", "gm_b_8g_ms", "ratio_db", "ratio_deg", "rout_min_ohm"],
+    "gain": ["idd_ma", "gm_a_low_ms", "gm_b_low_ms", "gm_a_high_ms", "gm_b_high_ms", "ratio_db", "ratio_deg",
+             "rout_min_ohm"],
     "kick": ["ring_ratio"],
 }
 

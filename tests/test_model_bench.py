@@ -22,8 +22,8 @@ FIXTURE = ROOT / "tests" / "cases" / "tb_gain_model.sch"
 
 CORNERS = ("tt", "ss_hot")
 LOAD = 25.0                 # ohm on each drain tap, as in the bench
-FIGURES = {"gm_a_1g_ms": (0, 0), "gm_b_1g_ms": (0, 1), "gm_a_8g_ms": (1, 0), "gm_b_8g_ms": (1, 1)}
-FREQUENCIES = (1e9, 8e9)
+FIGURES = {"gm_a_low_ms": (0, 0), "gm_b_low_ms": (0, 1), "gm_a_high_ms": (1, 0), "gm_b_high_ms": (1, 1)}
+FREQUENCIES = tuple(sizing.load(SIZING)["band"][edge] for edge in ("low", "high"))
 GM_TOLERANCE = 0.05         # 0.42 dB of S21, under half its margin in the target
 CURRENT_TOLERANCE = 0.02
 CORRECTIONS = 2             # bench runs that trim the replica currents onto the model's
@@ -291,7 +291,7 @@ def test_good_output_reads():
 @pytest.mark.parametrize("output", [
     "",
     GOOD_OUTPUT.replace("idd_ma = 1.0e-03", ""),
-    GOOD_OUTPUT.replace("gm_b_8g_ms = 1.0e-03", "gm_b_8g_ms = nan"),
+    GOOD_OUTPUT.replace("gm_b_high_ms = 1.0e-03", "gm_b_high_ms = nan"),
     GOOD_OUTPUT.replace("i_m1 = 1.0e-03", "i_m1 = garbled"),
     GOOD_OUTPUT + "\nidd_ma = 2.0e-03",
 ], ids=["empty", "missing", "nan", "garbled", "twice"])

@@ -4,8 +4,9 @@ import re
 import numpy as np
 import pytest
 
-from conftest import built
-from kunline import corners
+from builds import OTHER_BAND, fill, sized, write_sizing, xschem_netlist
+from conftest import ROOT, built
+from kunline import corners, sizing
 from test_splitter_netlist import (BAND, DeckError, check_grid, check_ports, check_supply, instances,
                                    pin_nets, read_deck, run_ngspice, sp_deck, sweep, wrapper)
 
@@ -15,8 +16,16 @@ DC_BLOCK = 100e-12
 GRID_POINTS = 141
 SIGNAL_FLOOR_DB = -60.0
 TOLERANCE_DB = 1e-3
-GRID_FIGURES = [f"nf_{n}g_db" for n in range(1, 9)]
-FIGURES = ["nf_db"] + GRID_FIGURES
+FIGURES = ["nf_db", "nf_low_db", "nf_high_db"]
+
+
+def spots(band):
+    """Figure -> the frequency it is read at: the band edges and the grid point of the noise frequency."""
+    step = (band["high"] - band["low"]) / (band["points"] - 1)
+    return {"nf_low_db": band["low"], "nf_db": band["low"] + band["noise_index"] * step, "nf_high_db": band["high"]}
+
+
+SPOTS = spots(sizing.load()["band"])
 
 
 def noise_text():
@@ -106,8 +115,8 @@ def with_stand_in(text, path_a, path_b, celsius):
     return f"{title}\n.temp {celsius:g}\n.param vdd=1.2\n{body[:-4]}{stand_in(path_a, path_b)}.end\n"
 
 
-def run_stand_in(folder, path_a, path_b, celsius, wanted=FIGURES):
-    return run_ngspice(folder, with_stand_in(noise_text(), path_a, path_b, celsius), wanted)
+def run_stand_in(folder, path_a, path_b, celsius, wanted=FIGURES, text=None):
+    return run_ngspice(folder, with_stand_in(text or noise_text(), path_a, path_b, celsius), wanted)
 
 
 def pad(loss_db, tail=None):
@@ -152,10 +161,10 @@ def test_nf_follows_the_worse_output(tmp_path, loss_a, loss_b):
     celsius = 125
     printed = run_stand_in(tmp_path, pad(loss_a), pad(loss_b), celsius)
     worse = pad(max(loss_a, loss_b))
-    assert printed["nf_db"] == pytest.approx(expected_db(worse, 5e9, celsius), abs=TOLERANCE_DB)
-    assert printed["nf_db"] > expected_db(pad(min(loss_a, loss_b)), 5e9, celsius) + 2
-    for n, name in enumerate(GRID_FIGURES, start=1):
-        assert printed[name] == pytest.approx(expected_db(worse, n * 1e9, celsius), abs=TOLERANCE_DB), name
+    assert printed["nf_db"] == pytest.approx(expected_db(worse, SPOTS["nf_db"], celsius), abs=TOLERANCE_DB)
+    assert printed["nf_db"] > expected_db(pad(min(loss_a, loss_b)), SPOTS["nf_db"], celsius) + 2
+    for name, frequency in SPOTS.items():
+        assert printed[name] == pytest.approx(expected_db(worse, frequency, celsius), abs=TOLERANCE_DB), name
 
 
 def test_lossless_paths_read_zero(tmp_path):
@@ -164,26 +173,45 @@ def test_lossless_paths_read_zero(tmp_path):
         assert abs(printed[name]) < TOLERANCE_DB, name
 
 
-def test_grid_points_follow_the_worse_output(tmp_path):
+def test_spots_follow_the_worse_output(tmp_path):
     # A loses most at low frequency and B at high frequency, so the worse output changes near 3.5 GHz
     celsius = -40
     path_a, path_b = pad(2, ("L", 30, 3e-9)), pad(2, ("C", 50, 0.5e-12))
     printed = run_stand_in(tmp_path, path_a, path_b, celsius)
-    for n, name in enumerate(GRID_FIGURES, start=1):
-        frequency = n * 1e9
+    for name, frequency in SPOTS.items():
         a, b = expected_db(path_a, frequency, celsius), expected_db(path_b, frequency, celsius)
         assert abs(a - b) > 0.1
-        assert (a > b) == (n <= 3)
+        assert (a > b) == (frequency < 3.5e9)
         assert printed[name] == pytest.approx(max(a, b), abs=TOLERANCE_DB), name
-    assert printed["nf_db"] == pytest.approx(printed["nf_5g_db"], abs=1e-9)
-    steps = np.diff([printed[name] for name in GRID_FIGURES])
+    steps = np.diff([printed[name] for name in SPOTS])
     assert np.all(np.abs(steps) > 0.1)
+
+
+def test_another_band_reads_its_own_spots(tmp_path):
+    # Near the noise frequency the stand-in's figure moves by over 0.02 dB a grid step, twenty times
+    # the tolerance, so a wrong index would show.
+    data = sized(sizing.load(), band=OTHER_BAND)
+    path = write_sizing(tmp_path, data)
+    source = xschem_netlist(ROOT / "xschem" / "tb_noise.sch", tmp_path / "xschem", top=True)
+    status, message = fill(source, tmp_path / "noise.sp", path)
+    assert status == 0, message
+    text = (tmp_path / "noise.sp").read_text()
+    assert sweep(read_deck(text).control) == (OTHER_BAND["points"], OTHER_BAND["low"], OTHER_BAND["high"])
+    celsius = 27
+    path_a, path_b = pad(3, ("L", 30, 3e-9)), pad(3)
+    printed = run_stand_in(tmp_path / "run", path_a, path_b, celsius, text=text)
+    step = (OTHER_BAND["high"] - OTHER_BAND["low"]) / (OTHER_BAND["points"] - 1)
+    for name, frequency in spots(OTHER_BAND).items():
+        wanted = max(expected_db(path, frequency, celsius) for path in (path_a, path_b))
+        assert printed[name] == pytest.approx(wanted, abs=TOLERANCE_DB), name
+    beside = [expected_db(path_a, spots(OTHER_BAND)["nf_db"] + side * step, celsius) for side in (-1, 1)]
+    assert all(abs(value - printed["nf_db"]) > 20 * TOLERANCE_DB for value in beside)
 
 
 def test_weak_signal_just_above_the_floor_is_measured(tmp_path):
     loss_db = -SIGNAL_FLOOR_DB - 0.2
     printed = run_stand_in(tmp_path, pad(3), pad(loss_db), 27)
-    assert printed["nf_db"] == pytest.approx(expected_db(pad(loss_db), 5e9, 27), abs=TOLERANCE_DB)
+    assert printed["nf_db"] == pytest.approx(expected_db(pad(loss_db), SPOTS["nf_db"], 27), abs=TOLERANCE_DB)
 
 
 @pytest.mark.parametrize("path_a, path_b", [
@@ -203,4 +231,4 @@ def test_noise_bench_prints_every_figure_at_tt(tmp_path):
     title, body = noise_text().split("\n", 1)
     printed = run_ngspice(tmp_path, f"{title}\n{corners.header('tt')}{body}", FIGURES, kit=True)
     assert 0 < printed["nf_db"] < 20
-    assert printed["nf_db"] == printed["nf_5g_db"]
+    assert SPOTS["nf_db"] == pytest.approx(5e9, rel=1e-12)

@@ -5,12 +5,13 @@ import numpy as np
 import pytest
 
 from conftest import built
-from kunline import corners, p1db_sweep
+from kunline import corners, p1db_sweep, sizing
 from test_splitter_netlist import (DeckError, check_dc_block, check_supply, instances, pin_nets,
                                    read_deck, run_ngspice, with_dump, wrapper)
 
 SOURCE_RESISTANCE = 50.0
-CARRIER = 5e9
+BAND = sizing.load()["band"]
+CARRIER = BAND["p1db"]
 FIGURES = ("ss_gain_a_db", "ss_gain_b_db")
 DROP_1DB = 1 - 10 ** (-1 / 20)              # fractional loss of the fundamental at 1 dB of compression
 TIGHT = 0.02                                # dB, printed against the bench's own interpolation
@@ -183,7 +184,7 @@ def test_fixture_follows_the_sp_bench():
     check_supply(deck.top, nets)
     sources = {element.name.lower(): element for element in deck.top if element.kind == "V"}
     drive = " ".join(sources["v1"].words[1:]).lower()
-    assert drive == "gnd dc 0 sin(0 0 5g) portnum 1 z0 50"
+    assert drive == f"gnd dc 0 sin(0 0 {sizing.engineering(CARRIER)}) portnum 1 z0 50".lower()
     for number, pin in enumerate(("in", "out_a", "out_b"), start=1):
         check_dc_block(deck.top, sources[f"v{number}"].words[0], nets[pin], f"port {number}")
     for number in (2, 3):
@@ -191,19 +192,20 @@ def test_fixture_follows_the_sp_bench():
 
 
 def test_small_signal_gain_matches_s21_at_tt(tmp_path):
-    """The tran gain at the lowest power against |S21| and |S31| of the sp bench at 5 GHz."""
+    """The tran gain at the lowest power against |S21| and |S31| of the sp bench at the carrier."""
     def at_tt(path):
         title, body = built(path).read_text().split("\n", 1)
         return f"{title}\n{corners.header('tt')}{body}"
 
     sp_control = re.search(r"(?ms)^\.control$.*?^\.endc$", built("build/bench/sp.sp").read_text())[0]
-    index = round((CARRIER - 1e9) / 50e6)
-    dump = f"let s21_5g_db = db(s_2_1[{index}])\nlet s31_5g_db = db(s_3_1[{index}])\nprint s21_5g_db\nprint s31_5g_db"
+    index = round((CARRIER - BAND["low"]) / (BAND["high"] - BAND["low"]) * (BAND["points"] - 1))
+    dump = (f"let s21_carrier_db = db(s_2_1[{index}])\nlet s31_carrier_db = db(s_3_1[{index}])\n"
+            "print s21_carrier_db\nprint s31_carrier_db")
     sp = run_ngspice(tmp_path / "sp", at_tt("build/bench/sp.sp").replace(sp_control, with_dump(sp_control, dump)),
-                     ["s21_5g_db", "s31_5g_db"], kit=True)
+                     ["s21_carrier_db", "s31_carrier_db"], kit=True)
     p1db = run_ngspice(tmp_path / "p1db", at_tt("build/bench/p1db.sp"), FIGURES + ("p1db_dbm",), kit=True)
-    assert p1db["ss_gain_a_db"] == pytest.approx(sp["s21_5g_db"], abs=0.1)
-    assert p1db["ss_gain_b_db"] == pytest.approx(sp["s31_5g_db"], abs=0.1)
+    assert p1db["ss_gain_a_db"] == pytest.approx(sp["s21_carrier_db"], abs=0.1)
+    assert p1db["ss_gain_b_db"] == pytest.approx(sp["s31_carrier_db"], abs=0.1)
     powers = bench_powers()
     assert powers[1] + 1 < p1db["p1db_dbm"] < powers[-1] - 1
 

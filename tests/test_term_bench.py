@@ -3,16 +3,25 @@ import tomllib
 
 import pytest
 
-from kunline import sizer, target
+from kunline import sizer, sizing, target
 
 from conftest import ROOT, built
 from test_splitter_netlist import DeckError, run_ngspice, without_subcircuit
 
 CONFIG = ROOT / "signoff" / "splitter.toml"
 PORT_RESISTANCE = 50.0
-FREQUENCIES = {"1g": 1e9, "5g": 5e9, "8g": 8e9}
+# The rows keep the names of the proof design's 1, 5 and 8 GHz.
+ROWS = {"low": "termination_rin_1g", "noise": "termination_rin_5g", "high": "termination_rin_8g"}
 ROW_ROUNDING = 0.05         # ohm, the rows give the range to 0.1 ohm
-FIGURES = tuple(f"{part}_{label}_ohm" for part in ("rin", "xin") for label in FREQUENCIES)
+FIGURES = tuple(f"{part}_{label}_ohm" for part in ("rin", "xin") for label in ROWS)
+
+
+def spots(band):
+    step = (band["high"] - band["low"]) / (band["points"] - 1)
+    return {"low": band["low"], "noise": band["low"] + band["noise_index"] * step, "high": band["high"]}
+
+
+FREQUENCIES = spots(sizing.load()["band"])
 
 
 # RESISTANCE RANGE OF THE REFLECTION GOAL
@@ -27,11 +36,13 @@ def resistance_range(reflection, resistance=PORT_RESISTANCE):
 
 def row_range_problems(rows, low, high):
     problems = []
-    for name in (f"termination_rin_{label}" for label in FREQUENCIES):
+    for label, name in ROWS.items():
         row = rows.get(name)
         if row is None:
             problems.append(f"no row {name}")
             continue
+        if row.get("figure") != f"term.rin_{label}_ohm":
+            problems.append(f"{name} judges {row.get('figure')}, not term.rin_{label}_ohm")
         for key, wanted in (("min", low), ("max", high)):
             value = row.get(key)
             if not isinstance(value, (int, float)) or abs(value - wanted) > ROW_ROUNDING:
@@ -64,8 +75,8 @@ def test_range_of_a_garbled_goal_fails(reflection):
         resistance_range(reflection)
 
 
-GOOD_ROWS = {f"termination_rin_{label}": {"min": 34.9, "max": 71.6, "cell": "gate_term", "stretch": True}
-             for label in FREQUENCIES}
+GOOD_ROWS = {name: {"figure": f"term.rin_{label}_ohm", "min": 34.9, "max": 71.6, "cell": "gate_term", "stretch": True}
+             for label, name in ROWS.items()}
 
 
 def changed_rows(**changes):
@@ -88,7 +99,8 @@ def test_good_rows_pass():
     ({name: row for name, row in GOOD_ROWS.items() if name != "termination_rin_8g"}, "no row termination_rin_8g"),
     (changed_rows(max=None), "max is None"),
     (changed_rows(min="34.9"), "min is 34.9,"),
-], ids=["min_low", "min_high", "max_low", "max_high", "swapped", "cell", "missing", "no_max", "text"])
+    (changed_rows(figure="term.rin_low_ohm"), "judges term.rin_low_ohm"),
+], ids=["min_low", "min_high", "max_low", "max_high", "swapped", "cell", "missing", "no_max", "text", "figure"])
 def test_wrong_rows_fail(rows, message):
     for row in rows.values():
         for key in [key for key, value in row.items() if value is None]:

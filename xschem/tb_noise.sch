@@ -55,7 +55,7 @@ set num_threads=1
 
 * SIGNAL ON BOTH OUTPUTS
 * A dead output reads as noiseless, because .noise refers it to the input through a gain floored at 1e-10.
-sp lin 141 1G 8G
+sp lin \{band.points\} \{band.low\} \{band.high\}
 set sparameters = $curplot
 let weakest = vecmin(abs(s_2_1))
 if vecmin(abs(s_3_1)) < weakest
@@ -64,10 +64,10 @@ end
 
 * NOISE TO EACH OUTPUT
 * The port sources' own 50 ohm is noiseless here, so inoise_spectrum holds the splitter alone.
-noise v(out_a) v1 lin 141 1G 8G
+noise v(out_a) v1 lin \{band.points\} \{band.low\} \{band.high\}
 setplot previous
 set noise_a = $curplot
-noise v(out_b) v1 lin 141 1G 8G
+noise v(out_b) v1 lin \{band.points\} \{band.low\} \{band.high\}
 setplot previous
 set noise_b = $curplot
 
@@ -78,27 +78,15 @@ let factor_a = 1 + \{$noise_a\}.inoise_spectrum^2/(4*kt0*50)
 let factor_b = 1 + \{$noise_b\}.inoise_spectrum^2/(4*kt0*50)
 let worse_db = 10*log10((factor_a + factor_b + abs(factor_a - factor_b))/2)
 
-* FIGURES ON THE 1 GHZ POINTS
+* FIGURES AT THE NOISE FREQUENCY AND THE BAND EDGES
 * Both outputs must stay above -60 dB on the whole grid.
 if weakest > 1e-3
-  let nf_db = worse_db[80]
-  let nf_1g_db = worse_db[0]
-  let nf_2g_db = worse_db[20]
-  let nf_3g_db = worse_db[40]
-  let nf_4g_db = worse_db[60]
-  let nf_5g_db = worse_db[80]
-  let nf_6g_db = worse_db[100]
-  let nf_7g_db = worse_db[120]
-  let nf_8g_db = worse_db[140]
+  let nf_db = worse_db[\{band.noise_index\}]
+  let nf_low_db = worse_db[0]
+  let nf_high_db = worse_db[length(worse_db) - 1]
   print nf_db
-  print nf_1g_db
-  print nf_2g_db
-  print nf_3g_db
-  print nf_4g_db
-  print nf_5g_db
-  print nf_6g_db
-  print nf_7g_db
-  print nf_8g_db
+  print nf_low_db
+  print nf_high_db
 else
   echo no noise figure is printed because an output carries no signal
 end

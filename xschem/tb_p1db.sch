@@ -30,7 +30,7 @@ C {splitter.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -350 250 1 0 {name=l7 sig_type=std_logic lab=in}
 C {capa.sym} -350 300 0 0 {name=Cblock1 value=100p m=1}
 C {lab_wire.sym} -350 340 3 0 {name=lp1 sig_type=std_logic lab=p1}
-C {vsource.sym} -350 380 0 0 {name=V1 value="dc 0 sin(0 0 5G) portnum 1 z0 50"}
+C {vsource.sym} -350 380 0 0 {name=V1 value="dc 0 sin(0 0 \{band.p1db\}) portnum 1 z0 50"}
 C {gnd.sym} -350 410 0 0 {name=l8 lab=GND}
 C {lab_pin.sym} -100 250 1 0 {name=l9 sig_type=std_logic lab=out_a}
 C {capa.sym} -100 300 0 0 {name=Cblock2 value=100p m=1}
@@ -60,9 +60,9 @@ let settle_periods = 5
 let window_periods = 5
 
 * GAIN AT EACH POWER
-* linearize puts each run on the 2 ps grid, so a period is exactly 100 points and the
-* single-bin sums over whole periods leave the harmonics out.
-let carrier_hz = 5e9
+* linearize puts each run on a grid of a hundredth of the carrier's period, so a period is exactly
+* 100 points and the single-bin sums over whole periods leave the harmonics out.
+let carrier_hz = \{band.p1db\}
 let points = 100
 let step = 1/(carrier_hz*points)
 let first = settle_periods*points

@@ -53,9 +53,6 @@ C {gnd.sym} 550 330 0 0 {name=l16 lab=GND}
 C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value="* Starting levels for the first Newton step, which can otherwise run away and make the rppd model warn about vmax.
 * They are fixed levels of the 1.2 V design, because the CACE template that copies this bench is not sized.
 .nodeset v(xdut.xcore.gl)=0.6 v(xdut.xcore.vb3)=0.6 v(xdut.xcore.vc1)=0.9 v(xdut.vc2)=0.9 v(xdut.xcore.vdd1)=1.2 v(xdut.xcore.en)=1.2
-.nodeset v(xdut.g1)=0.6 v(xdut.g2)=0.6 v(xdut.g3)=0.6 v(xdut.gt)=0.6
-.nodeset v(xdut.a1)=0.9 v(xdut.a2)=0.9 v(xdut.a3)=0.9 v(xdut.at)=0.9
-.nodeset v(xdut.b1)=0.9 v(xdut.b2)=0.9 v(xdut.b3)=0.9 v(xdut.bt)=0.9
 .control
 set num_threads=1
 

@@ -57,9 +57,6 @@ C {gnd.sym} 700 330 0 0 {name=l18 lab=GND}
 C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value="* Starting levels for the first Newton step, which can otherwise run away and make the rppd model warn about vmax.
 * They are fixed levels of the 1.2 V design, because the CACE template that copies this bench is not sized.
 .nodeset v(xdut.xcore.gl)=0.6 v(xdut.xcore.vb3)=0.6 v(xdut.xcore.vc1)=0.9 v(xdut.vc2)=0.9 v(xdut.xcore.vdd1)=1.2 v(xdut.xcore.en)=1.2
-.nodeset v(xdut.g1)=0.6 v(xdut.g2)=0.6 v(xdut.g3)=0.6 v(xdut.gt)=0.6
-.nodeset v(xdut.a1)=0.9 v(xdut.a2)=0.9 v(xdut.a3)=0.9 v(xdut.at)=0.9
-.nodeset v(xdut.b1)=0.9 v(xdut.b2)=0.9 v(xdut.b3)=0.9 v(xdut.bt)=0.9
 .control
 set num_threads=1
 
@@ -68,8 +65,8 @@ op
 let idd_ma = -1000*i(vvdd)
 print idd_ma
 
-* S-PARAMETERS ON THE 50 MHZ GRID
-sp lin 141 1G 8G
+* S-PARAMETERS ON THE BENCH GRID
+sp lin \{band.points\} \{band.low\} \{band.high\}
 let s21_min_db = vecmin(db(s_2_1))
 let s31_min_db = vecmin(db(s_3_1))
 let s11_max_db = vecmax(db(s_1_1))
@@ -116,7 +113,7 @@ alter iinj acmag=1
 alter v1 acmag=0
 alter v2 acmag=0
 alter v3 acmag=0
-ac lin 141 1G 8G
+ac lin \{band.points\} \{band.low\} \{band.high\}
 let zvdd_max_ohm = vecmax(abs(v(vdd)))
 print zvdd_max_ohm
 * Lines after this block read the S-parameters again

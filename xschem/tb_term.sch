@@ -43,20 +43,20 @@ print trip_v
 
 * INPUT IMPEDANCE
 * The block is in series with the source, so the source current is the current into in.
-ac lin 141 1G 8G
+ac lin \{band.points\} \{band.low\} \{band.high\}
 let zin = v(in)/(-i(vin))
-let rin_1g_ohm = real(zin[0])
-let rin_5g_ohm = real(zin[80])
-let rin_8g_ohm = real(zin[140])
-let xin_1g_ohm = imag(zin[0])
-let xin_5g_ohm = imag(zin[80])
-let xin_8g_ohm = imag(zin[140])
-print rin_1g_ohm
-print rin_5g_ohm
-print rin_8g_ohm
-print xin_1g_ohm
-print xin_5g_ohm
-print xin_8g_ohm
+let rin_low_ohm = real(zin[0])
+let rin_noise_ohm = real(zin[\{band.noise_index\}])
+let rin_high_ohm = real(zin[length(zin) - 1])
+let xin_low_ohm = imag(zin[0])
+let xin_noise_ohm = imag(zin[\{band.noise_index\}])
+let xin_high_ohm = imag(zin[length(zin) - 1])
+print rin_low_ohm
+print rin_noise_ohm
+print rin_high_ohm
+print xin_low_ohm
+print xin_noise_ohm
+print xin_high_ohm
 
 * Reflection against the 50 ohm port over the whole band
 let reflection_max = vecmax(abs((zin - 50)/(zin + 50)))

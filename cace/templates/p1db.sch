@@ -60,9 +60,9 @@ let settle_periods = 5
 let window_periods = 5
 
 * GAIN AT EACH POWER
-* linearize puts each run on the 2 ps grid, so a period is exactly 100 points and the
-* single-bin sums over whole periods leave the harmonics out.
-let carrier_hz = 5e9
+* linearize puts each run on a grid of a hundredth of the carrier's period, so a period is exactly
+* 100 points and the single-bin sums over whole periods leave the harmonics out.
+let carrier_hz = 5G
 let points = 100
 let step = 1/(carrier_hz*points)
 let first = settle_periods*points

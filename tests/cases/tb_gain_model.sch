@@ -163,20 +163,20 @@ let idd_ma = -1000*(i(vvdd1) + i(vline_a) + i(vline_b))
 print idd_ma
 
 * TRANSCONDUCTANCE TO BOTH TAPS
-ac lin 141 1G 8G
+ac lin \{band.points\} \{band.low\} \{band.high\}
 let gm_a = 1000*abs(v(da)/v(g))/25
 let gm_b = 1000*abs(v(db)/v(g))/25
-let gm_a_1g_ms = gm_a[0]
-let gm_b_1g_ms = gm_b[0]
-let gm_a_8g_ms = gm_a[140]
-let gm_b_8g_ms = gm_b[140]
+let gm_a_low_ms = gm_a[0]
+let gm_b_low_ms = gm_b[0]
+let gm_a_high_ms = gm_a[length(gm_a) - 1]
+let gm_b_high_ms = gm_b[length(gm_b) - 1]
 let ratio = v(da)/v(db)
 let ratio_db = vecmax(abs(db(ratio)))
 let ratio_deg = vecmax(abs(ph(ratio)))*180/pi
-print gm_a_1g_ms
-print gm_b_1g_ms
-print gm_a_8g_ms
-print gm_b_8g_ms
+print gm_a_low_ms
+print gm_b_low_ms
+print gm_a_high_ms
+print gm_b_high_ms
 print ratio_db
 print ratio_deg
 
@@ -184,11 +184,11 @@ print ratio_deg
 * A unit current goes into one tap at a time, and the 25 ohm load is taken back out of the result.
 alter @vin[acmag]=0
 alter @iprobe_a[acmag]=1
-ac lin 781 1G 40G
+ac lin \{band.rout_points\} \{band.low\} \{band.rout_high\}
 let rout_a = vecmin(real(1/(1/v(da) - 1/25)))
 alter @iprobe_a[acmag]=0
 alter @iprobe_b[acmag]=1
-ac lin 781 1G 40G
+ac lin \{band.rout_points\} \{band.low\} \{band.rout_high\}
 let rout_min_ohm = vecmin(real(1/(1/v(db) - 1/25)))
 if ac2.rout_a < rout_min_ohm
   let rout_min_ohm = ac2.rout_a
