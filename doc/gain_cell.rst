@@ -173,20 +173,22 @@ Testbenches
 
 Both testbenches are drawn in xschem (``xschem/tb_gain.sch``,
 ``xschem/tb_kick.sch``) and run by ``signoff`` on the extracted cell at every
-corner. They bias the cell as splitter_core biases its middle cell (xcell2),
-from the same drawn cells, so each corner sees its own bias:
+corner. They bias the cell as splitter_core biases the cell on the tested tap,
+from the same drawn cells, so each corner sees its own bias. The tested tap is
+the middle one, and for an even section count the one nearer the drain
+terminations (cell 2 of the three in the proof design):
 
 - bias_gen, with PD low, drives gl, vb3, vc1 and vc2. gl reaches the gate-line
   tap through 10 kΩ, which carries no DC current, as the gate termination's
   shunt does in the core. A 100 fF capacitor on en stands for the gate of the
   termination's footer.
 - The supply cell makes vdd1 from VDD. Its filter resistor carries the cell's
-  first-stage current and two copies of it from a current-controlled source,
-  one for each of the other sections.
-- The drain_term cell feeds both drain lines. Each tap is reached through the
-  series resistance of the line's end half section and of one full section,
-  and the second-stage currents of the other two sections are drawn as copies
-  of the cell's own where they join the line in the core.
+  first-stage current and lines.other_sections copies of it from a
+  current-controlled source, one for each of the other sections.
+- The drain_term cell feeds both drain lines. Each line runs through the series
+  resistance of its end half section and of every full section to the last
+  tap, and the second-stage currents of the other sections are drawn as copies
+  of the cell's own on their own taps.
 - VDD comes from a {vdd} source through the needle's 0.1 Ω.
 
 The AC loads are those of the sizer's model. Each drain tap sees 25 Ω through
@@ -197,10 +199,11 @@ vb3 is the one AC difference from the model, which takes these nodes as AC
 ground. On the schematic cell at tt it lowers gm by 0.7 % at 1 GHz and by 1.1 %
 at 8 GHz against a run with 1 µF added on each of them.
 
-The copies stand for the other two of three sections, so the benches follow
-the drawn core and must be redrawn with it. ``tests/test_gain_bench.py`` runs
-the operating point of the gain bench and of the sp bench at every corner and
-holds the cell to the core's middle cell: M1, M3A and M3B within 1 %, and the
+Both benches are written by ``kunline views`` for the section count of the
+sizing (design note Splitter, section Views of the section count).
+``tests/test_gain_bench.py`` runs the operating point of the gain bench and of
+the sp bench at every corner and holds the cell to the core's cell on the
+tested tap: M1, M3A and M3B within 1 %, and the
 drain taps, vdd1, vc1, vc2, vb3 and the gate tap within 5 mV. On the committed
 sizing they agree within 0.004 % and 0.23 mV (ff_hot). The remainder is the
 gate termination's current, which the bench's needle does not carry.
@@ -213,13 +216,15 @@ gate termination's current, which the bench's needle does not carry.
    * - idd_ma
      - current through the three sense sources (vdd1 and both drain taps) at
        the operating point
-   * - gm_a_1g_ms, gm_b_1g_ms, gm_a_8g_ms, gm_b_8g_ms
-     - current into each 25 Ω load over the tap voltage, at 1 and 8 GHz
+   * - gm_a_low_ms, gm_b_low_ms, gm_a_high_ms, gm_b_high_ms
+     - current into each 25 Ω load over the tap voltage, at the band's low and
+       high edges (1 and 8 GHz)
    * - ratio_db, ratio_deg
-     - largest magnitude and phase of gm_A/gm_B on a 50 MHz grid from 1 to 8 GHz
+     - largest magnitude and phase of gm_A/gm_B on the band grid
    * - rout_min_ohm
-     - lowest real part of either output impedance from 1 to 40 GHz, from a unit
-       current into each tap with the load's admittance taken out
+     - lowest real part of either output impedance from the band's low edge to
+       band.rout_high (40 GHz), from a unit current into each tap with the
+       load's admittance taken out
    * - ring_ratio
      - half the peak-to-peak swing at the lg pins from 2.0 to 2.5 ns after a
        1 mA, 10 ps pulse into each of them, over the largest deviation in the

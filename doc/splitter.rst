@@ -2,11 +2,11 @@
 Splitter
 ========
 
-The splitter core places three gain cells on one gate line and two drain lines.
-The gate line enters at g1, passes the three first stages and ends in the gate
-termination at gt. Drain line A starts at its termination at at, collects the
-A outputs of the three cells at a1 to a3 and leaves at a3 for output A, and
-drain line B mirrors it. The line spirals, the peaking spirals Ld1 and Ld2 and
+The splitter core places N gain cells on one gate line and two drain lines,
+three in the proof design. The gate line enters at g1, passes the N first
+stages and ends in the gate termination at gt. Drain line A starts at its
+termination at at, collects the A outputs of the cells at a1 to aN and leaves
+at aN for output A, and drain line B mirrors it. The line spirals, the peaking spirals Ld1 and Ld2 and
 the damping spirals Lg are not part of the core. The splitter level of each
 testbench places their lumped models (series L and R, Q = 10 at 5 GHz) between
 the core's pins. Every value comes from ``design/sizing.json`` (design notes
@@ -44,7 +44,7 @@ Cells
      - the direct VDD bypass, the damped bypass behind its rppd, and the rppd
        and cap_cmim filter of the first-stage supply vdd1
    * - splitter_core
-     - the three gain cells, cap_cmim padding on every tap, both terminations,
+     - the N gain cells, cap_cmim padding on every tap, both terminations,
        bias_gen and supply
    * - splitter
      - testbench level only: splitter_core with the lumped spirals. It is
@@ -69,12 +69,12 @@ Ports of splitter_core
      - 1.2 V supply and ground
    * - PD
      - power-down, high = off
-   * - g1, g2, g3, gt
-     - gate-line taps of cells 1 to 3 and the gate termination
-   * - a1, a2, a3, at
-     - drain line A taps and its termination; output A is reached from a3
+   * - g1 to gN, gt
+     - gate-line taps of cells 1 to N and the gate termination
+   * - a1 to aN, at
+     - drain line A taps and its termination; output A is reached from aN
        through the last half section
-   * - b1, b2, b3, bt
+   * - b1 to bN, bt
      - drain line B, the mirror of A
    * - vc2
      - the second-stage cascode bias, far end of every Lg
@@ -85,8 +85,80 @@ Ports of splitter_core
    * - ld2_a_k, ld2_b_k
      - the M4 drain ends of cell k's Ld2 spirals; their other ends are ak, bk
 
+Views of the section count
+==========================
+
+The schematics whose contents follow the section count are written by
+``kunline views --sizing FILE -o FOLDER`` from lines.sections of a sizing. The
+views in ``xschem/`` are those of ``design/sizing.json`` (N = 3), and ``make
+views`` rewrites them. ``tests/test_views.py`` fails when they differ from what
+the generator writes, so they are never edited by hand, and each says so in a
+text on its first lines. Every value in them stays a placeholder of the sizing,
+so a view depends on N only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Contents for N sections
+   * - splitter_core.sch, splitter_core.sym
+     - N gain cells, the padding on every tap, both terminations, bias_gen and
+       supply; the symbol's pins in the order of the table above
+   * - splitter.sch
+     - the core with the gate line from in to gt and both drain lines from
+       their terminations to the outputs, each with a half section at both ends
+       and N − 1 full sections between, then Ld1, two Lg and two Ld2 for every
+       cell
+   * - tb_core_kick.sch
+     - the core with the same spirals, 2N kicks and a starting level on every
+       tap
+   * - tb_gain.sch, tb_kick.sch
+     - the cell on tap (N + 1)/2 rounded down, copies of its current on the
+       other N − 1 taps, both drain lines' DC resistance through all N taps,
+       and the first-stage copy scaled by lines.other_sections
+
+The generator refuses a sizing whose lines.sections is not a whole number of at
+least two, or whose lines.other_sections is not one less.
+
+The generated views of three sections netlist in xschem to the hand-drawn ones
+they replaced, device by device and with the same instance names, with one
+difference in the gain and kick benches. The hand-drawn benches stopped both
+drain lines at the tested tap and drew cell 3's copy there. The generated ones
+carry each line on to a3 and b3 through one more section resistance and draw
+the copy at the tap of its own cell. Only the copy's own current flows in that
+resistor, so no node up to the tested tap moves. In runs of the built decks at
+tt before and after the change, idd_ma and the four transconductances of the
+gain bench read the same to every printed digit, and ring_ratio of the kick
+bench moved from 7.179164e-4 to 7.179161e-4.
+
+The sp and pd benches no longer start the line taps from ``.nodeset`` levels,
+which named the taps of three sections. The levels of bias_gen and the supply
+filter stay. We ran the sp bench at the five corners with 40 mismatch samples
+each, with and without the tap levels. Three of the 200 samples gave the rppd
+vmax warning either way, in other samples. With the tap levels moved into
+splitter.sch instead, four warned, and the noise, p1db and ramp benches, which
+have no starting levels of their own, warned at tt. At the five corners without
+mismatch, neither bench warns without the tap levels.
+
+Another sizing is built into a folder of its own, for example ``make netlists
+SIZING_FILE=study/sizing.json BUILD=build/study``. Its views are written to
+``build/study/views``, which xschem searches ahead of ``xschem/``, together
+with a copy of splitter.sym, because xschem takes a symbol's schematic from the
+symbol's own folder. A sign-off configuration of that build points its
+[library] schematic at ``build/study/netlist/{cell}.spice`` and its bench decks
+into ``build/study/bench``. ``make netlists`` without SIZING_FILE and BUILD
+builds the proof design into ``build`` as before.
+
 Testbenches
 ===========
+
+Every grid and spot frequency of the benches comes from the band section of
+the sizing: the ``sp``, ``ac`` and ``noise`` grids are ``lin band.points
+band.low band.high``, the noise figure is read at grid point band.noise_index,
+the compression carrier is band.p1db, and the output-resistance sweep of the
+gain bench runs ``lin band.rout_points band.low band.rout_high``. The values
+given below are those of the proof design. The CACE templates are copied
+without the sizing, so they hold their benches with this band filled in.
 
 Every bench below except core_kick and term places the splitter level in the
 fixture of the architecture notes: 50 Ω ngspice port sources, each behind a
@@ -105,24 +177,24 @@ bench also in 40 mismatch samples at each corner for the two imbalance rows.
      - Prints
    * - sp
      - ``xschem/tb_sp.sch``
-     - operating point, ``sp`` from 1 to 8 GHz on the 141-point grid (50 MHz
-       steps), then ``ac`` on the same grid with a 1 A current into VDD
+     - operating point, ``sp`` on the band grid (1 to 8 GHz in 141 points,
+       50 MHz steps), then ``ac`` on the same grid with a 1 A current into VDD
      - idd_ma, s21_min_db, s31_min_db, s11_max_db, s22_max_db, s33_max_db,
        s23_max_db (the larger of \|S23\| and \|S32\|), imbalance_db,
        imbalance_deg, gd_ripple_ps, zvdd_max_ohm
    * - core_kick
      - ``xschem/tb_core_kick.sch``
-     - transient after a 1 mA, 10 ps pulse into all six lg pins, with the RF
+     - transient after a 1 mA, 10 ps pulse into all 2N lg pins, with the RF
        ports terminated in 50 Ω
      - ring_ratio
    * - noise
      - ``xschem/tb_noise.sch``
      - ``sp``, then ``noise`` from the port 1 source to each output on the
-       141-point grid
-     - nf_db (5 GHz), nf_1g_db to nf_8g_db
+       band grid
+     - nf_db (at band.noise_index, 5 GHz), nf_low_db, nf_high_db
    * - p1db
      - ``xschem/tb_p1db.sch``
-     - six transients with a 5 GHz sine at the input
+     - six transients with a sine at band.p1db (5 GHz) at the input
      - ss_gain_a_db, ss_gain_b_db, p1db_a_dbm, p1db_b_dbm, p1db_dbm
    * - pd
      - ``xschem/tb_pd.sch``
@@ -141,14 +213,14 @@ bench also in 40 mismatch samples at each corner for the two imbalance rows.
    * - term
      - ``xschem/tb_term.sch``
      - operating point and ``ac`` of gate_term alone, driven at its in pin
-     - idd_ma, footer_mv, trip_v, rin_1g_ohm, rin_5g_ohm, rin_8g_ohm,
-       xin_1g_ohm, xin_5g_ohm, xin_8g_ohm, reflection_max
+     - idd_ma, footer_mv, trip_v, rin_low_ohm, rin_noise_ohm, rin_high_ohm,
+       xin_low_ohm, xin_noise_ohm, xin_high_ohm, reflection_max
 
 The gain and kick benches of the extracted gain cell run in the same call. They
 bias the cell from bias_gen, supply and drain_term as the core biases its
-middle cell, and they are described in the design note Gain cell, which also
-gives the reason for the starting levels (``.nodeset``) of the gain, kick, sp,
-core_kick, pd and off benches.
+cell on the tested tap, and they are described in the design note Gain cell,
+which also gives the reason for the starting levels (``.nodeset``) of the gain,
+kick, sp, core_kick, pd and off benches.
 
 The core kick bench instantiates splitter_core with its own copy of the
 spirals, because the splitter level does not bring the lg pins out, and a test
@@ -482,8 +554,9 @@ Gate termination input resistance
 
 The term bench drives the in pin of gate_term alone through a 100 pF block,
 with gl and VDD on ideal sources and the footer enabled. It prints the real
-and imaginary parts of the input impedance at 1, 5 and 8 GHz, the largest
-reflection against 50 Ω over the 141-point grid, and the termination's
+and imaginary parts of the input impedance at the band's low edge, at the
+noise frequency and at its high edge (1, 5 and 8 GHz), the largest
+reflection against 50 Ω over the band grid, and the termination's
 current, footer drop and trip point. The rows termination_rin_1g,
 termination_rin_5g and termination_rin_8g hold its real parts on gate_term.
 
@@ -628,8 +701,8 @@ input-referred spectrum with the source at T0 = 290 K:
 ngspice refers inoise_spectrum to the EMF of the port source, and the port
 sources' own 50 Ω is noiseless in ``.noise`` (ngspice 45), so the spectrum
 holds the noise of the splitter alone. At each grid point we take the worse of
-the two outputs. The bench prints nf_db at 5 GHz for the noise_figure row and
-nf_1g_db to nf_8g_db for the datasheet.
+the two outputs. The bench prints nf_db at grid point band.noise_index (5 GHz)
+for the noise_figure row, and nf_low_db and nf_high_db at the band edges.
 
 The termination of the other output is noiseless in the bench as well. A real
 50 Ω load at T0 would add \|S23\|²/\|S21\|² to F. With S23 at most −39.3 dB
@@ -647,7 +720,8 @@ matched resistive pads, at deck temperatures of 125 °C and −40 °C so that T 
 T0 differ. It holds every printed figure within 0.001 dB of the passive
 two-port result F = 1 + (T/T0)(1/Ga − 1), with output A and then output B as
 the worse one, and with one stand-in whose worse output changes across the
-band. Lossless paths must read 0 dB. The figures must be missing when either
+band. A deck filled with a sizing for 0.6 to 5 GHz must read its figures at
+that band's edges and at its own noise index. Lossless paths must read 0 dB. The figures must be missing when either
 output is dead or sits 0.2 dB under the −60 dB floor.
 
 The sign-off run of commit a798825 gave these figures (worse output, dB):
@@ -1031,8 +1105,9 @@ The fault patches that change the sizing are written from the committed
 Known weaknesses
 ================
 
-- The core is drawn for three sections. The sizer holds its section count at
-  three, and a test fails if the sizing holds another count.
+- The sizer holds its section count at three. The views follow any count, but
+  apart from the proof design only two and five sections have been netlisted
+  and run, to an operating point of the sp bench at tt.
 - bias_gen draws 1.70 and 1.74 mA at ss_hot and ff_hot against the 1.5 mA
   budget of its own bench, because of the nine-finger M1 replica that the
   wake-up needs. The six extra replica fingers carry about 0.5 mA at tt. Both

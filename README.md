@@ -10,12 +10,14 @@ On a fresh machine, each of these does all its own set-up (a virtual environment
 |---|---|
 | `make` | builds the proof design from the embedded sizing (`design/sizing.json`): the xschem netlists, the layouts in `build/gds`, and a short summary |
 | `make test` | `make`, then pytest, then a rerun of the sizer that must reproduce `design/sizing.json`, then the whole sign-off run `signoff run signoff/splitter.toml` |
+| `make netlists SIZING_FILE=FILE BUILD=DIR` | builds the netlists of another sizing into `DIR/netlist` and `DIR/bench`, with the views of its section count in `DIR/views` |
+| `make views` | rewrites the views in `xschem/` that follow the section count (the core, the splitter level, and the core kick, gain and kick benches) from `design/sizing.json` |
 
 `.ci/run` checks the machine's tools, runs both and prints the open items of `signoff/pending`.
 
 The sizing is committed. `make sizing` reruns the sizer (`kunline size --target design/target.toml`, a fixed seed and trial count) and rewrites `design/sizing.json`. Run it when the target, the model or the gm/ID tables change.
 
-After `make` (or `make venv`) the command is `.venv/bin/kunline`, and `.venv/bin/python -m kunline` does the same. `kunline size --target FILE -o FILE [--trials N] [--seed S] [--deck-folder DIR]` sizes for any target file of the same form, reports its progress on stderr every 50 trials, and writes the linear-equivalent deck beside the sizing (`sizing_tt.sp` for `sizing.json`) or into the deck folder. The target's `limits` path is read relative to the target file's folder. A copy in `study/copy/target.toml` therefore needs `limits = "../../signoff/splitter.limits.toml"`, and is sized with `.venv/bin/kunline size --target study/copy/target.toml -o study/copy/sizing.json`. The exit status is 0 when the sizing and its deck are written, 1 when no trial meets the target, 2 when the input is refused and 3 when either file cannot be written. Only status 0 leaves a file written.
+After `make` (or `make venv`) the command is `.venv/bin/kunline`, and `.venv/bin/python -m kunline` does the same. `kunline size --target FILE -o FILE [--trials N] [--seed S] [--deck-folder DIR]` sizes for any target file of the same form, reports its progress on stderr every 50 trials, and writes the linear-equivalent deck beside the sizing (`sizing_tt.sp` for `sizing.json`) or into the deck folder. The target's `limits` path is read relative to the target file's folder. A copy in `study/copy/target.toml` therefore needs `limits = "../../signoff/splitter.limits.toml"`, and is sized with `.venv/bin/kunline size --target study/copy/target.toml -o study/copy/sizing.json`. The exit status is 0 when the sizing and its deck are written, 1 when no trial meets the target, 2 when the input is refused and 3 when either file cannot be written. Only status 0 leaves a file written. `kunline views --sizing FILE -o FOLDER` writes the views of the sizing's section count into the folder, and refuses (status 2) a section count under two.
 
 `make pictures` exports the layout and schematic pictures of the design notes, and `make report` draws the mismatch histograms of the last sign-off run. `make p1db-sweep` runs the long compression sweep that the p1db bench's short form is compared with. `make datasheet` characterizes the splitter schematic with CACE at every corner, or runs the built testbenches in plain ngspice when CACE fails, and rewrites `doc/datasheet.rst` with its plots and `build/datasheet/splitter_tt.s3p`.
 
