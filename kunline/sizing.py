@@ -157,7 +157,10 @@ def placeholder_value(data, section, key, source):
     if not isinstance(values, dict) or key not in values:
         raise SizingError(f"{source} asks for {section}.{key}, which the sizing does not hold")
     number = values[key]
-    return str(number) if key.endswith("_ng") else engineering(number)
+    # Whole numbers (fingers, counts, grid points and indices) stay plain digits, which the deck readers expect.
+    if isinstance(number, int) and not isinstance(number, bool):
+        return str(number)
+    return engineering(number)
 
 
 def substitute(text, data, source="netlist"):

@@ -143,3 +143,10 @@ def test_netlist_command_reports_missing_sizing(tmp_path, capsys):
     assert status == 2
     assert "does not exist" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_whole_numbers_stay_digits():
+    data = {"band": {"points": 1201, "noise_index": 0, "low": 0.6e9, "high": 5e9}}
+    text = sizing.substitute("sp lin {band.points} {band.low} {band.high} [{band.noise_index}]", data)
+    assert text == "sp lin 1201 600000k 5G [0]"
+    assert sizing.parse_engineering("600000k") == 0.6e9
