@@ -25,7 +25,12 @@ SECTIONS = {
 }
 TEXT_KEYS = ("limits", "cell")
 TOP_KEYS = TEXT_KEYS + tuple(SECTIONS) + ("margin",)
-OPTIONAL_KEYS = ("start",)
+OPTIONAL_KEYS = ("start", "search")
+
+# SECTION COUNT
+# Each count of the range is screened in the search, and a trial grows with the count.
+LEAST_SECTIONS = 2
+MOST_SECTIONS = 12
 
 # BENCH GRID
 # The step is at most 50 MHz or a 140th of the band, whichever is finer.
@@ -130,6 +135,7 @@ class Target:
     corners: tuple
     rows: tuple
     start: dict = None    # a known design that the search tries after its budget design
+    sections: tuple = None  # (least, most) section count of the search; None without [search]
 
     def row(self, name):
         for row in self.rows:
@@ -237,6 +243,8 @@ def load(path=DEFAULT_PATH):
         if not start:
             raise TargetError(f"{where}: [start] is empty")
 
+    sections = _search(where, data["search"]) if "search" in data else None
+
     margin_table = _table(f"{where}, [margin]", data["margin"])
     margins = {name: _number(f"{where}, margin.{name}", value, ZERO_OR_MORE) for name, value in margin_table.items()}
 
@@ -256,8 +264,27 @@ def load(path=DEFAULT_PATH):
     return Target(
         path=path, limits_path=limits_path, cell=cell, band=band, vdd=values["supply"]["vdd"],
         fixture=Fixture(**values["fixture"]), margins=margins, constraints=Constraints(**values["constraints"]),
-        corners=corners, rows=rows, start=start,
+        corners=corners, rows=rows, start=start, sections=sections,
     )
+
+
+def _search(where, table):
+    table = _table(f"{where}, [search]", table)
+    _keys(f"{where}, [search]", table, ("sections",))
+    value = table["sections"]
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(isinstance(count, int) and not isinstance(count, bool) for count in value)):
+        raise TargetError(f"{where}: search.sections must be a list of two whole numbers, the least and the most "
+                          f"section count (for example [2, 8]), not {value!r}")
+    least, most = value
+    if least < LEAST_SECTIONS:
+        raise TargetError(f"{where}: search.sections starts at {least}, but the lines need at least "
+                          f"{LEAST_SECTIONS} sections")
+    if least > most:
+        raise TargetError(f"{where}: search.sections runs from {least} down to {most}; give the least count first")
+    if most > MOST_SECTIONS:
+        raise TargetError(f"{where}: search.sections reaches {most}, more than the {MOST_SECTIONS} the search screens")
+    return (least, most)
 
 
 # LIMITS FILE

@@ -242,3 +242,50 @@ def test_no_start_table(tmp_path):
 def test_bad_start_table_fails(tmp_path, table, message):
     with pytest.raises(TargetError, match=message):
         target.load(with_start_table(tmp_path, table))
+
+
+# SECTION COUNT OF THE SEARCH
+def with_search(tmp_path, value):
+    text = (CASES / "good.toml").read_text().replace('"../../../signoff/splitter.limits.toml"', f'"{LIMITS}"')
+    path = tmp_path / "target.toml"
+    path.write_text(text + f"\n[search]\nsections = {value}\n")
+    return path
+
+
+def test_design_target_searches_two_to_eight_sections():
+    assert target.load().sections == (2, 8)
+
+
+def test_no_search_table(tmp_path):
+    assert target.load(edited(tmp_path, "vdd", "1.2")).sections is None
+
+
+@pytest.mark.parametrize("passing, failing, message", [
+    ("[2, 8]", "[1, 8]", "starts at 1, but the lines need at least 2 sections"),
+    ("[2, 12]", "[2, 13]", "reaches 13, more than the 12 the search screens"),
+    ("[4, 4]", "[5, 4]", "runs from 5 down to 4; give the least count first"),
+])
+def test_section_range_just_inside_and_just_past(tmp_path, passing, failing, message):
+    assert target.load(with_search(tmp_path, passing)).sections == tuple(int(count) for count in passing[1:-1].split(","))
+    with pytest.raises(TargetError, match=message):
+        target.load(with_search(tmp_path, failing))
+
+
+@pytest.mark.parametrize("value", ["3", "[3]", "[2, 5, 8]", "[2.0, 8]", "[2, 8.5]", '["2", "8"]', "[true, 8]",
+                                   "{ least = 2, most = 8 }"])
+def test_garbled_section_range_fails(tmp_path, value):
+    with pytest.raises(TargetError, match="search.sections must be a list of two whole numbers"):
+        target.load(with_search(tmp_path, value))
+
+
+def test_search_table_keys(tmp_path):
+    path = with_search(tmp_path, "[2, 8]")
+    path.write_text(path.read_text().replace("sections = [2, 8]", "sections = [2, 8]\ntrials = 600"))
+    with pytest.raises(TargetError, match=r"\[search\]: unknown key 'trials'"):
+        target.load(path)
+    path.write_text(path.read_text().replace("sections = [2, 8]\ntrials = 600", "count = [2, 8]"))
+    with pytest.raises(TargetError, match=r"\[search\]: unknown key 'count'"):
+        target.load(path)
+    path.write_text(path.read_text().replace("count = [2, 8]\n", ""))
+    with pytest.raises(TargetError, match=r"\[search\]: missing key 'sections'"):
+        target.load(path)
