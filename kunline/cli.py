@@ -88,11 +88,17 @@ def _size(arguments):
         for line in unmet.outcome.misses():
             print(f"  {line}", file=sys.stderr)
         return UNMET
+    except sizer.Unmeetable as unmeetable:
+        print(f"kunline: {unmeetable}; nothing was searched", file=sys.stderr)
+        for line in unmeetable.lines():
+            print(f"  {line}", file=sys.stderr)
+        return UNMET
     except sizer.WriteError as error:
         print(f"kunline: {error}", file=sys.stderr)
         return NOT_WRITTEN
     print(f"kunline: wrote {output} from {outcome.trials} trials (seed {outcome.seed}) in {outcome.seconds:.0f} s; "
-          f"worst-corner supply current {outcome.supply:.2f} mA; linear equivalent in {outcome.deck}")
+          f"{outcome.design.sections} sections (N_opt {outcome.n_opt:.4g}); worst-corner supply current "
+          f"{outcome.supply:.2f} mA; linear equivalent in {outcome.deck}")
     return 0
 
 

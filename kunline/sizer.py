@@ -10,45 +10,67 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bias, equivalent, model, passives, target as targets
+from . import bias, devices, equivalent, model, passives, target as targets
 from .model import Design, ModelError
+from .sizing import MIN_RPPD
 
 GENERATOR = "kunline size (kunline/sizer.py)"
 
-# SEARCH SPACE: (low, high, kind); int and log kinds as Optuna takes them
-# The first stage sits on the mirror axis, so its finger count must be even (see layout/draw.py).
-# The splitter core is drawn in xschem with three sections, so the count is held there.
-SPACE = {
-    "sections": (3, 3, "int"),
-    "first_fingers": (6, 32, "even"),
-    "second_fingers": (6, 32, "int"),
-    "first_gm_id": (6.0, 16.0, "float"),
-    "second_gm_id": (6.0, 16.0, "float"),
-    "r1": (60.0, 300.0, "float"),
-    "ld1": (0.3e-9, 3e-9, "log"),
-    "cc": (0.3e-12, 1.5e-12, "float"),
-    "rg": (50.0, 300.0, "float"),
-    "lg": (0.1e-9, 1.5e-9, "log"),
-    "ld2": (0.0, 1e-9, "float"),
-    "z0_gate": (45.0, 55.0, "float"),
-    "z0_drain": (45.0, 55.0, "float"),
-    "padding": (0.0, 3.0, "float"),
-    "c_decouple": (5e-12, 60e-12, "float"),
-    "c_damped": (5e-12, 80e-12, "float"),
-    "r_damp": (1.5, 10.0, "log"),        # the lower ends are the least rppd drawn 160 um wide
-    "r_filter": (1.5, 30.0, "float"),
-    "c_filter": (2e-12, 30e-12, "float"),
+# SEARCH SPACE
+# Kinds as Optuna takes them. The first stage sits on the mirror axis, so its finger count
+# must be even (see layout/draw.py).
+KINDS = {
+    "first_fingers": "even", "second_fingers": "int", "first_gm_id": "float", "second_gm_id": "float",
+    "r1": "float", "ld1": "log", "cc": "float", "rg": "float", "lg": "log", "ld2": "float",
+    "z0_gate": "float", "z0_drain": "float", "padding": "float", "c_decouple": "float", "c_damped": "float",
+    "r_damp": "log", "r_filter": "float", "c_filter": "float",
 }
 FIXED = {"rb": 5e3}
 SIGNIFICANT = 4
 
-# The first trial is the budget design of the architecture (Budgets: Gain, Current).
+# The budget design of the architecture (Budgets: Gain, Current) for the reference target.
+# Every search starts from it, scaled to the target and the section count.
 START = {
     "sections": 3, "first_fingers": 16, "second_fingers": 16, "first_gm_id": 8.0, "second_gm_id": 8.0,
     "r1": 120.0, "ld1": 2e-9, "cc": 0.8e-12, "rg": 100.0, "lg": 0.3e-9, "ld2": 0.3e-9,
     "z0_gate": 50.0, "z0_drain": 50.0, "padding": 0.1, "c_decouple": 20e-12, "c_damped": 40e-12, "r_damp": 2.0,
     "r_filter": 10.0, "c_filter": 20e-12,
 }
+
+# The sizing committed before the M1 replica was enlarged for the wake-up, which meets the
+# reference target. Every search starts from it too, scaled to the target and the section count.
+EARLIER = {
+    "sections": 3, "first_fingers": 22, "second_fingers": 18, "first_gm_id": 9.379, "second_gm_id": 8.901,
+    "r1": 96.6, "ld1": 2.78e-9, "cc": 0.5231e-12, "rg": 62.64, "lg": 0.2307e-9, "ld2": 0.1659e-9,
+    "z0_gate": 46.61, "z0_drain": 50.39, "padding": 1.081, "c_decouple": 50.6e-12, "c_damped": 74.75e-12,
+    "r_damp": 1.717, "r_filter": 10.78, "c_filter": 10.88e-12,
+}
+
+# BOUNDS
+# Ranges of the reference target (1 to 8 GHz, 50 ohm ports, cutoff ratio 2, 5 ohm supply
+# impedance, 1.2 V and 36 mA), which each bound scales to the target by its own rule.
+REFERENCE = {"low": 1e9, "high": 8e9, "port_resistance": 50.0, "cutoff_ratio": 2.0, "zvdd_max": 5.0,
+             "vdd": 1.2, "current": 36e-3}
+RANGES = {
+    "first_gm_id": (6.0, 16.0), "second_gm_id": (6.0, 16.0),
+    "r1": (60.0, 300.0), "rg": (50.0, 300.0), "z0_gate": (45.0, 55.0), "z0_drain": (45.0, 55.0),
+    "ld1": (0.3e-9, 3e-9), "lg": (0.1e-9, 1.5e-9), "ld2": (0.0, 1e-9),
+    "cc": (0.3e-12, 1.5e-12),
+    "padding": (0.0, 3.0),
+    "c_decouple": (5e-12, 60e-12), "c_damped": (5e-12, 80e-12), "c_filter": (2e-12, 30e-12),
+    "r_damp": (1.5, 10.0), "r_filter": (1.5, 30.0),   # the lower ends are the least rppd drawn 160 um wide
+}
+SCALES = {"r1": "resistance", "rg": "resistance", "z0_gate": "resistance", "z0_drain": "resistance",
+          "ld1": "inductance", "lg": "inductance", "ld2": "inductance", "cc": "coupling",
+          "c_decouple": "bypass", "c_damped": "bypass", "c_filter": "bypass",
+          "r_damp": "damping", "r_filter": "filter"}
+UNITS = {"first_gm_id": ("1/V", 1.0), "second_gm_id": ("1/V", 1.0), "r1": ("ohm", 1.0), "rg": ("ohm", 1.0),
+         "z0_gate": ("ohm", 1.0), "z0_drain": ("ohm", 1.0), "r_damp": ("ohm", 1.0), "r_filter": ("ohm", 1.0),
+         "ld1": ("nH", 1e-9), "lg": ("nH", 1e-9), "ld2": ("nH", 1e-9), "cc": ("pF", 1e-12),
+         "c_decouple": ("pF", 1e-12), "c_damped": ("pF", 1e-12), "c_filter": ("pF", 1e-12)}
+LOAD_GM_ID = 16.0         # the highest gm/ID of the search has the least gate load per um
+FINGER_SPAN = 10          # the least stage has a tenth of the largest's fingers
+LEAST_FINGERS = {"first_fingers": 2, "second_fingers": 1}
 
 # Drawn widths of the resistors, tried in this order until the length reaches the kit's minimum
 R1_WIDTHS = (6e-6, 10e-6)
@@ -201,13 +223,192 @@ def _round(value):
 
 
 def design_from(parameters, termination):
-    values = {}
-    for name, (_, _, kind) in SPACE.items():
+    values = {"sections": int(parameters["sections"])}
+    for name, kind in KINDS.items():
         value = parameters[name]
         values[name] = int(value) if kind in ("int", "even") else _round(float(value))
     values.update(FIXED)
     values.update(termination)
     return Design(**values)
+
+
+# BOUNDS FROM THE TARGET
+@dataclass(frozen=True)
+class Bound:
+    """A search range as the target sets it, with the rule and numbers that gave each end."""
+
+    name: str
+    low: float
+    high: float
+    kind: str
+    low_rule: str
+    high_rule: str
+    scale: float = 1.0    # of the reference range, also applied to the budget design
+
+    @property
+    def met(self):
+        return self.low <= self.high
+
+    def shown(self, value):
+        unit, size = UNITS.get(self.name, ("", 1.0))
+        return f"{value / size:.4g}{' ' if unit else ''}{unit}"
+
+    def describe(self):
+        if self.met:
+            return (f"{self.name} from {self.shown(self.low)} ({self.low_rule}) to {self.shown(self.high)} "
+                    f"({self.high_rule})")
+        return (f"{self.name}: the least, {self.shown(self.low)} ({self.low_rule}), lies above the most, "
+                f"{self.shown(self.high)} ({self.high_rule})")
+
+
+class Unmeetable(SizerError):
+    """The target sets search ranges whose least value lies above their most."""
+
+    def __init__(self, bounds):
+        self.bounds = bounds
+        count = len(bounds)
+        super().__init__(f"the target sets {count} search bound{'' if count == 1 else 's'} that cannot be met")
+
+    def lines(self):
+        return [bound.describe() for bound in self.bounds]
+
+
+def supply_current_bound(target):
+    """The supply-current row's limit less its margin, in A."""
+    for row in target.rows:
+        if row.name_in_bench == "idd_ma" and row.maximum is not None:
+            return target.bound(row.name) * 1e-3
+    raise SizerError(f"target file {target.path} holds no supply-current row (idd_ma), so the filter resistor "
+                     "has no bound")
+
+
+def gate_load_per_um():
+    """Cgs + 2 Cgd of M1 per um at tt, 27 C and the search's highest gm/ID, the least gate load it can have."""
+    op = devices.lookup(model.NMOS, "tt", 27, LOAD_GM_ID, model.REFERENCE_VDS, model.LENGTH)
+    return op.cgs + 2 * op.cgd
+
+
+def largest_section(resistance, cutoff_ratio, high):
+    """Section capacitance whose cutoff at `resistance` is `cutoff_ratio` times `high`."""
+    return 1.0 / (math.pi * resistance * cutoff_ratio * high)
+
+
+def least_drawable(widths):
+    """The least rppd that the widest of `widths` draws at the kit's least length, rounded up to 4 figures."""
+    value = passives.rppd_resistance(max(widths), MIN_RPPD)
+    step = 10.0 ** (math.floor(math.log10(value)) - SIGNIFICANT + 1)
+    return math.ceil(value / step) * step
+
+
+def scales(target):
+    """Factor and rule of each scale that takes a reference range to the target."""
+    reference, band, limits = REFERENCE, target.band, target.constraints
+    resistance = target.fixture.port_resistance
+    section = largest_section(resistance, limits.cutoff_ratio, band.high)
+    reference_section = largest_section(reference["port_resistance"], reference["cutoff_ratio"], reference["high"])
+    inductance = resistance ** 2 * section
+    reference_inductance = reference["port_resistance"] ** 2 * reference_section
+    current = supply_current_bound(target)
+    return {
+        "section": (section / reference_section,
+                    f"1/(pi R k f_high) = {section * 1e15:.4g} fF over {reference_section * 1e15:.4g} fF"),
+        "resistance": (resistance / reference["port_resistance"],
+                       f"R = {resistance:.4g} ohm over {reference['port_resistance']:g} ohm"),
+        "inductance": (inductance / reference_inductance,
+                       f"R/(pi k f_high) = {inductance * 1e9:.4g} nH over {reference_inductance * 1e9:.4g} nH"),
+        "coupling": (reference["low"] / band.low, f"{reference['low'] / 1e9:g} GHz over f_low = {band.low / 1e9:.4g} GHz"),
+        "bypass": (reference["low"] * reference["zvdd_max"] / (band.low * limits.zvdd_max),
+                   f"{reference['low'] / 1e9:g} GHz x {reference['zvdd_max']:g} ohm over f_low x zvdd_max = "
+                   f"{band.low / 1e9:.4g} GHz x {limits.zvdd_max:.4g} ohm"),
+        "damping": (limits.zvdd_max / reference["zvdd_max"],
+                    f"zvdd_max = {limits.zvdd_max:.4g} ohm over {reference['zvdd_max']:g} ohm"),
+        "filter": (target.vdd / current / (reference["vdd"] / reference["current"]),
+                   f"VDD / supply-current bound = {target.vdd:.4g} V / {current * 1e3:.4g} mA over "
+                   f"{reference['vdd']:g} V / {reference['current'] * 1e3:g} mA"),
+    }
+
+
+def bounds(target):
+    """Every search range that the target sets, by name, the section count first."""
+    if target.sections is None:
+        raise SizerError(f"target file {target.path} has no [search] table, so the section count has no range")
+    factors = scales(target)
+    found = {}
+
+    def add(name, low, high, low_rule, high_rule, scale=1.0):
+        kind = KINDS.get(name, "int")
+        if kind not in ("int", "even"):
+            low, high = _round(low), _round(high)
+        found[name] = Bound(name, low, high, kind, low_rule, high_rule, scale)
+
+    least, most = target.sections
+    add("sections", least, most, "search.sections", "search.sections")
+
+    # DEVICES: the largest stage's gate load fills the largest section
+    section = largest_section(target.fixture.port_resistance, target.constraints.cutoff_ratio, target.band.high)
+    finger = model.FINGER_WIDTH * 1e6 * gate_load_per_um()
+    fill = section / finger
+    for name, step in (("first_fingers", 2), ("second_fingers", 1)):
+        high = math.floor(fill / step) * step
+        low = max(LEAST_FINGERS[name], math.ceil(high / FINGER_SPAN / step) * step)
+        add(name, low, high, f"a tenth of the most, at least {LEAST_FINGERS[name]}",
+            f"{fill:.4g} fingers of {finger * 1e15:.4g} fF fill 1/(pi R k f_high) = {section * 1e15:.4g} fF",
+            factors["section"][0])
+
+    # SCALED REFERENCE RANGES
+    for name, (low, high) in RANGES.items():
+        scale, rule = factors.get(SCALES.get(name), (1.0, "any target"))
+        unit, size = UNITS.get(name, ("", 1.0))
+        low_text, high_text = (f"{value / size:.4g} {unit} times {rule}" for value in (low, high))
+        if name in ("r_damp", "r_filter"):
+            add(name, low, high * scale, "least rppd drawn 160 um wide", high_text, scale)
+        elif name in SCALES:
+            add(name, low * scale, high * scale, low_text, high_text, scale)
+        else:
+            add(name, low, high, rule, rule)
+
+    # Resistors drawn in rppd start at what their widest width draws at the least length.
+    for name, widths in DRAWN_WIDTHS.items():
+        drawable = least_drawable(widths)
+        if drawable > found[name].low:
+            found[name] = replace(found[name], low=drawable,
+                                  low_rule=f"least rppd drawn {max(widths) * 1e6:g} um wide")
+    return {name: found[name] for name in ("sections", *KINDS)}
+
+
+def space(target):
+    """The target's search ranges; refuses a target that sets one that cannot be met."""
+    found = bounds(target)
+    missed = [bound for bound in found.values() if not bound.met]
+    if missed:
+        raise Unmeetable(missed)
+    return found
+
+
+def scaled_start(design, space_bounds, sections, to_target=True):
+    """A start design moved to `sections` cells at its own current and, with `to_target`, to the target.
+
+    The fingers are shared among the cells so that the current stays, and the padding keeps
+    the section capacitance, scaled to the target's largest section. Every other value takes
+    the scale of its bound. Values end inside their bounds.
+    """
+    def clipped(name, value):
+        if KINDS[name] not in ("int", "even"):
+            value = _round(value)
+        return min(max(value, space_bounds[name].low), space_bounds[name].high)
+
+    parameters = {"sections": sections}
+    share = design["sections"] / sections
+    for name in ("first_fingers", "second_fingers"):
+        step = 2 if KINDS[name] == "even" else 1
+        parameters[name] = clipped(name, round(design[name] * share / step) * step)
+    section_scale = space_bounds["first_fingers"].scale if to_target else 1.0
+    capacitance = (1 + design["padding"]) * design["first_fingers"] * section_scale
+    parameters["padding"] = clipped("padding", capacitance / parameters["first_fingers"] - 1)
+    for name in KINDS:
+        if name not in parameters:
+            parameters[name] = clipped(name, design[name] * (space_bounds[name].scale if to_target else 1.0))
+    return {name: parameters[name] for name in ("sections", *KINDS)}
 
 
 # GATE TERMINATION
@@ -245,7 +446,8 @@ def size_termination(target):
     Its trip point and current hang on nothing else, so a grid picks the values with the
     least shunt loading whose reflection against the port resistance, over the band at
     every corner, stays within its goal. Its capacitance must fit in half of the largest
-    section that the cutoff bound allows.
+    section that the cutoff bound allows, and its footer must drop no more than the
+    footer limit.
     """
     resistance = target.fixture.port_resistance
     largest = 1.0 / (math.pi * resistance * target.constraints.cutoff_ratio * target.band.high)
@@ -276,6 +478,8 @@ def size_termination(target):
             worst = np.maximum(worst, reflection.max(axis=1))
             capacitance = (admittance.imag / (2 * np.pi * frequencies)).reshape(len(grid), -1)[:, -1]
             fits &= capacitance <= largest / 2
+            # The footer drop follows the trip point alone, which the width ratio sets.
+            fits &= drop <= model.FOOTER_LIMIT
             currents = np.maximum(currents, unit_current * grid[:, 0])
         for index in np.nonzero(fits)[0]:
             candidates.append((round(float(worst[index]), 3), float(currents[index]), int(grid[index, 0]), ratio,
@@ -294,36 +498,40 @@ def size_termination(target):
             "r_shunt": best[6]}
 
 
-def start_parameters(target):
-    """The target's [start] design as search parameters: every name of SPACE, each within its range."""
+def start_parameters(target, space_bounds):
+    """The target's [start] design as search parameters: the section count and every searched value, in range."""
     start = target.start
-    unknown = sorted(set(start) - set(SPACE))
+    names = ("sections", *KINDS)
+    unknown = sorted(set(start) - set(names))
     if unknown:
         raise SizerError(f"target file {target.path}: start.{unknown[0]} is not a search parameter")
-    missing = [name for name in SPACE if name not in start]
+    missing = [name for name in names if name not in start]
     if missing:
         raise SizerError(f"target file {target.path}: [start] has no {missing[0]}")
     parameters = {}
-    for name, (low, high, kind) in SPACE.items():
-        value = start[name]
-        if not low <= value <= high:
-            raise SizerError(f"target file {target.path}: start.{name} = {value:g} lies outside {low:g} to {high:g}")
-        if kind in ("int", "even"):
-            if value != int(value) or (kind == "even" and int(value) % 2):
-                wanted = "an even whole number" if kind == "even" else "a whole number"
+    for name in names:
+        bound, value = space_bounds[name], start[name]
+        if not bound.low <= value <= bound.high:
+            raise SizerError(f"target file {target.path}: start.{name} = {value:g} lies outside {bound.low:.4g} "
+                             f"to {bound.high:.4g}")
+        if bound.kind in ("int", "even"):
+            if value != int(value) or (bound.kind == "even" and int(value) % 2):
+                wanted = "an even whole number" if bound.kind == "even" else "a whole number"
                 raise SizerError(f"target file {target.path}: start.{name} = {value:g} must be {wanted}")
             value = int(value)
         parameters[name] = value
     return parameters
 
 
-def _suggest(trial):
+def _suggest(trial, space_bounds):
     parameters = {}
-    for name, (low, high, kind) in SPACE.items():
-        if kind in ("int", "even"):
-            parameters[name] = trial.suggest_int(name, low, high, step=2 if kind == "even" else 1)
+    for name in KINDS:
+        bound = space_bounds[name]
+        if bound.kind in ("int", "even"):
+            parameters[name] = trial.suggest_int(name, int(bound.low), int(bound.high),
+                                                 step=2 if bound.kind == "even" else 1)
         else:
-            parameters[name] = trial.suggest_float(name, low, high, log=kind == "log")
+            parameters[name] = trial.suggest_float(name, bound.low, bound.high, log=bound.kind == "log")
     return parameters
 
 
@@ -337,6 +545,11 @@ class Outcome:
     seed: int
     seconds: float
     deck: Path = None
+    screen: int = 0          # trials given to each section count before the rest go to the best
+    screened: dict = None    # section count: its standing after the screen
+    chosen: int = None       # the section count that took the rest
+    bounds: dict = None
+    n_opt: float = None
 
     @property
     def met(self):
@@ -352,6 +565,12 @@ FAILED = 1e3  # violation given to every constraint of a design the model cannot
 
 def feasible(trial):
     return trial.value is not None and all(value <= 0 for value in trial.constraints.values())
+
+
+# STAGED SEARCH
+SCREEN_SHARE = 0.3        # of the trials, shared evenly among the section counts
+SCREEN_TRIALS = 40        # at most for each count
+STARTUP_TRIALS = 10       # random trials of each count's sampler, after its start designs
 
 
 # PROGRESS
@@ -390,47 +609,148 @@ def search(target, trials, seed, report=None):
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
+    space_bounds = space(target)
+    counts = list(range(int(space_bounds["sections"].low), int(space_bounds["sections"].high) + 1))
+    if seed < 0:
+        raise SizerError(f"the seed must be zero or more, not {seed}")
+    if trials < len(counts):
+        raise SizerError(f"{trials} trial{'' if trials == 1 else 's'} cannot screen the {len(counts)} section "
+                         f"counts from {counts[0]} to {counts[-1]}; give at least {len(counts)}")
     held = constraints(target)
     start = time.perf_counter()
     termination = size_termination(target)
+    known = start_parameters(target, space_bounds) if target.start else None
 
-    def objective(trial):
-        design = design_from(_suggest(trial), termination)
-        try:
-            predictions = predict(design, target)
-        except ModelError as error:
-            for index, constraint in enumerate(held):
-                trial.set_constraint(f"{index:02d}_{constraint.name}", FAILED)
-            trial.set_user_attr("error", str(error))
-            return FAILED
-        judged = judge(predictions, held)
-        for index, (constraint, violation, _, _) in enumerate(judged):
-            trial.set_constraint(f"{index:02d}_{constraint.name}", _round(min(violation, FAILED)))
-        return _round(supply_objective(predictions))
+    def objective(sections):
+        def evaluate(trial):
+            design = design_from(dict(_suggest(trial, space_bounds), sections=sections), termination)
+            try:
+                predictions = predict(design, target)
+            except ModelError as error:
+                for index, constraint in enumerate(held):
+                    trial.set_constraint(f"{index:02d}_{constraint.name}", FAILED)
+                trial.set_user_attr("error", str(error))
+                return FAILED
+            judged = judge(predictions, held)
+            for index, (constraint, violation, _, _) in enumerate(judged):
+                trial.set_constraint(f"{index:02d}_{constraint.name}", _round(min(violation, FAILED)))
+            return _round(supply_objective(predictions))
+        return evaluate
 
-    sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, n_startup_trials=min(20, trials))
-    study = optuna.create_study(direction="minimize", sampler=sampler)
-    study.enqueue_trial(START)
-    if target.start:
-        study.enqueue_trial(start_parameters(target))
     callbacks = [Progress(trials, report)] if report else None
-    study.optimize(objective, n_trials=trials, n_jobs=1, callbacks=callbacks)
+    screen = trials if len(counts) == 1 else _screen_trials(trials, len(counts))
+    studies = {}
+    for sections in counts:
+        sampler = optuna.samplers.TPESampler(seed=_count_seed(seed, sections), multivariate=True,
+                                             n_startup_trials=STARTUP_TRIALS)
+        study = optuna.create_study(direction="minimize", sampler=sampler)
+        for parameters in starts(space_bounds, sections, known):
+            study.enqueue_trial(_without_count(parameters))
+        study.optimize(objective(sections), n_trials=screen, n_jobs=1, callbacks=callbacks)
+        studies[sections] = study
+
+    screened = {sections: _standing(study) for sections, study in studies.items()}
+    chosen = choose(screened)
+    rest = trials - screen * len(counts)
+    if report and len(counts) > 1:
+        report(f"kunline: screen of {screen} trial{'' if screen == 1 else 's'} for each section count: "
+               + ", ".join(f"{sections} {_shown(standing)}" for sections, standing in screened.items())
+               + (f"; {rest} more for {chosen} sections" if rest else ""))
+    if rest:
+        # The best trial of every other count, its fingers shared among the chosen count's cells,
+        # comes first, so that what the screen found elsewhere is not lost.
+        for sections in counts:
+            if sections != chosen:
+                best = _best(studies[sections])
+                if best is not None:
+                    moved = scaled_start(dict(best.params, sections=sections), space_bounds, chosen, to_target=False)
+                    studies[chosen].enqueue_trial(_without_count(moved))
+        studies[chosen].optimize(objective(chosen), n_trials=rest, n_jobs=1, callbacks=callbacks)
 
     # BEST: the lowest supply among trials that meet everything, else the least total violation
-    finished = [trial for trial in study.trials if trial.value is not None]
-    meeting = [trial for trial in finished if feasible(trial)]
+    finished = [(sections, trial) for sections, study in studies.items() for trial in study.trials
+                if trial.value is not None]
+    meeting = [(sections, trial) for sections, trial in finished if feasible(trial)]
     if meeting:
-        best = min(meeting, key=lambda trial: (trial.value, trial.number))
+        sections, best = min(meeting, key=lambda pair: (pair[1].value, pair[0], pair[1].number))
     else:
-        best = min(finished, key=lambda trial: (sum(max(v, 0) for v in trial.constraints.values()), trial.number))
-    design = design_from(best.params, termination)
+        sections, best = min(finished, key=lambda pair: (_violation(pair[1]), pair[0], pair[1].number))
+    design = design_from(dict(best.params, sections=sections), termination)
     try:
         predictions = predict(design, target)
     except ModelError as error:
         raise SizerError(f"no trial could be biased at every corner; the last said: {error}") from None
     return Outcome(design=design, predictions=predictions, judged=judge(predictions, held),
                    supply=supply_objective(predictions), trials=trials, seed=seed,
-                   seconds=time.perf_counter() - start)
+                   seconds=time.perf_counter() - start, screen=screen, screened=screened, chosen=chosen,
+                   bounds=space_bounds, n_opt=n_opt(design, predictions[typical(target).name], target))
+
+
+def starts(space_bounds, sections, known=None):
+    """The first trials of a section count: the target's own start, the earlier sizing and the budget design.
+
+    The last two are scaled to the target and every one to the count. A start that
+    another already gives is left out.
+    """
+    found = [scaled_start(EARLIER, space_bounds, sections), scaled_start(START, space_bounds, sections)]
+    if known:
+        found.insert(0, scaled_start(known, space_bounds, sections, to_target=False))
+    unique = []
+    for parameters in found:
+        if parameters not in unique:
+            unique.append(parameters)
+    return unique
+
+
+def _screen_trials(trials, counts):
+    return max(1, min(SCREEN_TRIALS, int(trials * SCREEN_SHARE) // counts))
+
+
+def _count_seed(seed, sections):
+    return int(np.random.SeedSequence([seed, sections]).generate_state(1)[0])
+
+
+def _without_count(parameters):
+    return {name: value for name, value in parameters.items() if name != "sections"}
+
+
+def _best(study):
+    """The trial of the lowest current among those that meet everything, else of the least total violation."""
+    done = [trial for trial in study.trials if trial.value is not None]
+    meeting = [trial for trial in done if feasible(trial)]
+    if meeting:
+        return min(meeting, key=lambda trial: (trial.value, trial.number))
+    return min(done, key=lambda trial: (_violation(trial), trial.number), default=None)
+
+
+def _violation(trial):
+    return sum(max(value, 0) for value in trial.constraints.values())
+
+
+def _standing(study):
+    """(0, least feasible current) when some trial meets everything, else (1, least total violation)."""
+    done = [trial for trial in study.trials if trial.value is not None]
+    meeting = [trial.value for trial in done if feasible(trial)]
+    if meeting:
+        return (0, min(meeting))
+    return (1, min((_violation(trial) for trial in done), default=math.inf))
+
+
+def choose(screened):
+    """The section count of the best standing; of two alike, the fewer sections."""
+    if not screened:
+        raise SizerError("no section count was screened")
+    return min(screened, key=lambda sections: (screened[sections], sections))
+
+
+def _shown(standing):
+    missed, value = standing
+    return f"missed by {value:.3g}" if missed else f"{value:.2f} mA"
+
+
+def n_opt(design, prediction, target):
+    """N_opt of the design from the Beyer losses at the band top, at the corner where the sizing gives its bias."""
+    return _round(model.beyer_optimum(design, prediction.state, prediction.sections, target.band.high))
 
 
 # SIZING FILE
@@ -449,6 +769,8 @@ SHUNT_WIDTH = 4e-6
 RD_WIDTH = 10e-6              # the drain termination carries the whole line current
 SUPPLY_R_WIDTHS = (10e-6, 20e-6, 40e-6, 80e-6, 160e-6)
 FOOTER_FINGER = 4e-6
+DRAWN_WIDTHS = {"r1": R1_WIDTHS, "rg": RG_WIDTHS, "z0_drain": (RD_WIDTH,), "r_damp": SUPPLY_R_WIDTHS,
+                "r_filter": SUPPLY_R_WIDTHS}
 
 
 def _footer_fingers(design):
@@ -518,10 +840,16 @@ def sizing(outcome, target_path, target):
 
     return {
         "generator": f"{GENERATOR}: Optuna TPE, seed {outcome.seed}, {outcome.trials} trials, "
-                     f"target {target_path}; `make sizing` rewrites this file, do not edit",
+                     f"target {target_path}; rerun kunline size to rewrite this file, do not edit",
         "seed": outcome.seed,
         "trials": outcome.trials,
         "target": str(target_path),
+        "search": {
+            "sections": [int(outcome.bounds["sections"].low), int(outcome.bounds["sections"].high)],
+            "screen_trials": outcome.screen,
+            "chosen": outcome.chosen,
+            "bounds": {name: [bound.low, bound.high] for name, bound in outcome.bounds.items() if name != "sections"},
+        },
         "gain_cell": {
             "m1_w": first_w, "m1_l": model.LENGTH, "m1_ng": design.first_fingers,
             "m2_w": first_w, "m2_l": model.LENGTH, "m2_ng": design.first_fingers,
@@ -551,7 +879,7 @@ def sizing(outcome, target_path, target):
         "lines": {
             "sections": design.sections,
             "other_sections": design.sections - 1,
-            "n_opt": _round(model.beyer_optimum(design, state, sections, target.band.high)),
+            "n_opt": n_opt(design, tt, target),
             "c_gate": _round(sections.c_gate), "c_drain": _round(sections.c_drain),
             "pad_gate": _round(sections.pad_gate), "pad_drain": _round(sections.pad_drain),
             "rd": design.z0_drain,
@@ -723,5 +1051,6 @@ class Unmet(SizerError):
     def __init__(self, outcome):
         self.outcome = outcome
         count = len(outcome.misses())
-        super().__init__(f"no trial of {outcome.trials} meets the target; the best misses "
+        best = "the best" if outcome.design is None else f"the best, of {outcome.design.sections} sections,"
+        super().__init__(f"no trial of {outcome.trials} meets the target; {best} misses "
                          f"{count} constraint{'' if count == 1 else 's'}")

@@ -16,6 +16,9 @@ from conftest import ROOT
 CASES = ROOT / "tests" / "cases" / "sizer"
 TARGET_CASES = ROOT / "tests" / "cases" / "target"
 DESIGN_TARGET = ROOT / "design" / "target.toml"
+EXAMPLES = ROOT / "examples"
+TARGETS = [DESIGN_TARGET, EXAMPLES / "band_0p6_5" / "target.toml", EXAMPLES / "band_1p5_10" / "target.toml",
+           EXAMPLES / "infeasible_1_30" / "target.toml"]
 
 TERMINATION = {"termination_fingers": 15, "termination_ratio": 1.5, "rf": 200.0, "c_termination": 5e-12,
                "r_shunt": 100.0}
@@ -51,6 +54,11 @@ def prediction(corner, **figures):
 @pytest.fixture(scope="module")
 def design_target():
     return target.load(DESIGN_TARGET)
+
+
+@pytest.fixture(scope="module")
+def bounds(design_target):
+    return sizer.space(design_target)
 
 
 @pytest.fixture(scope="module")
@@ -211,19 +219,19 @@ def test_supply_objective_without_the_current():
 
 
 # START DESIGN
-def test_start_is_inside_the_search_space():
-    assert set(sizer.START) == set(sizer.SPACE)
-    for name, (low, high, kind) in sizer.SPACE.items():
-        assert low <= sizer.START[name] <= high, name
-        if kind in ("int", "even"):
+def test_start_is_inside_the_design_target_bounds(bounds):
+    assert set(sizer.START) == {"sections", *sizer.KINDS}
+    for name, bound in bounds.items():
+        assert bound.low <= sizer.START[name] <= bound.high, name
+        if bound.kind in ("int", "even"):
             assert isinstance(sizer.START[name], int), name
-        if kind == "even":
+        if bound.kind == "even":
             assert sizer.START[name] % 2 == 0, name
 
 
-def test_design_target_start_is_the_earlier_sizing(design_target):
-    parameters = sizer.start_parameters(design_target)
-    assert set(parameters) == set(sizer.SPACE)
+def test_design_target_start_is_the_earlier_sizing(design_target, bounds):
+    parameters = sizer.start_parameters(design_target, bounds)
+    assert parameters == sizer.EARLIER
     assert parameters["first_fingers"] == 22 and parameters["second_fingers"] == 18
 
 
@@ -235,26 +243,36 @@ def with_start(design_target, **changes):
 @pytest.mark.parametrize("changes, message", [
     ({"probe": 1.0}, "start.probe is not a search parameter"),
     ({"r1": None}, r"\[start\] has no r1"),
+    ({"sections": None}, r"\[start\] has no sections"),
     ({"r1": 300.001}, "start.r1 = 300.001 lies outside 60 to 300"),
     ({"ld1": 0.29e-9}, "start.ld1 = 2.9e-10 lies outside"),
+    ({"sections": 9}, "start.sections = 9 lies outside 2 to 8"),
+    ({"first_fingers": 62}, "start.first_fingers = 62 lies outside 6 to 60"),
     ({"first_fingers": 23}, "start.first_fingers = 23 must be an even whole number"),
     ({"second_fingers": 17.5}, "start.second_fingers = 17.5 must be a whole number"),
 ])
-def test_bad_start_fails(design_target, changes, message):
+def test_bad_start_fails(design_target, bounds, changes, message):
     with pytest.raises(SizerError, match=message):
-        sizer.start_parameters(with_start(design_target, **changes))
+        sizer.start_parameters(with_start(design_target, **changes), bounds)
 
 
-def test_start_at_the_edges_of_the_space(design_target):
-    parameters = sizer.start_parameters(with_start(design_target, r1=300.0, ld1=0.3e-9, first_fingers=32))
-    assert (parameters["r1"], parameters["ld1"], parameters["first_fingers"]) == (300.0, 0.3e-9, 32)
+def test_start_at_the_edges_of_the_space(design_target, bounds):
+    parameters = sizer.start_parameters(with_start(design_target, r1=300.0, ld1=0.3e-9, first_fingers=60), bounds)
+    assert (parameters["r1"], parameters["ld1"], parameters["first_fingers"]) == (300.0, 0.3e-9, 60)
     assert isinstance(parameters["first_fingers"], int)
 
 
-def test_search_tries_the_start_second(design_target):
-    outcome = sizer.search(design_target, trials=2, seed=1)
-    start = sizer.design_from(sizer.start_parameters(design_target), sizer.size_termination(design_target))
+def test_search_tries_the_target_start_first(design_target):
+    count = len(range(design_target.sections[0], design_target.sections[1] + 1))
+    outcome = sizer.search(design_target, trials=count, seed=1)
+    start = sizer.design_from(sizer.EARLIER, sizer.size_termination(design_target))
+    assert outcome.met
     assert outcome.supply <= sizer.supply_objective(sizer.predict(start, design_target))
+
+
+def test_search_needs_a_trial_for_every_section_count(design_target):
+    with pytest.raises(SizerError, match="6 trials cannot screen the 7 section counts from 2 to 8; give at least 7"):
+        sizer.search(design_target, trials=6, seed=1)
 
 
 def test_every_held_figure_is_predicted(design_target):
@@ -317,7 +335,8 @@ def test_command_line_target_not_met(tmp_path):
     assert result.stdout == ""
     progress, first, *misses = result.stderr.splitlines()
     assert PROGRESS.fullmatch(progress)
-    count = re.fullmatch(r"kunline: no trial of 2 meets the target; the best misses (\d+) constraints?", first)
+    count = re.fullmatch(r"kunline: no trial of 2 meets the target; the best, of 3 sections, misses (\d+) "
+                         r"constraints?", first)
     assert count and int(count.group(1)) == len(misses) >= 1, first
     assert first.endswith("constraint" if len(misses) == 1 else "constraints")
     parsed = [MISS.fullmatch(line) for line in misses]
@@ -379,12 +398,12 @@ def test_footer_drops_under_its_limit_at_every_corner(design_target):
         assert state.footer_drop == pytest.approx(drop, rel=0.1), corner.name
 
 
-@pytest.mark.parametrize("name, widths", [("r1", sizer.R1_WIDTHS), ("rg", sizer.RG_WIDTHS),
-                                          ("r_damp", sizer.SUPPLY_R_WIDTHS), ("r_filter", sizer.SUPPLY_R_WIDTHS)])
-def test_every_searched_resistor_can_be_drawn(name, widths):
-    low, high, _ = sizer.SPACE[name]
-    for value in (low, high):
-        width, length = sizer._rppd(value, widths)
+@pytest.mark.parametrize("path", TARGETS)
+@pytest.mark.parametrize("name", ["r1", "rg", "z0_drain", "r_damp", "r_filter"])
+def test_every_searched_resistor_can_be_drawn(path, name):
+    bound = sizer.space(target.load(path))[name]
+    for value in (bound.low, bound.high):
+        width, length = sizer._rppd(value, sizer.DRAWN_WIDTHS[name])
         assert passives.rppd_resistance(width, length) == pytest.approx(value, rel=5e-3)
 
 

@@ -12,9 +12,12 @@ from kunline import cli, equivalent, sizer, target
 from conftest import ROOT
 
 DESIGN_TARGET = ROOT / "design" / "target.toml"
+# One trial for each section count of the design target, the fewest the search takes
+TRIALS = 7
 PROGRESS = re.compile(r"kunline: (\d+) of (\d+) trials, "
                       r"(?:none feasible so far|(\d+) feasible, best worst-corner supply current (\S+) mA)")
-DONE = re.compile(r"kunline: wrote (\S+) from 2 trials \(seed 1\) in \d+ s; "
+SCREEN = re.compile(r"kunline: screen of 1 trial for each section count: (\d+ (?:missed by \S+|\S+ mA)(?:, )?)+")
+DONE = re.compile(rf"kunline: wrote (\S+) from {TRIALS} trials \(seed 1\) in \d+ s; (\d+) sections \(N_opt (\S+)\); "
                   r"worst-corner supply current (\S+) mA; linear equivalent in (\S+)\n")
 PREVIOUS = "previous sizing\n"
 
@@ -61,7 +64,7 @@ def test_deck_folder_blocked_by_a_file(tmp_path, deck_folder):
     blocker.write_text("a plain file\n")
     output = tmp_path / "sizing.json"
     output.write_text(PREVIOUS)
-    result = run("size", "--target", DESIGN_TARGET, "-o", output, "--trials", 2, "--deck-folder", deck_folder,
+    result = run("size", "--target", DESIGN_TARGET, "-o", output, "--trials", TRIALS, "--deck-folder", deck_folder,
                  cwd=tmp_path)
     assert result.returncode == 3, result.stderr
     assert re.fullmatch(r"kunline: [^\n]*build[^\n]*\n", result.stderr), result.stderr
@@ -74,7 +77,7 @@ def test_deck_folder_blocked_by_a_file(tmp_path, deck_folder):
 @pytest.mark.parametrize("occupied", ["sizing_tt.sp", "sizing.json"])
 def test_output_place_taken_by_a_folder(tmp_path, occupied):
     (tmp_path / occupied).mkdir()
-    result = run("size", "--target", DESIGN_TARGET, "-o", tmp_path / "sizing.json", "--trials", 2, cwd=tmp_path)
+    result = run("size", "--target", DESIGN_TARGET, "-o", tmp_path / "sizing.json", "--trials", TRIALS, cwd=tmp_path)
     assert result.returncode == 3, result.stderr
     assert re.fullmatch(r"kunline: [^\n]*\n", result.stderr), result.stderr
     assert listing(tmp_path) == [occupied]
@@ -82,7 +85,7 @@ def test_output_place_taken_by_a_folder(tmp_path, occupied):
 
 def test_deck_name_that_the_deck_cannot_carry(tmp_path):
     output = tmp_path / "my sizing.json"
-    result = run("size", "--target", DESIGN_TARGET, "-o", output, "--trials", 2, cwd=tmp_path)
+    result = run("size", "--target", DESIGN_TARGET, "-o", output, "--trials", TRIALS, cwd=tmp_path)
     assert result.returncode == 3, result.stderr
     assert re.fullmatch(r"kunline: [^\n]*my sizing_tt\.sp[^\n]*\n", result.stderr), result.stderr
     assert listing(tmp_path) == []
@@ -92,7 +95,7 @@ def test_deck_name_that_the_deck_cannot_carry(tmp_path):
 def test_two_runs_in_one_folder(tmp_path):
     runs = {}
     for name in ("first", "second"):
-        command, options = kunline("size", "--target", DESIGN_TARGET, "-o", f"{name}.json", "--trials", 2,
+        command, options = kunline("size", "--target", DESIGN_TARGET, "-o", f"{name}.json", "--trials", TRIALS,
                                    cwd=tmp_path)
         runs[name] = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, **options)
     results = {}
@@ -104,11 +107,16 @@ def test_two_runs_in_one_folder(tmp_path):
     for name, (status, stdout, stderr) in results.items():
         assert status == 0, stderr
         done = DONE.fullmatch(stdout)
-        assert done and done.group(1, 3) == (f"{name}.json", f"{name}_tt.sp"), stdout
-        progress = [PROGRESS.fullmatch(line) for line in stderr.splitlines()]
+        assert done and done.group(1, 5) == (f"{name}.json", f"{name}_tt.sp"), stdout
+        # The screen takes every trial, so the progress of the last one comes before its summary.
+        *others, screen = stderr.splitlines()
+        assert SCREEN.fullmatch(screen), stderr
+        progress = [PROGRESS.fullmatch(line) for line in others]
         assert len(progress) == 1 and progress[0], stderr
-        assert progress[0].group(1, 2) == ("2", "2")
-        assert float(progress[0].group(4)) == pytest.approx(float(done.group(2)), abs=0.006)
+        assert progress[0].group(1, 2) == (str(TRIALS), str(TRIALS))
+        assert float(progress[0].group(4)) == pytest.approx(float(done.group(4)), abs=0.006)
+        data = json.loads((tmp_path / f"{name}.json").read_text())
+        assert (int(done.group(2)), float(done.group(3))) == (data["lines"]["sections"], data["lines"]["n_opt"])
 
         deck = (tmp_path / f"{name}_tt.sp").read_text()
         fresh = tmp_path.parent / f"{tmp_path.name}_{name}_fresh"
@@ -120,7 +128,7 @@ def test_two_runs_in_one_folder(tmp_path):
 # FAILURES WHILE WRITING
 @pytest.fixture(scope="module")
 def outcome():
-    return sizer.search(target.load(DESIGN_TARGET), 2, 1)
+    return sizer.search(target.load(DESIGN_TARGET), TRIALS, 1)
 
 
 @pytest.fixture
@@ -145,7 +153,7 @@ def test_deck_fails_after_the_search(tmp_path, monkeypatch, searched, error):
     output.write_text(PREVIOUS)
     monkeypatch.setattr(equivalent, "write_deck", half_deck(error))
     with pytest.raises(sizer.WriteError, match=str(error.args[-1])):
-        sizer.run(DESIGN_TARGET, output, 2, 1, deck_folder=tmp_path / "decks" / "tt")
+        sizer.run(DESIGN_TARGET, output, TRIALS, 1, deck_folder=tmp_path / "decks" / "tt")
     assert listing(tmp_path) == ["sizing.json"]
     assert output.read_text() == PREVIOUS
 
@@ -166,7 +174,7 @@ def test_sizing_fails_after_the_deck(tmp_path, monkeypatch, searched, deck_befor
 
     monkeypatch.setattr(os, "replace", refuse_the_sizing)
     with pytest.raises(sizer.WriteError, match="Permission denied"):
-        sizer.run(DESIGN_TARGET, output, 2, 1)
+        sizer.run(DESIGN_TARGET, output, TRIALS, 1)
     assert listing(tmp_path) == (["sizing.json", "sizing_tt.sp"] if deck_before else ["sizing.json"])
     assert output.read_text() == PREVIOUS
     if deck_before:
@@ -176,7 +184,7 @@ def test_sizing_fails_after_the_deck(tmp_path, monkeypatch, searched, deck_befor
 def test_command_line_write_failure(tmp_path, monkeypatch, searched, capsys):
     output = tmp_path / "sizing.json"
     monkeypatch.setattr(equivalent, "write_deck", half_deck(equivalent.EquivalentError("a garbled element")))
-    status = cli.main(["size", "--target", str(DESIGN_TARGET), "-o", str(output), "--trials", "2"])
+    status = cli.main(["size", "--target", str(DESIGN_TARGET), "-o", str(output), "--trials", str(TRIALS)])
     captured = capsys.readouterr()
     assert status == 3
     assert re.fullmatch(r"kunline: [^\n]*a garbled element[^\n]*\n", captured.err), captured.err
@@ -190,7 +198,7 @@ def test_sizing_replaces_the_previous_whole(tmp_path, searched):
     (tmp_path / "sizing_tt.sp").write_text("* previous deck\n")
     mask = os.umask(0o022)
     try:
-        result = sizer.run(DESIGN_TARGET, output, 2, 1)
+        result = sizer.run(DESIGN_TARGET, output, TRIALS, 1)
     finally:
         os.umask(mask)
     assert result.deck == tmp_path / "sizing_tt.sp"

@@ -7,6 +7,9 @@ high = 8e9      # Hz
 noise = 5e9
 p1db = 5e9
 
+[search]
+sections = [3, 3]
+
 [supply]
 vdd = 1.2       # V, nominal
 
