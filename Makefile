@@ -21,7 +21,7 @@ SIZING := design/sizing.json kunline/sizing.py
 
 # The sizer's fixed search; `make sizing-check` reruns it and must reproduce design/sizing.json
 TARGET := design/target.toml
-SIZER_TRIALS := 600
+SIZER_TRIALS := 1000
 SIZER_SEED := 1
 SIZER := $(KUNLINE) size --target $(TARGET) --trials $(SIZER_TRIALS) --seed $(SIZER_SEED)
 
