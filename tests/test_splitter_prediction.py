@@ -4,6 +4,7 @@ import pytest
 
 from kunline import corners, model, sizer, target
 
+from builds import make_netlists
 from conftest import ROOT, built
 from test_splitter_netlist import run_ngspice
 
@@ -21,14 +22,28 @@ def within(name, predicted, simulated):
     return abs(predicted - simulated) <= TOLERANCES[name]
 
 
-@pytest.fixture(scope="module")
-def compared(tmp_path_factory):
-    goal = target.load(ROOT / "design" / "target.toml")
+# The proof design and the sizings of the other bands, each with its target and its sp bench
+SIZINGS = {"design": ("design/target.toml", "design/sizing.json"),
+           "band_0p6_5": ("examples/band_0p6_5/target.toml", "examples/band_0p6_5/sizing.json"),
+           "band_1p5_10": ("examples/band_1p5_10/target.toml", "examples/band_1p5_10/sizing.json")}
+
+
+def sp_bench(name):
+    if name == "design":
+        return built("build/bench/sp.sp")
+    build = make_netlists(SIZINGS[name][1], f"build/examples/{name}")
+    return ROOT / build / "bench" / "sp.sp"
+
+
+@pytest.fixture(scope="module", params=list(SIZINGS))
+def compared(request, tmp_path_factory):
+    target_path, sizing_path = SIZINGS[request.param]
+    goal = target.load(ROOT / target_path)
     corner = sizer.typical(goal)
-    design = sizer.Design(**json.loads((ROOT / "design" / "sizing.json").read_text())["design"])
+    design = sizer.Design(**json.loads((ROOT / sizing_path).read_text())["design"])
     predicted = model.evaluate(design, sizer._corner(corner), goal.band.frequencies, sizer._fixture(goal),
                                goal.constraints.imbalance_sigmas, wiring=False).figures
-    text = built("build/bench/sp.sp").read_text()
+    text = sp_bench(request.param).read_text()
     title, body = text.split("\n", 1)
     names = list(TOLERANCES) + ["idd_ma"]
     simulated = run_ngspice(tmp_path_factory.mktemp("prediction"), f"{title}\n{corners.header(corner.name)}{body}",
@@ -39,6 +54,7 @@ def compared(tmp_path_factory):
 @pytest.mark.parametrize("name", list(TOLERANCES) + ["idd_ma"])
 def test_model_predicts_the_schematic_at_tt(compared, name):
     predicted, simulated = compared[name]
+    print(f"{name}: model {predicted:.3f}, schematic {simulated:.3f}")
     assert within(name, predicted, simulated), f"{name}: model {predicted:.3f}, schematic {simulated:.3f}"
 
 
