@@ -473,7 +473,19 @@ within 0.05 dB and 0.3 % at tt, ss_hot and ff_hot, and it found K ≥ 9.2 and
      - The section count is searched, the bounds follow the target's band,
        supply and fixture, and the core schematic, the bench grids and the
        layout are written for N and the band from the sizing.
-     - Planned: retarget runs on targets of other bands, each signed off on
+     - Exists now: the sizer searches the section count over the target's
+       range, a screen of every count and the rest of the trials on the
+       best, and every search bound follows the target's band, supply and
+       fixture by the rules of design note Sizer (Search bounds). A bound
+       that no design can meet is reported by name with its rule and numbers,
+       with exit status 1 and no file. The footer drop is now part of the
+       termination grid, which on both other bands had picked a termination
+       that no trial could pass. ``examples/`` holds sized targets of 0.6 to
+       5 GHz and 1.5 to 10 GHz and a 1 to 30 GHz target that ends unmet,
+       held by ``tests/test_sizer_bounds.py`` and
+       ``tests/test_sizer_examples.py`` (design note Sizer, Other bands).
+       Planned: the core schematic, the bench grids and the layout for N and
+       the band from the sizing, and sign-off runs of the example bands on
        the schematic, step 3 completed (the order of work, item 6).
    * - 16
      - The sizer fails after a success and leaves its output

@@ -17,10 +17,16 @@ Target
 ``design/target.toml`` names the band (1 to 8 GHz on the 50 MHz grid of the sp
 bench), the nominal supply, the bench fixture of the architecture notes (50 Ω
 ports, 100 pF DC blocks, a 1 nH and 0.1 Ω supply needle), the margin held on
-each binding row, the limits table to read, and the design constraints. The
-corners and the limits come from ``signoff/splitter.limits.toml`` and are not
-repeated in the target. Another band or another limits table is a new target
-file.
+each binding row, the limits table to read, the range of section counts that
+the search tries (``[search]``, ``sections = [2, 8]``) and the design
+constraints. The corners and the limits come from
+``signoff/splitter.limits.toml`` and are not repeated in the target. Another
+band or another limits table is a new target file, and ``examples/`` holds
+three of them (see Other bands).
+
+The section range must be two whole numbers, the least first, from 2 to 12.
+Every count of the range is screened, so a wider range costs trials. A target
+without ``[search]`` loads, but ``kunline size`` refuses it with exit status 2.
 
 The ``limits`` path is read relative to the folder of the target file, not to
 the working folder, so a copy of the target in another folder needs its path
@@ -51,19 +57,19 @@ The constant-gm reference of bias_gen holds gm·R constant, so the sizer states
 each stage by the gm/ID that its replica has at tt, 27 °C and VDS = 0.4 V, and
 at another corner finds the bias that gives the same gm per µm divided by the
 rppd temperature factor. In the enabled runs of ``tests/test_bias_gen.py`` on
-the committed sizing, M1 and M3 come within −2.8 to +3.3 % of the model's gm per
-µm at the five corners. M1 and M3 carry their cascoded replicas' current
-density. The first stage hangs from the filtered supply (VDD less every R1
-current through the filter resistor) and R1.
+the previous sizing (26 and 17 fingers, commit f096df2), M1 and M3 come within
+−2.8 to +3.3 % of the model's gm per µm at the five corners. M1 and M3 carry
+their cascoded replicas' current density. The first stage hangs from the
+filtered supply (VDD less every R1 current through the filter resistor) and R1.
 The second stages hang from the drain line, which sits below VDD by the line
 current through Rd. bias_gen's cascode diodes put the drain of M1 and of M3 at
 2/(gm/ID) + 0.12 V at tt, and that voltage scales with the stage's current
 density and the rppd temperature factor at the other corners. The cascode gate
 carries the upper device's body effect (0.10 V per volt of source above bulk).
-The headroom of a device is its VDS above the kit model's own saturation
-voltage (vdss), which the gm/ID tables carry. bias_gen's current is counted as
-its circuit draws it: the reference pair and both cascode diodes at one 4 µm
-finger of their stage's density each, the wake detector at 7/8 of one
+The headroom of a device is its VDS above the kit model's own saturation voltage
+(vdss), which the gm/ID tables carry. bias_gen's current is counted as its
+circuit draws it: the reference pair and both cascode diodes at one 4 µm finger
+of their stage's density each, the wake detector at 7/8 of one
 (``model.DETECT_SHARE``), and the replicas at the stages' finger counts over 8,
 rounded half up. The M1 replica never has fewer than nine fingers
 (``model.WAKE_REPLICA_FINGERS``).
@@ -76,7 +82,7 @@ startup_ratio missed at every corner (0.966 to 0.977). The attempts and the
 choice are described in design note Splitter. With nine fingers and the detector
 at 7/8, startup_ratio reads 0.9962 to 0.9987 in the sign-off run of commit
 a798825. The cost is bias current. The sizer counts it, and the committed design
-has a nine-finger M1 replica where its 26 first-stage fingers alone would give
+has a nine-finger M1 replica where its 22 first-stage fingers alone would give
 three.
 
 The gate termination is self-biased, so its trip point is where the NMOS and
@@ -140,8 +146,8 @@ follows its trip point. The best inverter on the grid whose capacitance fits
 half of the largest section that the cutoff bound allows (80 µm NMOS and PMOS,
 200 Ω feedback, 20 pF coupling) draws 1.36 mA at tt and 0.45 mA at ss_cold, its
 input resistance spans 34 Ω (ff_hot) to 77 Ω (ss_cold), and its worst reflection
-is 0.32. In the committed splitter it takes S11 to −10.4 dB at ss_cold, past
-the −12 dB held with margin.
+is 0.32. In the splitter sized at that time it takes S11 to −10.4 dB at ss_cold,
+past the −12 dB held with margin.
 
 The termination therefore gains an rppd from the gate-line end to the bypassed
 gate-line bias node gl, which also brings the bias to the line. The sizer picks
@@ -149,11 +155,15 @@ the termination on a grid of inverter widths (4 µm fingers, as the tables are
 swept), width ratios, feedback resistors, coupling capacitors and shunts, apart
 from the rest, because its trip point and current depend on nothing else. It
 keeps the candidates whose reflection over the band stays 3 dB under the held
-S11 at every corner and whose capacitance fits half of the largest section that
-the cutoff bound allows, and among them takes the largest shunt, then the least
-current. The committed sizing has a 130 Ω shunt beside a 32 µm NMOS and 64 µm
-PMOS inverter with 200 Ω feedback and 10 pF coupling. Its worst reflection is
-0.18 at ss_cold, and it draws 0.26 to 1.78 mA.
+S11 at every corner, whose capacitance fits half of the largest section that the
+cutoff bound allows, and whose PD footer drops at most 20 mV at every corner,
+and among them takes the largest shunt, then the least current. The footer drop
+follows the trip point alone, which the width ratio sets. Before the footer was
+part of the grid, the 0.6 to 5 GHz and 1.5 to 10 GHz targets took a PMOS three
+times the NMOS, whose footer drops 22.0 mV at ff_hot, and no trial on either
+band could meet footer_drop. The committed sizing has a 130 Ω shunt beside a 32
+µm NMOS and 64 µm PMOS inverter with 200 Ω feedback and 10 pF coupling. Its
+worst reflection is 0.18 at ss_cold, and it draws 0.26 to 1.78 mA.
 
 Constraints
 ===========
@@ -228,45 +238,234 @@ tap (model −102 Ω). The gate-loop margin alone did not see it.
 Search
 ======
 
-Optuna's TPE sampler (multivariate, seed 1, 600 trials, one thread) searches 18
-values: the first-stage fingers (even, 6 to 32, because the first stage sits on
-the mirror axis), the second-stage fingers (6 to 32), both gm/ID, R1, Ld1, the
-coupling capacitor, RG, Lg, Ld2, both line impedances (45 to 55 Ω), the
-padding, the two bypass capacitors, the damping resistor, and the filter
-resistor and capacitor. The section count was searched from 2 to 8 while the
-sizer was built, and the runs gave 3 or 6. It is held at 3 now, because the core
-is drawn in xschem with three sections. The bias resistor RB is fixed at
-5 kΩ, and every resistor range can be drawn in rppd. Every value is rounded to
-four significant figures before the model sees it. The first trial is the
-budget design of the architecture notes, and the second is the ``[start]``
-design of the target file, which holds the sizing committed before the wake-up
-rules (22 and 18 fingers). A model change that leaves a known design feasible
-therefore cannot make the search end at a worse current than that design draws
-under the new model. ``kunline size`` refuses a ``[start]`` entry that is not a
-search value, lies outside its range or is not a whole (or even) number where
-one is needed. The best trial is the one with the
-lowest worst-corner current among those that meet every constraint. If none
-does, ``kunline size`` exits with status 1 and prints each constraint that the
-least-violating trial missed (see Running the sizer).
+Optuna's TPE sampler (multivariate, one thread) searches the section count and
+18 values: the first-stage fingers (even, because the first stage sits on the
+mirror axis), the second-stage fingers, both gm/ID, R1, Ld1, the coupling
+capacitor, RG, Lg, Ld2, both line impedances, the padding, the two bypass
+capacitors, the damping resistor, and the filter resistor and capacitor. The
+bias resistor RB is fixed at 5 kΩ. Every value is rounded to four significant
+figures before the model sees it, and the ranges follow the target (see Search
+bounds).
+
+The section count
+-----------------
+
+The count is searched in two stages.
+
+- The screen. Each count of the target's range gets its own TPE study, seeded
+  from the seed and the count, and the same number of trials: 30 % of all
+  trials shared among the counts, at most 40 each. Each study begins with its
+  start designs and then draws 10 trials at random before TPE takes over.
+- The rest. The count with the best standing after the screen takes every
+  remaining trial, continuing its own study. The standing is the least
+  worst-corner current among the trials that meet every constraint, or, where
+  none does, the least total violation. A count that meets everything ranks
+  before one that does not, and of two equal standings the fewer sections win.
+  The best trial of every other count, its fingers shared among the chosen
+  count's cells as below, is tried first.
+
+The result is the trial with the lowest worst-corner current among those of
+every study that meet every constraint. If none does, ``kunline size`` exits
+with status 1 and prints each constraint that the least-violating trial missed
+(see Running the sizer).
+
+We chose the staged search over TPE on an integer count for two reasons. The
+good ranges of the other values move with the count (the fingers of one cell
+roughly as 1/N at a given current), so one model of all counts mixes designs
+that have little in common, and the count that first meets the target draws
+the trials of the rest. The screen instead gives every count its own model,
+its own start designs and the same trials, and its standings are printed, so
+the choice of N can be read. The price is the screen's trials. At 1000 trials
+it takes 280, and the chosen count keeps 720.
+
+We also ran TPE on an integer count, one study over 2 to 8 sections that
+begins with the start designs of every count (seed 1, 1000 trials, the same
+tree otherwise). On ``design/target.toml`` it put 892 trials at three sections
+and ended at 26.97 mA, against 27.09 mA for the staged search. On 1.5 to 10
+GHz it put 915 trials at six sections and met nothing, where the staged search
+met the target at three sections (see Other bands). A second variant of the
+staged search, with 5 random trials and 64 candidates for each TPE draw, met
+both targets too (27.15 mA, and 34.23 mA at five sections) and was not kept,
+because it was no better.
+
+Start designs
+-------------
+
+Each count starts from up to three designs, in this order:
+
+- the ``[start]`` design of the target, if it has one, at the target's own
+  values,
+- the earlier sizing (``sizer.EARLIER``, the sizing committed before the wake-up
+  rules, 22 and 18 fingers in three cells, which meets the target of
+  ``design/target.toml``),
+- the budget design of the architecture notes (``sizer.START``, 16 and 16
+  fingers in three cells).
+
+Each is moved to the count and, the last two, to the target. The fingers are
+shared among the cells so that the current stays (22 fingers in three cells
+become 16 in four), the padding keeps the section capacitance, scaled to the
+target's largest section, and every other value takes the scale of its bound
+in the table below. Every value is then clipped into its bound, and a design
+that an earlier one already gives is left out. For ``design/target.toml`` the
+earlier sizing and the ``[start]`` design are the same, so every count starts
+from two designs. A model change that leaves the earlier sizing feasible
+therefore cannot make the search end above the current that it draws, 29.00 mA
+at ff_hot.
+
+``kunline size`` refuses a ``[start]`` entry that is not a search value (the
+section count included), lies outside its bound or is not a whole (or even)
+number where one is needed.
+
+Search bounds
+-------------
+
+Every bound follows the target by one rule. Most are the range of the 1 to 8
+GHz reference target (50 Ω ports, cutoff ratio 2, 5 Ω supply impedance, 1.2 V
+and a 36 mA supply-current bound) times a scale that the target sets, so the
+bounds of ``design/target.toml`` are the ranges that the sizer searched before,
+apart from the fingers (6 to 32 before).
+R is the port resistance of the fixture, k the cutoff ratio, f_low and f_high
+the band edges, zvdd_max the supply-impedance limit and I_max the
+supply-current row's limit less its margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Rule
+     - design/target.toml
+   * - sections
+     - ``search.sections`` of the target
+     - 2 to 8
+   * - first_fingers
+     - most: the even count whose gate load (Cgs + 2·Cgd of M1 at tt, 27 °C,
+       VDS = 0.4 V and gm/ID = 16, the least the search can give, 6.625 fF a
+       finger) fills the largest section 1/(π·R·k·f_high); least: a tenth of
+       the most, rounded up to even, at least 2
+     - 6 to 60 (397.9 fF hold 60.06 fingers)
+   * - second_fingers
+     - the same count without the parity, at least 1, because M3's gate loads
+       the first stage as M1's loads the gate line
+     - 6 to 60
+   * - first_gm_id, second_gm_id
+     - 6 to 16 V⁻¹ on any target
+     - 6 to 16 V⁻¹
+   * - r1, rg
+     - 60 to 300 Ω and 50 to 300 Ω times R/50 Ω, and no lower than the rppd
+       of the widest drawn width at the kit's least length (19.99 Ω at 10 µm,
+       49.91 Ω at 4 µm)
+     - 60 to 300 Ω, 50 to 300 Ω
+   * - z0_gate, z0_drain
+     - R ± 10 %, z0_drain no lower than the rppd of 10 µm at the least length
+     - 45 to 55 Ω
+   * - ld1, lg, ld2
+     - 0.3 to 3 nH, 0.1 to 1.5 nH and 0 to 1 nH times the section inductance
+       R/(π·k·f_high) over 0.9947 nH
+     - 0.3 to 3 nH, 0.1 to 1.5 nH, 0 to 1 nH
+   * - cc
+     - 0.3 to 1.5 pF times 1 GHz/f_low, so that its corner with RB keeps its
+       place under the band
+     - 0.3 to 1.5 pF
+   * - padding
+     - 0 to 3 on any target, the cutoff constraint holding the padded section
+     - 0 to 3
+   * - c_decouple, c_damped, c_filter
+     - 5 to 60 pF, 5 to 80 pF and 2 to 30 pF times (1 GHz · 5 Ω)/(f_low ·
+       zvdd_max), so that each keeps its reactance at the band's low edge in
+       proportion to zvdd_max
+     - 5 to 60 pF, 5 to 80 pF, 2 to 30 pF
+   * - r_damp
+     - least: 1.5 Ω, the least rppd drawn 160 µm wide; most: 10 Ω times
+       zvdd_max/5 Ω
+     - 1.5 to 10 Ω
+   * - r_filter
+     - least: 1.5 Ω; most: 30 Ω times (VDD/I_max)/(1.2 V/36 mA), so that the
+       filter drops at most 30 % of VDD while the first stages draw a third
+       of I_max
+     - 1.5 to 30 Ω
+
+Kit limits stay as they are: the least rppd, the drawn resistor widths and the
+even first-stage fingers. A bound whose least value lies above its most cannot
+be met by any design. ``kunline size`` then exits with status 1 before the
+search, names each such bound with its rule and numbers, and writes nothing.
+A target with a 0.5 Ω supply-impedance limit ends in::
+
+   kunline: the target sets 1 search bound that cannot be met; nothing was searched
+     r_damp: the least, 1.5 ohm (least rppd drawn 160 um wide), lies above the most, 1 ohm (10 ohm times zvdd_max = 0.5 ohm over 5 ohm)
+
+The width rule fails first at a band top near 240 GHz, where two first-stage
+fingers no longer fit a section, and the resistance rules below a port
+resistance of 18.2 Ω, where z0_drain's most (1.1·R) falls under what 10 µm of
+rppd draws.
+
+The sizing file
+---------------
 
 The sizing file records the generator, the seed, the trial count, the target,
+the search (section range, screen trials, the chosen count and every bound),
 the drawn values of every cell (gain_cell, gate_term, drain_term, supply, the
 padding and bias_gen, the last by the rules of ``kunline/bias.py``), the
-spirals with their series resistance, the bias at tt, the line sections, every
-chosen value and the predicted figures at every corner. The run that wrote the
-committed file took 226 s of wall time for 600 trials on one core of the
-development machine, with other simulations running beside it. ``make
-sizing-check``, part of ``make test``, reruns the sizer into ``build/sizer`` and
-fails with the difference unless the committed file comes back unchanged.
-numpy and optuna are pinned in ``pyproject.toml`` for that reason.
+spirals with their series resistance, the bias at tt, the band grid of the
+benches, the line sections with N and N_opt, every chosen value and the
+predicted figures at every corner. ``make sizing-check``, part of ``make
+test``, reruns the sizer into ``build/sizer`` and fails with the difference
+unless the committed file comes back unchanged. numpy and optuna are pinned in
+``pyproject.toml`` for that reason.
 
-The search is not robust against small changes of the model. Four runs with
-successive model corrections gave worst-corner currents of 25.7, 29.0, 32.2 and
-28.2 mA, and one run with the section count held at 3 found no trial that met
-every constraint. The wake-up rules then added bias current to every design. The
-earlier sizing still meets every constraint under them and draws 29.0 mA at
-ff_hot, yet the rerun search found a design of 26.24 mA. 600 trials of 18 values
-leave TPE short of convergence.
+The Makefile runs 1000 trials at seed 1. The run that wrote the committed file
+took 364 s of wall time on one core of the development machine, and ``make
+sizing-check`` took 426 s (7.1 minutes), each with two other sizer runs beside
+it. The earlier search, with three sections and 600 trials, took 194 s on the
+same machine. A screen trial at eight sections costs more than one at three,
+and TPE's own time grows with the trials of a study.
+
+Five seeds
+----------
+
+``design/target.toml`` was sized at seeds 1 to 5 with 1000 trials each
+(``kunline size --target design/target.toml -o RUN/sizing.json --trials 1000
+--seed S``, one core each, three at a time, the search of commit 37f43ea, 21
+December 2026). Every seed met the target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Feasible
+     - N
+     - Screen, best of 40 trials at N = 2, 3, 4
+     - Worst-corner current (mA)
+   * - 1
+     - yes
+     - 3
+     - missed by 3.6, 29.00 mA, missed by 0.667
+     - 27.09
+   * - 2
+     - yes
+     - 3
+     - missed by 3.9, 29.00 mA, missed by 0.667
+     - 26.09
+   * - 3
+     - yes
+     - 3
+     - missed by 5.94, 29.00 mA, missed by 0.667
+     - 27.01
+   * - 4
+     - yes
+     - 3
+     - missed by 3.05, 29.00 mA, missed by 0.667
+     - 27.13
+   * - 5
+     - yes
+     - 3
+     - missed by 2.82, 29.00 mA, missed by 0.667
+     - 26.29
+
+Every seed chose three sections, because only the earlier sizing meets the
+target in the screen and no other count found a feasible trial in 40. The
+spread of 1.0 mA is the spread of TPE over 720 trials of 18 values from one
+start. The earlier search found 26.24 mA at seed 1 in 600 trials of the
+narrower finger range (6 to 32).
 
 Running the sizer
 =================
@@ -284,7 +483,8 @@ After ``make`` (or ``make venv``) the command is ``.venv/bin/kunline``, and
    * - ``-o FILE``
      - sizing file to write, in a folder that exists
    * - ``--trials N``
-     - trial count (600 by default)
+     - trial count (600 by default), at least one for each section count of
+       the target
    * - ``--seed S``
      - seed of the TPE sampler (1 by default)
    * - ``--deck-folder DIR``
@@ -293,15 +493,23 @@ After ``make`` (or ``make venv``) the command is ``.venv/bin/kunline``, and
 
 After every 50 trials, and after the last one, the sizer prints on stderr the
 trials done, the trials so far that meet every constraint, and the least
-worst-corner supply current among them. ``make sizing-check`` begins and ends
-with::
+worst-corner supply current among them. After the screen it prints the
+standing of every section count and the count that takes the rest of the
+trials. ``make sizing-check`` prints::
 
-   kunline: 50 of 600 trials, 1 feasible, best worst-corner supply current 29.00 mA
-   kunline: 100 of 600 trials, 1 feasible, best worst-corner supply current 29.00 mA
-   kunline: 150 of 600 trials, 3 feasible, best worst-corner supply current 29.00 mA
+   kunline: 50 of 1000 trials, 1 feasible, best worst-corner supply current 29.00 mA
    ...
-   kunline: 550 of 600 trials, 124 feasible, best worst-corner supply current 27.26 mA
-   kunline: 600 of 600 trials, 140 feasible, best worst-corner supply current 26.24 mA
+   kunline: 250 of 1000 trials, 1 feasible, best worst-corner supply current 29.00 mA
+   kunline: screen of 40 trials for each section count: 2 missed by 3.6, 3 29.00 mA, 4 missed by 0.667, 5 missed by 1.84, 6 missed by 1.25, 7 missed by 1.99, 8 missed by 3.44; 720 more for 3 sections
+   kunline: 300 of 1000 trials, 3 feasible, best worst-corner supply current 29.00 mA
+   ...
+   kunline: 950 of 1000 trials, 75 feasible, best worst-corner supply current 27.09 mA
+   kunline: 1000 of 1000 trials, 80 feasible, best worst-corner supply current 27.09 mA
+
+and then, on stdout, the line that ends every written sizing, with the trials,
+the seed, N beside N_opt, the worst-corner current and the deck::
+
+   kunline: wrote build/sizer/sizing.json from 1000 trials (seed 1) in 426 s; 3 sections (N_opt 139); worst-corner supply current 27.09 mA; linear equivalent in build/sizer/sizing_tt.sp
 
 The lines are set by the trial count alone. The callback that prints them only
 reads the finished trials, and ``make sizing-check`` reproduces the committed
@@ -326,9 +534,11 @@ in ``build/sizer``, so neither writes into ``design/``.
    * - 0
      - the sizing and its deck were written
    * - 1
-     - no trial meets the target
+     - no trial meets the target, or the target sets a search bound that no
+       design can meet (see Search bounds)
    * - 2
-     - the command line or the target was refused, or the model could not
+     - the command line or the target was refused (a target without
+       ``[search]``, fewer trials than section counts), or the model could not
        size it
    * - 3
      - the sizing or its deck could not be written (a plain file in place of
@@ -341,24 +551,30 @@ stderr starting with ``kunline:``. With status 1 the line is followed by each
 constraint that the least-violating trial missed, at its worst corner, with the
 limit of the specification and the margin apart. Design constraints carry no
 margin. The target ``tests/cases/sizer/unreachable.toml`` asks for 30 dB of
-S21, and ``kunline size --target tests/cases/sizer/unreachable.toml -o
-unmet.json --trials 60`` (seed 1) ends with::
+S21 with three sections, and ``kunline size --target
+tests/cases/sizer/unreachable.toml -o unmet.json --trials 60`` (seed 1) ends
+with::
 
-   kunline: no trial of 60 meets the target; the best misses 2 constraints
-     s21 at ff_hot: s21_min_db = 5.175, must be at least 30 + margin 1 = 31
-     output_resistance at ss_cold: rout_min_ohm = -40.62, must be at least 0
+   kunline: no trial of 60 meets the target; the best, of 3 sections, misses 4 constraints
+     s21 at ff_hot: s21_min_db = 7.527, must be at least 30 + margin 1 = 31
+     headroom at ss_hot: headroom_min_v = 0.02701, must be at least 0.05
+     output_resistance at ss_cold: rout_min_ohm = -9.572, must be at least 0
+     cutoff at ff_cold: cutoff_ratio = 1.735, must be at least 2
 
 Result
 ======
 
-The committed ``design/sizing.json`` (``make sizing``, 600 trials, seed 1) sizes
-three sections. M1 and M2 are 104 µm in 26 fingers, M3 and M4 are 68 µm in 17
-fingers, all at 0.13 µm. The stages run at 2.195 mA and 2.111 mA at tt. R1 is
-79.8 Ω with Ld1 2.76 nH, the coupling capacitors 0.318 pF, RG 74.1 Ω with Lg
-0.10 nH, and Ld2 0.65 nH. The gate line is 45.2 Ω with 0.41 pF sections and the
-drain lines 49.0 Ω with 0.38 pF sections, both padded. The supply carries
-48.6 pF of direct and 68.9 pF of damped bypass (1.91 Ω), and the first-stage
-supply is filtered by 13.1 Ω and 2.43 pF.
+The committed ``design/sizing.json`` (the command of ``make sizing``, 1000
+trials, seed 1, the search of commit 37f43ea, 21 December 2026, reproduced by
+``make sizing-check``) sizes three sections, the count that took the 720 trials
+after the screen. M1 and M2 are 88 µm in 22 fingers, M3 and M4 are 60 µm in 15
+fingers, all at 0.13 µm. The stages run at 2.305 mA and 2.122 mA at tt. R1 is
+103.0 Ω with Ld1 2.80 nH, the coupling capacitors 0.438 pF, RG 68.1 Ω with Lg
+0.218 nH, and Ld2 0.216 nH. The gate line is 47.2 Ω with 0.363 pF sections and
+the drain lines 49.8 Ω with 0.344 pF sections, both padded. The supply carries
+46.7 pF of direct and 66.0 pF of damped bypass (1.65 Ω), and the first-stage
+supply is filtered by 11.06 Ω and 14.99 pF. The gate termination is the one of
+the previous sizing (see Gate termination).
 
 Predicted figures of that file at every corner:
 
@@ -373,67 +589,67 @@ Predicted figures of that file at every corner:
      - ff_hot
      - Held at
    * - lowest S21 = S31 (dB)
-     - 4.72
+     - 4.89
      - 5.23
-     - 4.56
-     - 4.53
-     - 4.09
+     - 4.58
+     - 4.79
+     - 4.32
      - ≥ 4
    * - highest S11 (dB)
-     - −17.9
-     - −13.0
-     - −15.9
-     - −18.8
-     - −18.6
+     - −18.2
+     - −13.4
+     - −16.4
+     - −19.2
+     - −19.0
      - ≤ −12
    * - highest S22 = S33 (dB)
-     - −21.8
-     - −21.8
-     - −21.8
-     - −21.8
+     - −20.8
+     - −20.7
      - −21.7
+     - −20.2
+     - −21.1
      - ≤ −12
    * - highest S23 (dB)
-     - −40.3
-     - −40.0
-     - −39.3
-     - −41.1
-     - −40.0
+     - −33.2
+     - −34.1
+     - −33.7
+     - −32.6
+     - −32.6
      - ≤ −23
    * - supply current (mA)
-     - 21.5
-     - 19.2
-     - 25.9
-     - 20.0
-     - 26.2
+     - 22.2
+     - 19.9
+     - 27.0
+     - 20.6
+     - 27.1
      - ≤ 36
    * - imbalance sigma, extracted (dB)
-     - 0.077
-     - 0.086
-     - 0.063
-     - 0.084
+     - 0.079
+     - 0.087
      - 0.065
+     - 0.087
+     - 0.067
      - 3.5σ ≤ 0.45
    * - imbalance sigma, schematic (dB)
-     - 0.120
-     - 0.127
-     - 0.112
-     - 0.124
-     - 0.112
+     - 0.122
+     - 0.129
+     - 0.114
+     - 0.128
+     - 0.115
      - reported
    * - imbalance sigma, extracted (°)
-     - 0.092
-     - 0.138
-     - 0.083
-     - 0.089
-     - 0.068
+     - 0.061
+     - 0.105
+     - 0.059
+     - 0.062
+     - 0.048
      - 3.5σ ≤ 4.5
    * - least headroom above vdss (V)
-     - 0.121
-     - 0.114
-     - 0.142
-     - 0.109
-     - 0.148
+     - 0.127
+     - 0.118
+     - 0.097
+     - 0.111
+     - 0.135
      - ≥ 0.05
    * - footer drop (mV)
      - 6.8
@@ -443,65 +659,232 @@ Predicted figures of that file at every corner:
      - 18.3
      - ≤ 20
    * - largest \|Z_VDD\| (Ω)
-     - 2.05
-     - 2.06
-     - 2.05
-     - 2.05
-     - 2.05
+     - 1.94
+     - 1.94
+     - 1.94
+     - 1.94
+     - 1.94
      - ≤ 5
    * - gate-loop margin (Ω)
-     - 86.0
-     - 85.7
-     - 85.5
-     - 86.0
-     - 85.9
+     - 65.3
+     - 63.6
+     - 68.9
+     - 65.1
+     - 68.8
      - ≥ 0
    * - least output resistance (Ω)
-     - 15.8
-     - 4.1
-     - 19.4
-     - 14.5
-     - 22.5
+     - 6.40
+     - 0.32
+     - 14.12
+     - 5.92
+     - 15.52
      - ≥ 0
    * - cutoff over band top
-     - 2.17
-     - 2.15
-     - 2.28
-     - 2.05
-     - 2.18
+     - 2.32
+     - 2.31
+     - 2.44
+     - 2.20
+     - 2.34
      - ≥ 2
    * - termination capacitance over half a section
-     - 0.39
-     - 0.36
-     - 0.37
+     - 0.43
+     - 0.41
      - 0.42
-     - 0.46
+     - 0.47
+     - 0.51
      - ≤ 1
    * - group delay ripple (ps)
-     - 21.5
-     - 31.4
-     - 22.4
-     - 24.8
-     - 24.5
+     - 25.6
+     - 15.6
+     - 20.8
+     - 32.5
+     - 33.4
      - stretch row, not held
 
-The lowest gain at ff_hot (4.09 dB against 4 dB) is the constraint that binds.
-The cutoff at ff_cold (2.05 times the band top), the output resistance at
-ss_cold (4.1 Ω) and the footer drop at ff_hot (18.3 mV) come next. The
-worst-corner current is 26.24 mA at ff_hot, against the architecture's estimate
-of about 32 mA. The bypass is 117.5 pF, about twice the architecture's
+The output resistance at ss_cold (0.32 Ω against 0 Ω) and the lowest gain at
+ff_hot (4.32 dB against 4 dB) are the constraints that bind. The footer drop at
+ff_hot (18.3 mV, set by the termination alone) and the cutoff at ff_cold (2.20
+times the band top) come next. The worst-corner current is 27.09 mA at ff_hot,
+against the architecture's estimate of about 32 mA and 26.24 mA for the
+previous sizing, which the earlier search found with three sections held and
+fingers up to 32. The bypass is 112.7 pF, about twice the architecture's
 60 pF, because area is not part of the objective.
+
+Other bands
+===========
+
+``examples/`` holds three targets beside ``design/target.toml``, each with a
+limits table that copies the specification's corners, rows and limits with its
+own band in the row texts. The tables say in their first lines that they are
+not the locked specification.
+
+- ``examples/band_0p6_5``, 0.6 to 5 GHz. Its spot frequencies of noise and
+  compression are 3 GHz.
+- ``examples/band_1p5_10``, 1.5 to 10 GHz, with spot frequencies of 6 GHz.
+- ``examples/infeasible_1_30``, 1 to 30 GHz with S21 and S31 of at least 10 dB
+  in at most 20 mA, spot frequencies of 15 GHz.
+
+The proof design reads noise and compression at 5 GHz, 5/8 of its band top, in
+the upper half of the band and away from both edges. The examples keep that
+place in their bands, rounded to a whole GHz. The 30 GHz target takes the
+middle of its band, because it is not meant to be sized.
+
+The two bands were sized with ``kunline size --target
+examples/NAME/target.toml -o examples/NAME/sizing.json --deck-folder
+build/examples/NAME --trials 1000 --seed 1`` from the top of the repository,
+one core each, on the search of commit 37f43ea (21 December 2026). Both met
+their targets with three sections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst corner
+     - 0.6 to 5 GHz
+     - 1.5 to 10 GHz
+     - Held at
+   * - screen, best of 40 trials at N = 2, 3, 4
+     - missed by 0.401, 0.341, 1.47
+     - missed by 15.8, 1.65, 8.63
+     -
+   * - first feasible trial
+     - 351 to 400
+     - 851 to 900
+     -
+   * - N, N_opt
+     - 3, 230
+     - 3, 175
+     -
+   * - fingers of M1, M3
+     - 20, 17
+     - 26, 15
+     -
+   * - worst-corner current (mA)
+     - 21.93 (ff_hot)
+     - 33.27 (ss_hot)
+     - ≤ 36
+   * - lowest S21 = S31 (dB)
+     - 4.32 (ff_hot)
+     - 4.23 (ff_hot)
+     - ≥ 4
+   * - highest S11 (dB)
+     - −12.5 (ss_cold)
+     - −12.3 (ss_cold)
+     - ≤ −12
+   * - highest S22 = S33 (dB)
+     - −19.9 (ff_cold)
+     - −22.8 (ff_hot)
+     - ≤ −12
+   * - highest S23 (dB)
+     - −33.8 (ff_cold)
+     - −37.3 (ss_hot)
+     - ≤ −23
+   * - 3.5σ imbalance (dB, °)
+     - 0.342, 0.322 (ss_cold)
+     - 0.293, 0.410 (ss_cold)
+     - ≤ 0.45, 4.5
+   * - least headroom above vdss (V)
+     - 0.101 (ss_hot)
+     - 0.086 (ss_hot)
+     - ≥ 0.05
+   * - footer drop (mV)
+     - 12.7 (ff_hot)
+     - 15.8 (ff_hot)
+     - ≤ 20
+   * - largest \|Z_VDD\| (Ω)
+     - 2.04
+     - 1.61
+     - ≤ 5
+   * - gate-loop margin (Ω)
+     - 83.4 (ss_cold)
+     - 59.6 (ss_cold)
+     - ≥ 0
+   * - least output resistance (Ω)
+     - 0.81 (ss_cold)
+     - 1.47 (ss_cold)
+     - ≥ 0
+   * - cutoff over band top
+     - 3.20 (ff_cold)
+     - 2.56 (ff_cold)
+     - ≥ 2
+   * - termination capacitance over half a section
+     - 0.59 (ff_hot)
+     - 0.42 (ff_hot)
+     - ≤ 1
+
+On 0.6 to 5 GHz the output resistance at ss_cold and the gain at ff_hot bind,
+and the bypass sits near the top of its bounds (94.4 of 100 pF direct, 123.9
+of 133.3 pF damped), so the supply impedance at the low band edge, which
+missed on this band against the fixed bounds, now holds at 2.04 Ω. On 1.5 to 10
+GHz the gain at ff_hot, S11 at ss_cold and the output resistance at ss_cold
+bind, the coupling capacitor lies at 0.204 pF, 2 % above its least, and the
+current is 6 mA above the proof design's. The 1.5 to 10 GHz band is the
+harder one. At seed 1 no trial met it before trial 851, and TPE on an integer count
+(one study over 2 to 8 sections with every start design, seed 1, 1000 trials)
+put 915 trials at six sections and met nothing.
+
+Both bands were also sized at seeds 2 and 3, with the command above otherwise
+unchanged, outside CI and into folders of their own. Every run met its target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 0.6 to 5 GHz: N, worst-corner current
+     - 1.5 to 10 GHz: N, worst-corner current, first feasible trial
+   * - 1
+     - 3, 21.93 mA
+     - 3, 33.27 mA, 851 to 900
+   * - 2
+     - 2, 20.00 mA
+     - 4, 32.14 mA, 551 to 600
+   * - 3
+     - 2, 18.32 mA
+     - 3, 31.79 mA, 551 to 600
+
+On 0.6 to 5 GHz the choice of N is close. At seed 1 two and three sections
+stood at 0.401 and 0.341 after the screen, three took the rest and the sizing
+draws 21.93 mA. Seeds 2 and 3 chose two sections, and seed 3 met the target
+with two sections in the screen itself, so the committed example is 3.6 mA
+above the best that the search found on that band.
+
+``kunline size --target examples/infeasible_1_30/target.toml -o
+unmet.json --trials 1000`` (seed 1, 15.5 minutes on one core, because the
+band takes 581 grid points) ends with status 1 and writes nothing::
+
+   kunline: screen of 40 trials for each section count: 2 missed by 122, 3 missed by 127, 4 missed by 120, 5 missed by 108, 6 missed by 112, 7 missed by 119, 8 missed by 108; 720 more for 5 sections
+   kunline: 1000 of 1000 trials, none feasible so far
+   kunline: no trial of 1000 meets the target; the best, of 5 sections, misses 6 constraints
+     s21 at ff_hot: s21_min_db = -8.034, must be at least 10 + margin 1 = 11
+     s31 at ff_hot: s31_min_db = -8.034, must be at least 10 + margin 1 = 11
+     magnitude_imbalance at ff_cold: imbalance_db = 0.4674, must be at most 0.5 - margin 0.05 = 0.45
+     supply_current at ss_hot: idd_ma = 28.5, must be at most 20 - margin 4 = 16
+     headroom at ss_hot: headroom_min_v = 0.04591, must be at least 0.05
+     output_resistance at ss_cold: rout_min_ohm = -54.73, must be at least 0
+
+(the progress lines before the last are left out). No bound is unmeetable on
+this band. Its largest section of 106 fF holds 16 first-stage fingers, and the
+least-violating trial has a gain of −8 dB in 28.5 mA.
+``tests/test_sizer_examples.py`` runs the same target with 7 trials and holds
+the exit status, the report of misses and that no file is left.
 
 Sections against N_opt
 ======================
 
-From the Beyer losses of the device arms alone at 8 GHz (Ri and Cgs of M1, the
-M3–M4 cascode output with Cds + Cgd of M4), N_opt is 136 for the sized cell.
-The tables carry only the intrinsic gate resistance, so the gate-line loss is
-tiny and N_opt says nothing useful here. N = 3 is the count of the drawn core.
+From the Beyer losses of the device arms alone at the band top (Ri and Cgs of
+M1, the M3–M4 cascode output with Cds + Cgd of M4), N_opt is 139 for the sized
+cell at tt, and 230 and 175 for the example sizings of 0.6 to 5 GHz and 1.5 to
+10 GHz. The sizing gives it as ``lines.n_opt`` beside ``lines.sections``, and
+``kunline size`` prints both. The tables carry only the intrinsic gate
+resistance, so the gate-line loss is tiny and N_opt says nothing useful here.
+The search chooses N from the predicted figures instead. The committed sizing
+of every target so far has three sections.
 
 Second simulations
 ==================
+
+The figures of this section were read on the previous sizing (26 and 17
+fingers, 600 trials with three sections held, commit f096df2). They have not
+been read again on the sizing of 22 and 15 fingers.
 
 - The linear equivalent. ``kunline size`` writes the model's network at tt as an
   ngspice deck named after the sizing file (``kunline/equivalent.py``), with
@@ -585,21 +968,26 @@ times high. ``tests/test_cutoff_fault.py`` applies it to a copy, reruns the
 sizer on the committed target with the same seed and trial count, and reads the
 real cutoff of the faulty sizing with the unpatched formula.
 
-The test passes. With the fault the search takes
-another path (30 and 15 fingers, padding 1.33) and ends at a real cutoff of
-13.7 GHz, inside the 16 GHz bound, against 17.3 GHz (padding 1.14) for the
-committed sizing. The cutoff bound is close to binding in the committed sizing
-(2.05 to 2.28 times the band top), so a formula that reads π times high lets the
-search pad the lines past it.
+With the staged search of 1000 trials the test is a listed miss. The faulty
+search takes another path (28 and 14 fingers, padding 0.934, three sections,
+26.56 mA) and ends at a real cutoff of 17.0 GHz, 2.13 times the band top and
+above the 16 GHz bound, against 18.6 GHz (padding 1.23) for the committed
+sizing. The fault still takes the cutoff out of the search, and the faulty run
+ends 0.53 mA below the committed one, but at this seed its real cutoff still
+meets the bound. With the earlier search of 600 trials and three sections the
+faulty sizing ended at 13.7 GHz (30 and 15 fingers, padding 1.33), against
+17.3 GHz for the sizing of that time.
 
 The model computes S11 and S21 from the sections' own L and C, so the faulty
-sizing still meets every held S-parameter in its own prediction (S21 at least
-4.24 dB, S11 at most −12.6 dB). It also meets both rows on the schematic: the sp
-bench at every corner on the faulty sizing gives S21 of 4.79 dB at ss_hot and
-S11 of −12.7 dB at ss_cold, against 6.04 dB and −13.1 dB in the sign-off run of
-commit a798825. The sign-off faults on spec:s21 and spec:s11 therefore do not
-catch it, and while the core has no layout signoff refuses those entries in any
-case. Both stay pending (signoff/pending).
+sizing of the earlier search still met every held S-parameter in its own
+prediction (S21 at least 4.24 dB, S11 at most −12.6 dB). It also met both rows
+on the schematic: the sp bench at every corner on that faulty sizing gave S21
+of 4.79 dB at ss_hot and S11 of −12.7 dB at ss_cold, against 6.04 dB and
+−13.1 dB in the sign-off run of commit a798825. The faulty sizing of the staged
+search predicts S21 of at least 4.27 dB and S11 of at most −13.3 dB, and it has
+not been run on the schematic. The sign-off faults on spec:s21 and spec:s11 did
+not catch the earlier faulty sizing, and while the core has no layout signoff
+refuses those entries in any case. Both stay pending (signoff/pending).
 
 Known weaknesses
 ================
@@ -622,8 +1010,26 @@ Known weaknesses
   RG and Rd are stamped at their 27 °C values.
 - Resistor and capacitor process corners are not modelled, because the limits
   table sets none.
-- Area is not part of the objective. The sized bypass is 117.5 pF, against
+- Area is not part of the objective. The sized bypass is 112.7 pF, against
   about 60 pF in the architecture notes, and its drawn arrays take about
-  78,000 µm² of cap_cmim.
+  75,000 µm² of cap_cmim.
 - The imbalance sigma counts M3 only. M4, Rd and the spirals are taken as
   matched.
+- The screen gives each count 40 trials, which rarely meet a target that no
+  start design meets, so counts are mostly ranked by their least violation.
+  Close standings make the choice of N a matter of the seed (0.6 to 5 GHz,
+  seed 1, see Other bands).
+- On 1.5 to 10 GHz the first feasible trial came between trials 551 and 900 in
+  the three seeds tried, so a few hundred trials fewer would have met nothing.
+- The sizer does not hold bias_gen's own 1.5 mA budget. The committed sizing
+  runs the first stage at gm/ID 9.6 (10.3 before), and bias_gen's own bench
+  draws 1.77 mA at tt, 1.61 mA at ss_cold and 1.66 mA at ff_cold, past that
+  budget where the previous sizing kept it. ``tests/test_bias_gen.py`` fails
+  there.
+- The coupling capacitor presses on its least value, the place of its corner
+  with RB under the band (0.204 pF against 0.2 pF on 1.5 to 10 GHz). RB is
+  fixed at 5 kΩ, so a smaller coupling capacitor would need a larger RB.
+- The bounds are the 1 to 8 GHz ranges scaled by rules that hold for a band
+  within a factor of two or so of that one. Far from it, at 30 GHz for
+  example, the rules still give a range, but none of them was tried there
+  with a design that meets a target.
