@@ -53,7 +53,7 @@ the generator line
 
 ::
 
-   kunline size (kunline/sizer.py): Optuna TPE, seed 1, 600 trials, target design/target.toml; `make sizing` rewrites this file, do not edit
+   kunline size (kunline/sizer.py): Optuna TPE, seed 1, 1000 trials, target design/target.toml; rerun kunline size to rewrite this file, do not edit
 
 and holds:
 
@@ -64,35 +64,35 @@ and holds:
      - Drawn
      - Value
    * - M1, M2
-     - sg13_lv_nmos, 104 µm in 26 fingers of 4 µm, 0.13 µm
-     - 2.195 mA at tt
+     - sg13_lv_nmos, 88 µm in 22 fingers of 4 µm, 0.13 µm
+     - 2.305 mA at tt
    * - M3, M4 (each side)
-     - sg13_lv_nmos, 68 µm in 17 fingers of 4 µm, 0.13 µm
-     - 2.111 mA at tt
+     - sg13_lv_nmos, 60 µm in 15 fingers of 4 µm, 0.13 µm
+     - 2.122 mA at tt
    * - R1
-     - rppd, 6 µm by 1.575 µm
-     - 79.82 Ω
+     - rppd, 6 µm by 2.11 µm
+     - 103.0 Ω
    * - RBA, RBB
      - rppd, 0.5 µm by 9.57 µm
      - 5 kΩ
    * - RGA, RGB
-     - rppd, 4 µm by 0.875 µm
-     - 74.07 Ω
+     - rppd, 4 µm by 0.78 µm
+     - 68.06 Ω
    * - CA, CB
-     - cap_cmim, 14.505 µm square
-     - 0.318 pF
+     - cap_cmim, 17.035 µm square
+     - 0.438 pF
    * - Ld1
      - bench model
-     - 2.756 nH, 8.66 Ω
+     - 2.801 nH, 8.80 Ω
    * - Lg (each side)
      - bench model
-     - 0.102 nH, 0.320 Ω
+     - 0.218 nH, 0.684 Ω
    * - Ld2 (each side)
      - bench model
-     - 0.652 nH, 2.05 Ω
+     - 0.216 nH, 0.679 Ω
 
-The bias at tt places the cascode gates at vc1 = 0.9301 V and vc2 = 1.007 V and
-the drain line at 0.8899 V. Every spiral has Q = 10 at 5 GHz, and the sizer
+The bias at tt places the cascode gates at vc1 = 0.9739 V and vc2 = 1.036 V and
+the drain line at 0.8829 V. Every spiral has Q = 10 at 5 GHz, and the sizer
 writes its series resistance into the file (``spirals.ld1_r``, ``spirals.lg_r``,
 ``spirals.ld2_r``), so the benches and the sizer's model use the same loss.
 

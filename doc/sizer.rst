@@ -867,6 +867,79 @@ least-violating trial has a gain of −8 dB in 28.5 mA.
 ``tests/test_sizer_examples.py`` runs the same target with 7 trials and holds
 the exit status, the report of misses and that no file is left.
 
+Sign-off of the other bands
+---------------------------
+
+Each example band has a sign-off configuration of its own,
+``examples/NAME/signoff.toml``, which includes its own limits table and runs
+the sp, noise, pd and p1db benches on the schematic of its sizing at the five
+corners, with the 40 mismatch samples of the imbalance rows. Its netlists are
+built with ``make netlists SIZING_FILE=examples/NAME/sizing.json
+BUILD=build/examples/NAME``. Both were run once with ``signoff run
+examples/NAME/signoff.toml`` on the tree of commit a996ed6, outside CI, two
+cores each (21 December 2026). Every binding row is met on the schematic at
+every corner. Each run still ends SIGNOFF FAIL, because no cell of these
+configurations is laid out, so signoff fails each binding row with "no layout
+yet; met on the schematic", as it does for the proof design's core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, worst corner on the schematic
+     - 0.6 to 5 GHz
+     - 1.5 to 10 GHz
+     - Limit
+   * - s21, s31 (dB)
+     - 6.30 (ss_hot)
+     - 6.03 (ff_hot)
+     - ≥ 3
+   * - s11 (dB)
+     - −12.01 (ss_cold)
+     - −13.15 (ss_cold)
+     - ≤ −10
+   * - s22, s33 (dB)
+     - −20.39 (ff_cold)
+     - −23.87 (ff_hot)
+     - ≤ −10
+   * - s23 (dB)
+     - −34.17 (ff_cold)
+     - −37.41 (ff_hot)
+     - ≤ −20
+   * - magnitude_imbalance, 200 samples (dB)
+     - 0.312 (ff_cold)
+     - 0.198 (ff_cold)
+     - ≤ 0.5
+   * - phase_imbalance, 200 samples (°)
+     - 0.661 (ss_cold)
+     - 0.766 (ff_cold)
+     - ≤ 5
+   * - supply_current (mA)
+     - 22.78 (ff_hot)
+     - 34.72 (ss_hot)
+     - ≤ 40
+   * - noise_figure at the spot frequency, stretch (dB)
+     - 7.51 (ff_hot), missed
+     - 5.94 (ss_hot)
+     - ≤ 7
+   * - input_p1db at the spot frequency, stretch (dBm)
+     - −15.65 (ss_cold), missed
+     - −15.38 (ss_cold), missed
+     - ≥ −10
+   * - group_delay_ripple, stretch (ps)
+     - 37.30 (ss_cold), missed
+     - 34.74 (ff_hot), missed
+     - ≤ 20
+   * - wake_time, stretch (ns)
+     - 239.6 (ss_cold), missed
+     - 180.8 (ss_hot), missed
+     - ≤ 20
+
+The sizer holds the binding rows only, so the stretch rows of the examples
+fall where the sizing puts them. The wake time grows with the bypass that the
+lower band edge asks for, and the compression and group-delay ripple are not
+modelled at all. The missed stretch rows stand in signoff/pending under
+kunline:step3 with these figures.
+
 Sections against N_opt
 ======================
 
@@ -882,9 +955,10 @@ of every target so far has three sections.
 Second simulations
 ==================
 
-The figures of this section were read on the previous sizing (26 and 17
-fingers, 600 trials with three sections held, commit f096df2). They have not
-been read again on the sizing of 22 and 15 fingers.
+Apart from the splitter against its schematic, the figures of this section
+were read on the previous sizing (26 and 17 fingers, 600 trials with three
+sections held, commit f096df2). They have not been read again on the sizing of
+22 and 15 fingers.
 
 - The linear equivalent. ``kunline size`` writes the model's network at tt as an
   ngspice deck named after the sizing file (``kunline/equivalent.py``), with
@@ -941,11 +1015,41 @@ been read again on the sizing of 22 and 15 fingers.
   model. The replicas were first plain diodes at VDS = VGS, and the cell then
   drew 12.8 % and 16.3 % less than the model.
 - The splitter against its schematic. ``tests/test_splitter_prediction.py`` runs
-  the sp bench at tt and compares the model without wiring capacitance. On the
-  committed sizing the model gives S21 0.16 dB low (6.54 against 6.70 dB), S11
-  0.50 dB lower (−17.96 against −17.46 dB), S22 and S23 within 0.3 dB, and a
-  current 2.0 % low (21.50 against 21.93 mA). The test allows 0.5 dB on S21 and
-  S31, 1.5 dB on the reflections, 3 dB on S23 and 3 % on the current.
+  the sp bench at tt and compares the model without wiring capacitance, for the
+  committed sizing and for both example sizings. It allows 0.5 dB on S21 and
+  S31, 1.5 dB on the reflections, 3 dB on S23 and 3 % on the current. Its run
+  on the tree of commit 41610b9 (21 December 2026) read:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure at tt
+       - 1 to 8 GHz, model / schematic
+       - 0.6 to 5 GHz, model / schematic
+       - 1.5 to 10 GHz, model / schematic
+     * - lowest S21 = S31 (dB)
+       - 7.12 / 7.21
+       - 6.54 / 6.79
+       - 6.88 / 6.98
+     * - highest S11 (dB)
+       - −18.26 / −17.70
+       - −17.07 / −16.16
+       - −16.00 / −16.98
+     * - highest S22 = S33 (dB)
+       - −20.89 / −21.05
+       - −20.71 / −20.77
+       - −25.41 / −24.91
+     * - highest S23 (dB)
+       - −33.18 / −34.14
+       - −34.75 / −35.58
+       - −37.20 / −37.69
+     * - supply current (mA)
+       - 22.21 / 22.63 (−1.9 %)
+       - 17.69 / 18.01 (−1.8 %)
+       - 26.83 / 27.52 (−2.5 %)
+
+  Every figure lies within its tolerance. The largest share of a tolerance is
+  S11 on 0.6 to 5 GHz, 0.91 of 1.5 dB.
 - The gain cell against its extracted netlist. The sign-off run of commit
   a798825 ran the gain bench on the extracted cell (134 fF of wiring). At tt it
   read 6.49 mA, 24.1 mS at 1 GHz and 30.6 mS at 8 GHz, where the model with its
@@ -999,13 +1103,12 @@ Known weaknesses
   capacitance to ground at both ends, which makes the model about 8 % low at
   8 GHz against the extracted cell.
 - The bias nodes vc1, vc2 and vb3 are ideal AC grounds. bias_gen's current is
-  counted from its branches' densities, and it lies within −2.2 to +3.5 % of
-  what bias_gen's own bench draws at the five corners.
-- In bias_gen's own bench the M3 replica sets a second-stage current 5.9 %
-  above the model's at ff_cold, past the 5 % that ``tests/test_bias_gen.py``
-  allows, and bias_gen draws 1.70 and 1.74 mA at ss_hot and ff_hot against the
-  bench's 1.5 mA budget, because of the nine-finger M1 replica. Both are listed
-  misses of that test.
+  counted from its branches' densities, and on the previous sizing it lay
+  within −2.2 to +3.5 % of what bias_gen's own bench draws at the five corners.
+- In bias_gen's own bench the M3 replica sets a second-stage current above the
+  model's at ff_cold, past the 5 % that ``tests/test_bias_gen.py`` allows (5.9 %
+  on the previous sizing), a listed miss of that test. bias_gen's own current
+  is the next item.
 - The rppd temperature factor is that of a 1 µm by 10 µm resistor, while R1, RB,
   RG and Rd are stamped at their 27 °C values.
 - Resistor and capacitor process corners are not modelled, because the limits
@@ -1023,9 +1126,9 @@ Known weaknesses
   the three seeds tried, so a few hundred trials fewer would have met nothing.
 - The sizer does not hold bias_gen's own 1.5 mA budget. The committed sizing
   runs the first stage at gm/ID 9.6 (10.3 before), and bias_gen's own bench
-  draws 1.77 mA at tt, 1.61 mA at ss_cold and 1.66 mA at ff_cold, past that
-  budget where the previous sizing kept it. ``tests/test_bias_gen.py`` fails
-  there.
+  draws 1.77, 1.61, 2.11, 1.66 and 2.12 mA at tt, ss_cold, ss_hot, ff_cold and
+  ff_hot, past that budget at every corner, where the previous sizing passed
+  it at three. ``tests/test_bias_gen.py`` lists all five as misses.
 - The coupling capacitor presses on its least value, the place of its corner
   with RB under the band (0.204 pF against 0.2 pF on 1.5 to 10 GHz). RB is
   fixed at 5 kΩ, so a smaller coupling capacitor would need a larger RB.

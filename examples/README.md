@@ -18,3 +18,12 @@ The two sizings were written from the top of the repository with
 ```
 
 and the same command for `infeasible_1_30` ends with status 1 and writes nothing. The linear-equivalent decks go to `build/examples` and are not committed. The sizings are not rerun in CI, so a change of the model or the search leaves them as they were until they are written again with these commands.
+
+Each feasible band has a sign-off configuration of its own, which includes its own limits table and judges its schematic at every corner:
+
+```
+make netlists SIZING_FILE=examples/band_0p6_5/sizing.json BUILD=build/examples/band_0p6_5
+signoff run examples/band_0p6_5/signoff.toml
+```
+
+and the same for `band_1p5_10`. No cell of these configurations is laid out, so each run ends SIGNOFF FAIL with every binding row "met on the schematic". The results of the run on commit a996ed6 are in design note Sizer (Sign-off of the other bands). These runs are not part of CI.
