@@ -484,9 +484,16 @@ within 0.05 dB and 0.3 % at tt, ss_hot and ff_hot, and it found K ≥ 9.2 and
        5 GHz and 1.5 to 10 GHz and a 1 to 30 GHz target that ends unmet,
        held by ``tests/test_sizer_bounds.py`` and
        ``tests/test_sizer_examples.py`` (design note Sizer, Other bands).
-       Planned: the core schematic, the bench grids and the layout for N and
-       the band from the sizing, and sign-off runs of the example bands on
-       the schematic, step 3 completed (the order of work, item 6).
+       ``kunline views`` writes the core schematic and symbol, the splitter
+       level of the benches and the core kick, gain and kick benches for the
+       sizing's section count, the committed views of ``xschem/`` are those
+       of ``design/sizing.json`` and a test holds them to the generator, and
+       every bench takes its grid and spot frequencies from the sizing's band
+       (design note Splitter, Views of the section count). Both example bands
+       meet every binding row on their schematics at every corner with 40
+       samples, in sign-off runs of their own configurations (design note
+       Sizer, Sign-off of the other bands); their missed stretch rows stand
+       in signoff/pending.
    * - 16
      - The sizer fails after a success and leaves its output
      - medium
