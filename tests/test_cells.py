@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +11,7 @@ import pytest
 
 from kunline import corners, model, netlist, sizer, sizing, target
 
+from builds import fill
 from printed import read_printed
 from conftest import ROOT
 
@@ -81,15 +81,6 @@ def xschem_netlist(schematic, folder, subcircuit):
     if result.returncode != 0 or not source.is_file() or source.stat().st_size == 0:
         raise CellError(f"xschem exited {result.returncode} on {schematic}:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")
     return source
-
-
-def fill(source, output, sizing_path):
-    """`kunline netlist` as the Makefile runs it; returns its exit status and error text."""
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "-m", "kunline.cli", "netlist", str(source), "-o", str(output),
-                             "--sizing", str(sizing_path)],
-                            cwd=ROOT, env=environment, capture_output=True, text=True)
-    return result.returncode, result.stderr
 
 
 def check_cell(cell, expected, values):

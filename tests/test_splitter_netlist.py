@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from kunline import corners, netlist, sizing
+from kunline.views import core_ports
 
 from ngspice_runs import run_deck
 from printed import read_printed
@@ -329,16 +330,6 @@ def compare_chains(found, wanted):
 
 
 # CORE
-def core_ports(count):
-    ports = ["VDD", "VSS", "PD"] + [f"g{k}" for k in range(1, count + 1)] + ["gt"]
-    for line in "ab":
-        ports += [f"{line}{k}" for k in range(1, count + 1)] + [f"{line}t"]
-    ports.append("vc2")
-    for k in range(1, count + 1):
-        ports += [f"ld1_{k}", f"r1_{k}", f"lg_a_{k}", f"lg_b_{k}", f"ld2_a_{k}", f"ld2_b_{k}"]
-    return ports
-
-
 def check_gain_cells(core, cell_ports, count):
     """One cell on each gate tap gk with its own spiral pins, all on the shared vdd1, vc1 and vb3 nets."""
     cells = [device for device in core.devices if device[2] == "gain_cell"]
