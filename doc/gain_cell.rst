@@ -121,8 +121,8 @@ transistors, and the coupling capacitors sit above it. Their top plates meet on
 TopMetal1 over the axis, where a via stack brings up the M2 drain, and each M3
 gate reaches the bottom plate of its capacitor through a stack beside its column
 up to Metal5. A substrate tie runs along the bottom edge. The sized cell is
-41.56 µm by 34.85 µm by the ``make`` summary (1448 µm² by the LVS figure of
-the sign-off run of commit a798825). ``make pictures`` writes the image
+39.27 µm by 37.38 µm by the ``make`` summary (1468 µm² by the LVS figure of
+the CI run on commit 446aa69). ``make pictures`` writes the image
 above from the built GDS with ``layout/render.py``.
 
 The floor plan follows the sizing over the sizer's ranges:
@@ -158,11 +158,12 @@ because the nmos PCell marks pins on some strips only.
 Extraction
 ==========
 
-Magic extracts every finger as its own instance. In the sign-off run of commit
-a798825, the extracted netlist of gain_cell holds 120 sg13_lv_nmos instances,
-each 4 µm wide (26 for each of M1 and M2 and 17 for each of the four
-second-stage devices), together with 124 wiring capacitors (134 fF in all). The
-schematic holds one instance with ng = 26 or 17 for each device. The kit draws
+Magic extracts every finger as its own instance. At the sizing of 22 and 15
+fingers the extracted netlist of gain_cell holds 104 sg13_lv_nmos instances,
+each 4 µm wide (22 for each of M1 and M2 and 15 for each of the four
+second-stage devices), with 122.9 fF of wiring capacitance by the pex figure
+of the CI run on commit 446aa69. The schematic holds one instance with ng = 22
+or 15 for each device. The kit draws
 the length and width errors once for each instance, so a Monte Carlo of the
 extracted netlist averages them over the fingers, while a schematic Monte Carlo
 draws them once for the whole device and is pessimistic. Wire resistance is not
@@ -238,11 +239,11 @@ point.
 Results
 =======
 
-These figures come from ``signoff sim signoff/splitter.toml gain`` and
-``signoff sim signoff/splitter.toml kick`` at every corner at commit a25ce7f, on the extracted
-gain_cell with the schematics of bias_gen, supply and drain_term. The earlier
-bench, with the tt bias currents and fixed cascode gates at every corner, read
-the values in parentheses (sign-off run of commit a798825).
+These figures come from the gain and kick benches of the CI run on commit
+446aa69 (``signoff run signoff/splitter.toml``, 21 December 2026), on the
+extracted gain_cell with the schematics of bias_gen, supply and drain_term, at
+the sizing of 22 and 15 fingers. The run of commit a25ce7f on the previous
+sizing (26 and 17 fingers) read the values in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -254,38 +255,41 @@ the values in parentheses (sign-off run of commit a798825).
      - ff_cold
      - ff_hot
    * - cell current (mA)
-     - 6.57 (6.49)
-     - 5.87 (6.45)
-     - 7.67 (6.50)
-     - 6.17 (6.48)
-     - 7.92 (6.61)
+     - 6.69 (6.57)
+     - 6.03 (5.87)
+     - 8.02 (7.67)
+     - 6.27 (6.17)
+     - 8.09 (7.92)
    * - gm at 1 GHz, A = B (mS)
-     - 23.9 (24.1)
-     - 24.0 (26.6)
-     - 21.6 (18.0)
-     - 25.3 (28.0)
-     - 23.4 (19.4)
+     - 30.3 (23.9)
+     - 30.5 (24.0)
+     - 27.0 (21.6)
+     - 32.1 (25.3)
+     - 29.5 (23.4)
    * - gm at 8 GHz, A = B (mS)
-     - 30.0 (30.6)
-     - 30.0 (33.9)
-     - 27.2 (22.7)
-     - 31.1 (35.0)
-     - 29.1 (24.1)
+     - 28.2 (30.0)
+     - 28.4 (30.0)
+     - 25.2 (27.2)
+     - 29.4 (31.1)
+     - 27.0 (29.1)
    * - lowest real part of Zout from 1 to 40 GHz (Ω)
-     - 22.8 (22.8)
-     - 19.4 (19.6)
-     - 23.1 (22.3)
-     - 23.6 (24.1)
-     - 27.3 (27.2)
+     - 14.8 (22.8)
+     - 10.8 (19.4)
+     - 16.4 (23.1)
+     - 15.2 (23.6)
+     - 21.0 (27.3)
    * - ring_ratio
-     - 7.4e-4 (1.0e-11)
-     - 7.5e-4 (9.9e-12)
-     - 1.2e-3 (9.4e-12)
-     - 7.0e-4 (1.1e-11)
-     - 8.3e-4 (9.9e-12)
+     - 9.9e-4 (7.4e-4)
+     - 9.8e-4 (7.5e-4)
+     - 1.5e-3 (1.2e-3)
+     - 8.6e-4 (7.0e-4)
+     - 1.1e-3 (8.3e-4)
 
-A and B agree within 1.4e-11 dB and 2.8e-11° at every corner (stretch rows of
+A and B agree within 4.9e-12 dB and 1.3e-11° at every corner (stretch rows of
 0.1 dB and 1°). Every rout_min_ohm meets its stretch row of at least 0 Ω.
+The new sizing has a larger coupling capacitor (0.438 pF) and a smaller Ld2
+(0.216 nH, was 0.652 nH), so the transconductance now falls from 1 to 8 GHz
+where the earlier cell's rose.
 
 The current and transconductance rows are the sizer's budget for the cell, one
 row for each corner. Each is the sizing's prediction at that corner widened by
@@ -302,39 +306,35 @@ transconductance, and rounded to 0.1 (``tests/test_budget.py``):
      - ff_cold
      - ff_hot
    * - cell current at most (mA)
-     - 6.5, missed
-     - 6.0, met
-     - 8.0, met
-     - 6.0, missed
-     - 7.7, missed
+     - 6.7, met
+     - 6.1, met
+     - 8.2, met
+     - 6.1, missed
+     - 7.9, missed
    * - gm at 1 GHz at least (mS)
-     - 21.8, met
-     - 22.6, met
-     - 21.3, met
-     - 22.1, met
-     - 20.8, met
+     - 28.0, met
+     - 29.1, met
+     - 27.2, missed
+     - 28.5, met
+     - 26.7, met
    * - gm at 8 GHz at least (mS)
-     - 25.0, met
-     - 26.0, met
-     - 25.0, met
      - 24.3, met
-     - 23.6, met
+     - 25.3, met
+     - 24.1, met
+     - 23.7, met
+     - 22.9, met
 
-Every transconductance row holds. The lowest margin is at ss_hot and 1 GHz,
-where the cell reads 21.6 against 21.3 mS. The current rows miss at tt, ff_cold
-and ff_hot because bias_gen's replicas set more current than the model
-predicts. Against the model's bias at each corner (``model.bias`` on the
-committed design), the gain bench's schematic cell carries 1.6, 3.4 and 4.1 %
-more in M1 and 2.7, 5.8 and 4.7 % more in M3. The ff_cold offset of M3 is the
-one that bias_gen's own bench lists (design note Splitter, Known weaknesses).
-These misses are listed in ``signoff/pending``.
-
-At ss_hot the replicas set 0.5 % less in M1 and 2.5 % less in M3 than the
-model, and bias_gen places vc2 at 1.036 V where the model takes 1.155 V, so
-the cell reads 3.4 % under the prediction at 1 GHz and meets its row with 1.5 %
-to spare. At 8 GHz the cell reads 3 % (ss_hot) to 22 % (ff_cold) above the
-prediction and 14 % above it at tt, where the wiring estimate accounts for
-about 8 % (design note Sizer, Second simulations).
+The rows follow the sizing of 22 and 15 fingers, and the results are those of
+the CI run on commit 446aa69. The current rows miss at ff_cold and ff_hot
+(6.27 against 6.1 mA and 8.09 against 7.9 mA), and the 1 GHz transconductance
+rows miss at ss_hot (27.0 against 27.2 mS). At the fast corners bias_gen's
+replicas set more current than the model predicts, as on the previous sizing,
+where M1 carried 3.4 and 4.1 % and M3 5.8 and 4.7 % more than the model at
+ff_cold and ff_hot; the offsets have not been read again on this sizing. At
+ss_hot the cell reads 0.6 % under its 1 GHz row. These misses are listed in
+``signoff/pending``. At 8 GHz the cell reads 4 % (ss_hot) to 18 % (ff_cold)
+above the prediction, where the wiring estimate accounts for about 8 % (design
+note Sizer, Second simulations).
 
 With bias_gen in the benches, signoff holds ring_ratio and the stretch rows on
 the schematics of bias_gen, supply and drain_term until they are laid out
@@ -344,13 +344,14 @@ Hand calculation
 ================
 
 At low frequency the tap-to-output transconductance is about gm1·R1·gm3, less
-the coupling divider Cc/(Cc + Cin3) (about 0.71 with 0.318 pF against 0.13 pF)
-and the current gain of the two cascodes (about 0.95 each).
-``tests/test_gain_hand.py`` runs the schematic cell at tt in plain ngspice. Its
-deck still biases the cell from diode-connected replicas of M1 and M3, not from
-the cascoded replicas of the benches, so M1 carries 1.85 mA and M3 1.81 mA,
-16 % and 14 % below the sizing's currents. Its spirals have no loss, and Ld2 is
-left out. A rerun of its deck on the committed sizing reads:
+the coupling divider Cc/(Cc + Cin3) (about 0.79 with 0.438 pF against about
+0.115 pF for 15 fingers) and the current gain of the two cascodes (about 0.95
+each). ``tests/test_gain_hand.py`` runs the schematic cell at tt in plain
+ngspice. Its deck still biases the cell from diode-connected replicas of M1
+and M3, not from the cascoded replicas of the benches, so the stage currents
+sit below the sizing's. Its spirals have no loss, and Ld2 is left out. A rerun
+of its deck on the committed sizing (22 and 15 fingers, 21 December 2026)
+reads:
 
 .. list-table::
    :header-rows: 1
@@ -358,24 +359,25 @@ left out. A rerun of its deck on the committed sizing reads:
    * - Quantity
      - Value
    * - gm1 (operating point)
-     - 20.22 mS
+     - 19.89 mS
    * - R1 (drop over current)
-     - 79.8 Ω
+     - 102.9 Ω
    * - gm3 (operating point)
-     - 17.18 mS
+     - 16.54 mS
    * - gm1·R1·gm3
-     - 27.7 mS
-   * - with divider and cascodes (0.71 × 0.95²)
-     - 17.8 mS
+     - 33.9 mS
+   * - with divider and cascodes (0.79 × 0.95²)
+     - 24.2 mS
    * - simulated at 1 GHz
-     - 18.2 mS
+     - 24.0 mS
 
-The simulated value is 0.657 of gm1·R1·gm3 and lies 2 % above the fuller
+The simulated value is 0.710 of gm1·R1·gm3 and lies 1 % under the fuller
 estimate. The test requires the ratio to lie between 0.65 and 0.95, so a factor
-of two in any term fails it. The ratio falls as the coupling capacitor shrinks,
-and with the sized 0.318 pF it lies only 1 % above the lower limit. A sizing
-with a slightly smaller coupling capacitor will fail the test although the cell
-is sound. The hand-set cell (0.8 pF) had a divider of about 0.88.
+of two in any term fails it. The ratio falls as the coupling capacitor shrinks.
+On the previous sizing (0.318 pF) it read 0.657, only 1 % above the lower
+limit, so a sizing with a smaller coupling capacitor can fail the test
+although the cell is sound. The hand-set cell (0.8 pF) had a divider of about
+0.88.
 
 Stability
 =========
@@ -384,9 +386,10 @@ The kick bench holds the binding row ring_ratio at every corner, because no
 small-signal figure can see the loop formed by Lg, the M4 gate and the M3
 drain. The fault gate_damping_removed (Faults) makes that loop ring, and the
 bench reads it at every corner. With bias_gen in the bench, ring_ratio reads the
-slow recovery of vc2 after the two kicks rather than ringing (7.0e-4 to 1.2e-3
-at the five corners). Taken against vc2, the swing at lg_a from 2.0 to 2.5 ns
-is 5.7e-9 of the first peak at tt. Note that rout_min_ohm and ring_ratio measure
+slow recovery of vc2 after the two kicks rather than ringing (8.6e-4 to 1.5e-3
+at the five corners in the CI run on commit 446aa69). Taken against vc2, the
+swing at lg_a from 2.0 to 2.5 ns was 5.7e-9 of the first peak at tt on the
+previous sizing. Note that rout_min_ohm and ring_ratio measure
 different things. In an earlier scan of the hand-set cell with RG near 20 Ω and
 Lg 0.8 nH, the output impedance went negative (−96 Ω at ss_cold) while the kick
 still decayed.
@@ -398,7 +401,7 @@ Each fault is a patch in ``tests/faults`` that ``signoff`` applies to a copy of
 the project. The two that change the sizing are written from the committed
 ``design/sizing.json`` by ``tests/faults/sizing_patches.py``, and
 ``tests/test_fault_patches.py`` fails when they no longer match it. In the
-sign-off run of commit a798825, every one of these was caught. The sizer's
+CI run on commit 446aa69, every one of these was caught. The sizer's
 cutoff fault is described in design note Sizer, Cutoff fault.
 
 .. list-table::
@@ -409,15 +412,16 @@ cutoff fault is described in design note Sizer, Cutoff fault.
      - Caught by
    * - gate_damping_removed
      - RG drawn 16 µm by 0.5 µm (about 12.5 Ω) and Lg 5 nH
-     - spec:ring_ratio on the schematics of the bias cells, 2.50 to 3.02 at all
-       five corners with the core's bias (the ringing grows), in ``signoff run
-       --only faults`` of a copy of the configuration that lists this fault
-       alone; 2.48 to 2.84 with the earlier bench
+     - spec:ring_ratio on the schematics of the bias cells, 0.255 to 0.656 at
+       all five corners in the CI run on commit 446aa69; 2.50 to 3.02 on the
+       previous sizing, in ``signoff run --only faults`` of a copy of the
+       configuration that lists this fault alone
    * - first_stage_halved
      - M1 and M2 drawn at half their width with the same finger count, while
        bias_gen's replica keeps its size
-     - spec:s21 on the core schematic, −0.30 to 0.85 dB against at least 3 dB
-       at all five corners
+     - spec:s21 on the core schematic, −0.10 to 1.48 dB against at least 3 dB
+       at all five corners in the CI run on commit 446aa69 (−0.30 to 0.85 dB
+       on the previous sizing)
    * - cascode_shorted
      - Metal2 joins the M3A and M4A drain plates
      - lvs
