@@ -955,15 +955,16 @@ of every target so far has three sections.
 Second simulations
 ==================
 
-Apart from the splitter against its schematic, the figures of this section
-were read on the previous sizing (26 and 17 fingers, 600 trials with three
-sections held, commit f096df2). They have not been read again on the sizing of
-22 and 15 fingers.
+The linear equivalent and the extracted gain cell were read on the previous
+sizing (26 and 17 fingers, 600 trials with three sections held, commit
+f096df2) and have not been read again on the sizing of 22 and 15 fingers. The
+gain cell against its bench and the splitter against its schematic are read on
+the sizing of 22 and 15 fingers.
 
 - The linear equivalent. ``kunline size`` writes the model's network at tt as an
   ngspice deck named after the sizing file (``kunline/equivalent.py``), with
   every R, C, spiral and transconductance as the model stamps it and the three
-  ports as ngspice port sources. On the committed sizing at 1, 4.5 and 8 GHz the
+  ports as ngspice port sources. On the previous sizing at 1, 4.5 and 8 GHz the
   largest difference between the model's and ngspice's S11, S21, S31, S22, S33
   and S23 is 9.8e-11 dB and 2.9e-10°. ``tests/test_equivalent.py`` holds the
   same comparison on the budget design within 0.1 dB and 1° and shows that a
@@ -974,7 +975,8 @@ sections held, commit f096df2). They have not been read again on the sizing of
   ideal cascode gates) on the schematic cell at tt and ss_hot, with the
   replica currents trimmed until M1 and M3 carry the model's currents, and compares the model's cell without wiring capacitance. It holds
   the transconductance within 5 % and the cell current within 2 %. On the
-  committed sizing:
+  sizing of 22 and 15 fingers (a rerun of the test's comparison, 21 December
+  2026):
 
   .. list-table::
      :header-rows: 1
@@ -984,36 +986,37 @@ sections held, commit f096df2). They have not been read again on the sizing of
        - Bench
        - Difference
      * - tt, gm at 1 GHz (mS)
-       - 23.67
-       - 24.39
-       - −2.9 %
+       - 30.17
+       - 30.96
+       - −2.6 %
      * - tt, gm at 8 GHz (mS)
-       - 34.66
-       - 36.31
-       - −4.5 %
+       - 32.94
+       - 34.38
+       - −4.2 %
      * - tt, cell current (mA)
-       - 6.417
-       - 6.417
+       - 6.549
+       - 6.549
        - 0.0 %
      * - ss_hot, gm at 1 GHz (mS)
-       - 23.06
-       - 23.89
-       - −3.4 %
+       - 29.28
+       - 30.19
+       - −3.0 %
      * - ss_hot, gm at 8 GHz (mS)
-       - 35.02
-       - 36.25
-       - −3.4 %
+       - 32.81
+       - 33.69
+       - −2.6 %
      * - ss_hot, cell current (mA)
-       - 7.806
-       - 7.806
+       - 8.065
+       - 8.065
        - 0.0 %
 
   The model stays low on transconductance at both corners, and at tt and 8 GHz
-  it is 4.5 % under the bench, close to the 5 % allowed. With the model's currents put straight
-  into the bench's replicas, which are cascoded like the stages they copy, the
-  cell draws 6.492 mA at tt and 7.876 mA at ss_hot, 1.2 % and 0.9 % above the
-  model. The replicas were first plain diodes at VDS = VGS, and the cell then
-  drew 12.8 % and 16.3 % less than the model.
+  it is 4.2 % under the bench, close to the 5 % allowed (4.5 % on the previous
+  sizing). With the model's currents put straight into the bench's replicas,
+  which are cascoded like the stages they copy, the cell draws 6.611 mA at tt
+  and 8.116 mA at ss_hot, 0.9 % and 0.6 % above the model. The replicas were
+  first plain diodes at VDS = VGS, and the cell then drew 12.8 % and 16.3 %
+  less than the model (previous sizing).
 - The splitter against its schematic. ``tests/test_splitter_prediction.py`` runs
   the sp bench at tt and compares the model without wiring capacitance, for the
   committed sizing and for both example sizings. It allows 0.5 dB on S21 and
