@@ -69,8 +69,9 @@ always fails.
 Results
 =======
 
-The runs below come from ``tests/test_sparams.py`` at commit ac0ad5a with
-ngspice-45 on one thread, the splitter on the committed sizing.
+The runs below come from ``tests/test_sparams.py`` with ngspice-45 on one
+thread. The splitter row was run at commit 9796a53 on the sizing of 22 and 15
+fingers, and the two rows without the kit at commit ac0ad5a.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +88,7 @@ ngspice-45 on one thread, the splitter on the committed sizing.
    * - ``test_splitter_tt_against_sp``: splitter schematic at tt, all nine
        entries on the 141-point grid
      - ngspice ``.sp`` of the same bench
-     - \|ΔS\| 1.95e-8 (S21, 2.35 GHz), so no entry reaches the floor
+     - \|ΔS\| 8.7e-8 (S21, 5.9 GHz), so no entry reaches the floor
      - 0.05 dB and 0.5 degree, or \|ΔS\| under 1e-5
    * - ``test_matched_three_port_agrees``: 50 ohm shunts at the three
        ports, 0.08 S sources from port 1 into ports 2 and 3, 25 GΩ between
@@ -97,11 +98,12 @@ ngspice-45 on one thread, the splitter on the committed sizing.
      - \|ΔS\| 1.0e-9 (S22, 5.9 GHz)
      - 0.05 dB and 0.5 degree, or \|ΔS\| under 1e-5
 
-The splitter agrees to within the nine digits that ``wrdata`` writes. Before
-the floor was added, the same comparison read at most 5.9e-6 dB and
-6.3e-5 degree, both at S11 near 8 GHz, where the input match dips to −57 dB
-and the reflected wave is the small difference of V and Z0·I, so about three
-of those digits are lost. Both paths solve the same
+The splitter agrees to about 3e-8 of \|S21\|, close to the nine digits that
+``wrdata`` writes. Before the floor was added, the same comparison on the
+previous sizing (26 and 17 fingers) read at most 5.9e-6 dB and 6.3e-5 degree,
+both at S11 near 8 GHz, where the input match dipped to −57 dB and the
+reflected wave is the small difference of V and Z0·I, so about three of those
+digits were lost. Both paths solve the same
 ngspice AC matrix, so the comparison proves the port model and the wave
 arithmetic of ``.sp``, not the device models.
 

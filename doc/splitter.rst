@@ -127,18 +127,28 @@ drain lines at the tested tap and drew cell 3's copy there. The generated ones
 carry each line on to a3 and b3 through one more section resistance and draw
 the copy at the tap of its own cell. Only the copy's own current flows in that
 resistor, so no node up to the tested tap moves. In runs of the built decks at
-tt before and after the change, idd_ma and the four transconductances of the
-gain bench read the same to every printed digit, and ring_ratio of the kick
-bench moved from 7.179164e-4 to 7.179161e-4.
+tt before and after the change, on the previous sizing (26 and 17 fingers),
+idd_ma and the four transconductances of the gain bench read the same to every
+printed digit, and ring_ratio of the kick bench moved from 7.179164e-4 to
+7.179161e-4. This comparison has not been repeated on the present sizing.
 
 The sp and pd benches no longer start the line taps from ``.nodeset`` levels,
 which named the taps of three sections. The levels of bias_gen and the supply
-filter stay. We ran the sp bench at the five corners with 40 mismatch samples
-each, with and without the tap levels. Three of the 200 samples gave the rppd
-vmax warning either way, in other samples. With the tap levels moved into
-splitter.sch instead, four warned, and the noise, p1db and ramp benches, which
-have no starting levels of their own, warned at tt. At the five corners without
-mismatch, neither bench warns without the tap levels.
+filter stay. On the previous sizing we ran the sp bench at the five corners
+with 40 mismatch samples each, with and without the tap levels. Three of the
+200 samples gave the rppd vmax warning either way, in other samples. With the
+tap levels moved into splitter.sch instead, four warned, and the noise, p1db
+and ramp benches, which have no starting levels of their own, warned at tt.
+At the five corners without mismatch, neither bench warned without the tap
+levels.
+
+On the present sizing the warning is more frequent. In the CI run on commit
+446aa69, 10 of the 200 sp samples give it, and so do the noise, p1db and ramp
+benches at tt, while the sp and pd benches at the five corners without
+mismatch still do not. In those three benches it comes during the operating
+point search and names every rppd resistor of the core at once, which points
+to an intermediate Newton step rather than to the solution. That has not been
+checked.
 
 Another sizing is built into a folder of its own, for example ``make netlists
 SIZING_FILE=study/sizing.json BUILD=build/study``. Its views are written to
@@ -233,11 +243,13 @@ The methods of the noise, p1db, pd, off, ramp and term benches and of the
 Results on the schematic
 ========================
 
-The core is not laid out yet, so the sign-off run of commit a798825 holds the
-schematic of splitter_core to every row (the ROW/schematic items). Every binding
-row of the specification and every binding row of our own is met at every
-corner. They stay open in ``signoff/pending`` until the extracted core is run
-(step 6).
+The core is not laid out yet, so the CI run on commit 446aa69 holds the
+schematic of splitter_core to every row (the ROW/schematic items), at the
+sizing of 22 and 15 fingers. Figures of the previous sizing (26 and 17
+fingers, 600 trials with the section count held at three) that have not been
+read again are marked as such. Every binding row of the specification and
+every binding row of our own is met at every corner. They stay open in
+``signoff/pending`` until the extracted core is run (step 6).
 
 Rows of the specification
 -------------------------
@@ -253,81 +265,93 @@ Rows of the specification
      - ff_hot
      - Limit
    * - lowest S21 = S31 (dB)
-     - 6.70
-     - 7.01
-     - 6.05
-     - 6.77
-     - 6.04
+     - 7.21
+     - 7.44
+     - 6.51
+     - 7.15
+     - 6.28
      - ≥ 3
    * - highest S11 (dB)
-     - −17.5
+     - −17.7
      - −13.1
-     - −16.0
-     - −17.9
-     - −18.2
+     - −16.1
+     - −18.3
+     - −18.6
      - ≤ −10
    * - highest S22 = S33 (dB)
-     - −22.9
-     - −22.9
-     - −22.6
-     - −22.8
-     - −22.5
+     - −21.1
+     - −21.0
+     - −21.4
+     - −20.7
+     - −21.3
      - ≤ −10
    * - highest S23 (dB)
-     - −39.8
-     - −39.8
-     - −39.9
-     - −39.8
-     - −39.3
+     - −34.1
+     - −35.2
+     - −35.4
+     - −33.0
+     - −33.5
      - ≤ −20
    * - supply current (mA)
-     - 21.9
-     - 19.2
-     - 25.4
-     - 20.9
-     - 27.3
+     - 22.6
+     - 19.9
+     - 26.8
+     - 21.5
+     - 28.1
      - ≤ 40
    * - largest magnitude imbalance, 40 samples (dB)
-     - 0.148
-     - 0.190
-     - 0.095
-     - 0.245
-     - 0.084
+     - 0.118
+     - 0.158
+     - 0.106
+     - 0.222
+     - 0.081
      - ≤ 0.5
    * - largest phase imbalance, 40 samples (°)
-     - 0.55
-     - 0.67
-     - 0.54
-     - 0.63
-     - 0.53
+     - 0.50
+     - 0.62
+     - 0.51
+     - 0.58
+     - 0.51
      - ≤ 5
    * - group delay ripple (ps), stretch
-     - 29.3
-     - 28.9
-     - 28.3
-     - 30.5
-     - 31.6
+     - 31.4
+     - 19.8
+     - 25.9
+     - 37.8
+     - 38.5
      - ≤ 20
    * - wake time (ns), stretch
-     - 114.7
-     - 118.0
-     - 150.4
-     - 115.4
-     - 107.0
+     - 170.8
+     - 183.8
+     - 188.8
+     - 165.2
+     - 153.7
      - ≤ 20
 
 The noise_figure and input_p1db stretch rows are given in sections Noise and
-Input compression, and the wake time in section Power-down and power-on. The
-group delay ripple misses its stretch row at every corner. The gain is not
-flat either. At tt, ss_hot, ff_cold and ff_hot it rises from its lowest point
-between 2.5 and 3.6 GHz to a peak between 6.3 and 6.7 GHz, 1.3 to 1.8 dB
-higher.
+Input compression, and the wake time in section Power-down and power-on.
+
+The group delay ripple now meets its stretch row at ss_cold, with 0.2 ps to
+spare, and misses it at the other four corners. At tt and at the fast corners
+it is worse than on the previous sizing (31.4, 37.8 and 38.5 ps against 29.3,
+30.5 and 31.6 ps), and at the slow corners better.
+
+The gain is not flat either. We reran the sp bench at tt, built at commit
+9796a53 with S21 written out, and it repeats the tt figures of the CI run. S21
+falls from 7.88 dB at 1 GHz to its lowest point, 7.21 dB at 2.1 GHz, and rises
+to a peak of 8.58 dB at 5.65 GHz, 1.37 dB higher. On the previous sizing the gain at tt, ss_hot,
+ff_cold and ff_hot rose from its lowest point between 2.5 and 3.6 GHz to a
+peak between 6.3 and 6.7 GHz, 1.3 to 1.8 dB higher. The other corners have
+not been read again.
 
 .. image:: splitter_imbalance.png
    :width: 100 %
 
 The histograms hold the 40 mismatch samples of both imbalance rows at every
-corner from the same run (``make report`` draws them from its values.csv).
+corner from the sign-off run of commit a798825, on the previous sizing
+(``make report`` draws them from a run's values.csv). They have not been
+redrawn from the CI run on commit 446aa69, whose largest samples are those of
+the table above.
 
 Rows of our own
 ---------------
@@ -343,32 +367,32 @@ Rows of our own
      - ff_hot
      - Limit
    * - core_ring_ratio
-     - 2.0e-3
-     - 2.0e-3
-     - 3.2e-3
-     - 1.9e-3
+     - 2.6e-3
+     - 2.6e-3
+     - 4.2e-3
      - 2.2e-3
+     - 3.1e-3
      - ≤ 0.01
    * - startup_ratio
-     - 0.9974
-     - 0.9962
-     - 0.9971
+     - 0.9956
+     - 0.9937
+     - 0.9928
+     - 0.9964
      - 0.9972
-     - 0.9987
      - 0.99 to 1.01
    * - off_current (µA)
-     - 0.0132
+     - 0.0123
      - 0.0003
-     - 0.267
-     - 0.0055
-     - 3.16
-     - ≤ 17
+     - 0.256
+     - 0.0051
+     - 2.94
+     - ≤ 16
    * - power_down_again
-     - 0.295
-     - 0.302
-     - 0.298
-     - 0.291
-     - 0.287
+     - 0.290
+     - 0.296
+     - 0.293
+     - 0.286
+     - 0.282
      - ≤ 0.5
    * - power_on_fast
      - 1.000
@@ -418,11 +442,11 @@ for the transient. The ramp bench uses the same split on its VDD source.
 Wake-up
 -------
 
-With the first pd bench, on the earlier sizing (22-finger first stage), the
-startup_ratio row missed at every corner with 0.966 to 0.977. vb3, vc1 and vc2
-had settled 200 ns after the release, but gl and the gate line behind the
-100 pF input block were still creeping up with a time constant of about 60 ns
-after the wake-up boost had turned off. The first-stage current follows the
+With the first pd bench, on a sizing before the previous one (it also had a
+22-finger first stage), the startup_ratio row missed at every corner with 0.966
+to 0.977. vb3, vc1 and vc2 had settled 200 ns after the release, but gl and the
+gate line behind the 100 pF input block were still creeping up with a time
+constant of about 60 ns after the wake-up boost had turned off. The first-stage current follows the
 gate line.
 
 Two parts of bias_gen set that tail. The M1 replica charges the input block
@@ -430,8 +454,8 @@ through the gate line once the boost is off, and its 1/gm sets how stiff gl
 is. The wake detector sets a PMOS mirror output (MPDET) at a share of one
 first-stage finger's current against one 4 µm NMOS finger (MDET) on gl, and
 the boost MBST stays on until MDET carries that share. A larger share holds
-the boost on until gl is closer to its final level. We tried these changes with the pd bench at the
-five corners, all on the earlier sizing:
+the boost on until gl is closer to its final level. We tried these changes with
+the pd bench at the five corners, all on that early sizing:
 
 .. list-table::
    :header-rows: 1
@@ -466,35 +490,41 @@ We chose nine replica fingers and a share of 7/8 (model.WAKE_REPLICA_FINGERS
 and model.DETECT_SHARE), the smallest replica of the set that meets the row at
 every corner with margin. Twelve fingers gain only 0.001 and cost three more
 fingers of bias current. The replica no longer follows the first stage's
-finger count over eight when that gives fewer than nine. With the 26-finger
-first stage of the committed sizing, the six fingers above the rounded 26/8
-carry about 0.5 mA at tt (84 µA per finger from the first stage's 2.195 mA in
+finger count over eight when that gives fewer than nine. With the 22-finger
+first stage of the committed sizing, the six fingers above the rounded 22/8
+carry about 0.63 mA at tt (105 µA per finger from the first stage's 2.305 mA in
 ``design/sizing.json``). The sizer was rerun with the new bias current.
 
-On the committed sizing startup_ratio reads 0.9962 to 0.9987. We reran the tt
-and ss_hot decks of the sign-off run with a wrdata line added. The boost turns
-off 80 to 120 ns after the release, and the gate line behind the input block
-then settles with a time constant of about 27 ns. 200 ns after the release it
-is 0.9 mV (tt) and 1.5 mV (ss_hot) under its final level, and vc1 is 1.6 and
-1.7 mV above its own. In bias_gen's own bench (``xschem/tb_bias.sch``, with
-the run functions of ``tests/test_bias_gen.py``) the stage current settles
-within 1 % in 102 to 143 ns after release at the five corners.
+In the CI run on commit 446aa69, startup_ratio reads 0.9928 to 0.9972, against
+0.9962 to 0.9987 on the previous sizing. The row is still met at every corner,
+but the margin at ss_hot is down to 0.003. The waveforms below were read on the
+previous sizing and have not been read again. We reran the tt and ss_hot decks
+of the sign-off run of commit a798825 with a wrdata line added. The boost
+turned off 80 to 120 ns after the release, and the gate line behind the input
+block then settled with a time constant of about 27 ns. 200 ns after the
+release it was 0.9 mV (tt) and 1.5 mV (ss_hot) under its final level, and vc1
+was 1.6 and 1.7 mV above its own. In bias_gen's own bench
+(``xschem/tb_bias.sch``, with the run functions of ``tests/test_bias_gen.py``)
+the stage current settled within 1 % in 102 to 143 ns after release at the five
+corners.
 
-The wake time row (at most 20 ns, stretch) is still missed by five to eight
-times. 20 ns after the release the supply current is at 0.34 of its enabled
-value at tt and 0.33 at ss_hot, and gl is still about 0.65 V short. Meeting it
-would need the bias nodes and the 100 pF input block charged about ten times
-faster than they are now.
+The wake time row (at most 20 ns, stretch) is missed by 7.7 to 9.4 times in the
+CI run on commit 446aa69, against five to eight times on the previous sizing.
+On the previous sizing, 20 ns after the release the supply current was at 0.34
+of its enabled value at tt and 0.33 at ss_hot, and gl was still about 0.65 V
+short. Meeting the row would need the bias nodes and the 100 pF input block
+charged about ten times faster than they are now.
 
 Power-down and power-on figures
 -------------------------------
 
-down_ratio is about 0.3 at every corner because the output sources stay at the
-enabled level in power-down and drive current through the drain terminations
-(6.5 mA of the 21.9 mA at tt). A core left on reads about 1.3, so the row
-power_down_again holds down_ratio to at most 0.5. The off bench, with its DC
-blocks, carries none of that current. After the 10 ns and the 10 µs ramps the
-current ends within 1e-7 of the enabled current at every corner.
+In the CI run on commit 446aa69, down_ratio is 0.28 to 0.30 at every corner
+because the output sources stay at the enabled level in power-down and drive
+current through the drain terminations (6.6 mA of the 22.6 mA at tt). A core
+left on read about 1.3 on the previous sizing, so the row power_down_again
+holds down_ratio to at most 0.5. The off bench, with its DC blocks, carries
+none of that current. After the 10 ns and the 10 µs ramps the current ends
+within 1e-7 of the enabled current at every corner.
 
 Off-current limit
 -----------------
@@ -504,8 +534,8 @@ that holds the supply off in power-down, take each alone with the full 1.2 V
 across it at ff_hot, and sum the drain currents. A stack counts once, by its
 upper device (M2 over M1 in each first stage, M4 over M3 in each second
 stage, MBC over MB in bias_gen). The single-device runs are made by
-``tests/test_pd_bench.py`` (test_off_limit_follows_the_leakage_estimate) on
-the committed sizing:
+``tests/test_pd_bench.py`` (test_off_limit_follows_the_leakage_estimate). We
+ran its deck at commit 9796a53, on the sizing of 22 and 15 fingers:
 
 .. list-table::
    :header-rows: 1
@@ -516,38 +546,38 @@ the committed sizing:
      - Off current at ff_hot (µA)
    * - M2, M4A and M4B of the three gain cells, MF of gate_term, MBC, MSI and MBN of bias_gen
      - sg13_lv_nmos, L = 130 nm
-     - 818
-     - 7.42
+     - 722
+     - 6.55
    * - MIP and MBST of bias_gen
      - sg13_lv_pmos, L = 130 nm
      - 20
      - 0.23
    * - MPA, MP1, MP3, MPC1, MPC2 and MPDET of bias_gen
      - sg13_lv_pmos, L = 1 µm
-     - 1048
-     - 0.79
+     - 1024
+     - 0.77
    * - MSU of bias_gen
      - sg13_lv_pmos, L = 10 µm
      - 0.5
      - 0.0001
 
-The sum is 8.45 µA. The row allows twice that, rounded up to 17 µA, to leave
-room for the junctions that the layout adds and for model spread. The larger
-first stage and the nine-finger M1 replica (MP1 is its PMOS mirror output)
-raised the estimate, so the limit rose from 16 to 17 µA. One first stage left
-on draws about 2 mA and exceeds the limit more than a hundred times. At ff_hot
-the bench reads 3.16 µA, 0.37 of the estimate, because a stacked pair leaks
-less than its upper device alone. The lower device holds the middle node above
-ground, which takes VDS from the upper device and biases its gate below its
-source.
+The sum is 7.55 µA. The row allows twice that, rounded up to 16 µA, to leave
+room for the junctions that the layout adds and for model spread. On the
+previous sizing the larger stages gave 8.45 µA and a limit of 17 µA, and the
+narrower M2 and M4 of this sizing brought it back to 16 µA. One first stage
+left on draws about 2.3 mA and exceeds the limit more than a hundred times. At
+ff_hot the bench reads 2.94 µA in the CI run on commit 446aa69, 0.39 of the
+estimate, because a stacked pair leaks less than its upper device alone. The
+lower device holds the middle node above ground, which takes VDS from the upper
+device and biases its gate below its source.
 
 Supporting figures
 ==================
 
 The gate termination's input resistance and the supply impedance back the
 binding rows and are stretch rows of our own in ``signoff/splitter.toml``. The
-figures below come from the sign-off run of commit a798825. A test of the sp
-grid on S23 completes the set.
+figures below come from the CI run on commit 446aa69 unless a paragraph names
+another run. A test of the sp grid on S23 completes the set.
 
 Gate termination input resistance
 ---------------------------------
@@ -621,8 +651,9 @@ it to the goal at every corner.
      - 1.77
      -
 
-gate_term did not change with the resizing. The sizer's model gives 48.7,
-65.1, 54.7, 42.1 and 40.7 Ω at 1 GHz at the same corners.
+gate_term did not change with the resizing, and every figure of the table
+reads as it did on the previous sizing. The sizer's model gives 48.7, 65.1,
+54.7, 42.1 and 40.7 Ω at 1 GHz at the same corners.
 ``tests/test_term_bench.py`` checks the measurement by replacing gate_term with
 80 Ω parallel to 0.5 pF and with 30 Ω parallel to 2 pF. The printed real and
 imaginary parts must equal R/(1 + jωRC) at all three frequencies within 1e-5.
@@ -649,44 +680,50 @@ splitter_core, because the bypass is part of the core.
      - ff_cold
      - ff_hot
    * - schematic
-     - 2.036
-     - 2.044
-     - 2.030
-     - 2.041
-     - 2.028
+     - 1.925
+     - 1.931
+     - 1.908
+     - 1.936
+     - 1.915
    * - sizer's prediction
-     - 2.052
-     - 2.056
-     - 2.053
-     - 2.051
-     - 2.048
+     - 1.939
+     - 1.940
+     - 1.937
+     - 1.940
+     - 1.937
 
-The 200 mismatch samples read 2.028 to 2.048 Ω. The needle resonates with the
-117.5 pF of direct and damped bypass near 460 MHz, below the band, so the peak
-lies at 1 GHz at every corner. ``tests/test_supply_impedance.py`` checks the
+The 200 mismatch samples read 1.907 to 1.945 Ω. The needle resonates with the
+112.7 pF of direct and damped bypass near 470 MHz, below the band, so the peak
+lies at the band's low edge. A rerun of the sp bench at tt with \|v(VDD)\|
+written out puts it at 1 GHz. ``tests/test_supply_impedance.py`` checks the
 measurement by replacing the splitter with a capacitor from VDD to VSS (8, 100
 and 0.2 pF, so that the peak falls inside the band, at 1 GHz and at 8 GHz) and
 a resistive star from the ports to VDD. The printed figure must equal the
 closed-form peak of the needle, the capacitor and the star over the grid within
 1e-5, which a port left driving misses by 3 %. At tt the schematic must lie
-within 10 % of the sizer's prediction, and it lies 0.8 % under it.
+within 10 % of the sizer's prediction, and it lies 0.7 % under it.
 
-The extra run leaves the other figures alone. We ran the tt deck of the
-sign-off run, nominal and mismatch sample 5, with and without the block, and
-every figure printed before it reads the same to every printed digit. It costs
-0.09 s of CPU at tt nominal on top of 0.97 s, and 0.18 s in sample 5 on top of
-0.83 s (medians of 12 runs each on the shared machine), which is under 40 s
-over the 205 sp runs of the five corners and their mismatch samples.
+The extra run leaves the other figures alone. On the previous sizing we ran the
+tt deck of the sign-off run of commit a798825, nominal and mismatch sample 5,
+with and without the block, and every figure printed before it read the same
+to every printed digit. It cost 0.09 s of CPU at tt nominal on top of 0.97 s,
+and 0.18 s in sample 5 on top of 0.83 s (medians of 12 runs each on the shared
+machine), which is under 40 s over the 205 sp runs of the five corners and
+their mismatch samples. Neither has been measured again on the present
+sizing.
 
 S23 on a finer grid
 -------------------
 
 ``tests/test_s23_grid.py`` runs the sp bench at tt on the 141-point grid and on
 a 701-point grid in 10 MHz steps and requires the two S23 peaks (the larger of
-S23 and S32) to agree within 0.5 dB. Both read −39.77 dB, with the peak at
-4.95 and 4.97 GHz. The S23 response of the schematic is broad at tt, so no
-peak hides between the points of the 50 MHz grid there. The other corners and
-the mismatch samples are not run on the finer grid.
+S23 and S32) to agree within 0.5 dB. We ran both grids at commit 9796a53 with
+the response written out. Both read −34.14 dB, with the peak at the band's low
+edge (1 GHz), and the response stays within 3 dB of it up to 4.1 GHz. The S23
+response of the schematic is broad at tt, so no peak hides between the points
+of the 50 MHz grid there. On the previous sizing both grids read −39.77 dB,
+with the peak at 4.95 and 4.97 GHz. The other corners and the mismatch samples
+are not run on the finer grid.
 
 Noise
 =====
@@ -705,9 +742,10 @@ the two outputs. The bench prints nf_db at grid point band.noise_index (5 GHz)
 for the noise_figure row, and nf_low_db and nf_high_db at the band edges.
 
 The termination of the other output is noiseless in the bench as well. A real
-50 Ω load at T0 would add \|S23\|²/\|S21\|² to F. With S23 at most −39.3 dB
-and S21 at least 6.04 dB at every corner, that is below 1e-4 and changes the
-noise figure by less than 0.001 dB, so we leave it out.
+50 Ω load at T0 would add \|S23\|²/\|S21\|² to F. With S23 at most −33.0 dB
+and S21 at least 6.28 dB at every corner (CI run on commit 446aa69), that is
+below 1.2e-4 and changes the noise figure by less than 0.001 dB, so we leave
+it out.
 
 ``.noise`` floors the squared gain at 1e-20 when it refers the output noise to
 the input, so an output that carries no signal and no noise reads as a perfect
@@ -724,7 +762,8 @@ band. A deck filled with a sizing for 0.6 to 5 GHz must read its figures at
 that band's edges and at its own noise index. Lossless paths must read 0 dB. The figures must be missing when either
 output is dead or sits 0.2 dB under the −60 dB floor.
 
-The sign-off run of commit a798825 gave these figures (worse output, dB):
+The CI run on commit 446aa69 gave these figures (worse output, dB). The bench
+prints the noise figure at the band edges and at the noise frequency only.
 
 .. list-table::
    :header-rows: 1
@@ -735,59 +774,32 @@ The sign-off run of commit a798825 gave these figures (worse output, dB):
      - ss_hot
      - ff_cold
      - ff_hot
-   * - 1 GHz
-     - 6.51
-     - 4.89
-     - 7.41
-     - 5.94
-     - 8.18
-   * - 2 GHz
-     - 6.38
-     - 4.89
-     - 7.33
-     - 5.76
-     - 7.96
-   * - 3 GHz
-     - 6.27
-     - 5.02
-     - 7.33
-     - 5.53
-     - 7.65
-   * - 4 GHz
-     - 6.02
-     - 5.07
-     - 7.20
-     - 5.14
-     - 7.16
+   * - 1 GHz (nf_low_db)
+     - 6.41
+     - 4.81
+     - 7.35
+     - 5.85
+     - 8.08
    * - 5 GHz (nf_db)
-     - 5.61
-     - 4.89
-     - 6.87
+     - 5.48
      - 4.67
-     - 6.60
-   * - 6 GHz
-     - 5.23
-     - 4.57
-     - 6.49
-     - 4.32
-     - 6.19
-   * - 7 GHz
-     - 5.05
-     - 4.32
-     - 6.26
-     - 4.20
-     - 6.06
-   * - 8 GHz
-     - 5.09
-     - 4.24
-     - 6.26
-     - 4.31
-     - 6.19
+     - 6.72
+     - 4.60
+     - 6.55
+   * - 8 GHz (nf_high_db)
+     - 4.92
+     - 4.19
+     - 6.20
+     - 4.09
+     - 5.97
 
 The noise_figure stretch row (at most 7 dB at 5 GHz) is met at every corner,
-with only 0.13 dB to spare at ss_hot. The noise figure is highest in the lower
-part of the band. At the two hot corners it is above 7 dB from 1 to 4 GHz,
-where the row does not look.
+with 0.28 dB to spare at ss_hot (0.13 dB on the previous sizing). Of the three
+points the noise figure is highest at the low band edge at every corner, and
+at the two hot corners it is above 7 dB there, where the row does not look.
+The points between were read on the previous sizing only (sign-off run of
+commit a798825, 1 GHz steps). There the noise figure at both hot corners was
+above 7 dB from 1 to 4 GHz.
 
 Input compression
 =================
@@ -822,8 +834,8 @@ gains and within 0.5 dB of the exact 1 dB point, with either output
 compressing first, and check that no figure is printed for a linear, an
 expanding or a dead output or for a point 0.2 dB above the top power.
 
-The sign-off run of commit a798825 gave these figures. The two outputs read
-alike because the schematic has no mismatch.
+The CI run on commit 446aa69 gave these figures. The two outputs read alike
+because the schematic has no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -836,30 +848,32 @@ alike because the schematic has no mismatch.
      - ff_hot
      - Limit
    * - small-signal gain, A = B (dB)
-     - 7.42
-     - 7.27
-     - 6.56
-     - 7.77
-     - 7.22
+     - 8.46
+     - 8.52
+     - 7.49
+     - 8.79
+     - 8.03
      -
    * - input P1dB (dBm), stretch
-     - −12.50
-     - −13.63
-     - −11.80
-     - −13.03
-     - −11.49
+     - −13.73
+     - −14.57
+     - −13.16
+     - −14.13
+     - −12.71
      - ≥ −10
 
-The splitter misses the stretch row by 1.5 to 3.6 dB at every corner. Every
-point lies between −14 and −11 dBm, at least 4 dB inside the range from −18 to
-−6 dBm.
+The splitter misses the stretch row by 2.7 to 4.6 dB at every corner, 0.9 to
+1.4 dB more than on the previous sizing (1.5 to 3.6 dB), while the gain at
+5 GHz rose by 0.8 to 1.3 dB. Every point lies between −14.6 and −12.7 dBm, at
+least 3.4 dB inside the range from −18 to −6 dBm.
 
-We compared the bench with a long form of itself at tt on the committed sizing.
-``make p1db-sweep`` (``python -m kunline.p1db_sweep``) runs the built deck with the kit models that
+We compared the bench with a long form of itself at tt on the previous sizing
+(26 and 17 fingers). The comparison has not been repeated on the present
+sizing. ``make p1db-sweep`` (``python -m kunline.p1db_sweep``) runs the built deck with the kit models that
 signoff loads, first as it is and then with 21 powers from −30 to −6 dBm
 (0.5 dB apart from −16 to −11 dBm), 200 periods of settling and a 50-period
 window. Nothing else in the deck changes, and its run of the bench as built
-repeats the tt figure of the sign-off run.
+repeated the tt figure of the sign-off run of commit a798825.
 
 .. list-table::
    :header-rows: 1
@@ -880,12 +894,14 @@ repeats the tt figure of the sign-off run.
      - 10
      - −11.41
 
-The short form reads the point 1.09 dB low, on the safe side of a minimum
-limit. At −30 dBm the two forms agree within 0.01 dB (7.42 dB both).
+The short form read the point 1.09 dB low, on the safe side of a minimum
+limit. At −30 dBm the two forms agreed within 0.01 dB (7.42 dB both).
 Interpolating the gains of the long form on the six powers of the short form
-gives −11.52 dBm, so the coarser steps account for 0.11 dB and the short
+gave −11.52 dBm, so the coarser steps accounted for 0.11 dB and the short
 settling under drive for the rest. The long run took 20 minutes. Even in the
-long form the splitter misses the row by 1.4 dB at tt.
+long form the splitter missed the row by 1.4 dB at tt. If the short form still
+reads about 1 dB low, the present sizing misses the row by about 2.6 dB at tt
+in the long form.
 
 Prediction against simulation
 =============================
@@ -894,7 +910,8 @@ The sizer's committed prediction includes the wiring estimate of the extracted
 gain cell, which the schematic does not have, so it is shown beside the model
 run without it (``model.evaluate`` with wiring off, as
 ``tests/test_splitter_prediction.py`` calls it). Both are at the committed
-sizing, and the schematic column is the sign-off run of commit a798825.
+sizing of 22 and 15 fingers, and the schematic column is the CI run on commit
+446aa69.
 
 .. list-table::
    :header-rows: 1
@@ -906,153 +923,156 @@ sizing, and the schematic column is the sign-off run of commit a798825.
      - Schematic
    * - lowest S21 (dB)
      - tt
-     - 4.72
-     - 6.54
-     - 6.70
+     - 4.89
+     - 7.12
+     - 7.21
    * -
      - ss_cold
      - 5.23
-     - 7.11
-     - 7.01
+     - 7.45
+     - 7.44
    * -
      - ss_hot
-     - 4.56
-     - 6.55
-     - 6.05
+     - 4.58
+     - 6.86
+     - 6.51
    * -
      - ff_cold
-     - 4.53
-     - 6.30
-     - 6.77
+     - 4.79
+     - 6.76
+     - 7.15
    * -
      - ff_hot
-     - 4.09
-     - 5.68
+     - 4.32
      - 6.04
+     - 6.28
    * - highest S11 (dB)
      - tt
-     - −17.9
-     - −18.0
-     - −17.5
+     - −18.2
+     - −18.3
+     - −17.7
    * -
      - ss_cold
-     - −13.0
-     - −13.2
+     - −13.4
+     - −13.4
      - −13.1
    * -
      - ss_hot
-     - −15.9
-     - −16.2
-     - −16.0
+     - −16.4
+     - −16.4
+     - −16.1
    * -
      - ff_cold
-     - −18.8
-     - −19.0
-     - −17.9
+     - −19.2
+     - −19.4
+     - −18.3
    * -
      - ff_hot
+     - −19.0
+     - −19.2
      - −18.6
-     - −18.8
-     - −18.2
    * - highest S22 (dB)
      - tt
-     - −21.8
-     - −23.0
-     - −22.9
+     - −20.8
+     - −20.9
+     - −21.1
    * -
      - ss_cold
-     - −21.8
-     - −22.8
-     - −22.9
+     - −20.7
+     - −20.8
+     - −21.0
    * -
      - ss_hot
-     - −21.8
-     - −23.4
-     - −22.6
+     - −21.7
+     - −21.9
+     - −21.4
    * -
      - ff_cold
-     - −21.8
-     - −22.1
-     - −22.8
+     - −20.2
+     - −20.3
+     - −20.7
    * -
      - ff_hot
-     - −21.7
-     - −23.2
-     - −22.5
+     - −21.1
+     - −21.3
+     - −21.3
    * - highest S23 (dB)
      - tt
-     - −40.3
-     - −40.1
-     - −39.8
+     - −33.2
+     - −33.2
+     - −34.1
    * -
      - ss_cold
-     - −40.0
-     - −39.8
-     - −39.8
+     - −34.1
+     - −34.1
+     - −35.2
    * -
      - ss_hot
-     - −39.3
-     - −38.9
-     - −39.9
+     - −33.7
+     - −33.7
+     - −35.4
    * -
      - ff_cold
-     - −41.1
-     - −41.0
-     - −39.8
+     - −32.6
+     - −32.5
+     - −33.0
    * -
      - ff_hot
-     - −40.0
-     - −39.7
-     - −39.3
+     - −32.6
+     - −32.5
+     - −33.5
    * - supply current (mA)
      - tt
-     - 21.5
-     - 21.5
-     - 21.9
+     - 22.2
+     - 22.2
+     - 22.6
    * -
      - ss_cold
-     - 19.2
-     - 19.2
-     - 19.2
+     - 19.9
+     - 19.9
+     - 19.9
    * -
      - ss_hot
-     - 25.9
-     - 25.9
-     - 25.4
+     - 27.0
+     - 27.0
+     - 26.8
    * -
      - ff_cold
-     - 20.0
-     - 20.0
-     - 20.9
+     - 20.6
+     - 20.6
+     - 21.5
    * -
      - ff_hot
-     - 26.2
-     - 26.2
-     - 27.3
+     - 27.1
+     - 27.1
+     - 28.1
 
 ``tests/test_splitter_prediction.py`` runs the sp bench at tt and holds the
 model without wiring to it: S21 and S31 within 0.5 dB (half the margin held on
 S21), S11, S22 and S33 within 1.5 dB, S23 within 3 dB and the current within
-3 %. Every tt figure lies inside, the current 2.0 % low. At the other corners
-every S-parameter lies within the same tolerances, S21 at ss_hot just so (6.55
-against 6.05 dB). The current does not. The model reads it 4.3 % low at
-ff_cold and 3.7 % low at ff_hot, so the sizer's worst-corner 26.2 mA is
-27.3 mA on the schematic. S23 of the model lies 1.2 dB under to 1.0 dB over
-the schematic, so it is not on the pessimistic side at every corner.
+3 %. Every tt figure lies inside, the current 1.9 % low. At the other corners
+every S-parameter lies within the same tolerances, S21 at ff_cold with the
+least room (6.76 against 7.15 dB). The model's S11 is 0.2 to 1.1 dB better
+than the schematic's at every corner, least so at ss_cold, where S11 is
+highest. The current does not hold. The model reads it 4.3 % low at ff_cold
+and 3.7 % low at ff_hot, so the sizer's worst-corner 27.09 mA is 28.15 mA on
+the schematic. S23 of the model now lies 0.5 to 1.7 dB over the schematic at
+every corner, so it is on the pessimistic side everywhere, where on the
+previous sizing it lay 1.2 dB under to 1.0 dB over.
 
-For the imbalance the model is pessimistic in magnitude and partly optimistic
-in phase. The model without wiring puts 3.5σ of the schematic at 0.39 to
-0.45 dB and 0.44 to 0.79°. The 40 samples reach at most 0.08 to 0.24 dB and
-0.53 to 0.67°, above the model's 3.5σ phase at ff_cold (0.63 against 0.49°)
-and ff_hot (0.53 against 0.44°) and just under it at tt (0.549 against
-0.550°). The model counts M3 only; bias_gen's replicas, M4, Rd and the
-termination are matched in it.
+For the imbalance the model is pessimistic in magnitude and optimistic in
+phase. The model without wiring puts 3.5σ of the schematic at 0.40 to 0.45 dB
+and 0.28 to 0.58°. The 40 samples reach at most 0.08 to 0.22 dB and 0.50 to
+0.62°, which is above the model's 3.5σ phase at every corner, most at ff_cold
+(0.58 against 0.30°) and least at ss_cold (0.62 against 0.58°). On the
+previous sizing they exceeded it at two corners only. Both rows keep a
+wide margin to their limits. The model counts M3 only. bias_gen's replicas,
+M4, Rd and the termination are matched in it.
 
 Faults
 ======
 
-The sign-off run of commit a798825 planted each fault in a copy of the
-project:
+The CI run on commit 446aa69 planted each fault in a copy of the project:
 
 .. list-table::
    :header-rows: 1
@@ -1063,23 +1083,25 @@ project:
    * - first_stage_halved
      - M1 and M2 of every cell drawn at half width in the sizing, bias_gen's
        replica unchanged
-     - caught by spec:s21 on the schematic: S21 falls to −0.30 to 0.85 dB at
+     - caught by spec:s21 on the schematic: S21 falls to −0.10 to 1.48 dB at
        the five corners
    * - cutoff_formula_s21, cutoff_formula_s11
      - the section cutoff written as 1/√(LC), the sizer rerun
-     - not caught. The faulty sizer puts the real section cutoff at 13.7 GHz
-       (17.3 GHz without it), inside twice the band top, and
-       ``tests/test_cutoff_fault.py`` passes. The schematic with the faulty
-       sizing still meets s21 (lowest 4.79 dB, at ss_hot, against 6.04 dB
-       without the fault) and s11 (highest −12.7 dB, at ss_cold, against
-       −13.1 dB) in
-       ``signoff sim signoff/splitter.toml sp --schematic`` on the faulty
-       sizing at every corner. Both entries are listed in
-       ``signoff/pending`` (design note Sizer, Cutoff fault)
+     - not caught. The faulty sizer ends at a real section cutoff of
+       17.0 GHz (18.6 GHz without the fault), above twice the band top, so
+       ``tests/test_cutoff_fault.py`` lists its case as a miss (design note
+       Sizer, Cutoff fault). The fault's run sized and built the faulty
+       sizing, and its schematic meets s21 (lowest 6.59 dB, at ss_hot,
+       against 6.28 dB at ff_hot without the fault) and s11 (highest
+       −13.19 dB, at ss_cold, against −13.13 dB) at every corner. It also
+       draws less current (26.99 against 28.15 mA at ff_hot). signoff
+       refuses both entries while the core has no layout, and both are
+       listed in ``signoff/pending``
    * - gate_damping_removed
      - RG drawn 16 µm by 0.5 µm and Lg 5 nH in the sizing, the gain cell
        rebuilt
-     - caught by spec:ring_ratio: 2.48 to 2.84 at the five corners
+     - caught by spec:ring_ratio: 0.26 to 0.66 at the five corners (2.48 to
+       2.84 on the previous sizing)
    * - cascode_shorted, poly_space_cut
      - the gain cell layout (design note Gain cell)
      - caught by lvs and drc
@@ -1105,34 +1127,42 @@ The fault patches that change the sizing are written from the committed
 Known weaknesses
 ================
 
-- The sizer holds its section count at three. The views follow any count, but
-  apart from the proof design only two and five sections have been netlisted
-  and run, to an operating point of the sp bench at tt.
-- bias_gen draws 1.70 and 1.74 mA at ss_hot and ff_hot against the 1.5 mA
-  budget of its own bench, because of the nine-finger M1 replica that the
-  wake-up needs. The six extra replica fingers carry about 0.5 mA at tt. Both
-  corners are listed misses in ``tests/test_bias_gen.py``.
-- The model's second-stage current runs 5.9 % under bias_gen's M3 replica at
-  ff_cold, past the 5 % of bias_gen's bench (a listed miss in
-  ``tests/test_bias_gen.py``). The model also reads the splitter's supply
-  current 4.3 % low at ff_cold and 3.7 % low at ff_hot against the schematic,
-  past the 3 % held at tt.
-- Some devices inside bias_gen sit under their saturation voltage in its own
-  bench: the reference device MA at every corner (26 to 41 mV under), the
-  copies M2R and M4R at ff_hot (60 and 50 mV under), the PMOS mirror output
-  MPC1 of the vc1 diode at ss_hot (29 mV under), and MPC2 of the vc2 diode at
-  ss_hot and ff_hot (74 and 10 mV under). Only the stage devices are held to
-  saturation by a test. The reference's cascodes hang on vc1, so the
+- The sizer searches two to eight sections, but every committed sizing so
+  far, the proof design and both example bands, has three. Other counts are
+  netlisted only by ``tests/test_views.py`` (two and five sections), which
+  runs them to an operating point of the sp bench at tt.
+- bias_gen draws 1.77, 1.61, 2.11, 1.66 and 2.12 mA at tt, ss_cold, ss_hot,
+  ff_cold and ff_hot against the 1.5 mA budget of its own bench, because of
+  the nine-finger M1 replica that the wake-up needs and the lower gm/ID (9.6)
+  of this sizing's first stage. The six extra replica fingers carry about
+  0.63 mA at tt. All five corners are listed misses in
+  ``tests/test_bias_gen.py``.
+- The model's second-stage current runs past the 5 % of bias_gen's bench
+  against the M3 replica at ff_cold (5.9 % on the previous sizing, not read
+  again), a listed miss in ``tests/test_bias_gen.py``. The model also reads
+  the splitter's supply current 4.3 % low at ff_cold and 3.7 % low at ff_hot
+  against the schematic in the CI run on commit 446aa69, past the 3 % held at
+  tt.
+- Some devices inside bias_gen sat under their saturation voltage in its own
+  bench on the previous sizing: the reference device MA at every corner (26
+  to 41 mV under), the copies M2R and M4R at ff_hot (60 and 50 mV under), the
+  PMOS mirror output MPC1 of the vc1 diode at ss_hot (29 mV under), and MPC2
+  of the vc2 diode at ss_hot and ff_hot (74 and 10 mV under). These figures
+  have not been read again on the present sizing. Only the stage devices are
+  held to saturation by a test. The reference's cascodes hang on vc1, so the
   reference and the vc1 branch form one loop.
-- The noise figure meets its stretch row at ss_hot with little to spare, and
-  at the hot corners it is above 7 dB in the lower half of the band.
-- Input P1dB misses its stretch row at every corner, and the long form at tt
-  misses it too.
-- The group delay ripple misses its stretch row at every corner.
-- The wake time misses its stretch row at every corner by five to eight
-  times.
+- startup_ratio is met at every corner, but with only 0.003 to spare at
+  ss_hot.
+- The noise figure meets its stretch row at ss_hot with 0.28 dB to spare, and
+  at the hot corners it is above 7 dB at the low band edge.
+- Input P1dB misses its stretch row at every corner, by 0.9 to 1.4 dB more
+  than on the previous sizing. The long form at tt missed it too on the
+  previous sizing.
+- The group delay ripple misses its stretch row at four corners and meets it
+  at ss_cold by 0.2 ps. At the fast corners it is near 38 ps.
+- The wake time misses its stretch row at every corner by 7.7 to 9.4 times.
 - The core ring ratio reads the slow recovery of the shared vc2 node after six
   simultaneous kicks rather than ringing, so a smaller vc2 bypass could fail
   that row with no oscillation.
-- The 117.5 pF of supply bypass and the 10 pF termination coupling will
+- The 112.7 pF of supply bypass and the 10 pF termination coupling will
   dominate the core's area once it is laid out.
