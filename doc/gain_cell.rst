@@ -441,10 +441,13 @@ Known hazards
   showed it in the gain and kick benches at tt, ss_cold and ff_cold, core_kick
   at tt, off at ss_cold, pd at ss_cold and ff_cold, and in 32 of the 200
   mismatch samples of the sp bench, and the tests' runs of the schematic cell
-  showed it in the gain and kick benches at ss_hot. Now no bench shows it at
-  any corner, and ``tests/test_gain_bench.py`` fails if the gain or kick bench
-  does. Three of the 200 sp samples still do, and which three changes with the
-  last bit of the starting levels.
+  showed it in the gain and kick benches at ss_hot. With the starting levels no
+  bench showed it at any corner on the previous sizing, and three of the 200 sp
+  samples still did, which three changing with the last bit of the starting
+  levels. ``tests/test_gain_bench.py`` fails if the gain or kick bench shows it.
+  On the sizing of 22 and 15 fingers the CI run on commit 446aa69 shows it again
+  in the noise, p1db and ramp benches at tt and in 10 of the 200 sp samples
+  (design note Splitter).
 
 - The kit's PyCell library writes a preprocessed copy of each module under a
   fixed name in the temporary folder and deletes it after loading, so two

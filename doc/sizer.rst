@@ -1091,8 +1091,12 @@ prediction (S21 at least 4.24 dB, S11 at most −12.6 dB). It also met both rows
 on the schematic: the sp bench at every corner on that faulty sizing gave S21
 of 4.79 dB at ss_hot and S11 of −12.7 dB at ss_cold, against 6.04 dB and
 −13.1 dB in the sign-off run of commit a798825. The faulty sizing of the staged
-search predicts S21 of at least 4.27 dB and S11 of at most −13.3 dB, and it has
-not been run on the schematic. The sign-off faults on spec:s21 and spec:s11 did
+search predicts S21 of at least 4.27 dB and S11 of at most −13.3 dB. The fault
+runs of the CI run on commit 446aa69 built it and ran it on the schematic at
+every corner: S21 of 6.59 dB at ss_hot and S11 of −13.19 dB at ss_cold, against
+6.28 dB and −13.13 dB for the committed sizing, and it draws 26.99 mA at ff_hot
+against 28.15 mA. With a real cutoff of 17.0 GHz it meets both rows with more
+gain and less current than the committed sizing, which keeps 18.6 GHz. The sign-off faults on spec:s21 and spec:s11 did
 not catch the earlier faulty sizing, and while the core has no layout signoff
 refuses those entries in any case. Both stay pending (signoff/pending).
 
