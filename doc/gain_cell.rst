@@ -445,9 +445,10 @@ Known hazards
   bench showed it at any corner on the previous sizing, and three of the 200 sp
   samples still did, which three changing with the last bit of the starting
   levels. ``tests/test_gain_bench.py`` fails if the gain or kick bench shows it.
-  On the sizing of 22 and 15 fingers the CI run on commit 446aa69 shows it again
-  in the noise, p1db and ramp benches at tt and in 10 of the 200 sp samples
-  (design note Splitter).
+  On the sizing of 22 and 15 fingers the CI run on commit 446aa69 showed it
+  again in the noise, p1db and ramp benches at tt and in 10 of the 200 sp
+  samples. The three benches now start from starting levels too, and the test
+  holds them at every corner as well (design note Splitter).
 
 - The kit's PyCell library writes a preprocessed copy of each module under a
   fixed name in the temporary folder and deletes it after loading, so two

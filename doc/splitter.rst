@@ -145,10 +145,13 @@ levels.
 On the present sizing the warning is more frequent. In the CI run on commit
 446aa69, 10 of the 200 sp samples give it, and so do the noise, p1db and ramp
 benches at tt, while the sp and pd benches at the five corners without
-mismatch still do not. In those three benches it comes during the operating
-point search and names every rppd resistor of the core at once, which points
-to an intermediate Newton step rather than to the solution. That has not been
-checked.
+mismatch still do not. In those three benches it came during the operating
+point search and named every rppd resistor of the core at once. They now start
+from the sp bench's levels of bias_gen and the supply filter, and in plain
+ngspice runs of the three benches at the five corners (21 December 2026) none
+warns, while nf_db, p1db_dbm and both power-on ratios read as in that CI run.
+``tests/test_gain_bench.py`` now fails if any of them warns at any corner. The
+10 sp samples are not mended.
 
 Another sizing is built into a folder of its own, for example ``make netlists
 SIZING_FILE=study/sizing.json BUILD=build/study``. Its views are written to

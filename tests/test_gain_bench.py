@@ -107,6 +107,9 @@ FIGURES = {
     "gain": ["idd_ma", "gm_a_low_ms", "gm_b_low_ms", "gm_a_high_ms", "gm_b_high_ms", "ratio_db", "ratio_deg",
              "rout_min_ohm"],
     "kick": ["ring_ratio"],
+    "noise": ["nf_db"],
+    "p1db": ["p1db_dbm"],
+    "ramp": ["power_on_fast_ratio", "power_on_slow_ratio"],
 }
 
 

@@ -50,7 +50,10 @@ C {gnd.sym} 400 490 0 0 {name=l14 lab=GND}
 C {lab_pin.sym} 550 250 1 0 {name=l15 sig_type=std_logic lab=PD}
 C {vsource.sym} 550 300 0 0 {name=Vpd value=0}
 C {gnd.sym} 550 330 0 0 {name=l16 lab=GND}
-C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 700 -300 0 0 {name=control only_toplevel=false value="* Starting levels for the first Newton step, which can otherwise run away and make the rppd model warn about vmax.
+* They are fixed levels of the 1.2 V design, because the CACE template that copies this bench is not sized.
+.nodeset v(xdut.xcore.gl)=0.6 v(xdut.xcore.vb3)=0.6 v(xdut.xcore.vc1)=0.9 v(xdut.vc2)=0.9 v(xdut.xcore.vdd1)=1.2 v(xdut.xcore.en)=1.2
+.control
 set num_threads=1
 
 * INPUT POWERS
