@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,6 +12,7 @@ import pytest
 
 from kunline import bias, model, netlist, passives, sizing, target
 
+from builds import BuildError, fill, xschem_netlist
 from printed import NUMBER, read_printed
 from conftest import ROOT
 
@@ -88,30 +88,18 @@ def sizing_with_bias_gen(data):
 
 # NETLISTS
 def xschem(folder, name, cell):
-    if shutil.which("xschem") is None:
-        raise BenchError("xschem is not on this machine")
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
-    result = subprocess.run(
-        ["xschem", "--rcfile", "xschem/xschemrc", "--tcl",
-         f"set undo_type memory; set top_is_subckt {1 if cell else 0}",
-         "-n", "-s", "-q", "-x", "-o", str(folder), "-N", f"{name}.spice", f"xschem/{name}.sch"],
-        cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    source = folder / f"{name}.spice"
     # xschem exits 10 on a dangling wire, which is an error here like any other status.
-    if result.returncode != 0 or not source.is_file() or source.stat().st_size == 0:
-        raise BenchError(f"xschem failed on {name} (status {result.returncode}):\n"
-                         f"{result.stdout[-1000:]}{result.stderr[-1000:]}")
-    return source
+    try:
+        return xschem_netlist(ROOT / "xschem" / f"{name}.sch", folder, top=not cell)
+    except BuildError as error:
+        raise BenchError(str(error)) from None
 
 
 def filled(folder, source, sizing_path):
     output = folder / (source.stem + ".sp")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "-m", "kunline.cli", "netlist", str(source), "-o", str(output),
-                             "--sizing", str(sizing_path)],
-                            cwd=ROOT, env=environment, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"kunline netlist failed on {source.name}: {result.stderr[-1000:]}")
+    status, message = fill(source, output, sizing_path)
+    if status != 0:
+        raise BenchError(f"kunline netlist failed on {source.name}: {message[-1000:]}")
     return output.read_text()
 
 
