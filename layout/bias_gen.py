@@ -1,0 +1,447 @@
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import pya  # noqa: E402
+
+from draw import Drawing, load_sizing, snap, um  # noqa: E402
+
+# GEOMETRY (um)
+PIECE_GAP = 0.7               # between neighbouring device outlines in a row
+GROUP_GAP = 2.0
+GATE_PAD = 0.45               # from a piece's active edge to its gate contact
+GATE_POLY = (0.18, 0.48)      # above the active area
+RAIL = (-1.8, -0.5)           # Metal1 rail below the row's active bottom
+TIE = (-1.8, -1.0)            # tie diffusion inside the rail
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
+CHANNEL_MARGIN = 0.6
+ROW_GAP = 2.6                 # from a channel's top track to the next row's active bottom
+SPINE_WIDTH = 0.8
+SPINE_PITCH = 1.6
+RAIL_SPINE_WIDTH = 3.0        # vdd and vss on Metal4, from the bottom edge to the top edge
+CAP_GAP = 3.0
+CAP_ROW_GAP = 6.0
+TAB = 2.4                     # side of the via landing below each capacitor
+DROP_WIDTH = 0.6
+DROP_CLEARANCE = 3.2          # between the centres of two capacitor drops
+TIE_REACH = 20.0              # LU.b for N+ in PWell, held alike for P+ in NWell
+
+RAILS = {"nmos": "vss", "pmos": "vdd"}
+
+
+@dataclass
+class Piece:
+    """One PCell: a MOS with a net on each diffusion strip and one gate net, or a resistor."""
+    name: str
+    kind: str
+    finger_width: float       # metres
+    length: float             # metres
+    strips: list
+    gate: str = None
+
+    @property
+    def fingers(self):
+        return len(self.strips) - 1
+
+
+def transistor(name, kind, width, length, fingers, drain, gate, source):
+    strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    return Piece(name, kind, width / fingers, length, strips, gate)
+
+
+def dummy(kind, finger_width, length):
+    rail = RAILS[kind]
+    return Piece("dummy", kind, finger_width, length, [rail, rail], rail)
+
+
+def resistor(name, width, length, top, bottom):
+    return Piece(name, "rppd", width, length, [bottom, top])
+
+
+# FLOOR PLAN
+def device(cell, name, prefix=None):
+    prefix = prefix or name.lower()
+    return cell[f"{prefix}_w"], cell[f"{prefix}_l"], cell[f"{prefix}_ng"]
+
+
+def centroid_pair(kind, unit, ratio, unit_nets, ratio_nets, unit_name, ratio_name):
+    """The unit device's fingers in the centre of the ratio device's, with a dummy at each end."""
+    unit_width, unit_length, unit_fingers = unit
+    ratio_width, ratio_length, ratio_fingers = ratio
+    ratio_finger = ratio_width / ratio_fingers
+    left = ratio_fingers // 2
+    right = ratio_fingers - left
+    if left == 0:
+        raise RuntimeError(f"{ratio_name} has {ratio_fingers} finger, and a common centroid needs one on each side "
+                           f"of {unit_name}")
+    pieces = [dummy(kind, ratio_finger, ratio_length)]
+    pieces.append(transistor(ratio_name, kind, ratio_finger * left, ratio_length, left, *ratio_nets))
+    pieces.append(transistor(unit_name, kind, unit_width, unit_length, unit_fingers, *unit_nets))
+    pieces.append(transistor(ratio_name, kind, ratio_finger * right, ratio_length, right, *ratio_nets))
+    pieces.append(dummy(kind, ratio_finger, ratio_length))
+    return pieces
+
+
+def mirror_order(outputs, centre):
+    """Drain nets of the two-finger units of the PMOS mirror, mirror-symmetric about the middle.
+
+    outputs maps a device name to (drain net, units); the centre devices sit in the middle and the
+    others are spread along each half. An odd unit count leaves one unit, placed at an end."""
+    halves = {name: units // 2 for name, (_, units) in outputs.items()}
+    spare = [name for name, (_, units) in outputs.items() if units % 2]
+
+    def spread(names):
+        slots = []
+        for order, name in enumerate(names):
+            count = halves[name]
+            slots += [((index + 0.5) / count, order, name) for index in range(count)]
+        return [name for _, _, name in sorted(slots)]
+
+    inner = spread([name for name in outputs if name in centre])
+    outer = spread([name for name in outputs if name not in centre])
+    half = inner + outer                                # from the middle outwards
+    left_ends = spare[0::2]
+    right_ends = spare[1::2]
+    sequence = left_ends[::-1] + half[::-1] + half + right_ends
+    return [outputs[name][0] for name in sequence], sequence
+
+
+def pmos_array(cell):
+    """The PMOS mirror as one diffusion of two-finger units sharing gate pg and source vdd."""
+    drains = {"mpb": "pg", "mpa": "nref", "mp1": "gl", "mp3": "vb3", "mpc1": "vc1", "mpc2": "vc2", "mpdet": "y"}
+    finger_widths = {round(cell[f"{name}_w"] / cell[f"{name}_ng"] * 1e9) for name in drains}
+    lengths = {round(cell[f"{name}_l"] * 1e9) for name in drains}
+    if len(finger_widths) != 1 or len(lengths) != 1:
+        raise RuntimeError("the PMOS mirror devices mpb, mpa, mp1, mp3, mpc1, mpc2 and mpdet must share one finger "
+                           f"width and length; the sizing gives widths {sorted(finger_widths)} nm and lengths "
+                           f"{sorted(lengths)} nm")
+    finger_width = finger_widths.pop() * 1e-9
+    length = lengths.pop() * 1e-9
+    outputs = {name.upper(): (net, cell[f"{name}_ng"] // 2) for name, net in drains.items()}
+    nets, _ = mirror_order(outputs, centre={"MPB", "MPA"})
+    strips = ["vdd"]
+    for net in nets:
+        strips += [net, "vdd"]
+    singles = [(name.upper(), net) for name, net in drains.items() if cell[f"{name}_ng"] % 2]
+    pieces = [dummy("pmos", finger_width, length)]
+    for name, net in singles[0::2]:
+        pieces.append(Piece(name, "pmos", finger_width, length, ["vdd", net], "pg"))
+    pieces.append(Piece("mirror", "pmos", finger_width, length, strips, "pg"))
+    for name, net in singles[1::2]:
+        pieces.append(Piece(name, "pmos", finger_width, length, [net, "vdd"], "pg"))
+    pieces.append(dummy("pmos", finger_width, length))
+    return pieces
+
+
+def floor_plan(cell):
+    """Rows from the bottom up, each a kind and a list of groups of pieces."""
+    def mos(name, drain, gate, source, kind="nmos", prefix=None):
+        return transistor(name, kind, *device(cell, name, prefix), drain, gate, source)
+
+    reference = centroid_pair("nmos", device(cell, "MA"), device(cell, "MB"), ("na", "nref", "vss"),
+                              ("nbd", "nref", "nb"), "MA", "MB")
+    cascodes = centroid_pair("nmos", device(cell, "MAC", "ma"), device(cell, "MBC", "mb"), ("nref", "vc1", "na"),
+                             ("pg", "vc1", "nbd"), "MAC", "MBC")
+    replicas_low = [mos("M1R", "r1m", "gl", "vss"), mos("M3R", "r3m", "vb3", "vss", prefix="m3r")]
+    replicas_high = [mos("M2R", "gl", "vc1", "r1m", prefix="m1r"), mos("M4R", "vb3", "vc2", "r3m", prefix="m3r")]
+    resistors = [resistor("RREF", cell["rref_w"], cell["rref_l"], "nb", "vss"),
+                 resistor("RC1", cell["rc1_w"], cell["rc1_l"], "c1s", "vss"),
+                 resistor("RC2", cell["rc2_w"], cell["rc2_l"], "c2s", "vss")]
+    diodes = [mos("MC1", "vc1", "vc1", "c1s", prefix="mc"), mos("MC2", "vc2", "vc2", "c2s", prefix="mc")]
+    switches = [mos("MSD", "x", "vc1", "c1s"), mos("MSI", "pg", "x", "c1s"), mos("MSX", "x", "pd", "vss", prefix="mnd"),
+                mos("MIN", "en", "pd", "vss"), mos("MND", "nref", "pd", "vss"), mos("MNG", "gl", "pd", "vss"),
+                mos("MNB", "vb3", "pd", "vss"), mos("MNC1", "vc1", "pd", "vss", prefix="mnb"),
+                mos("MNC2", "vc2", "pd", "vss", prefix="mnb"), mos("MYD", "y", "pd", "vss", prefix="mnd"),
+                mos("MDET", "y", "gl", "vss", prefix="mc"), mos("MBN", "b", "y", "vss")]
+    logic = [mos("MSU", "x", "pd", "vdd", "pmos"), mos("MIP", "en", "pd", "vdd", "pmos"),
+             mos("MPD", "pg", "en", "vdd", "pmos"), mos("MBP", "b", "y", "vdd", "pmos"),
+             mos("MBST", "gl", "b", "vdd", "pmos")]
+    return [
+        ("nmos", [reference, replicas_low, resistors]),
+        ("nmos", [cascodes, replicas_high, diodes, switches]),
+        ("pmos", [logic, pmos_array(cell)]),
+    ]
+
+
+def capacitors(cell):
+    units = []
+    for name, net in (("cgl", "gl"), ("cb3", "vb3"), ("cc1", "vc1"), ("cc2", "vc2")):
+        if abs(cell[f"{name}_w"] - cell[f"{name}_l"]) > 1e-12:
+            raise RuntimeError(f"{name}_w and {name}_l differ, and the capacitor rows take square units")
+        units += [(name.upper(), net, cell[f"{name}_w"], cell[f"{name}_l"])] * cell[f"{name}_m"]
+    return units
+
+
+# DRAWING
+class Layout:
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.channels = []        # per row: list of (x, net, y_from, layer)
+        self.rails = []           # (net, y_low, y_high, x_left, x_right)
+        self.actives = []         # (kind, box, row)
+        self.ties = []            # (kind, box)
+
+    # PIECES
+    def place(self, piece, x, base, pins):
+        """Draw a piece with its active area's bottom-left corner at (x, base); returns its right edge."""
+        if piece.kind == "rppd":
+            return self._resistor(piece, x, base, pins)
+        drawing = self.drawing
+        parameters = {"w": um(piece.finger_width * piece.fingers), "l": um(piece.length), "ng": piece.fingers}
+        probe = drawing.layout.create_cell(piece.kind, "SG13_dev", parameters)
+        if probe is None:
+            raise RuntimeError(f"the kit library could not make {piece.kind} with {parameters}")
+        outline = probe.dbbox()
+        origin = x + PIECE_GAP + GATE_PAD + 0.2 + max(0.0, -outline.left)
+        variant = drawing.device(piece.kind, parameters, origin, base)
+        metal = drawing.layer("Metal1")
+        strips = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in variant.each_shape(metal)})
+        gates = sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3))
+                        for s in variant.each_shape(drawing.layer("GatPoly"))})
+        if len(strips) != piece.fingers + 1 or len(gates) != piece.fingers:
+            raise RuntimeError(f"{piece.kind} PCell gave {len(strips)} strips and {len(gates)} gates for "
+                               f"{piece.fingers} fingers of {piece.name}")
+        height = snap(piece.finger_width * 1e6)
+        top = base + height
+        active = variant.dbbox_per_layer(drawing.layer("Activ")).moved(origin, base)
+        self.actives.append((piece.kind, active))
+        rail = RAILS[piece.kind]
+
+        # SOURCE AND DRAIN STRIPS
+        for (left, right), net in zip(strips, piece.strips):
+            left, right = origin + left, origin + right
+            centre = (left + right) / 2
+            if net == rail:
+                drawing.box("Metal1", left, base + RAIL[1] - 0.05, right, base + 0.1)
+                continue
+            drawing.box("Metal1", centre - 0.105, base, centre + 0.105, top)
+            reach = max(0.0, min(0.2, (height - 0.19) / 2))
+            drawing.via_array("Via1", centre - 0.095, base + reach, centre + 0.095, top - reach)
+            pins.append((centre, net, base + reach - 0.05))
+
+        # GATE
+        gate_x = active.left - GATE_PAD
+        low, high = top + GATE_POLY[0], top + GATE_POLY[1]
+        drawing.box("GatPoly", gate_x - 0.15, low, origin + gates[-1][1], high)
+        drawing.box("Cont", gate_x - 0.08, low + 0.07, gate_x + 0.08, low + 0.23)
+        drawing.box("Metal1", gate_x - 0.18, low - 0.03, gate_x + 0.18, high + 0.03)
+        drawing.box("Via1", gate_x - 0.095, low + 0.055, gate_x + 0.095, low + 0.245)
+        pins.append((gate_x, piece.gate, low - 0.03))
+        return max(variant.dbbox().moved(origin, base).right, active.right), high + 0.03
+
+    def _resistor(self, piece, x, base, pins):
+        drawing = self.drawing
+        parameters = {"w": um(piece.finger_width), "l": um(piece.length), "b": 0, "ps": "0.18u"}
+        probe = drawing.layout.create_cell("rppd", "SG13_dev", parameters)
+        if probe is None:
+            raise RuntimeError(f"the kit library could not make rppd with {parameters}")
+        # Turned a quarter left so that the body runs along the row and both heads face the channel.
+        turn = pya.DTrans(pya.DTrans.R90, 0, 0)
+        outline = probe.dbbox().transformed(turn)
+        origin_x = x - outline.left + PIECE_GAP
+        origin_y = base - outline.bottom
+        variant = drawing.layout.create_cell("rppd", "SG13_dev", parameters)
+        placement = pya.DTrans(pya.DTrans.R90, snap(origin_x), snap(origin_y))
+        drawing._claim("rppd", variant.dbbox().transformed(placement))
+        drawing.cell.insert(pya.DCellInstArray(variant.cell_index(), placement))
+        pads = sorted((shape.dbbox().transformed(placement) for shape in variant.each_shape(drawing.layer("Metal1"))),
+                      key=lambda box: box.left)
+        if len(pads) != 2:
+            raise RuntimeError(f"rppd PCell gave {len(pads)} contact pads for {piece.name}")
+        for pad, net in zip(pads, piece.strips):
+            centre = pad.center().x
+            if net == "vss":
+                drawing.box("Metal1", pad.left, base + RAIL[1] - 0.05, pad.right, pad.bottom + 0.1)
+                continue
+            drawing.via_array("Via1", centre - 0.095, pad.bottom + 0.1, centre + 0.095, pad.top - 0.1)
+            pins.append((centre, net, pad.bottom + 0.05))
+        right = variant.dbbox().transformed(placement).right
+        return right, variant.dbbox().transformed(placement).top
+
+    # ROWS
+    def row(self, kind, groups, base):
+        pins = []
+        x = 0.0
+        top = base
+        first_active = len(self.actives)
+        for group in groups:
+            for piece in group:
+                x, piece_top = self.place(piece, x, base, pins)
+                top = max(top, piece_top)
+            x += GROUP_GAP
+        actives = [box for _, box in self.actives[first_active:]]
+        left = min(box.left for box in actives) - 1.0
+        right = max(box.right for box in actives) + 1.0
+        self.tie(kind, base, left, right)
+        self.channels.append(pins)
+        return left, right, top, actives
+
+    def tie(self, kind, base, left, right):
+        drawing = self.drawing
+        low, high = base + TIE[0], base + TIE[1]
+        drawing.box("Activ", left, low, right, high)
+        if kind == "nmos":
+            drawing.box("pSD", left - 0.03, low - 0.03, right + 0.03, high + 0.03)
+        drawing.via_array("Cont", left + 0.07, low + 0.07, right - 0.07, high - 0.07)
+        self.ties.append((kind, (left, low, right, high)))
+        self.rails.append((RAILS[kind], base + RAIL[0], base + RAIL[1], left))
+
+
+def main():
+    data = load_sizing(globals().get("sizing"))
+    cell = data["bias_gen"]
+    drawing = Drawing("bias_gen")
+    layout = Layout(drawing)
+
+    # DEVICE ROWS
+    # Each row keeps its tie and rail below it and a routing channel above it. Every pin of a row
+    # rises on Metal2 to a Metal3 track of its net in the channel.
+    plan = floor_plan(cell)
+    cap_nets = {net for _, net, _, _ in capacitors(cell)} | {"vss"}
+    base = 0.0
+    rows = []
+    for index, (kind, groups) in enumerate(plan):
+        left, right, top, actives = layout.row(kind, groups, base)
+        nets = {net for _, net, _ in layout.channels[-1]}
+        if index == len(plan) - 1:
+            nets |= cap_nets
+        bottom = top + CHANNEL_MARGIN
+        tracks = {net: bottom + (position + 0.5) * TRACK_PITCH for position, net in enumerate(sorted(nets))}
+        rows.append({"kind": kind, "base": base, "left": left, "right": right, "top": top, "tracks": tracks,
+                     "actives": actives})
+        base = bottom + len(nets) * TRACK_PITCH + ROW_GAP
+
+    # SPINES
+    # vdd and vss run the full height on Metal4 to the bottom and top edges; any other net that
+    # leaves its channel gets a Metal4 spine of its own.
+    ports = ["vdd", "vss", "pd", "en", "gl", "vb3", "vc1", "vc2"]
+    counts = {}
+    for row in rows:
+        for net in row["tracks"]:
+            counts[net] = counts.get(net, 0) + 1
+    spined = ["vss", "vdd"] + sorted(net for net in counts if net not in ("vss", "vdd")
+                                     and (counts[net] > 1 or net in ports))
+    devices_right = max(row["right"] for row in rows)
+    spines = {}
+    x = devices_right + 2.0
+    for net in spined:
+        width = RAIL_SPINE_WIDTH if net in ("vss", "vdd") else SPINE_WIDTH
+        spines[net] = (x, x + width)
+        x += width + SPINE_PITCH - SPINE_WIDTH
+    cell_right = x - SPINE_PITCH + SPINE_WIDTH + 1.0
+
+    # CAPACITORS ABOVE THE TOP CHANNEL
+    # Each unit drops its top plate (TopMetal1, through TopVia1 and Metal5) and its bottom plate
+    # (Metal5) on Metal4 to the tracks of the top channel. Drops keep clear of each other and of
+    # the spines, so a drop may pass under other units.
+    top_row = rows[-1]
+    cap_base = max(top_row["tracks"].values()) + TRACK_WIDTH / 2 + TAB + 3.0
+    limit = devices_right
+    x, y, row_height = 0.0, cap_base, 0.0
+    placed = []
+    for name, net, width, length in capacitors(cell):
+        side = snap(width * 1e6)
+        if side + 1.2 > limit:
+            raise RuntimeError(f"{name.lower()}_w is {side:g} um, wider than the {limit:.1f} um of the device rows")
+        if x + side + 1.2 > limit:
+            x, y, row_height = 0.0, y + row_height + CAP_ROW_GAP, 0.0
+        drawing.device("cmim", {"w": um(width), "l": um(length)}, x + 0.6, y)
+        placed.append((name, net, x + 0.6, y, side))
+        x += side + 1.2 + CAP_GAP
+        row_height = max(row_height, side)
+    cells_top = max(y + side + 0.6 for _, _, _, y, side in placed) if placed else top_row["top"]
+
+    taken = [(low - 1.0, high + 1.0) for low, high in spines.values()]
+    drops = []
+
+    def free(position):
+        return all(position + DROP_CLEARANCE / 2 <= low or position - DROP_CLEARANCE / 2 >= high
+                   for low, high in taken)
+
+    for name, net, left, bottom, side in placed:
+        for plate_net, layer in ((net, "TopMetal1"), ("vss", "Metal5")):
+            position = left + TAB / 2 + 0.5
+            while position < left + side - TAB / 2 - 0.5 and not free(position):
+                position += 0.5
+            if not free(position):
+                raise RuntimeError(f"no room under {name} for the drop of its {layer} plate")
+            taken.append((position - DROP_CLEARANCE / 2, position + DROP_CLEARANCE / 2))
+            pad_low, pad_high = bottom - 0.6 - 0.6 - TAB, bottom - 0.6 - 0.6
+            if layer == "TopMetal1":
+                drawing.box("TopMetal1", position - TAB / 2, pad_low, position + TAB / 2, bottom + 1.0)
+                drawing.stack("Metal4", "TopMetal1", position - TAB / 2, pad_low, position + TAB / 2, pad_high)
+            else:
+                drawing.box("Metal5", position - TAB / 2, pad_low, position + TAB / 2, bottom)
+                drawing.stack("Metal4", "Metal5", position - TAB / 2, pad_low, position + TAB / 2, pad_high)
+            drops.append((position, plate_net, pad_high))
+
+    # TRACKS, STUBS AND DROPS
+    for index, row in enumerate(rows):
+        pins = layout.channels[index]
+        for net, track in row["tracks"].items():
+            xs = [x for x, pin_net, _ in pins if pin_net == net]
+            if index == len(rows) - 1:
+                xs += [x for x, drop_net, _ in drops if drop_net == net]
+            if net in spines:
+                xs += list(spines[net])
+            if not xs:
+                continue
+            drawing.box("Metal3", min(xs) - 0.2, track - TRACK_WIDTH / 2, max(xs) + 0.2, track + TRACK_WIDTH / 2)
+            if net in spines:
+                low, high = spines[net]
+                drawing.via_array("Via3", low + 0.05, track - 0.1, high - 0.05, track + 0.1)
+        for x, net, y_from in pins:
+            track = row["tracks"][net]
+            drawing.box("Metal2", x - 0.1, y_from, x + 0.1, track + 0.15)
+            drawing.box("Via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+    for x, net, pad_high in drops:
+        track = top_row["tracks"][net]
+        drawing.box("Metal4", x - DROP_WIDTH / 2, track - 0.15, x + DROP_WIDTH / 2, pad_high)
+        drawing.box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+
+    # RAILS TO THE SUPPLY SPINES
+    cell_bottom = rows[0]["base"] + RAIL[0]
+    for net, low, high, left in layout.rails:
+        spine_low, spine_high = spines[net]
+        drawing.box("Metal1", left, low, spine_high, high)
+        drawing.stack("Metal1", "Metal4", spine_low, low, spine_high, high)
+    for net in spined:
+        low, high = spines[net]
+        ys = [row["tracks"][net] for row in rows if net in row["tracks"]]
+        if net in ("vss", "vdd"):
+            drawing.box("Metal4", low, cell_bottom, high, cells_top)
+        else:
+            drawing.box("Metal4", low, min(ys) - 0.15, high, max(ys) + 0.15)
+
+    # WELLS
+    for row in rows:
+        if row["kind"] == "pmos":
+            boxes = row["actives"]
+            drawing.box("NWell", row["left"] - 0.31, row["base"] + TIE[0] - 0.31, row["right"] + 0.31,
+                        max(box.top for box in boxes) + 0.31)
+
+    # TIE REACH
+    for kind, box in layout.actives:
+        ties = [tie for tie_kind, tie in layout.ties if tie_kind == kind]
+        reach = min(max(box.top - tie[3], tie[1] - box.bottom, 0.0) for tie in ties)
+        if reach > TIE_REACH:
+            raise RuntimeError(f"a {kind} active area at {box} lies {reach:.2f} um from its "
+                               f"{'substrate' if kind == 'nmos' else 'NWell'} tie, more than {TIE_REACH:g} um")
+
+    # PORTS
+    for net in ports:
+        low, high = spines[net]
+        if net in ("vss", "vdd"):
+            drawing.label("Metal4", net, (low + high) / 2, cell_bottom + 1.0)
+        else:
+            ys = [row["tracks"][net] for row in rows if net in row["tracks"]]
+            drawing.label("Metal4", net, (low + high) / 2, max(ys))
+
+    target = globals().get("output") or "build/gds/bias_gen.gds"
+    drawing.write(target)
+
+
+main()
