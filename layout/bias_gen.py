@@ -22,7 +22,7 @@ ROW_GAP = 2.6                 # from a channel's top track to the next row's act
 SPINE_WIDTH = 0.8
 SPINE_PITCH = 1.6
 RAIL_SPINE_WIDTH = 3.0        # vdd and vss on Metal4, from the bottom edge to the top edge
-CAP_GAP = 3.0
+CAP_GAP = 0.4                 # between the Metal5 plates of neighbouring units
 CAP_ROW_GAP = 6.0
 TAB = 2.4                     # side of the via landing below each capacitor
 DROP_WIDTH = 0.6
@@ -333,26 +333,43 @@ def main():
         x += width + SPINE_PITCH - SPINE_WIDTH
     cell_right = x - SPINE_PITCH + SPINE_WIDTH + 1.0
 
-    # CAPACITORS ABOVE THE TOP CHANNEL
-    # Each unit drops its top plate (TopMetal1, through TopVia1 and Metal5) and its bottom plate
-    # (Metal5) on Metal4 to the tracks of the top channel. Drops keep clear of each other and of
-    # the spines, so a drop may pass under other units.
+    # CAPACITORS OVER THE DEVICES
+    # The units are packed in rows over the whole cell, largest first. Each unit drops its top plate
+    # (TopMetal1, through TopVia1 and Metal5) and its bottom plate (Metal5) on Metal4 to the tracks of
+    # the top channel. Drops keep clear of each other and of the spines, so a drop may pass under
+    # other units, and the wiring under the units stays on Metal1 to Metal4.
     top_row = rows[-1]
-    cap_base = max(top_row["tracks"].values()) + TRACK_WIDTH / 2 + TAB + 3.0
-    limit = devices_right
-    x, y, row_height = 0.0, cap_base, 0.0
-    placed = []
-    for name, net, width, length in capacitors(cell):
+    cell_bottom = rows[0]["base"] + RAIL[0]
+    cell_left = min(row["left"] for row in rows)
+    limit = cell_right - cell_left
+    band_left = min(low for low, _ in spines.values()) - 1.0
+    shelves = []
+    for name, net, width, length in sorted(capacitors(cell), key=lambda unit: -unit[2]):
         side = snap(width * 1e6)
         if side + 1.2 > limit:
-            raise RuntimeError(f"{name.lower()}_w is {side:g} um, wider than the {limit:.1f} um of the device rows")
-        if x + side + 1.2 > limit:
-            x, y, row_height = 0.0, y + row_height + CAP_ROW_GAP, 0.0
-        drawing.device("cmim", {"w": um(width), "l": um(length)}, x + 0.6, y)
-        placed.append((name, net, x + 0.6, y, side))
-        x += side + 1.2 + CAP_GAP
-        row_height = max(row_height, side)
-    cells_top = max(y + side + 0.6 for _, _, _, y, side in placed) if placed else top_row["top"]
+            raise RuntimeError(f"{name.lower()}_w is {side:g} um, wider than the {limit:.1f} um of the cell")
+        # A unit must start far enough left of the spines to keep room for its two drops.
+        shelf = next((shelf for shelf in shelves if shelf["used"] + side + 1.2 <= limit
+                      and cell_left + shelf["used"] + CAP_GAP + 2 * DROP_CLEARANCE + TAB <= band_left), None)
+        if shelf is None:
+            shelf = {"used": -CAP_GAP, "height": 0.0, "units": []}
+            shelves.append(shelf)
+        shelf["units"].append((name, net, width, length, shelf["used"] + CAP_GAP, side))
+        shelf["used"] += CAP_GAP + side + 1.2
+        shelf["height"] = max(shelf["height"], side)
+    placed = []
+    y = cell_bottom + 1.2 + TAB + 0.6
+    for shelf in shelves:
+        for name, net, width, length, x, side in shelf["units"]:
+            variant = drawing.layout.create_cell("cmim", "SG13_dev", {"w": um(width), "l": um(length)})
+            if variant is None:
+                raise RuntimeError(f"the kit library could not make cmim for {name}")
+            drawing.cell.insert(pya.DCellInstArray(variant.cell_index(),
+                                                   pya.DTrans(snap(cell_left + x + 0.6), snap(y))))
+            placed.append((name, net, snap(cell_left + x + 0.6), snap(y), side))
+        y += shelf["height"] + CAP_ROW_GAP
+    cells_top = max([top_row["top"] + CHANNEL_MARGIN + len(top_row["tracks"]) * TRACK_PITCH] +
+                    [bottom + side + 0.6 for _, _, _, bottom, side in placed])
 
     taken = [(low - 1.0, high + 1.0) for low, high in spines.values()]
     drops = []
@@ -367,7 +384,8 @@ def main():
             while position < left + side - TAB / 2 - 0.5 and not free(position):
                 position += 0.5
             if not free(position):
-                raise RuntimeError(f"no room under {name} for the drop of its {layer} plate")
+                raise RuntimeError(f"no room under {name} at x = {left:.1f} to {left + side:.1f} um for the drop of its "
+                                   f"{layer} plate")
             taken.append((position - DROP_CLEARANCE / 2, position + DROP_CLEARANCE / 2))
             pad_low, pad_high = bottom - 0.6 - 0.6 - TAB, bottom - 0.6 - 0.6
             if layer == "TopMetal1":
@@ -376,7 +394,7 @@ def main():
             else:
                 drawing.box("Metal5", position - TAB / 2, pad_low, position + TAB / 2, bottom)
                 drawing.stack("Metal4", "Metal5", position - TAB / 2, pad_low, position + TAB / 2, pad_high)
-            drops.append((position, plate_net, pad_high))
+            drops.append((position, plate_net, pad_low, pad_high))
 
     # TRACKS, STUBS AND DROPS
     for index, row in enumerate(rows):
@@ -384,7 +402,7 @@ def main():
         for net, track in row["tracks"].items():
             xs = [x for x, pin_net, _ in pins if pin_net == net]
             if index == len(rows) - 1:
-                xs += [x for x, drop_net, _ in drops if drop_net == net]
+                xs += [x for x, drop_net, _, _ in drops if drop_net == net]
             if net in spines:
                 xs += list(spines[net])
             if not xs:
@@ -397,13 +415,13 @@ def main():
             track = row["tracks"][net]
             drawing.box("Metal2", x - 0.1, y_from, x + 0.1, track + 0.15)
             drawing.box("Via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
-    for x, net, pad_high in drops:
+    for x, net, pad_low, pad_high in drops:
         track = top_row["tracks"][net]
-        drawing.box("Metal4", x - DROP_WIDTH / 2, track - 0.15, x + DROP_WIDTH / 2, pad_high)
+        drawing.box("Metal4", x - DROP_WIDTH / 2, min(track - 0.15, pad_low), x + DROP_WIDTH / 2,
+                    max(track + 0.15, pad_high))
         drawing.box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
 
     # RAILS TO THE SUPPLY SPINES
-    cell_bottom = rows[0]["base"] + RAIL[0]
     for net, low, high, left in layout.rails:
         spine_low, spine_high = spines[net]
         drawing.box("Metal1", left, low, spine_high, high)
