@@ -22,7 +22,7 @@ ROW_GAP = 2.6                 # from a channel's top track to the next row's act
 SPINE_WIDTH = 0.8
 SPINE_PITCH = 1.6
 RAIL_SPINE_WIDTH = 3.0        # vdd and vss on Metal4, from the bottom edge to the top edge
-CAP_GAP = 0.4                 # between the Metal5 plates of neighbouring units
+CAP_GAP = 1.0                 # between the Metal5 plates of neighbouring units, for TM1.b between their top plates
 CAP_ROW_GAP = 6.0
 TAB = 2.4                     # side of the via landing below each capacitor
 DROP_WIDTH = 0.6
@@ -41,15 +41,16 @@ class Piece:
     length: float             # metres
     strips: list
     gate: str = None
+    sizing: str = None        # the prefix of its values in the sizing, for messages
 
     @property
     def fingers(self):
         return len(self.strips) - 1
 
 
-def transistor(name, kind, width, length, fingers, drain, gate, source):
+def transistor(name, kind, width, length, fingers, drain, gate, source, prefix=None):
     strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
-    return Piece(name, kind, width / fingers, length, strips, gate)
+    return Piece(name, kind, width / fingers, length, strips, gate, prefix or name.lower())
 
 
 def dummy(kind, finger_width, length):
@@ -57,60 +58,57 @@ def dummy(kind, finger_width, length):
     return Piece("dummy", kind, finger_width, length, [rail, rail], rail)
 
 
-def resistor(name, width, length, top, bottom):
-    return Piece(name, "rppd", width, length, [bottom, top])
+def resistor(name, width, length, first, second):
+    return Piece(name, "rppd", width, length, [first, second], sizing=name.lower())
 
 
 # FLOOR PLAN
-def device(cell, name, prefix=None):
-    prefix = prefix or name.lower()
+def device(cell, prefix):
     return cell[f"{prefix}_w"], cell[f"{prefix}_l"], cell[f"{prefix}_ng"]
 
 
-def centroid_pair(kind, unit, ratio, unit_nets, ratio_nets, unit_name, ratio_name):
+def centroid_pair(cell, kind, unit_name, ratio_name, unit_nets, ratio_nets, unit_prefix, ratio_prefix):
     """The unit device's fingers in the centre of the ratio device's, with a dummy at each end."""
-    unit_width, unit_length, unit_fingers = unit
-    ratio_width, ratio_length, ratio_fingers = ratio
+    unit_width, unit_length, unit_fingers = device(cell, unit_prefix)
+    ratio_width, ratio_length, ratio_fingers = device(cell, ratio_prefix)
     ratio_finger = ratio_width / ratio_fingers
     left = ratio_fingers // 2
     right = ratio_fingers - left
     if left == 0:
         raise RuntimeError(f"{ratio_name} has {ratio_fingers} finger, and a common centroid needs one on each side "
                            f"of {unit_name}")
-    pieces = [dummy(kind, ratio_finger, ratio_length)]
-    pieces.append(transistor(ratio_name, kind, ratio_finger * left, ratio_length, left, *ratio_nets))
-    pieces.append(transistor(unit_name, kind, unit_width, unit_length, unit_fingers, *unit_nets))
-    pieces.append(transistor(ratio_name, kind, ratio_finger * right, ratio_length, right, *ratio_nets))
-    pieces.append(dummy(kind, ratio_finger, ratio_length))
-    return pieces
+    return [dummy(kind, ratio_finger, ratio_length),
+            transistor(ratio_name, kind, ratio_finger * left, ratio_length, left, *ratio_nets, prefix=ratio_prefix),
+            transistor(unit_name, kind, unit_width, unit_length, unit_fingers, *unit_nets, prefix=unit_prefix),
+            transistor(ratio_name, kind, ratio_finger * right, ratio_length, right, *ratio_nets, prefix=ratio_prefix),
+            dummy(kind, ratio_finger, ratio_length)]
 
 
 def mirror_order(outputs, centre):
-    """Drain nets of the two-finger units of the PMOS mirror, mirror-symmetric about the middle.
+    """Names of the two-finger units of the PMOS mirror, mirror-symmetric about the middle.
 
-    outputs maps a device name to (drain net, units); the centre devices sit in the middle and the
-    others are spread along each half. An odd unit count leaves one unit, placed at an end."""
-    halves = {name: units // 2 for name, (_, units) in outputs.items()}
-    spare = [name for name, (_, units) in outputs.items() if units % 2]
-
+    outputs maps a device name to its even unit count; the centre devices sit in the middle and
+    each of the others is spread evenly along both halves."""
     def spread(names):
         slots = []
         for order, name in enumerate(names):
-            count = halves[name]
+            count = outputs[name] // 2
             slots += [((index + 0.5) / count, order, name) for index in range(count)]
         return [name for _, _, name in sorted(slots)]
 
-    inner = spread([name for name in outputs if name in centre])
-    outer = spread([name for name in outputs if name not in centre])
-    half = inner + outer                                # from the middle outwards
-    left_ends = spare[0::2]
-    right_ends = spare[1::2]
-    sequence = left_ends[::-1] + half[::-1] + half + right_ends
-    return [outputs[name][0] for name in sequence], sequence
+    odd = [name for name, units in outputs.items() if units % 2]
+    if odd:
+        raise RuntimeError(f"odd unit counts for {', '.join(odd)}; the mirror halves take even counts")
+    half = spread([name for name in outputs if name in centre]) + spread([name for name in outputs
+                                                                          if name not in centre])
+    return half[::-1] + half
 
 
 def pmos_array(cell):
-    """The PMOS mirror as one diffusion of two-finger units sharing gate pg and source vdd."""
+    """The PMOS mirror as one diffusion of two-finger units sharing gate pg and source vdd.
+
+    A device whose finger count is no multiple of four keeps its odd fingers out of the array as
+    single-finger pieces, one at each end where they pair up, so that the array stays symmetric."""
     drains = {"mpb": "pg", "mpa": "nref", "mp1": "gl", "mp3": "vb3", "mpc1": "vc1", "mpc2": "vc2", "mpdet": "y"}
     finger_widths = {round(cell[f"{name}_w"] / cell[f"{name}_ng"] * 1e9) for name in drains}
     lengths = {round(cell[f"{name}_l"] * 1e9) for name in drains}
@@ -120,18 +118,35 @@ def pmos_array(cell):
                            f"{sorted(lengths)} nm")
     finger_width = finger_widths.pop() * 1e-9
     length = lengths.pop() * 1e-9
-    outputs = {name.upper(): (net, cell[f"{name}_ng"] // 2) for name, net in drains.items()}
-    nets, _ = mirror_order(outputs, centre={"MPB", "MPA"})
+
+    units, left, right, odd = {}, [], [], []
+    for name, net in drains.items():
+        fingers = cell[f"{name}_ng"]
+        units[name] = fingers // 4 * 2
+        if fingers % 4 >= 2:
+            left.append(name)
+            right.append(name)
+        if fingers % 2:
+            odd.append(name)
+    left += odd[0::2]
+    right += odd[1::2]
+    names = mirror_order({name: count for name, count in units.items() if count}, centre={"mpb", "mpa"})
     strips = ["vdd"]
-    for net in nets:
-        strips += [net, "vdd"]
-    singles = [(name.upper(), net) for name, net in drains.items() if cell[f"{name}_ng"] % 2]
+    for name in names:
+        strips += [drains[name], "vdd"]
+
+    def single(name, flip):
+        if name is None:
+            return dummy("pmos", finger_width, length)
+        nets = [drains[name], "vdd"] if flip else ["vdd", drains[name]]
+        return Piece(name.upper(), "pmos", finger_width, length, nets, "pg", name)
+
+    if len(left) > len(right):
+        right.append(None)
     pieces = [dummy("pmos", finger_width, length)]
-    for name, net in singles[0::2]:
-        pieces.append(Piece(name, "pmos", finger_width, length, ["vdd", net], "pg"))
-    pieces.append(Piece("mirror", "pmos", finger_width, length, strips, "pg"))
-    for name, net in singles[1::2]:
-        pieces.append(Piece(name, "pmos", finger_width, length, [net, "vdd"], "pg"))
+    pieces += [single(name, flip=False) for name in left]
+    pieces.append(Piece("mirror", "pmos", finger_width, length, strips, "pg", "mpb"))
+    pieces += [single(name, flip=True) for name in right[::-1]]
     pieces.append(dummy("pmos", finger_width, length))
     return pieces
 
@@ -139,12 +154,11 @@ def pmos_array(cell):
 def floor_plan(cell):
     """Rows from the bottom up, each a kind and a list of groups of pieces."""
     def mos(name, drain, gate, source, kind="nmos", prefix=None):
-        return transistor(name, kind, *device(cell, name, prefix), drain, gate, source)
+        prefix = prefix or name.lower()
+        return transistor(name, kind, *device(cell, prefix), drain, gate, source, prefix)
 
-    reference = centroid_pair("nmos", device(cell, "MA"), device(cell, "MB"), ("na", "nref", "vss"),
-                              ("nbd", "nref", "nb"), "MA", "MB")
-    cascodes = centroid_pair("nmos", device(cell, "MAC", "ma"), device(cell, "MBC", "mb"), ("nref", "vc1", "na"),
-                             ("pg", "vc1", "nbd"), "MAC", "MBC")
+    reference = centroid_pair(cell, "nmos", "MA", "MB", ("na", "nref", "vss"), ("nbd", "nref", "nb"), "ma", "mb")
+    cascodes = centroid_pair(cell, "nmos", "MAC", "MBC", ("nref", "vc1", "na"), ("pg", "vc1", "nbd"), "ma", "mb")
     replicas_low = [mos("M1R", "r1m", "gl", "vss"), mos("M3R", "r3m", "vb3", "vss", prefix="m3r")]
     replicas_high = [mos("M2R", "gl", "vc1", "r1m", prefix="m1r"), mos("M4R", "vb3", "vc2", "r3m", prefix="m3r")]
     resistors = [resistor("RREF", cell["rref_w"], cell["rref_l"], "nb", "vss"),
@@ -176,20 +190,24 @@ def capacitors(cell):
 
 
 # DRAWING
-class Layout:
+class Rows:
     def __init__(self, drawing):
         self.drawing = drawing
-        self.channels = []        # per row: list of (x, net, y_from, layer)
-        self.rails = []           # (net, y_low, y_high, x_left, x_right)
-        self.actives = []         # (kind, box, row)
-        self.ties = []            # (kind, box)
+        self.channels = []        # per row: (x, net, bottom of the Metal2 riser)
+        self.rails = []           # (net, bottom, top, left end)
+        self.actives = []         # (kind, box)
+        self.ties = []            # (kind, (left, bottom, right, top))
 
     # PIECES
     def place(self, piece, x, base, pins):
-        """Draw a piece with its active area's bottom-left corner at (x, base); returns its right edge."""
+        """Draw a piece right of x with its active bottom at base; returns its right edge and top."""
         if piece.kind == "rppd":
             return self._resistor(piece, x, base, pins)
         drawing = self.drawing
+        height = snap(piece.finger_width * 1e6)
+        if height < 0.3:
+            raise RuntimeError(f"{piece.sizing}_w gives {piece.name} fingers of {height:g} um, narrower than the "
+                               "0.3 um that a strip's Via1 needs")
         parameters = {"w": um(piece.finger_width * piece.fingers), "l": um(piece.length), "ng": piece.fingers}
         probe = drawing.layout.create_cell(piece.kind, "SG13_dev", parameters)
         if probe is None:
@@ -204,7 +222,6 @@ class Layout:
         if len(strips) != piece.fingers + 1 or len(gates) != piece.fingers:
             raise RuntimeError(f"{piece.kind} PCell gave {len(strips)} strips and {len(gates)} gates for "
                                f"{piece.fingers} fingers of {piece.name}")
-        height = snap(piece.finger_width * 1e6)
         top = base + height
         active = variant.dbbox_per_layer(drawing.layer("Activ")).moved(origin, base)
         self.actives.append((piece.kind, active))
@@ -253,7 +270,7 @@ class Layout:
             raise RuntimeError(f"rppd PCell gave {len(pads)} contact pads for {piece.name}")
         for pad, net in zip(pads, piece.strips):
             centre = pad.center().x
-            if net == "vss":
+            if net == RAILS["nmos"]:
                 drawing.box("Metal1", pad.left, base + RAIL[1] - 0.05, pad.right, pad.bottom + 0.1)
                 continue
             drawing.via_array("Via1", centre - 0.095, pad.bottom + 0.1, centre + 0.095, pad.top - 0.1)
@@ -276,6 +293,14 @@ class Layout:
         left = min(box.left for box in actives) - 1.0
         right = max(box.right for box in actives) + 1.0
         self.tie(kind, base, left, right)
+
+        # The tie runs under the whole row, so the far edge of each active area sets its reach.
+        for box in actives:
+            reach = box.top - (base + TIE[1])
+            if reach > TIE_REACH:
+                well = "substrate" if kind == "nmos" else "NWell"
+                raise RuntimeError(f"a {kind} active area at {box} reaches {reach:.2f} um from its {well} tie, "
+                                   f"more than {TIE_REACH:g} um")
         self.channels.append(pins)
         return left, right, top, actives
 
@@ -294,7 +319,7 @@ def main():
     data = load_sizing(globals().get("sizing"))
     cell = data["bias_gen"]
     drawing = Drawing("bias_gen")
-    layout = Layout(drawing)
+    layout = Rows(drawing)
 
     # DEVICE ROWS
     # Each row keeps its tie and rail below it and a routing channel above it. Every pin of a row
@@ -368,9 +393,6 @@ def main():
                                                    pya.DTrans(snap(cell_left + x + 0.6), snap(y))))
             placed.append((name, net, snap(cell_left + x + 0.6), snap(y), side))
         y += shelf["height"] + CAP_ROW_GAP
-    cells_top = max([top_row["top"] + CHANNEL_MARGIN + len(top_row["tracks"]) * TRACK_PITCH] +
-                    [bottom + side + 0.6 for _, _, _, bottom, side in placed])
-
     taken = [(low - 1.0, high + 1.0) for low, high in spines.values()]
     drops = []
 
@@ -429,9 +451,7 @@ def main():
     for net in spined:
         low, high = spines[net]
         ys = [row["tracks"][net] for row in rows if net in row["tracks"]]
-        if net in ("vss", "vdd"):
-            drawing.box("Metal4", low, cell_bottom, high, cells_top)
-        else:
+        if net not in ("vss", "vdd"):
             drawing.box("Metal4", low, min(ys) - 0.15, high, max(ys) + 0.15)
 
     # WELLS
@@ -441,19 +461,13 @@ def main():
             drawing.box("NWell", row["left"] - 0.31, row["base"] + TIE[0] - 0.31, row["right"] + 0.31,
                         max(box.top for box in boxes) + 0.31)
 
-    # TIE REACH
-    for kind, box in layout.actives:
-        ties = [tie for tie_kind, tie in layout.ties if tie_kind == kind]
-        reach = min(max(box.top - tie[3], tie[1] - box.bottom, 0.0) for tie in ties)
-        if reach > TIE_REACH:
-            raise RuntimeError(f"a {kind} active area at {box} lies {reach:.2f} um from its "
-                               f"{'substrate' if kind == 'nmos' else 'NWell'} tie, more than {TIE_REACH:g} um")
-
-    # PORTS
+    # SUPPLY STRAPS AND PORTS
+    outline = drawing.cell.dbbox()
     for net in ports:
         low, high = spines[net]
         if net in ("vss", "vdd"):
-            drawing.label("Metal4", net, (low + high) / 2, cell_bottom + 1.0)
+            drawing.box("Metal4", low, outline.bottom, high, outline.top)
+            drawing.label("Metal4", net, (low + high) / 2, outline.bottom + 1.0)
         else:
             ys = [row["tracks"][net] for row in rows if net in row["tracks"]]
             drawing.label("Metal4", net, (low + high) / 2, max(ys))
@@ -462,4 +476,5 @@ def main():
     drawing.write(target)
 
 
-main()
+if __name__ == "__main__":
+    main()
