@@ -15,17 +15,19 @@ GATE_PAD = 0.45               # from a piece's active edge to its gate contact
 GATE_POLY = (0.18, 0.48)      # above the active area
 RAIL = (-1.8, -0.5)           # Metal1 rail below the row's active bottom
 TIE = (-1.8, -1.0)            # tie diffusion inside the rail
-TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
+TRACK_SPACE = 0.3
+WIDE_TRACK = 1.6              # the top channel's tracks of the capacitor nets
 CHANNEL_MARGIN = 0.6
 ROW_GAP = 2.6                 # from a channel's top track to the next row's active bottom
-SPINE_WIDTH = 0.8
-SPINE_PITCH = 1.6
+SPINE_WIDTH = 1.2
+SPINE_PITCH = 2.0
 RAIL_SPINE_WIDTH = 3.0        # vdd and vss on Metal4, from the bottom edge to the top edge
+STRAP_GAP = 1.5
 CAP_GAP = 1.0                 # between the Metal5 plates of neighbouring units, for TM1.b between their top plates
 CAP_ROW_GAP = 6.0
 TAB = 2.4                     # side of the via landing below each capacitor
-DROP_WIDTH = 0.6
+DROP_WIDTH = 1.0
 DROP_CLEARANCE = 3.2          # between the centres of two capacitor drops
 TIE_REACH = 20.0              # LU.b for N+ in PWell, held alike for P+ in NWell
 
@@ -333,41 +335,44 @@ def main():
         nets = {net for _, net, _ in layout.channels[-1]}
         if index == len(plan) - 1:
             nets |= cap_nets
-        bottom = top + CHANNEL_MARGIN
-        tracks = {net: bottom + (position + 0.5) * TRACK_PITCH for position, net in enumerate(sorted(nets))}
+        # The capacitors' currents at RF run along the top channel, so their tracks there are wide.
+        widths = {net: WIDE_TRACK if index == len(plan) - 1 and net in cap_nets else TRACK_WIDTH for net in nets}
+        tracks = {}
+        y = top + CHANNEL_MARGIN
+        for net in sorted(nets):
+            tracks[net] = y + TRACK_SPACE / 2 + widths[net] / 2
+            y += widths[net] + TRACK_SPACE
         rows.append({"kind": kind, "base": base, "left": left, "right": right, "top": top, "tracks": tracks,
-                     "actives": actives})
-        base = bottom + len(nets) * TRACK_PITCH + ROW_GAP
+                     "widths": widths, "actives": actives})
+        base = y + ROW_GAP
 
-    # SPINES
-    # vdd and vss run the full height on Metal4 to the bottom and top edges; any other net that
-    # leaves its channel gets a Metal4 spine of its own.
+    # SUPPLY STRAPS
+    # vdd and vss run the full height on Metal4 from the bottom edge to the top edge, a pair at each
+    # side with vss outermost, and every rail reaches the straps of its net at both ends.
     ports = ["vdd", "vss", "pd", "en", "gl", "vb3", "vc1", "vc2"]
-    counts = {}
-    for row in rows:
-        for net in row["tracks"]:
-            counts[net] = counts.get(net, 0) + 1
-    spined = ["vss", "vdd"] + sorted(net for net in counts if net not in ("vss", "vdd")
-                                     and (counts[net] > 1 or net in ports))
+    devices_left = min(row["left"] for row in rows)
     devices_right = max(row["right"] for row in rows)
-    spines = {}
-    x = devices_right + 2.0
-    for net in spined:
-        width = RAIL_SPINE_WIDTH if net in ("vss", "vdd") else SPINE_WIDTH
-        spines[net] = (x, x + width)
-        x += width + SPINE_PITCH - SPINE_WIDTH
-    cell_right = x - SPINE_PITCH + SPINE_WIDTH + 1.0
+    straps = {"vdd": [], "vss": []}
+    edge = devices_left - STRAP_GAP
+    for net in ("vdd", "vss"):
+        straps[net].append((edge - RAIL_SPINE_WIDTH, edge))
+        edge -= RAIL_SPINE_WIDTH + STRAP_GAP
+    cell_left = edge + STRAP_GAP - 1.0
+    edge = devices_right + STRAP_GAP
+    for net in ("vdd", "vss"):
+        straps[net].append((edge, edge + RAIL_SPINE_WIDTH))
+        edge += RAIL_SPINE_WIDTH + STRAP_GAP
+    cell_right = edge - STRAP_GAP + 1.0
 
     # CAPACITORS OVER THE DEVICES
     # The units are packed in rows over the whole cell, largest first. Each unit drops its top plate
     # (TopMetal1, through TopVia1 and Metal5) and its bottom plate (Metal5) on Metal4 to the tracks of
-    # the top channel. Drops keep clear of each other and of the spines, so a drop may pass under
+    # the top channel. Drops keep clear of each other and of the straps, so a drop may pass under
     # other units, and the wiring under the units stays on Metal1 to Metal4.
     top_row = rows[-1]
     cell_bottom = rows[0]["base"] + RAIL[0]
-    cell_left = min(row["left"] for row in rows)
     limit = cell_right - cell_left
-    band_left = min(low for low, _ in spines.values()) - 1.0
+    band_left = straps["vdd"][-1][0] - 1.0
     shelves = []
     for name, net, width, length in sorted(capacitors(cell), key=lambda unit: -unit[2]):
         side = snap(width * 1e6)
@@ -393,7 +398,7 @@ def main():
                                                    pya.DTrans(snap(cell_left + x + 0.6), snap(y))))
             placed.append((name, net, snap(cell_left + x + 0.6), snap(y), side))
         y += shelf["height"] + CAP_ROW_GAP
-    taken = [(low - 1.0, high + 1.0) for low, high in spines.values()]
+    taken = [(low - 1.0, high + 1.0) for low, high in straps["vdd"] + straps["vss"]]
     drops = []
 
     def free(position):
@@ -406,8 +411,8 @@ def main():
             while position < left + side - TAB / 2 - 0.5 and not free(position):
                 position += 0.5
             if not free(position):
-                raise RuntimeError(f"no room under {name} at x = {left:.1f} to {left + side:.1f} um for the drop of its "
-                                   f"{layer} plate")
+                raise RuntimeError(f"no room under {name} at x = {left:.1f} to {left + side:.1f} um for the drop "
+                                   f"of its {layer} plate")
             taken.append((position - DROP_CLEARANCE / 2, position + DROP_CLEARANCE / 2))
             pad_low, pad_high = bottom - 0.6 - 0.6 - TAB, bottom - 0.6 - 0.6
             if layer == "TopMetal1":
@@ -418,41 +423,80 @@ def main():
                 drawing.stack("Metal4", "Metal5", position - TAB / 2, pad_low, position + TAB / 2, pad_high)
             drops.append((position, plate_net, pad_low, pad_high))
 
+    # SPINES
+    # A net that leaves its channel, or a port, gets a Metal4 spine near the middle of its pins,
+    # so that the currents of the mirror outputs and the replicas take short tracks.
+    counts = {}
+    for row in rows:
+        for net in row["tracks"]:
+            counts[net] = counts.get(net, 0) + 1
+    spined = sorted(net for net in counts if net not in straps and (counts[net] > 1 or net in ports))
+    blocked = []              # (centre, half width, bottom, top) of every Metal4 drop and landing
+    for x, net, pad_low, pad_high in drops:
+        track = top_row["tracks"][net]
+        blocked.append((x, DROP_WIDTH / 2, min(track - WIDE_TRACK, pad_low), max(track + WIDE_TRACK, pad_high)))
+        blocked.append((x, TAB / 2, pad_low, pad_high))
+    spines = {}
+    for net in spined:
+        ends = [(row["tracks"][net], row["widths"][net] / 2) for row in rows if net in row["tracks"]]
+        low, high = min(y - half for y, half in ends) - 0.5, max(y + half for y, half in ends) + 0.5
+        xs = sorted(x for pins in layout.channels for x, pin_net, _ in pins if pin_net == net)
+        middle = xs[len(xs) // 2] if xs else devices_left
+        candidates = sorted((abs(step * 0.1), middle + step * 0.1) for step in range(-3000, 3001))
+        for _, x in candidates:
+            if (devices_left <= x <= devices_right
+                    and all(abs(x - centre) >= SPINE_PITCH for centre in spines.values())
+                    and all(abs(x - centre) >= half + SPINE_WIDTH / 2 + 0.4 or bottom > high or top < low
+                            for centre, half, bottom, top in blocked)):
+                break
+        else:
+            raise RuntimeError(f"no room for the spine of {net}")
+        spines[net] = snap(x)
+    spines = {net: (centre - SPINE_WIDTH / 2, centre + SPINE_WIDTH / 2) for net, centre in spines.items()}
+
+
     # TRACKS, STUBS AND DROPS
+    def nearest_strap(net, xs):
+        centre = sum(xs) / len(xs)
+        return min(straps[net], key=lambda strap: abs((strap[0] + strap[1]) / 2 - centre))
+
     for index, row in enumerate(rows):
         pins = layout.channels[index]
         for net, track in row["tracks"].items():
             xs = [x for x, pin_net, _ in pins if pin_net == net]
             if index == len(rows) - 1:
-                xs += [x for x, drop_net, _, _ in drops if drop_net == net]
-            if net in spines:
-                xs += list(spines[net])
-            if not xs:
-                continue
-            drawing.box("Metal3", min(xs) - 0.2, track - TRACK_WIDTH / 2, max(xs) + 0.2, track + TRACK_WIDTH / 2)
-            if net in spines:
-                low, high = spines[net]
-                drawing.via_array("Via3", low + 0.05, track - 0.1, high - 0.05, track + 0.1)
+                xs += [x + side * DROP_WIDTH / 2 for x, drop_net, _, _ in drops if drop_net == net for side in (-1, 1)]
+            landing = spines.get(net)
+            if net in straps:
+                landing = nearest_strap(net, xs)
+            if landing:
+                xs += list(landing)
+            half = row["widths"][net] / 2
+            drawing.box("Metal3", min(xs) - 0.2, track - half, max(xs) + 0.2, track + half)
+            if landing:
+                drawing.via_array("Via3", landing[0] + 0.05, track - half + 0.05, landing[1] - 0.05,
+                                  track + half - 0.05)
         for x, net, y_from in pins:
             track = row["tracks"][net]
             drawing.box("Metal2", x - 0.1, y_from, x + 0.1, track + 0.15)
             drawing.box("Via2", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
     for x, net, pad_low, pad_high in drops:
-        track = top_row["tracks"][net]
-        drawing.box("Metal4", x - DROP_WIDTH / 2, min(track - 0.15, pad_low), x + DROP_WIDTH / 2,
-                    max(track + 0.15, pad_high))
-        drawing.box("Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+        track, half = top_row["tracks"][net], top_row["widths"][net] / 2
+        drawing.box("Metal4", x - DROP_WIDTH / 2, min(track - half, pad_low), x + DROP_WIDTH / 2,
+                    max(track + half, pad_high))
+        drawing.via_array("Via3", x - DROP_WIDTH / 2 + 0.05, track - half + 0.05, x + DROP_WIDTH / 2 - 0.05,
+                          track + half - 0.05)
+    for net, (low, high) in spines.items():
+        ends = [(row["tracks"][net], row["widths"][net] / 2) for row in rows if net in row["tracks"]]
+        drawing.box("Metal4", low, min(y - half for y, half in ends), high, max(y + half for y, half in ends))
 
-    # RAILS TO THE SUPPLY SPINES
-    for net, low, high, left in layout.rails:
-        spine_low, spine_high = spines[net]
-        drawing.box("Metal1", left, low, spine_high, high)
-        drawing.stack("Metal1", "Metal4", spine_low, low, spine_high, high)
-    for net in spined:
-        low, high = spines[net]
-        ys = [row["tracks"][net] for row in rows if net in row["tracks"]]
-        if net not in ("vss", "vdd"):
-            drawing.box("Metal4", low, min(ys) - 0.15, high, max(ys) + 0.15)
+    # RAILS
+    # Metal1 to Metal3 along the whole row, up to Metal4 at each strap of the net.
+    for net, low, high, _ in layout.rails:
+        left, right = straps[net][0][0], straps[net][-1][1]
+        drawing.stack("Metal1", "Metal3", left, low, right, high)
+        for strap_low, strap_high in straps[net]:
+            drawing.stack("Metal3", "Metal4", strap_low, low, strap_high, high)
 
     # WELLS
     for row in rows:
@@ -463,14 +507,17 @@ def main():
 
     # SUPPLY STRAPS AND PORTS
     outline = drawing.cell.dbbox()
-    for net in ports:
-        low, high = spines[net]
-        if net in ("vss", "vdd"):
+    for net in straps:
+        for low, high in straps[net]:
             drawing.box("Metal4", low, outline.bottom, high, outline.top)
+    for net in ports:
+        if net in straps:
+            low, high = straps[net][0]
             drawing.label("Metal4", net, (low + high) / 2, outline.bottom + 1.0)
         else:
+            low, high = spines[net]
             ys = [row["tracks"][net] for row in rows if net in row["tracks"]]
-            drawing.label("Metal4", net, (low + high) / 2, max(ys))
+            drawing.label("Metal4", net, (low + high) / 2, min(ys))
 
     target = globals().get("output") or "build/gds/bias_gen.gds"
     drawing.write(target)
