@@ -21,10 +21,18 @@ MAX_UNITS = 400                   # a mirror output beyond this is a garbled inp
 
 # Kit facts of sg13_lv_nmos at 0.13 um, tt, 27 C, which tests/test_bias_gen.py measures again:
 # at a fixed current density the gate rises by BODY per volt of source above bulk (VSB 0 to
-# 0.2 V), and a 2 um finger needs NARROW more gate voltage over a 4 um finger at MA's density
-# than at MB's, so the difference of the pair's gate voltages grows by NARROW.
+# 0.2 V), a 2 um finger needs NARROW_B more gate voltage than a 4 um finger at MB's density,
+# and NARROW more over that at MA's density than at MB's, so the difference of the pair's
+# gate voltages grows by NARROW.
 BODY = model.BODY_EFFECT
 NARROW = 3.3e-3
+NARROW_B = 12.4e-3
+CASCODE_VDS = 0.4                 # V, about MAC's VDS at tt, where its gate voltage is read
+REFERENCE_STEPS = 6
+# The tables put MA's drain at M1's drain by the model's rule, about 30 mV above where MAC and
+# the PMOS mirror leave it in the bench at tt, and so ask for a larger RREF than the bench needs.
+# RREF is scaled by this to centre the stage currents of the bench's tt run on the model's.
+REFERENCE_TRIM = 0.986
 
 # Switches, inverters, start-up and wake boost: (width, fingers, length)
 FIXED = {
@@ -111,20 +119,30 @@ def _device(values, key, width, fingers, length):
 
 # REFERENCE
 def reference_resistance(current, vds, table):
-    """rppd that holds the reference pair at `current` (A) through MA with both drains at `vds`.
+    """rppd that holds the reference pair at `current` (A) through MA with MA's drain at `vds`.
 
     MA carries the current in one REFERENCE_FINGER, MB the same current in REFERENCE_RATIO of
     them, and the resistor takes the difference of their gate voltages less MB's body effect.
-    The tables are swept with 4 um fingers, so the narrow fingers' threshold shift cancels in
-    the difference only to first order, and NARROW adds what is left.
+    MAC is a 4 um finger at the first stage's density, so MA's drain sits at `vds` like M1's.
+    MBC runs at MB's lower density, so MB's drain sits higher by the difference of the two
+    cascodes' gate voltages less MBC's body effect, and MB's source sits on the resistor's
+    drop; both are found together with the resistance. The tables are swept with 4 um
+    fingers, so the narrow fingers' threshold shift cancels in the difference only to first
+    order, and NARROW adds what is left. REFERENCE_TRIM scales the result.
     """
     density = current / (REFERENCE_FINGER * 1e6)
     try:
         gate_a = table.vgs_for(vds, density, "id")
         gate_b = table.vgs_for(vds, density / REFERENCE_RATIO, "id")
+        cascode_a = table.vgs_for(CASCODE_VDS, current / (FINGER * 1e6), "id")
+        drain_b = vds + (cascode_a - gate_b - NARROW_B) / (1 + BODY)
+        for _ in range(REFERENCE_STEPS):
+            resistance = (gate_a - gate_b + NARROW) / (1 + BODY) / current
+            gate_b = table.vgs_for(drain_b - resistance * current, density / REFERENCE_RATIO, "id")
+        resistance = (gate_a - gate_b + NARROW) / (1 + BODY) / current
     except model.ModelError as error:
         raise BiasError(f"the reference pair is off the tables: {error}") from None
-    return (gate_a - gate_b + NARROW) / (1 + BODY) / current
+    return REFERENCE_TRIM * resistance
 
 
 def bias_gen_sizes(design, state):
@@ -137,15 +155,17 @@ def bias_gen_sizes(design, state):
       The M1 replica has at least model.WAKE_REPLICA_FINGERS, because it charges the gate
       line and the input block after power-down.
     - The reference current is one 4 um finger of the first stage's current density at tt.
-      It runs through a single 2 um finger (MA) and eight of them (MB), both cascoded by vc1
-      so that their drains sit alike at every corner.
+      It runs through a single 2 um finger (MA) and eight of them (MB), both cascoded by vc1.
+      MA's cascode (MAC) is one 4 um finger, so MA's drain sits where M1's does and MA stays
+      in saturation; MB's cascode (MBC) is drawn like MB.
     - The PMOS mirror is drawn in units of 8 um by 1 um. The reference diode and its twin
       have PMOS_UNITS each, and each output has the units that carry its branch's current at
       the stage's tt density: the M1 replica, the M3 replica, one finger of M2 (MC1) and of M4
       (MC2) as the cascode diodes, and the wake detector at DETECT_SHARE of its finger.
-    - RREF comes from the tables: the gate voltages of MA and MB at their densities with
-      their drains at the M1 replica's VDS, corrected for the narrow fingers and less MB's
-      body effect, over the reference current.
+    - RREF comes from the tables: the gate voltages of MA and MB at their densities, MA's
+      drain at the M1 replica's VDS and MB's where MBC puts it, corrected for the narrow
+      fingers and less MB's body effect, over the reference current, and scaled by
+      REFERENCE_TRIM.
     - RC1 and RC2 put the source of each cascode diode, and so the drain of M1 and M3, at
       2/(gm/ID) of the stage plus SATURATION_MARGIN at tt.
     - Each bypass has its corner at BYPASS_CORNER against the node's source resistance:
@@ -207,6 +227,7 @@ def bias_gen_sizes(design, state):
     values = {}
     _device(values, "ma", REFERENCE_FINGER, 1, LENGTH)
     _device(values, "mb", REFERENCE_FINGER * REFERENCE_RATIO, REFERENCE_RATIO, LENGTH)
+    _device(values, "mac", FINGER, 1, LENGTH)
     _device(values, "m1r", replica_first * FINGER, replica_first, LENGTH)
     _device(values, "m3r", replica_second * FINGER, replica_second, LENGTH)
     _device(values, "mc", FINGER, 1, LENGTH)

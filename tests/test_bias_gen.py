@@ -34,17 +34,43 @@ WAKE_LIMIT = 500e-9           # s from PD release until the stage current stays 
 GATE_LINE_SETTLED = 1e-3      # V, gl against its enabled level
 
 # LISTED MISSES
-# The model's second-stage current runs 5.9 % under bias_gen's M3 replica at ff_cold for the sized
-# second stage (gm/ID 9.0), past CURRENT_TOLERANCE; the wake check refuses the enabled point for it.
-SECOND_STAGE_MISS = pytest.mark.xfail(strict=True, reason="model's second-stage current 5.9 % low at ff_cold")
+# The model's second-stage current runs 5.4 % under bias_gen's M3 replica at ff_cold for the sized
+# second stage (gm/ID 8.6), past CURRENT_TOLERANCE.
+SECOND_STAGE_MISS = pytest.mark.xfail(strict=True, reason="model's second-stage current 5.4 % low at ff_cold")
 # The M1 replica has nine fingers so that the gate line settles after power-down (pd bench). With the
-# sizing of the free section count, whose first stage runs at lower gm/ID, bias_gen draws 1.77, 1.61,
-# 2.11, 1.66 and 2.12 mA at tt, ss_cold, ss_hot, ff_cold and ff_hot, past BIAS_BUDGET.
+# sizing of the free section count, whose first stage runs at lower gm/ID, bias_gen draws 1.76, 1.59,
+# 2.03, 1.66 and 2.09 mA at tt, ss_cold, ss_hot, ff_cold and ff_hot, past BIAS_BUDGET.
 BUDGET_MISS = pytest.mark.xfail(strict=True, reason="bias_gen draws more than its budget at this sizing")
+
+
+# Saturation misses of the sizing of bias_gen resized for finding 14 (design review), in mV under the
+# floor's 20 mV. M2R and M4R have the diode node as drain, so their margin is gl - vc1 + VT less the
+# saturation voltage, which the hot fast corner leaves negative. The cascode diodes sit near 1.05 V, so
+# MPC1 and MPC2 keep 0.15 to 0.25 V across them, near the PMOS saturation voltage at 125 C. MDET is
+# the detector's comparator and rests just below its saturation edge, since MPDET gives it less than
+# its saturated current.
+SATURATION_MISSES = {
+    ("ss_hot", "sat_mpc1"): -64, ("ff_hot", "sat_mpc1"): 8,
+    ("tt", "sat_mpc2"): 6, ("ss_cold", "sat_mpc2"): 14, ("ss_hot", "sat_mpc2"): -95, ("ff_hot", "sat_mpc2"): -39,
+    ("ff_hot", "sat_m2r"): -55, ("ff_hot", "sat_m4r"): -41,
+    ("tt", "sat_mdet"): -14, ("ss_cold", "sat_mdet"): -9, ("ss_hot", "sat_mdet"): -25, ("ff_cold", "sat_mdet"): -12,
+    ("ff_hot", "sat_mdet"): -21,
+}
 
 
 def corners(misses):
     return [pytest.param(name, marks=misses[name]) if name in misses else name for name in CORNERS]
+
+
+def device_corners():
+    cases = []
+    for name in CORNERS:
+        for device in BIAS_DEVICES:
+            margin = SATURATION_MISSES.get((name, device))
+            marks = () if margin is None else pytest.mark.xfail(
+                strict=True, reason=f"{device[4:].upper()} {margin} mV above its saturation voltage at {name}")
+            cases.append(pytest.param(name, device, marks=marks, id=f"{name}-{device[4:]}"))
+    return cases
 
 
 # RUNS
@@ -57,8 +83,15 @@ RAMP_CORNERS = ("tt", "ss_hot")
 FIGURES = ("i_bias", "i_first", "i_second_a", "i_second_b", "gm_m1", "gm_m3a",
            "sat_m1", "sat_m2", "sat_m3a", "sat_m4a", "sat_m3b", "sat_m4b", "sat_m2r", "sat_m4r",
            "sat_ma", "sat_mb", "sat_mac", "sat_mbc", "sat_mpb", "sat_mp1", "sat_mpc1", "sat_mpc2",
+           "sat_mpa", "sat_mp3", "sat_mpdet", "sat_m1r", "sat_m3r", "sat_mc1", "sat_mc2", "sat_mdet",
            "v_gl", "v_vb3", "v_vc1", "v_vc2", "v_en", "v_ds1", "v_ds3")
 STACK = ("sat_m1", "sat_m2", "sat_m3a", "sat_m4a", "sat_m3b", "sat_m4b")
+# Every bias_gen device that carries bias current when enabled. Left out: the start-up (MSU, MSD,
+# MSI, MSX), the power-down switches (MPD, MND, MNG, MNB, MNC1, MNC2, MYD), the PD and detector
+# inverters (MIP, MIN, MBP, MBN) and the wake boost (MBST), which rest at a rail or off when enabled.
+BIAS_DEVICES = ("sat_ma", "sat_mb", "sat_mac", "sat_mbc", "sat_mpa", "sat_mpb", "sat_m1r", "sat_m2r", "sat_mp1",
+                "sat_m3r", "sat_m4r", "sat_mp3", "sat_mc1", "sat_mpc1", "sat_mc2", "sat_mpc2", "sat_mdet",
+                "sat_mpdet")
 WAVES = ("time", "v(vdd)", "v(pd)", "v(gl)", "v(g)", "v(vb3)", "v(vc1)", "v(vc2)", "v(en)", "i_bias", "i_first",
          "i_second")
 
@@ -189,8 +222,8 @@ def current_misses(figures, state, tolerance=CURRENT_TOLERANCE):
     return misses
 
 
-def saturation_misses(figures, floor=SATURATION_FLOOR):
-    return [f"{name} {figures[name] * 1e3:.0f} mV" for name in STACK if not figures[name] >= floor]
+def saturation_misses(figures, floor=SATURATION_FLOOR, names=STACK):
+    return [f"{name} {figures[name] * 1e3:.0f} mV" for name in names if not figures[name] >= floor]
 
 
 def off_misses(figures, level=OFF_LEVEL, current=OFF_CURRENT):
@@ -268,6 +301,12 @@ def test_stacks_saturated(bench, name):
     assert saturation_misses(figures) == []
 
 
+@pytest.mark.parametrize("name, device", device_corners())
+def test_bias_devices_saturated(bench, name, device):
+    _, figures, _, _ = run(bench, name, "on")
+    assert saturation_misses(figures, names=(device,)) == []
+
+
 @pytest.mark.parametrize("name", corners({name: BUDGET_MISS for name in CORNERS}))
 def test_bias_current(bench, name):
     _, figures, _, _ = run(bench, name, "on")
@@ -281,7 +320,7 @@ def test_power_down(bench, name):
     assert off_misses(figures) == []
 
 
-@pytest.mark.parametrize("name", corners({"ff_cold": SECOND_STAGE_MISS}))
+@pytest.mark.parametrize("name", CORNERS)
 def test_wakes_from_power_down(bench, name):
     state, enabled, _, _ = run(bench, name, "on")
     _, _, waves, parameters = run(bench, name, "release")
@@ -454,6 +493,7 @@ def test_kit_facts(rules, tmp_path):
     ])
     assert (gates[1] - gates[0]) / 0.2 == pytest.approx(bias.BODY, abs=0.02)
     assert (gates[2] - gates[3]) - (gates[0] - gates[4]) == pytest.approx(bias.NARROW, abs=1e-3)
+    assert gates[0] - gates[4] == pytest.approx(bias.NARROW_B, abs=2e-3)
 
 
 # CHECKS OF THE CHECKS
@@ -480,6 +520,13 @@ def test_saturation_edges():
         assert saturation_misses(enabled_figures(**{name: SATURATION_FLOOR + 1e-4})) == []
         assert saturation_misses(enabled_figures(**{name: SATURATION_FLOOR - 1e-4})) == [
             f"{name} {(SATURATION_FLOOR - 1e-4) * 1e3:.0f} mV"]
+    devices = {name: 0.1 for name in BIAS_DEVICES}
+    for name in BIAS_DEVICES:
+        above = enabled_figures(**dict(devices, **{name: SATURATION_FLOOR + 1e-4}))
+        below = enabled_figures(**dict(devices, **{name: SATURATION_FLOOR - 1e-4}))
+        assert saturation_misses(above, names=BIAS_DEVICES) == []
+        assert saturation_misses(below, names=BIAS_DEVICES) == [f"{name} {(SATURATION_FLOOR - 1e-4) * 1e3:.0f} mV"]
+    assert len(saturation_misses(enabled_figures(**dict(devices, sat_mdet=float("nan"))), names=BIAS_DEVICES)) == 1
 
 
 def test_off_edges():

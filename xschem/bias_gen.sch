@@ -28,7 +28,7 @@ C {lab_pin.sym} -1180 -430 1 0 {name=l9 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -1180 -370 3 0 {name=l10 sig_type=std_logic lab=nbd}
 C {lab_pin.sym} -1220 -400 0 0 {name=l11 sig_type=std_logic lab=vc1}
 C {lab_pin.sym} -1180 -400 2 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1040 -400 0 0 {name=MAC w=\{bias_gen.ma_w\} l=\{bias_gen.ma_l\} ng=\{bias_gen.ma_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1040 -400 0 0 {name=MAC w=\{bias_gen.mac_w\} l=\{bias_gen.mac_l\} ng=\{bias_gen.mac_ng\} m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1020 -430 1 0 {name=l13 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -1020 -370 3 0 {name=l14 sig_type=std_logic lab=na}
 C {lab_pin.sym} -1060 -400 0 0 {name=l15 sig_type=std_logic lab=vc1}

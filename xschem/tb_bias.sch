@@ -112,6 +112,14 @@ let sat_mpb = @n.xbias.xmpb.nsg13_lv_pmos[vsat]
 let sat_mp1 = @n.xbias.xmp1.nsg13_lv_pmos[vsat]
 let sat_mpc1 = @n.xbias.xmpc1.nsg13_lv_pmos[vsat]
 let sat_mpc2 = @n.xbias.xmpc2.nsg13_lv_pmos[vsat]
+let sat_mpa = @n.xbias.xmpa.nsg13_lv_pmos[vsat]
+let sat_mp3 = @n.xbias.xmp3.nsg13_lv_pmos[vsat]
+let sat_mpdet = @n.xbias.xmpdet.nsg13_lv_pmos[vsat]
+let sat_m1r = @n.xbias.xm1r.nsg13_lv_nmos[vsat]
+let sat_m3r = @n.xbias.xm3r.nsg13_lv_nmos[vsat]
+let sat_mc1 = @n.xbias.xmc1.nsg13_lv_nmos[vsat]
+let sat_mc2 = @n.xbias.xmc2.nsg13_lv_nmos[vsat]
+let sat_mdet = @n.xbias.xmdet.nsg13_lv_nmos[vsat]
 let v_gl = v(gl)
 let v_vb3 = v(vb3)
 let v_vc1 = v(vc1)
@@ -141,6 +149,14 @@ print sat_mpb
 print sat_mp1
 print sat_mpc1
 print sat_mpc2
+print sat_mpa
+print sat_mp3
+print sat_mpdet
+print sat_m1r
+print sat_m3r
+print sat_mc1
+print sat_mc2
+print sat_mdet
 print v_gl
 print v_vb3
 print v_vc1
