@@ -74,10 +74,11 @@ def test_current_tolerance_edges():
 
 
 # CURRENT AT EVERY CORNER
-# Listed misses, with the figures of the run that found them: the model reads the fast corners' current low.
+# Listed misses, with the figures of the run that found them: the model reads ff_cold's current low and,
+# since bias_gen's reference runs MA in saturation (design review finding 14), ss_hot's high.
 CURRENT_MISSES = {
-    "ff_cold": "model 4.3 % under the schematic's supply current",
-    "ff_hot": "model 3.7 % under the schematic's supply current",
+    "ss_hot": "model 4.4 % over the schematic's supply current",
+    "ff_cold": "model 4.0 % under the schematic's supply current",
 }
 
 
