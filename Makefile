@@ -15,7 +15,7 @@ STAMP := $(VENV)/.installed
 
 CELLS := gain_cell gate_term drain_term supply bias_gen splitter_core
 LAID_OUT := gain_cell
-BENCHES := gain kick sp core_kick noise pd off ramp term p1db
+BENCHES := gain kick sp core_kick noise pd off ramp term p1db bias
 
 SIZING := design/sizing.json kunline/sizing.py
 

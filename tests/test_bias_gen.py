@@ -10,11 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kunline import bias, model, netlist, passives, sizing, target
+from kunline import bias, bias_bench, model, netlist, passives, sizing
+from kunline.bias_bench import (CURRENT_TOLERANCE, RAMPS, BenchError, check_log, deck, deviation, kit_header,
+                                model_corner, read_figures, read_waves, run_parameters, settling, simulate,
+                                sizing_with_bias_gen, start_figures)
 
 from builds import BuildError, fill, xschem_netlist
-from printed import NUMBER, read_printed
-from conftest import ROOT
+from printed import NUMBER
+from conftest import ROOT, built
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
@@ -24,14 +27,11 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 PORTS = ["vdd", "vss", "pd", "en", "gl", "vb3", "vc1", "vc2"]
 
 # LIMITS
-CURRENT_TOLERANCE = 0.05      # stage currents against the model's, every corner
 SATURATION_FLOOR = 0.02       # V of VDS above the kit's saturation voltage, every stack device
 BIAS_BUDGET = 1.5e-3          # A drawn by bias_gen itself, enabled
 OFF_LEVEL = 0.05              # V, bias nodes and en in power-down
 OFF_CURRENT = 5e-6            # A drawn by bias_gen in power-down, leakage only
-STARTED = 0.01                # stage current after start-up against the enabled operating point
-WAKE_LIMIT = 500e-9           # s from PD release until the stage current stays within STARTED
-GATE_LINE_SETTLED = 1e-3      # V, gl against its enabled level
+WAKE_LIMIT = 500e-9           # s from PD release until the stage current stays within 1 %
 
 # LISTED MISSES
 # The model's second-stage current runs 5.4 % under bias_gen's M3 replica at ff_cold for the sized
@@ -73,18 +73,8 @@ def device_corners():
     return cases
 
 
-# RUNS
-RELEASE = 1e-6                # s of power-down before PD falls
-EDGE = 1e-9
-AFTER = 1.5e-6                # s simulated after the release or the end of the ramp
-RAMPS = {"fast": 10e-9, "slow": 20e-6}
+# FIGURES
 RAMP_CORNERS = ("tt", "ss_hot")
-
-FIGURES = ("i_bias", "i_first", "i_second_a", "i_second_b", "gm_m1", "gm_m3a",
-           "sat_m1", "sat_m2", "sat_m3a", "sat_m4a", "sat_m3b", "sat_m4b", "sat_m2r", "sat_m4r",
-           "sat_ma", "sat_mb", "sat_mac", "sat_mbc", "sat_mpb", "sat_mp1", "sat_mpc1", "sat_mpc2",
-           "sat_mpa", "sat_mp3", "sat_mpdet", "sat_m1r", "sat_m3r", "sat_mc1", "sat_mc2", "sat_mdet",
-           "v_gl", "v_vb3", "v_vc1", "v_vc2", "v_en", "v_ds1", "v_ds3")
 STACK = ("sat_m1", "sat_m2", "sat_m3a", "sat_m4a", "sat_m3b", "sat_m4b")
 # Every bias_gen device that carries bias current when enabled. Left out: the start-up (MSU, MSD,
 # MSI, MSX), the power-down switches (MPD, MND, MNG, MNB, MNC1, MNC2, MYD), the PD and detector
@@ -92,31 +82,7 @@ STACK = ("sat_m1", "sat_m2", "sat_m3a", "sat_m4a", "sat_m3b", "sat_m4b")
 BIAS_DEVICES = ("sat_ma", "sat_mb", "sat_mac", "sat_mbc", "sat_mpa", "sat_mpb", "sat_m1r", "sat_m2r", "sat_mp1",
                 "sat_m3r", "sat_m4r", "sat_mp3", "sat_mc1", "sat_mpc1", "sat_mc2", "sat_mpc2", "sat_mdet",
                 "sat_mpdet")
-WAVES = ("time", "v(vdd)", "v(pd)", "v(gl)", "v(g)", "v(vb3)", "v(vc1)", "v(vc2)", "v(en)", "i_bias", "i_first",
-         "i_second")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# MODEL SIDE
-def model_corner(name):
-    for corner in target.load().corners:
-        if corner.name == name:
-            return model.Corner(corner.name, corner.process, corner.vdd, corner.temp)
-    raise BenchError(f"the target has no corner {name}")
-
-
-def sizing_with_bias_gen(data):
-    """The sizing with the bias_gen section that the rules give; a section already there must agree."""
-    design = model.Design(**data["design"])
-    values = bias.bias_gen_sizes(design, model.bias(design, model_corner("tt")))
-    if "bias_gen" in data and data["bias_gen"] != values:
-        changed = sorted(key for key in set(values) | set(data["bias_gen"])
-                         if data["bias_gen"].get(key) != values.get(key))
-        raise BenchError(f"the sizing's bias_gen section differs from the rules in {', '.join(changed)}")
-    return dict(data, bias_gen=values), design
+FIGURES = bias_bench.FIGURES + bias_bench.INNER_FIGURES
 
 
 # NETLISTS
@@ -136,82 +102,7 @@ def filled(folder, source, sizing_path):
     return output.read_text()
 
 
-# DECKS
-def run_parameters(state, corner, mode):
-    """Deck parameters of one run: the model's first-stage supply and drain line, and the PD and VDD waveforms."""
-    values = dict(vdd=corner.vdd, vdd_start=corner.vdd, ramp=EDGE, pd_start=0.0, pd_time=RELEASE,
-                  pd_edge=RELEASE + EDGE, pd_end=0.0, vfilt=state.v_filtered, vline=state.v_line, tstop=0.0)
-    if mode == "off":
-        values.update(pd_start=corner.vdd, pd_end=corner.vdd)
-    elif mode == "release":
-        values.update(pd_start=corner.vdd, tstop=RELEASE + AFTER)
-    elif mode in RAMPS:
-        values.update(vdd_start=0.0, ramp=RAMPS[mode], tstop=RAMPS[mode] + AFTER)
-    elif mode != "on":
-        raise BenchError(f"no run mode {mode}")
-    return values
-
-
-def deck(text, corner, parameters):
-    """The bench under a corner header; the corner is chosen as signoff chooses it."""
-    lines = text.splitlines()
-    if len(lines) < 2 or not any(line.strip() == ".control" for line in lines):
-        raise BenchError("the bench has no title line or no control block")
-    header = [f".lib {MODELS}/cornerMOSlv.lib mos_{corner.process}", f".lib {MODELS}/cornerRES.lib res_typ",
-              f".lib {MODELS}/cornerCAP.lib cap_typ", f".temp {corner.temp:g}"]
-    header += [f".param {name}={value:.9g}" for name, value in parameters.items()]
-    return "\n".join(lines[:1] + header + lines[1:]) + "\n"
-
-
-def check_log(log, folder):
-    for line in log.splitlines():
-        if re.search(r"\berror\b|aborted|no such|failed|too small|singular", line, re.I):
-            raise BenchError(f"ngspice reported '{line.strip()}' in {folder}")
-
-
-def read_figures(output):
-    return read_printed(output, FIGURES, BenchError)
-
-
-def read_waves(path):
-    """The transient table: a header of the expected names and finite rows."""
-    if not path.is_file():
-        raise BenchError(f"the bench wrote no {path.name}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != list(WAVES):
-        raise BenchError(f"{path.name} does not start with the columns {' '.join(WAVES)}")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path.name} holds a line that is not numbers: {error}") from None
-    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(WAVES) or not np.isfinite(table).all():
-        raise BenchError(f"{path.name} holds no complete finite table")
-    return {name: table[:, index] for index, name in enumerate(WAVES)}
-
-
-def simulate(folder, text, corner, parameters):
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on this machine")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck(text, corner, parameters))
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder}:\n{result.stdout[-1000:]}{result.stderr[-1000:]}")
-    check_log(result.stdout + result.stderr, folder)
-    figures = read_figures(result.stdout)
-    waves = read_waves(folder / "tb_bias_tran.txt") if parameters["tstop"] > 0 else None
-    return figures, waves
-
-
 # CHECKS
-def deviation(measured, predicted):
-    return measured / predicted - 1
-
-
 def current_misses(figures, state, tolerance=CURRENT_TOLERANCE):
     misses = []
     for name, predicted in (("i_first", state.i_first), ("i_second_a", state.i_second),
@@ -234,31 +125,6 @@ def off_misses(figures, level=OFF_LEVEL, current=OFF_CURRENT):
     return misses
 
 
-def settling(time, values, final, tolerance, start):
-    """Time after `start` from which `values` stays within `tolerance` of `final`; the last sample must be."""
-    after = time >= start
-    outside = np.nonzero(after & (np.abs(values - final) > tolerance))[0]
-    if len(outside) and outside[-1] == len(time) - 1:
-        raise BenchError(f"the run ends {values[-1] - final:+.4g} away from {final:.4g}, outside {tolerance:.3g}")
-    return float(time[outside[-1] + 1] - start) if len(outside) else 0.0
-
-
-def start_figures(waves, enabled, start, state):
-    """Settling of the stage current and of gl after `start`, against the enabled operating point.
-
-    The enabled point is first held to the model's stage current, so that a reference resting
-    at zero in both runs cannot pass.
-    """
-    stage = waves["i_first"] + waves["i_second"]
-    goal = enabled["i_first"] + enabled["i_second_a"] + enabled["i_second_b"]
-    predicted = state.i_first + 2 * state.i_second
-    if not abs(deviation(goal, predicted)) <= CURRENT_TOLERANCE:
-        raise BenchError(f"the enabled stage current {goal * 1e3:.3f} mA is off the model's {predicted * 1e3:.3f} mA")
-    return {"stage_settle": settling(waves["time"], stage, goal, STARTED * goal, start),
-            "gl_settle": settling(waves["time"], waves["v(gl)"], enabled["v_gl"], GATE_LINE_SETTLED, start),
-            "stage_at_200ns": float(np.interp(start + 200e-9, waves["time"], stage) / goal)}
-
-
 # RUNS
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
@@ -277,7 +143,7 @@ def run(bench, name, mode):
         corner = model_corner(name)
         state = model.bias(bench["design"], corner)
         parameters = run_parameters(state, corner, mode)
-        figures, waves = simulate(bench["folder"] / f"{name}_{mode}", bench["text"], corner, parameters)
+        figures, waves = simulate(bench["folder"] / f"{name}_{mode}", bench["text"], kit_header(corner), parameters)
         bench["runs"][key] = (state, figures, waves, parameters)
     return bench["runs"][key]
 
@@ -334,6 +200,23 @@ def test_starts_on_supply_ramp(bench, name, ramp):
     state, enabled, _, _ = run(bench, name, "on")
     _, _, waves, parameters = run(bench, name, ramp)
     start_figures(waves, enabled, parameters["ramp"], state)
+
+
+def test_signoff_bench_reads_as_this_bench_at_tt(bench, tmp_path):
+    corner = model_corner("tt")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(kit_header(corner)) + "\n")
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": str(corner.vdd),
+                   "SIGNOFF_TEMP": str(corner.temp), "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_NETLIST": str(built("build/netlist/bias_gen.spice")), "SIGNOFF_DIR": str(tmp_path)}
+    found = bias_bench.signoff_figures(environment, bench=built("build/bench/bias.sp"))
+    state, enabled, _, _ = run(bench, "tt", "on")
+    _, _, waves, parameters = run(bench, "tt", "release")
+    second = [deviation(enabled[name], state.i_second) for name in ("i_second_a", "i_second_b")]
+    assert found["first_dev_pct"] == pytest.approx(100 * deviation(enabled["i_first"], state.i_first), abs=0.02)
+    assert found["second_dev_pct"] == pytest.approx(100 * max(second, key=abs), abs=0.02)
+    settled = start_figures(waves, enabled, parameters["pd_edge"], state)["stage_settle"]
+    assert found["settle_ns"] == pytest.approx(1e9 * settled, abs=2.0)
 
 
 # THE RULES
@@ -610,11 +493,11 @@ def test_log_errors_fail(log, tmp_path):
 def test_deck_carries_the_corner():
     text = "* title\nR1 a 0 1\n.control\nop\n.endc\n.end\n"
     corner = model_corner("ss_hot")
-    lines = deck(text, corner, {"vdd": 1.2, "tstop": 0.0}).splitlines()
+    lines = deck(text, kit_header(corner), {"vdd": 1.2, "tstop": 0.0}).splitlines()
     assert lines[0] == "* title"
     assert f".lib {MODELS}/cornerMOSlv.lib mos_ss" in lines and ".temp 125" in lines and ".param vdd=1.2" in lines
     with pytest.raises(BenchError, match="control"):
-        deck("* title\nR1 a 0 1\n.end\n", corner, {})
+        deck("* title\nR1 a 0 1\n.end\n", kit_header(corner), {})
 
 
 def test_unknown_mode_and_corner_fail():

@@ -83,6 +83,7 @@ C {res.sym} 680 420 0 0 {name=Rld2_b value=\{spirals.ld2_r\} m=1}
 C {lab_pin.sym} 680 390 1 0 {name=l56 sig_type=std_logic lab=ld2_b_s}
 C {lab_pin.sym} 680 450 3 0 {name=l57 sig_type=std_logic lab=ld2_b}
 C {code_shown.sym} -900 600 0 0 {name=control only_toplevel=false value=".csparam tstop=\{tstop\}
+.csparam inner=\{inner\}
 .control
 set num_threads=1
 set wr_singlescale
@@ -102,24 +103,6 @@ let sat_m3a = @n.xcell.xm3a.nsg13_lv_nmos[vsat]
 let sat_m4a = @n.xcell.xm4a.nsg13_lv_nmos[vsat]
 let sat_m3b = @n.xcell.xm3b.nsg13_lv_nmos[vsat]
 let sat_m4b = @n.xcell.xm4b.nsg13_lv_nmos[vsat]
-let sat_m2r = @n.xbias.xm2r.nsg13_lv_nmos[vsat]
-let sat_m4r = @n.xbias.xm4r.nsg13_lv_nmos[vsat]
-let sat_ma = @n.xbias.xma.nsg13_lv_nmos[vsat]
-let sat_mb = @n.xbias.xmb.nsg13_lv_nmos[vsat]
-let sat_mac = @n.xbias.xmac.nsg13_lv_nmos[vsat]
-let sat_mbc = @n.xbias.xmbc.nsg13_lv_nmos[vsat]
-let sat_mpb = @n.xbias.xmpb.nsg13_lv_pmos[vsat]
-let sat_mp1 = @n.xbias.xmp1.nsg13_lv_pmos[vsat]
-let sat_mpc1 = @n.xbias.xmpc1.nsg13_lv_pmos[vsat]
-let sat_mpc2 = @n.xbias.xmpc2.nsg13_lv_pmos[vsat]
-let sat_mpa = @n.xbias.xmpa.nsg13_lv_pmos[vsat]
-let sat_mp3 = @n.xbias.xmp3.nsg13_lv_pmos[vsat]
-let sat_mpdet = @n.xbias.xmpdet.nsg13_lv_pmos[vsat]
-let sat_m1r = @n.xbias.xm1r.nsg13_lv_nmos[vsat]
-let sat_m3r = @n.xbias.xm3r.nsg13_lv_nmos[vsat]
-let sat_mc1 = @n.xbias.xmc1.nsg13_lv_nmos[vsat]
-let sat_mc2 = @n.xbias.xmc2.nsg13_lv_nmos[vsat]
-let sat_mdet = @n.xbias.xmdet.nsg13_lv_nmos[vsat]
 let v_gl = v(gl)
 let v_vb3 = v(vb3)
 let v_vc1 = v(vc1)
@@ -139,24 +122,6 @@ print sat_m3a
 print sat_m4a
 print sat_m3b
 print sat_m4b
-print sat_m2r
-print sat_m4r
-print sat_ma
-print sat_mb
-print sat_mac
-print sat_mbc
-print sat_mpb
-print sat_mp1
-print sat_mpc1
-print sat_mpc2
-print sat_mpa
-print sat_mp3
-print sat_mpdet
-print sat_m1r
-print sat_m3r
-print sat_mc1
-print sat_mc2
-print sat_mdet
 print v_gl
 print v_vb3
 print v_vc1
@@ -164,6 +129,47 @@ print v_vc2
 print v_en
 print v_ds1
 print v_ds3
+
+* BIAS_GEN DEVICES
+* Only on the schematic, because an extracted bias_gen has its devices renumbered.
+if inner > 0
+  let sat_m2r = @n.xbias.xm2r.nsg13_lv_nmos[vsat]
+  let sat_m4r = @n.xbias.xm4r.nsg13_lv_nmos[vsat]
+  let sat_ma = @n.xbias.xma.nsg13_lv_nmos[vsat]
+  let sat_mb = @n.xbias.xmb.nsg13_lv_nmos[vsat]
+  let sat_mac = @n.xbias.xmac.nsg13_lv_nmos[vsat]
+  let sat_mbc = @n.xbias.xmbc.nsg13_lv_nmos[vsat]
+  let sat_mpb = @n.xbias.xmpb.nsg13_lv_pmos[vsat]
+  let sat_mp1 = @n.xbias.xmp1.nsg13_lv_pmos[vsat]
+  let sat_mpc1 = @n.xbias.xmpc1.nsg13_lv_pmos[vsat]
+  let sat_mpc2 = @n.xbias.xmpc2.nsg13_lv_pmos[vsat]
+  let sat_mpa = @n.xbias.xmpa.nsg13_lv_pmos[vsat]
+  let sat_mp3 = @n.xbias.xmp3.nsg13_lv_pmos[vsat]
+  let sat_mpdet = @n.xbias.xmpdet.nsg13_lv_pmos[vsat]
+  let sat_m1r = @n.xbias.xm1r.nsg13_lv_nmos[vsat]
+  let sat_m3r = @n.xbias.xm3r.nsg13_lv_nmos[vsat]
+  let sat_mc1 = @n.xbias.xmc1.nsg13_lv_nmos[vsat]
+  let sat_mc2 = @n.xbias.xmc2.nsg13_lv_nmos[vsat]
+  let sat_mdet = @n.xbias.xmdet.nsg13_lv_nmos[vsat]
+  print sat_m2r
+  print sat_m4r
+  print sat_ma
+  print sat_mb
+  print sat_mac
+  print sat_mbc
+  print sat_mpb
+  print sat_mp1
+  print sat_mpc1
+  print sat_mpc2
+  print sat_mpa
+  print sat_mp3
+  print sat_mpdet
+  print sat_m1r
+  print sat_m3r
+  print sat_mc1
+  print sat_mc2
+  print sat_mdet
+end
 
 * START-UP
 * Runs only when the deck sets tstop; the waveforms go to a file for the settling figures.
