@@ -459,9 +459,16 @@ within 0.05 dB and 0.3 % at tt, ss_hot and ff_hot, and it found K ≥ 9.2 and
        not constant-gm.
      - bias_gen is resized before it is laid out, and every bias_gen device
        is held at or above saturation at every corner in its own test.
-     - Planned: the bias_gen saturation test at five corners, with the
-       layout of the terminations, bias generator and supply network,
-       step 6. Today bias_gen's own test holds only the stage devices.
+     - Exists now: MA's cascode MAC is one 4 µm finger at the first stage's
+       density, so MA's drain sits where M1's does, and MA is 40 to 57 mV
+       above its saturation voltage at the five corners (bias_gen's bench at
+       commit 2a54168). ``tests/test_bias_gen.py``
+       (test_bias_devices_saturated) holds the 18 devices that carry bias
+       current at 20 mV at each corner. Thirteen cases are listed misses
+       that the resize could not mend with the model unchanged: M2R and
+       M4R at ff_hot, MPC1 at ss_hot and ff_hot, MPC2 at four corners and
+       the detector MDET at all five (design note Splitter, Bias
+       generator). The layout of bias_gen follows this sizing, step 6.
    * - 15
      - The sizer sizes only the proof design
      - high

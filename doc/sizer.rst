@@ -1110,12 +1110,13 @@ Known weaknesses
   capacitance to ground at both ends, which makes the model about 8 % low at
   8 GHz against the extracted cell.
 - The bias nodes vc1, vc2 and vb3 are ideal AC grounds. bias_gen's current is
-  counted from its branches' densities, and on the previous sizing it lay
-  within −2.2 to +3.5 % of what bias_gen's own bench draws at the five corners.
+  counted from its branches' densities. With bias_gen resized for design review
+  finding 14 it lies within −2.4 to +6.1 % of what bias_gen's own bench draws
+  at the five corners, the most at ss_hot (2.157 against 2.033 mA, bench
+  ``signoff sim signoff/splitter.toml bias --schematic`` on commit aa27c61).
 - In bias_gen's own bench the M3 replica sets a second-stage current above the
-  model's at ff_cold, past the 5 % that ``tests/test_bias_gen.py`` allows (5.9 %
-  on the previous sizing), a listed miss of that test. bias_gen's own current
-  is the next item.
+  model's at ff_cold, past the 5 % that ``tests/test_bias_gen.py`` allows (5.4 %
+  in the same run), a listed miss of that test.
 - The rppd temperature factor is that of a 1 µm by 10 µm resistor, while R1, RB,
   RG and Rd are stamped at their 27 °C values.
 - Resistor and capacitor process corners are not modelled, because the limits
@@ -1133,9 +1134,10 @@ Known weaknesses
   the three seeds tried, so a few hundred trials fewer would have met nothing.
 - The sizer does not hold bias_gen's own 1.5 mA budget. The committed sizing
   runs the first stage at gm/ID 9.6 (10.3 before), and bias_gen's own bench
-  draws 1.77, 1.61, 2.11, 1.66 and 2.12 mA at tt, ss_cold, ss_hot, ff_cold and
-  ff_hot, past that budget at every corner, where the previous sizing passed
-  it at three. ``tests/test_bias_gen.py`` lists all five as misses.
+  draws 1.76, 1.59, 2.03, 1.66 and 2.09 mA at tt, ss_cold, ss_hot, ff_cold and
+  ff_hot (resized bias_gen, commit aa27c61), past that budget at every corner,
+  where the previous sizing passed it at three. ``tests/test_bias_gen.py``
+  lists all five as misses.
 - The coupling capacitor presses on its least value, the place of its corner
   with RB under the band (0.204 pF against 0.2 pF on 1.5 to 10 GHz). RB is
   fixed at 5 kΩ, so a smaller coupling capacitor would need a larger RB.

@@ -415,6 +415,250 @@ Rows of our own
 The stretch rows of our own on the gate termination and the supply impedance
 are given in section Supporting figures.
 
+Bias generator
+==============
+
+bias_gen copies the stage currents from a constant-gm reference, a beta
+multiplier with K = 8. It carries one 4 µm finger's current at the first
+stage's density at tt through MA (one 2 µm finger) and MB (eight of them, over
+RREF), both cascoded from vc1. MAC is one 4 µm finger at the stage's density,
+so MA's drain sits where M1's does. MBC is drawn like MB. A PMOS mirror of
+8 µm by 1 µm units copies the reference into the M1 replica (nine fingers),
+the M3 replica (two), the cascode diodes MC1 and MC2 (one finger of M2 and of
+M4, on RC1 and RC2) and the wake detector. The drawing rules are those of
+``kunline/bias.py``, and the sizer writes them into the bias_gen section of
+``design/sizing.json``.
+
+RREF comes from the gm/ID tables, with the gate voltages of MA and MB at their
+densities, MA's drain at the M1 drain of the model's rule, MB's drain where
+MBC puts it and MB's source on the resistor's drop. The tables place MA's drain
+about 30 mV above where it sits in the bench at tt, so the resistance is scaled
+by 0.986 to centre the bench's tt stage currents on the model's.
+
+Saturation
+----------
+
+Design review finding 14 asked for every device that carries bias current to
+sit in saturation at every corner. ``tests/test_bias_gen.py`` holds VDS less
+the kit's saturation voltage (vdss, as ngspice reads it in vsat) at 20 mV or
+more for the 18 devices below, one case for each corner and device. We checked
+the vsat reading against vds and vdss on MA and MPC1 by hand. The switches,
+inverters, the start-up and the wake boost are left out, because they rest at
+a rail or off when bias_gen is enabled. The figures are those of bias_gen's
+bench in plain ngspice on the tree of commit 2a54168, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - MA
+     - 48
+     - 43
+     - 40
+     - 47
+     - 57
+   * - MB
+     - 54
+     - 50
+     - 27
+     - 68
+     - 68
+   * - MAC
+     - 222
+     - 345
+     - 221
+     - 212
+     - 54
+   * - MBC
+     - 118
+     - 140
+     - 21
+     - 194
+     - 64
+   * - MPA
+     - 277
+     - 245
+     - 168
+     - 350
+     - 295
+   * - MPB
+     - 348
+     - 430
+     - 328
+     - 337
+     - 231
+   * - M1R
+     - 91
+     - 86
+     - 85
+     - 91
+     - 97
+   * - M2R
+     - 126
+     - 254
+     - 104
+     - 123
+     - −55
+   * - MP1
+     - 377
+     - 338
+     - 290
+     - 441
+     - 411
+   * - M3R
+     - 82
+     - 75
+     - 56
+     - 83
+     - 83
+   * - M4R
+     - 132
+     - 260
+     - 136
+     - 125
+     - −41
+   * - MP3
+     - 342
+     - 307
+     - 245
+     - 409
+     - 369
+   * - MC1
+     - 442
+     - 533
+     - 441
+     - 427
+     - 329
+   * - MPC1
+     - 51
+     - 53
+     - −64
+     - 130
+     - 8
+   * - MC2
+     - 458
+     - 546
+     - 457
+     - 440
+     - 347
+   * - MPC2
+     - 6
+     - 14
+     - −95
+     - 87
+     - −39
+   * - MDET
+     - −14
+     - −9
+     - −25
+     - −12
+     - −21
+   * - MPDET
+     - 812
+     - 865
+     - 738
+     - 859
+     - 731
+
+Before the resize MA sat 37 to 72 mV under its saturation voltage (the same
+bench on commit 91dba71), because MAC was a 2 µm finger at twice the stage's
+density, whose large gate voltage held MA's drain near 0.22 V. Thirteen cases
+still miss and are listed in the test:
+
+- M2R and M4R have the diode node (gl or vb3) as drain, so their margin is
+  gl − vc1 + VT less vdss whatever their width. At ff_hot gl is 0.54 V and the
+  M1 drain, which the model's rule raises with the current density and the
+  rppd temperature factor, is 0.34 V, which leaves 0.20 V against a vdss of
+  0.26 V. A mend needs a follower between M2R's drain and gl or a lower M1
+  drain at hot, and the latter is a change of the model.
+- MPC1 and MPC2 have VDD − vc1 and VDD − vc2 across them. vc2 is M3's drain
+  plus M4's gate voltage with its body effect, 1.05 V at ss_hot, which leaves
+  0.15 V against a PMOS vdss of 0.25 V. In a trial with the mirror units four
+  times as wide, both rose by about 50 mV and still missed at ss_hot (−14 and
+  −52 mV), but the stage current reached only 0.917 of its enabled value
+  200 ns after the release at ss_hot, and the leakage estimate of the
+  off_current row would rise. We did not keep it.
+- MDET is the detector's comparator. MPDET gives it 7/8 of its saturated
+  current, so its drain rests just below the saturation edge by design.
+
+We also tried the reference pair in 4 µm fingers, MA being one finger at the
+stage's density. MA was then in saturation too, but the stage currents fell
+5.6 to 7.6 % under the model at ss_cold and ss_hot, and MAC went 55 mV under at
+ff_hot like M2R. K = 4 and K = 16 gave the same spread. The trials were runs of
+bias_gen's bench in plain ngspice with drawing rules that were not committed.
+
+Stage currents and sign-off bench
+---------------------------------
+
+With MA in saturation the reference follows the model less closely at the
+slow hot corner than it did with MA in triode. On the previous drawing the
+first stage ran +0.7 % and the second −1.1 % against the model at ss_hot
+(bias_gen's bench on commit 91dba71), and they now run −3.0 % and −4.7 %.
+The model reads the splitter's supply current 4.4 % above the schematic at
+ss_hot and 4.0 % below it at ff_cold, past the 3 % that
+``tests/test_splitter_prediction.py`` holds, and 2.5 % below it at ff_hot,
+which is now within (plain ngspice runs of the sp bench on the tree of commit
+2a54168).
+
+The bias rows of ``signoff/splitter.toml`` judge bias_gen on its own. Their
+command bench, ``kunline/bias_bench.py``, runs bias_gen's bench
+(``build/bench/bias.sp``) with the bias_gen that signoff gives in place of its
+own, under signoff's corner header. The schematic gain cell of the bench carries
+the currents that the replicas set, so no probe reaches inside bias_gen, whose
+devices an extraction renumbers. The model's prediction comes from the sizing
+at signoff's corner. bias_first_current is M1's current against the model in
+percent, bias_second_current the one of M3A and M3B that is further from it,
+both within ±5 %, and the stretch row bias_settle_time is the time from the
+release of PD until the stage current stays within 1 % (at most 500 ns).
+``tests/test_bias_gen.py`` uses the same run functions. In ``signoff sim
+signoff/splitter.toml bias --schematic`` on commit aa27c61:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1 (%)
+     - M3A and M3B (%)
+     - Settling (ns)
+     - bias_gen current (mA)
+   * - tt
+     - 0.36
+     - 1.77
+     - 169.8
+     - 1.76
+   * - ss_cold
+     - −1.14
+     - −0.66
+     - 183.9
+     - 1.59
+   * - ss_hot
+     - −2.96
+     - −4.70
+     - 198.4
+     - 2.03
+   * - ff_cold
+     - 3.61
+     - 5.38
+     - 157.4
+     - 1.66
+   * - ff_hot
+     - 2.70
+     - 3.48
+     - 158.3
+     - 2.09
+
+The second stage misses at ff_cold, as it did on the previous drawing (5.7 %),
+because the replica copies the current while the model holds gm, and the
+second stage runs at lower gm/ID than the first. bias_gen draws more than the
+1.5 mA budget of its own bench at every corner, mostly for the nine-finger M1
+replica. Both are listed misses of ``tests/test_bias_gen.py``. bias_gen is not
+laid out yet, so signoff runs these rows on the schematic.
+
 Power-down and power-on
 =======================
 
@@ -507,9 +751,15 @@ turned off 80 to 120 ns after the release, and the gate line behind the input
 block then settled with a time constant of about 27 ns. 200 ns after the
 release it was 0.9 mV (tt) and 1.5 mV (ss_hot) under its final level, and vc1
 was 1.6 and 1.7 mV above its own. In bias_gen's own bench
-(``xschem/tb_bias.sch``, with the run functions of ``tests/test_bias_gen.py``)
-the stage current settled within 1 % in 102 to 143 ns after release at the five
-corners.
+(``xschem/tb_bias.sch``, with the run functions of ``kunline/bias_bench.py``)
+the stage current settles within 1 % in 157 to 198 ns after release at the five
+corners (section Bias generator).
+
+The resize of bias_gen for design review finding 14 slowed the approach of vc1
+after the boost has turned off. In ``signoff sim signoff/splitter.toml pd
+--schematic`` on the tree of commit 2a54168, startup_ratio reads 0.99001 at
+ss_hot, 0.99293 at ss_cold, 0.99525 at tt, 0.99657 at ff_cold and 0.99671 at
+ff_hot. The row is met at every corner, but at ss_hot only by 1e-5.
 
 The wake time row (at most 20 ns, stretch) is missed by 7.7 to 9.4 times in the
 CI run on commit 446aa69, against five to eight times on the previous sizing.
@@ -1134,28 +1384,27 @@ Known weaknesses
   far, the proof design and both example bands, has three. Other counts are
   netlisted only by ``tests/test_views.py`` (two and five sections), which
   runs them to an operating point of the sp bench at tt.
-- bias_gen draws 1.77, 1.61, 2.11, 1.66 and 2.12 mA at tt, ss_cold, ss_hot,
+- bias_gen draws 1.76, 1.59, 2.03, 1.66 and 2.09 mA at tt, ss_cold, ss_hot,
   ff_cold and ff_hot against the 1.5 mA budget of its own bench, because of
   the nine-finger M1 replica that the wake-up needs and the lower gm/ID (9.6)
   of this sizing's first stage. The six extra replica fingers carry about
   0.63 mA at tt. All five corners are listed misses in
   ``tests/test_bias_gen.py``.
-- The model's second-stage current runs past the 5 % of bias_gen's bench
-  against the M3 replica at ff_cold (5.9 % on the previous sizing, not read
-  again), a listed miss in ``tests/test_bias_gen.py``. The model also reads
-  the splitter's supply current 4.3 % low at ff_cold and 3.7 % low at ff_hot
-  against the schematic in the CI run on commit 446aa69, past the 3 % held at
-  tt.
-- Some devices inside bias_gen sat under their saturation voltage in its own
-  bench on the previous sizing: the reference device MA at every corner (26
-  to 41 mV under), the copies M2R and M4R at ff_hot (60 and 50 mV under), the
-  PMOS mirror output MPC1 of the vc1 diode at ss_hot (29 mV under), and MPC2
-  of the vc2 diode at ss_hot and ff_hot (74 and 10 mV under). These figures
-  have not been read again on the present sizing. Only the stage devices are
-  held to saturation by a test. The reference's cascodes hang on vc1, so the
-  reference and the vc1 branch form one loop.
-- startup_ratio is met at every corner, but with only 0.003 to spare at
-  ss_hot.
+- The model's second-stage current runs 5.4 % under what the M3 replica sets
+  at ff_cold, past the 5 % of bias_gen's bench and of the row
+  bias_second_current, a listed miss in ``tests/test_bias_gen.py``. The model
+  reads the splitter's supply current 4.4 % high at ss_hot and 4.0 % low at
+  ff_cold against the schematic, past the 3 % held at tt (section Bias
+  generator).
+- Thirteen saturation cases of bias_gen's devices miss and are listed in
+  ``tests/test_bias_gen.py``: M2R and M4R at ff_hot (55 and 41 mV under),
+  MPC1 at ss_hot (64 mV under) and ff_hot, MPC2 at ss_hot (95 mV under),
+  ff_hot (39 mV under), tt and ss_cold, and the detector MDET at every corner
+  (section Bias generator). MBC keeps only 21 mV at ss_hot, 1 mV above the
+  floor. The reference's cascodes hang on vc1, so the reference and the vc1
+  branch form one loop.
+- startup_ratio is met at every corner, but at ss_hot only by 1e-5 (0.99001)
+  since bias_gen was resized.
 - The noise figure meets its stretch row at ss_hot with 0.28 dB to spare, and
   at the hot corners it is above 7 dB at the low band edge.
 - Input P1dB misses its stretch row at every corner, by 0.9 to 1.4 dB more
