@@ -43,8 +43,8 @@ SECOND_STAGE_MISS = pytest.mark.xfail(strict=True, reason="model's second-stage 
 BUDGET_MISS = pytest.mark.xfail(strict=True, reason="bias_gen draws more than its budget at this sizing")
 
 
-# Saturation misses of the sizing of bias_gen resized for finding 14 (design review), in mV under the
-# floor's 20 mV. M2R and M4R have the diode node as drain, so their margin is gl - vc1 + VT less the
+# Saturation misses of bias_gen as resized for design review finding 14: VDS less VDSsat in mV, under
+# SATURATION_FLOOR. M2R and M4R have the diode node as drain, so their margin is gl - vc1 + VT less the
 # saturation voltage, which the hot fast corner leaves negative. The cascode diodes sit near 1.05 V, so
 # MPC1 and MPC2 keep 0.15 to 0.25 V across them, near the PMOS saturation voltage at 125 C. MDET is
 # the detector's comparator and rests just below its saturation edge, since MPDET gives it less than
