@@ -567,8 +567,9 @@ bench in plain ngspice on the tree of commit 2a54168, in mV:
 
 Before the resize MA sat 37 to 72 mV under its saturation voltage (the same
 bench on commit 91dba71), because MAC was a 2 µm finger at twice the stage's
-density, whose large gate voltage held MA's drain near 0.22 V. Thirteen cases
-still miss and are listed in the test:
+density, whose large gate voltage held MA's drain near 0.22 V. MB and MBC had
+10 mV each at ss_hot then and keep 27 and 21 mV now. Thirteen cases still miss
+and are listed in the test:
 
 - M2R and M4R have the diode node (gl or vb3) as drain, so their margin is
   gl − vc1 + VT less vdss whatever their width. At ff_hot gl is 0.54 V and the
