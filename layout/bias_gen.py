@@ -160,7 +160,7 @@ def floor_plan(cell):
         return transistor(name, kind, *device(cell, prefix), drain, gate, source, prefix)
 
     reference = centroid_pair(cell, "nmos", "MA", "MB", ("na", "nref", "vss"), ("nbd", "nref", "nb"), "ma", "mb")
-    cascodes = centroid_pair(cell, "nmos", "MAC", "MBC", ("nref", "vc1", "na"), ("pg", "vc1", "nbd"), "ma", "mb")
+    cascodes = centroid_pair(cell, "nmos", "MAC", "MBC", ("nref", "vc1", "na"), ("pg", "vc1", "nbd"), "mac", "mb")
     replicas_low = [mos("M1R", "r1m", "gl", "vss"), mos("M3R", "r3m", "vb3", "vss", prefix="m3r")]
     replicas_high = [mos("M2R", "gl", "vc1", "r1m", prefix="m1r"), mos("M4R", "vb3", "vc2", "r3m", prefix="m3r")]
     resistors = [resistor("RREF", cell["rref_w"], cell["rref_l"], "nb", "vss"),
