@@ -71,6 +71,7 @@ class Drawing:
                                "(see the messages above) or KLAYOUT_PATH is not the kit's klayout folder")
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.placed = []
+        self.ties = []
 
     def layer(self, name):
         return self.index[name]
@@ -170,3 +171,52 @@ def axis_errors(cell):
 def load_sizing(path=None):
     """The sizing from `path`, or from design/sizing.json when none is given."""
     return sizing.load(path or sizing.DEFAULT_PATH)
+
+
+# PASSIVE CELLS
+TIE_REACH = 20.0    # LU.b distance, held for resistors and every P+ active in an NWell too
+
+
+def rppd(drawing, width, length, x, y, mirror=False):
+    """An rppd PCell from metres, body from y to y + length; returns its lower and upper contact pads."""
+    x, y = snap(x), snap(y)
+    variant = drawing.device("rppd", {"w": um(width), "l": um(length), "b": 0, "ps": "0.18u"}, x, y, mirror=mirror)
+    pads = sorted((shape.dbbox() for shape in variant.each_shape(drawing.layer("Metal1"))), key=lambda b: b.bottom)
+    if len(pads) != 2:
+        raise RuntimeError(f"rppd PCell gave {len(pads)} contact pads")
+    return [pad.moved(x, y) for pad in pads]
+
+
+def ptap(drawing, left, bottom, right, top, mirror=False):
+    """A ptap1 PCell over the rectangle, tied to vss on Metal1; returns its active box."""
+    width, height = snap(right - left), snap(top - bottom)
+    drawing.device("ptap1", {"w": f"{width:g}u", "l": f"{height:g}u"}, left, bottom, mirror=mirror)
+    box = pya.DBox(snap(left), snap(bottom), snap(left) + width, snap(bottom) + height)
+    drawing.ties.append(box)
+    if mirror:
+        drawing.ties.append(pya.DBox(-box.right, box.bottom, -box.left, box.top))
+    return box
+
+
+def tie_errors(drawing, devices=("rppd", "nmos", "pmos")):
+    """Devices on the substrate with some point farther than TIE_REACH from every tie."""
+    errors = []
+    for pcell, box in drawing.placed:
+        if pcell not in devices:
+            continue
+        # The nearest tie may change across a device, so its whole area is sampled on a 0.5 um grid.
+        columns = max(1, int(box.width() / 0.5))
+        rows = max(1, int(box.height() / 0.5))
+        points = [pya.DPoint(box.left + box.width() * i / columns, box.bottom + box.height() * j / rows)
+                  for i in range(columns + 1) for j in range(rows + 1)]
+        reach = max(min(_distance(point, tie) for tie in drawing.ties) for point in points) if drawing.ties else None
+        if reach is None or reach > TIE_REACH:
+            where = "no tie" if reach is None else f"{reach:.2f} um"
+            errors.append(f"{pcell} at {box} is {where} from its nearest tie, more than {TIE_REACH:g} um")
+    return errors
+
+
+def _distance(point, box):
+    dx = max(box.left - point.x, 0.0, point.x - box.right)
+    dy = max(box.bottom - point.y, 0.0, point.y - box.top)
+    return (dx * dx + dy * dy) ** 0.5
