@@ -14,7 +14,7 @@ KUNLINE := $(PYTHON) -m kunline.cli
 STAMP := $(VENV)/.installed
 
 CELLS := gain_cell gate_term drain_term supply bias_gen splitter_core
-LAID_OUT := gain_cell drain_term
+LAID_OUT := gain_cell drain_term supply
 BENCHES := gain kick sp core_kick noise pd off ramp term p1db
 
 SIZING := design/sizing.json kunline/sizing.py
