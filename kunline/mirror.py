@@ -46,8 +46,11 @@ def read(path, cell_name):
     return layout, layout.cell(cell_name)
 
 
-def asymmetry(path, cell_name, axis_x=0.0):
-    """Compare every mask layer of a cell with its mirror image about the vertical line x = axis_x."""
+def asymmetry(path, cell_name, axis_x=0.0, twins=None):
+    """Compare every mask layer of a cell with its mirror image about the vertical line x = axis_x.
+
+    twins names label pairs that twin_name does not know, such as {"at": "bt", "bt": "at"}.
+    """
     layout, cell = read(path, cell_name)
     transform = db.Trans(db.Trans.M90, round(2 * axis_x / layout.dbu), 0)
     result = Asymmetry()
@@ -69,7 +72,7 @@ def asymmetry(path, cell_name, axis_x=0.0):
         if area > 0:
             result.layers[key] = area
     for layer, name, x, y in labels:
-        wanted = twin_name(name)
+        wanted = (twins or {}).get(name) or twin_name(name)
         found = any(other_layer == layer and other == wanted
                     and abs(other_x - (2 * axis_x - x)) < 1e-3 and abs(other_y - y) < 1e-3
                     for other_layer, other, other_x, other_y in labels)

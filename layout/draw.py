@@ -209,10 +209,12 @@ def tie_errors(drawing, devices=("rppd", "nmos", "pmos")):
         rows = max(1, int(box.height() / 0.5))
         points = [pya.DPoint(box.left + box.width() * i / columns, box.bottom + box.height() * j / rows)
                   for i in range(columns + 1) for j in range(rows + 1)]
-        reach = max(min(_distance(point, tie) for tie in drawing.ties) for point in points) if drawing.ties else None
-        if reach is None or reach > TIE_REACH:
-            where = "no tie" if reach is None else f"{reach:.2f} um"
-            errors.append(f"{pcell} at {box} is {where} from its nearest tie, more than {TIE_REACH:g} um")
+        if not drawing.ties:
+            errors.append(f"{pcell} at {box} has no substrate tie in the cell")
+            continue
+        reach = max(min(_distance(point, tie) for tie in drawing.ties) for point in points)
+        if reach > TIE_REACH:
+            errors.append(f"{pcell} at {box} is {reach:.2f} um from its nearest tie, more than {TIE_REACH:g} um")
     return errors
 
 

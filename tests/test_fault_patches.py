@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import tomllib
 
 import pytest
 
@@ -24,3 +26,20 @@ def test_sizing_patches_follow_the_committed_sizing(name):
 def test_patches_start_as_deliberate_bugs():
     for path in FAULTS.glob("*.patch"):
         assert path.read_text().startswith("Deliberate test bug"), path.name
+
+
+def configured_patches():
+    configuration = tomllib.loads((ROOT / "signoff" / "splitter.toml").read_text())
+    return sorted({fault["patch"] for fault in configuration.get("fault", [])})
+
+
+def test_configuration_holds_the_drain_term_fault():
+    assert "tests/faults/drain_term_opened.patch" in configured_patches()
+
+
+@pytest.mark.parametrize("patch", configured_patches())
+def test_patch_applies_to_the_tree(patch):
+    run = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "-i", patch], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "FAILED" not in run.stdout and "fuzz" not in run.stdout, run.stdout
