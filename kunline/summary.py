@@ -4,7 +4,8 @@ from pathlib import Path
 from . import mirror, netlist, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["gain_cell"]
+CELLS = ["gain_cell", "drain_term", "supply"]
+TWINS = {"drain_term": {"at": "bt", "bt": "at"}}
 
 
 def main():
@@ -16,7 +17,7 @@ def main():
         subcircuit = netlist.read_subcircuit(ROOT / "build" / "netlist" / f"{cell}.spice", cell)
         _, top = mirror.read(ROOT / "build" / "gds" / f"{cell}.gds", cell)
         box = top.dbbox()
-        asymmetry = mirror.asymmetry(ROOT / "build" / "gds" / f"{cell}.gds", cell)
+        asymmetry = mirror.asymmetry(ROOT / "build" / "gds" / f"{cell}.gds", cell, twins=TWINS.get(cell))
         verdict = "symmetric" if asymmetry.clean else "ASYMMETRIC"
         failed |= not asymmetry.clean
         print(f"{cell:<12} {len(subcircuit.ports):>5} {len(subcircuit.devices):>7} "
