@@ -12,6 +12,7 @@ STRAP = 2.5           # vdd along the top edge and vss along the bottom edge, Me
 TIE_HEIGHT = 1.0
 PAD_SPACE = 0.6       # from a contact pad to the strap beside it
 PORT_HEIGHT = 1.5
+HEAD = 0.43           # outer edge of an rppd contact pad beyond the body
 
 
 def main():
@@ -24,14 +25,13 @@ def main():
     drawing = Drawing("drain_term")
     edge = snap(AXIS_GAP / 2 + width + EDGE)
 
-    # VSS STRAP AND SUBSTRATE TIE ALONG THE BOTTOM EDGE
-    # The strap runs from Metal1 to Metal5 across the whole bottom edge for the core's mesh.
+    # VSS STRAP AND SUBSTRATE TIE ALONG THE BOTTOM EDGE, METAL1 TO METAL5
     ptap(drawing, -edge, 0.0, edge, TIE_HEIGHT)
     drawing.stack("Metal1", "Metal5", -edge, 0.0, edge, STRAP)
 
     # RDA ON THE LEFT, RDB ITS MIRROR IMAGE
     # The lower pad is the port (at, bt), the upper pad goes to vdd.
-    body = snap(STRAP + PAD_SPACE + 0.43)
+    body = snap(STRAP + PAD_SPACE + HEAD)
     lower, upper = rppd(drawing, cell["rd_w"], cell["rd_l"], -AXIS_GAP / 2 - width, body, mirror=True)
 
     # PORTS AT AND BT OUT TO THE SIDE EDGES
@@ -39,7 +39,7 @@ def main():
     drawing.stack("Metal1", "Metal2", lower.left, lower.bottom, lower.right, lower.top, mirror=True)
     drawing.box("Metal2", -edge, lower.bottom, lower.right, lower.bottom + PORT_HEIGHT, mirror=True)
 
-    # VDD STRAP ALONG THE TOP EDGE
+    # VDD STRAP ALONG THE TOP EDGE, METAL1 TO METAL5
     strap_bottom = snap(upper.top + PAD_SPACE)
     drawing.stack("Metal1", "Metal5", -edge, strap_bottom, edge, strap_bottom + STRAP)
     drawing.box("Metal1", upper.left, upper.bottom, upper.right, strap_bottom, mirror=True)

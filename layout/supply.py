@@ -20,6 +20,7 @@ PIECE_MAX = 30.0      # widest resistor piece, so every point stays within reach
 TIE_WIDTH = 1.0
 TIE_SPACE = 1.0       # from a tie column to the resistor pieces beside it
 EDGE_TIE = 0.3        # from the outer tie column to the cell edge
+HEAD = 0.43           # outer edge of an rppd contact pad beyond the body
 
 
 class Square:
@@ -82,12 +83,10 @@ def fill_below(cfilt, cdamp, columns):
     return [Square(group, row, column) for (row, column), group in sorted(taken.items())], rows
 
 
-def connected(squares, group, joined_at_band):
-    """Squares of one group that touch each other or the band's collector form one net."""
+def connected(squares, group):
+    """Whether every square of a group below the band reaches its collector through its own neighbours."""
     cells = {(square.row, square.column) for square in squares if square.group == group}
-    if not cells:
-        return True
-    start = [cell for cell in cells if cell[0] == 0] if joined_at_band else [next(iter(cells))]
+    start = [cell for cell in cells if cell[0] == 0]
     seen, todo = set(start), list(start)
     while todo:
         row, column = todo.pop()
@@ -121,7 +120,7 @@ def main():
     above = fill_above(cell["cdec_m"], SIDE_COLUMNS)
     below, below_rows = fill_below(cell["cfilt_m"], cell["cdamp_m"], SIDE_COLUMNS)
     for group in ("cfilt", "cdamp"):
-        if not connected(below, group, joined_at_band=True):
+        if not connected(below, group):
             raise RuntimeError(f"{group}_m is {cell[group + '_m']}, and some of its squares touch neither "
                                "another square of the array nor the band")
     band_row = {square.column: square.group for square in below if square.row == 0}
@@ -136,8 +135,8 @@ def main():
     length_max = max(cell["rdamp_l"], cell["rfilt_l"]) * 1e6
     band_bottom = snap(VSS_STRAP + below_rows * pitch)
     lower_stack = (snap(band_bottom + PLANE_SPACE), snap(band_bottom + PLANE_SPACE + STACK))
-    body = snap(lower_stack[1] + STACK_TO_PAD + 0.43)
-    upper_bottom = snap(body + length_max + 0.43 + STACK_TO_PAD)
+    body = snap(lower_stack[1] + STACK_TO_PAD + HEAD)
+    upper_bottom = snap(body + length_max + HEAD + STACK_TO_PAD)
     upper_stack = (upper_bottom, snap(upper_bottom + STACK))
     band_top = snap(upper_stack[1] + PLANE_SPACE)
 
@@ -185,29 +184,30 @@ def main():
     damp_count, damp_width = pieces(cell["rdamp_w"] * 1e6 / 2, "rdamp_w")
     filter_end = snap((filter_reach + 0.5) * pitch - COLLECTOR_MARGIN)
     damp_start = snap((filter_reach + 0.5) * pitch + COLLECTOR_MARGIN)
+    # Positions are distances from the axis on the left half; the right half is their mirror image.
     ties = [0.0]
-    left_ends = []
+    placed = []
     position = TIE_WIDTH / 2 + TIE_SPACE
     for _ in range(filter_count):
-        left_ends.append(("rfilt", position, filter_width))
+        placed.append(("rfilt", position, filter_width))
         position += filter_width + TIE_SPACE
         ties.append(position + TIE_WIDTH / 2)
         position += TIE_WIDTH + TIE_SPACE
-    if position - TIE_SPACE - TIE_WIDTH - TIE_SPACE > filter_end:
+    if placed[-1][1] + filter_width > filter_end:
         raise RuntimeError(f"rfilt_w is {cell['rfilt_w'] * 1e6:g} um, and its pieces reach past the CFILT squares "
                            f"beside the band ({filter_end:g} um from the axis)")
     position = edge - EDGE_TIE - TIE_WIDTH
     ties.append(position + TIE_WIDTH / 2)
     for _ in range(damp_count):
         position -= TIE_SPACE + damp_width
-        left_ends.append(("rdamp", position, damp_width))
+        placed.append(("rdamp", position, damp_width))
         position -= TIE_SPACE + TIE_WIDTH
         ties.append(position + TIE_WIDTH / 2)
     if position < damp_start:
         raise RuntimeError(f"rdamp_w is {cell['rdamp_w'] * 1e6:g} um, and its pieces reach past the CDAMP squares "
                            f"beside the band ({damp_start:g} um from the axis)")
 
-    for group, distance, width in left_ends:
+    for group, distance, width in placed:
         left, right = snap(-distance - width), snap(-distance)
         lower, upper = rppd(drawing, width * 1e-6, cell[f"{group}_l"], left, body, mirror=True)
         drawing.stack("Metal1", "TopMetal1", left, lower_stack[0], right, lower_stack[1], mirror=True)
@@ -216,7 +216,7 @@ def main():
         drawing.box("Metal1", upper.left, upper.bottom, upper.right, upper_stack[0], mirror=True)
 
     # TIE COLUMNS, JOINING THE VSS PLANES ABOVE AND BELOW THE BAND ON METAL5
-    tie_bottom, tie_top = snap(body - 0.43), snap(body + length_max + 0.43)
+    tie_bottom, tie_top = snap(body - HEAD), snap(body + length_max + HEAD)
     for centre in ties:
         left, right = snap(-centre - TIE_WIDTH / 2), snap(-centre + TIE_WIDTH / 2)
         mirror = centre > 0
