@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from draw import Drawing, GRID, load_sizing, ptap, rppd, snap, tie_errors  # noqa: E402
 
 # GEOMETRY (um)
-SIDE_COLUMNS = 3      # square columns on each side of the axis column
+SIDE_COLUMNS = (2, 3, 4)  # square columns on each side of the axis column, tried in turn
 GAP = 1.6             # between neighbouring squares; TopMetal1 plates keep 1.64 um apart at this gap
 BRIDGE_INTO = 1.0     # how far a TopMetal1 bridge reaches into each top plate
 COLLECTOR_INTO = 2.0  # how far a strap or collector reaches into the top plates beside the band
@@ -60,26 +60,38 @@ def fill_above(count, columns):
 def fill_below(cfilt, cdamp, columns):
     """CFILT and CDAMP rows below the band, row 0 beside it.
 
-    CFILT takes the axis slot of row 0 when its count is odd and runs down columns -1 and 1 in pairs.
-    CDAMP fills the rest row by row from the axis outwards. A square on the axis is shared by both
-    halves, so either half still holds exactly half of each array.
+    CFILT grows down the axis from row 0, with a pair beside each axis square after the first, so
+    that CDAMP keeps the rest of row 0 for RDAMP. CDAMP fills the free slots row by row from the
+    axis outwards, and takes an axis slot only while its remaining count is odd. A square on the axis
+    is shared by both halves, so either half still holds exactly half of each array.
     """
     taken = {}
-    if cfilt % 2:
-        taken[(0, 0)] = "cfilt"
-    for row in range(cfilt // 2):
-        taken[(row, -1)] = taken[(row, 1)] = "cfilt"
+    units = [(0, 0)] + [unit for row in range(1, cfilt + 1) for unit in ((row, 0), (row, 1))]
+    remaining = cfilt
+    for row, column in units:
+        size = 1 if column == 0 else 2
+        if size <= remaining and column <= columns:
+            taken[(row, column)] = taken[(row, -column)] = "cfilt"
+            remaining -= size
+    if remaining:
+        raise RuntimeError(f"cfilt_m is {cfilt}, and the axis column has no room for its last square")
     remaining, row = cdamp, 0
     while remaining > 0:
-        if (row, 0) not in taken:
+        if remaining % 2 and (row, 0) not in taken:
             taken[(row, 0)] = "cdamp"
             remaining -= 1
-        for column in range(1, columns + 1):
-            if remaining >= 2 and (row, column) not in taken:
-                taken[(row, column)] = taken[(row, -column)] = "cdamp"
-                remaining -= 2
+        pairs = [column for column in range(1, columns + 1) if (row, column) not in taken][:remaining // 2]
+        # A lone odd square left for the next row would touch no other CDAMP square, so the
+        # outermost pair moves down with it.
+        if remaining - 2 * len(pairs) == 1 and len(pairs) > 1:
+            pairs.pop()
+        for column in pairs:
+            taken[(row, column)] = taken[(row, -column)] = "cdamp"
+            remaining -= 2
         row += 1
-    rows = max(row, cfilt // 2)
+        if row > cdamp + cfilt:
+            raise RuntimeError(f"cdamp_m is {cdamp}, and its odd square finds no free axis slot")
+    rows = max(row, max(key[0] for key in taken) + 1)
     return [Square(group, row, column) for (row, column), group in sorted(taken.items())], rows
 
 
@@ -108,37 +120,90 @@ def pieces(width, name):
     raise RuntimeError(f"{name} gives no split into pieces of at most {PIECE_MAX:g} um on the {GRID * 1e3:g} nm grid")
 
 
+class Plan:
+    """Squares, resistor pieces and tie columns for one count of columns."""
+
+    def __init__(self, cell, sides, pitch, columns):
+        self.columns = columns
+        self.edge = snap((columns + 0.5) * pitch)
+        self.above = fill_above(cell["cdec_m"], columns)
+        self.below, self.below_rows = fill_below(cell["cfilt_m"], cell["cdamp_m"], columns)
+        for group in ("cfilt", "cdamp"):
+            if not connected(self.below, group):
+                raise RuntimeError(f"{group}_m is {cell[group + '_m']}, and some of its squares touch neither "
+                                   "another square of the array nor the band")
+        band_row = {square.column: square.group for square in self.below if square.row == 0}
+        reach = max([abs(column) for column, group in band_row.items() if group == "cfilt"], default=0)
+        if any(group != "cfilt" for column, group in band_row.items() if abs(column) <= reach):
+            raise RuntimeError(f"cdamp_m is {cell['cdamp_m']}, and a CDAMP square lands among the CFILT squares "
+                               "beside the band")
+        if not any(group == "cdamp" for group in band_row.values()):
+            raise RuntimeError(f"cfilt_m is {cell['cfilt_m']}, and no CDAMP square is left beside the band "
+                               "for RDAMP")
+        self.filter_end = snap((reach + 0.5) * pitch - COLLECTOR_MARGIN)
+        self.damp_start = snap((reach + 0.5) * pitch + COLLECTOR_MARGIN)
+        self.above_rows = max(square.row for square in self.above) + 1
+
+        # Positions are distances from the axis on the left half; the right half is their mirror image.
+        filter_count, filter_width = pieces(cell["rfilt_w"] * 1e6 / 2, "rfilt_w")
+        damp_count, damp_width = pieces(cell["rdamp_w"] * 1e6 / 2, "rdamp_w")
+        self.ties = [0.0]
+        self.pieces = []
+        position = TIE_WIDTH / 2 + TIE_SPACE
+        for _ in range(filter_count):
+            self.pieces.append(("rfilt", position, filter_width))
+            position += filter_width + TIE_SPACE
+            self.ties.append(position + TIE_WIDTH / 2)
+            position += TIE_WIDTH + TIE_SPACE
+        if self.pieces[-1][1] + filter_width > self.filter_end:
+            raise RuntimeError(f"rfilt_w is {cell['rfilt_w'] * 1e6:g} um, and its pieces reach past the CFILT "
+                               f"squares beside the band ({self.filter_end:g} um from the axis)")
+        position = self.edge - EDGE_TIE - TIE_WIDTH
+        self.ties.append(position + TIE_WIDTH / 2)
+        for _ in range(damp_count):
+            position -= TIE_SPACE + damp_width
+            self.pieces.append(("rdamp", position, damp_width))
+            position -= TIE_SPACE + TIE_WIDTH
+            self.ties.append(position + TIE_WIDTH / 2)
+        if position < self.damp_start:
+            raise RuntimeError(f"rdamp_w is {cell['rdamp_w'] * 1e6:g} um, and its pieces reach past the CDAMP "
+                               f"squares beside the band ({self.damp_start:g} um from the axis)")
+
+    def area(self, pitch, band):
+        return 2 * self.edge * (VSS_STRAP + (self.below_rows + self.above_rows) * pitch + band)
+
+
 def main():
     data = load_sizing(globals().get("sizing"))
     cell = data["supply"]
     sides = square_sides(cell)
     pitch = snap(math.ceil(max(sides.values()) / (2 * GRID) - 1e-9) * 2 * GRID + GAP)
-    edge = snap((SIDE_COLUMNS + 0.5) * pitch)
     drawing = Drawing("supply")
 
-    # FLOOR PLAN OF THE SQUARES
-    above = fill_above(cell["cdec_m"], SIDE_COLUMNS)
-    below, below_rows = fill_below(cell["cfilt_m"], cell["cdamp_m"], SIDE_COLUMNS)
-    for group in ("cfilt", "cdamp"):
-        if not connected(below, group):
-            raise RuntimeError(f"{group}_m is {cell[group + '_m']}, and some of its squares touch neither "
-                               "another square of the array nor the band")
-    band_row = {square.column: square.group for square in below if square.row == 0}
-    filter_reach = max([abs(column) for column, group in band_row.items() if group == "cfilt"], default=0)
-    if any(group != "cfilt" for column, group in band_row.items() if abs(column) <= filter_reach):
-        raise RuntimeError(f"cdamp_m is {cell['cdamp_m']}, and a CDAMP square lands among the CFILT squares "
-                           "beside the band")
-    if not any(group == "cdamp" for group in band_row.values()):
-        raise RuntimeError(f"cfilt_m is {cell['cfilt_m']}, and no CDAMP square is left beside the band for RDAMP")
-
-    # BAND OF RESISTORS, Y FROM THE BOTTOM EDGE
+    # BAND OF RESISTORS, HEIGHTS ABOVE ITS BOTTOM EDGE
     length_max = max(cell["rdamp_l"], cell["rfilt_l"]) * 1e6
-    band_bottom = snap(VSS_STRAP + below_rows * pitch)
-    lower_stack = (snap(band_bottom + PLANE_SPACE), snap(band_bottom + PLANE_SPACE + STACK))
-    body = snap(lower_stack[1] + STACK_TO_PAD + HEAD)
-    upper_bottom = snap(body + length_max + HEAD + STACK_TO_PAD)
-    upper_stack = (upper_bottom, snap(upper_bottom + STACK))
-    band_top = snap(upper_stack[1] + PLANE_SPACE)
+    lower_offset = PLANE_SPACE
+    body_offset = lower_offset + STACK + STACK_TO_PAD + HEAD
+    upper_offset = body_offset + length_max + HEAD + STACK_TO_PAD
+    band = snap(upper_offset + STACK + PLANE_SPACE)
+
+    # FLOOR PLAN WITH THE LEAST AREA
+    plans, refusals = [], []
+    for columns in SIDE_COLUMNS:
+        try:
+            plans.append(Plan(cell, sides, pitch, columns))
+        except RuntimeError as error:
+            refusals.append(f"with {2 * columns + 1} columns, {error}")
+    if not plans:
+        raise RuntimeError("the sizing fits no floor plan of the supply: " + "; ".join(refusals))
+    plan = min(plans, key=lambda candidate: candidate.area(pitch, band))
+    above, below, edge = plan.above, plan.below, plan.edge
+
+    band_bottom = snap(VSS_STRAP + plan.below_rows * pitch)
+    lower_stack = (snap(band_bottom + lower_offset), snap(band_bottom + lower_offset + STACK))
+    body = snap(band_bottom + body_offset)
+    upper_stack = (snap(band_bottom + upper_offset), snap(band_bottom + upper_offset + STACK))
+    band_top = snap(band_bottom + band)
 
     def below_centre(row):
         return snap(band_bottom - (row + 0.5) * pitch)
@@ -180,34 +245,7 @@ def main():
     drawing.box("Metal5", -edge, 0.0, edge, VSS_STRAP)
 
     # RESISTOR PIECES, RFILT NEAR THE AXIS AND RDAMP OUTSIDE, WITH A TIE COLUMN BETWEEN NEIGHBOURS
-    filter_count, filter_width = pieces(cell["rfilt_w"] * 1e6 / 2, "rfilt_w")
-    damp_count, damp_width = pieces(cell["rdamp_w"] * 1e6 / 2, "rdamp_w")
-    filter_end = snap((filter_reach + 0.5) * pitch - COLLECTOR_MARGIN)
-    damp_start = snap((filter_reach + 0.5) * pitch + COLLECTOR_MARGIN)
-    # Positions are distances from the axis on the left half; the right half is their mirror image.
-    ties = [0.0]
-    placed = []
-    position = TIE_WIDTH / 2 + TIE_SPACE
-    for _ in range(filter_count):
-        placed.append(("rfilt", position, filter_width))
-        position += filter_width + TIE_SPACE
-        ties.append(position + TIE_WIDTH / 2)
-        position += TIE_WIDTH + TIE_SPACE
-    if placed[-1][1] + filter_width > filter_end:
-        raise RuntimeError(f"rfilt_w is {cell['rfilt_w'] * 1e6:g} um, and its pieces reach past the CFILT squares "
-                           f"beside the band ({filter_end:g} um from the axis)")
-    position = edge - EDGE_TIE - TIE_WIDTH
-    ties.append(position + TIE_WIDTH / 2)
-    for _ in range(damp_count):
-        position -= TIE_SPACE + damp_width
-        placed.append(("rdamp", position, damp_width))
-        position -= TIE_SPACE + TIE_WIDTH
-        ties.append(position + TIE_WIDTH / 2)
-    if position < damp_start:
-        raise RuntimeError(f"rdamp_w is {cell['rdamp_w'] * 1e6:g} um, and its pieces reach past the CDAMP squares "
-                           f"beside the band ({damp_start:g} um from the axis)")
-
-    for group, distance, width in placed:
+    for group, distance, width in plan.pieces:
         left, right = snap(-distance - width), snap(-distance)
         lower, upper = rppd(drawing, width * 1e-6, cell[f"{group}_l"], left, body, mirror=True)
         drawing.stack("Metal1", "TopMetal1", left, lower_stack[0], right, lower_stack[1], mirror=True)
@@ -217,7 +255,7 @@ def main():
 
     # TIE COLUMNS, JOINING THE VSS PLANES ABOVE AND BELOW THE BAND ON METAL5
     tie_bottom, tie_top = snap(body - HEAD), snap(body + length_max + HEAD)
-    for centre in ties:
+    for centre in plan.ties:
         left, right = snap(-centre - TIE_WIDTH / 2), snap(-centre + TIE_WIDTH / 2)
         mirror = centre > 0
         ptap(drawing, left, tie_bottom, right, tie_top, mirror=mirror)
@@ -227,8 +265,8 @@ def main():
     # COLLECTORS UNDER THE BAND, VDD1 ACROSS THE AXIS AND DAMP ON EACH SIDE
     filter_plate = snap(band_bottom - (pitch - sides["cfilt"]) / 2 - COLLECTOR_INTO)
     damp_plate = snap(band_bottom - (pitch - sides["cdamp"]) / 2 - COLLECTOR_INTO)
-    drawing.box("TopMetal1", -filter_end, filter_plate, filter_end, lower_stack[1])
-    drawing.box("TopMetal1", -edge, damp_plate, -damp_start, lower_stack[1], mirror=True)
+    drawing.box("TopMetal1", -plan.filter_end, filter_plate, plan.filter_end, lower_stack[1])
+    drawing.box("TopMetal1", -edge, damp_plate, -plan.damp_start, lower_stack[1], mirror=True)
 
     # VDD STRAP OVER THE BAND, INTO THE CDEC PLATES ABOVE
     strap_top = snap(band_top + (pitch - sides["cdec"]) / 2 + COLLECTOR_INTO)

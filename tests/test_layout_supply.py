@@ -36,6 +36,15 @@ def test_halves_are_mirror_images(gds):
     assert mirror.asymmetry(gds, "supply").clean
 
 
+def _pitch(supply):
+    return max(round(supply[f"{group}_w"] * 1e8) / 100 for group in ("cdec", "cdamp", "cfilt")) + 1.6
+
+
+def test_design_takes_five_columns(gds, design):
+    layout, cell = mirror.read(gds, "supply")
+    assert cell.dbbox().width() == pytest.approx(5 * _pitch(design), abs=1e-3)
+
+
 def test_every_resistor_piece_reaches_a_tie(gds, design):
     reaches = layout_checks.tie_reach(gds, "supply")
     assert reaches[0][1] <= layout_checks.TIE_REACH
@@ -89,3 +98,9 @@ def test_damping_resistor_too_wide_for_the_band_fails(tmp_path):
 def test_oblong_square_fails(tmp_path):
     path = _sizing(tmp_path, lambda supply: supply.update(cdec_l=40e-6))
     assert "cdec_w (47.12 um) and cdec_l (40 um) differ" in refused("supply", tmp_path, path)
+
+
+def test_damping_resistor_too_wide_for_five_columns_takes_seven(tmp_path, design):
+    path = _sizing(tmp_path, lambda supply: supply.update(rdamp_w=200e-6))
+    layout, cell = mirror.read(build("supply", tmp_path, path), "supply")
+    assert cell.dbbox().width() == pytest.approx(7 * _pitch(design), abs=1e-3)
