@@ -1191,33 +1191,35 @@ images of each other.
 
 The cell is 24.06 µm by 8.74 µm, and the LVS figure drain_term.area_um2 is
 210.28 µm² (``signoff run signoff/splitter.toml --only drc,lvs,pex`` on
-commit 1656f07). It is extracted with wire resistance (``parasitics = "rc"``),
-which takes Magic 0.85 s.
+commit d7772aa). It is extracted with wire resistance (``parasitics = "rc"``),
+which takes Magic 0.85 s against 0.68 s for capacitance only.
 
 The fault drain_term_opened leaves out the Metal1 link from RDA's upper
 contact to the vdd strap. signoff's faults check catches it by LVS (5 nets in
 the layout against 4 in the schematic), in a trial configuration that held
-only this fault, on commit c0ddd4a.
+only this fault, on commit 467adee.
 
 supply
 ------
 
 .. image:: supply_layout.png
 
-The squares sit in a grid of seven columns, with the middle column on the
-axis, at a pitch of the largest square plus 1.6 µm (49.66 µm for this
-sizing). Every bottom plate is vss, so the Metal5 of each slot joins its
-neighbours into one plane, and a Metal5 strap runs along the bottom edge. Top
-plates of one array are joined by TopMetal1 bridges across the gaps. CDEC
-fills the two rows above the resistor band. Below the band CFILT takes the
-axis slot beside the band and the two columns next to the axis in the first
-two rows, and CDAMP fills the rest. A row of seven has one square on the
-axis, so CDEC has two squares there and CDAMP three. A square on the axis is
-its own mirror image and is shared by both halves, so either half holds
-exactly half of every array. CFILT is drawn at 44.66 µm, not the sizing's
-44.655 µm, because a square on the axis can only be centred on the 5 nm grid
-with a side in steps of 10 nm. This adds 0.02 % of capacitance, well within
-the 1 % of LVS.
+The squares sit in a grid whose middle column lies on the axis, at a pitch of
+the largest square plus 1.6 µm (49.66 µm for this sizing). Every bottom plate
+is vss, so the Metal5 of each slot joins its neighbours into one plane, and a
+Metal5 strap runs along the bottom edge. Top plates of one array are joined
+by TopMetal1 bridges across the gaps. CDEC fills the rows above the resistor
+band, from the band upwards. Below the band CFILT grows down the axis from the
+slot beside the band, with a pair beside each of its later axis squares, and
+CDAMP fills the rest row by row from the axis outwards. A square on the axis
+is its own mirror image and is shared by both halves, so either half holds
+exactly half of every array. The script draws the grid with five, seven and
+nine columns and keeps the one of least area that holds the sizing. For this
+sizing that is five columns, with CDEC in rows of 5, 5 and 4 and CDAMP and
+CFILT in five rows, two slots staying empty. CFILT is drawn at 44.66 µm, not
+the sizing's 44.655 µm, because a square on the axis can only be centred on
+the 5 nm grid with a side in steps of 10 nm. This adds 0.02 % of capacitance,
+well within the 1 % of LVS.
 
 RFILT and RDAMP lie in a band between the CDEC rows and the other arrays,
 split into parallel pieces of at most 30 µm: RFILT into two pieces of 10 µm
@@ -1226,13 +1228,13 @@ each on either side. The upper contact of every piece is stacked to
 TopMetal1 into the vdd strap, which covers the band, reaches both side edges
 and runs into the CDEC plates above. The lower contacts are stacked into
 TopMetal1 collectors that run into the plates below, one for vdd1 across the
-axis over the CFILT squares and one for damp on each side over the CDAMP
-squares. A ptap1 column stands at both ends of every piece, so no point of a
-resistor body is farther than 11 µm from a tie, and each column carries vss
-across the band on Metal5 from the lower plane to the upper. LVS merges the
-parallel pieces. In signoff's LVS files for this cell the eight RDAMP pieces
-and the two RFILT pieces each appear as one merged device, matched against
-the schematic's single device.
+axis over the CFILT square beside the band and one for damp on each side over
+the CDAMP squares. A ptap1 column stands at both ends of every piece, so no
+point of a resistor body is farther than 11 µm from a tie, and each column
+carries vss across the band on Metal5 from the lower plane to the upper. LVS
+merges the parallel pieces. In signoff's LVS files for this cell the eight
+RDAMP pieces and the two RFILT pieces each appear as one merged device,
+matched against the schematic's single device.
 
 .. list-table::
    :header-rows: 1
@@ -1250,29 +1252,33 @@ the schematic's single device.
      - TopMetal1
      - collector across the axis below the band
 
-The cell is 347.62 µm by 309.565 µm, and the LVS figure supply.area_um2 is
-107,611 µm² (same run as above). The MIM squares take 84,943 µm² of it
-(79 %). The five lowest slots hold only three squares, because 38 squares
-fill five rows of seven and three more, so four slots of the bottom row stay
-empty. The supply alone takes 0.108 mm² of the 0.13 to 0.15 mm² expected for
-the core without spirals (architecture, Area).
+vdd1 can be reached from TopMetal2 over its collector, or on Metal1 to
+Metal4 under the plane at the RFILT stacks, but not from a cell edge.
 
-The supply is extracted for capacitance only. With wire resistance Magic
-takes 2.3 s, but the extracted plane holds resistors down to 1.7 mΩ, and the
-kick bench at ss_hot stops with "Timestep too small" at a node inside an
-extracted RDAMP piece.
+The cell is 248.30 µm by 408.88 µm, and the LVS figure supply.area_um2 is
+101,530 µm² (``signoff run signoff/splitter.toml --only drc,lvs,pex`` on
+commit d7772aa). The MIM squares take 84,943 µm² of it (84 %). With seven
+columns the cell would be 347.62 µm by 309.57 µm (107,611 µm²), because 38
+squares fill five rows of seven and three more. The supply alone takes
+0.10 mm² of the 0.13 to 0.15 mm² expected for the core without spirals
+(architecture, Area).
+
+The supply is extracted for capacitance only, which takes Magic 1.3 s. With
+wire resistance Magic takes 2.1 s, but the extracted plane holds resistors
+down to 1.8 mΩ, and the kick bench stops with "Timestep too small" at every
+corner (on the seven-column floor plan it stopped at ss_hot only).
 
 Gain cell benches on the extracted cells
 ----------------------------------------
 
 The gain and kick benches bias the extracted gain cell from the supply filter
 and the drain terminations. The table gives their figures with both cells
-extracted (``signoff sim signoff/splitter.toml gain kick`` at each corner on
-commit 1656f07) and, in parentheses, the change against the same runs on
-commit 91dba71, where both cells were schematics. ratio_db and ratio_deg read
-about 1e-13 on the schematics, and the resistance of the extracted drain
-terminations, which Magic does not cut into exact mirror images, raises them to
-the values shown.
+extracted as configured (``signoff sim signoff/splitter.toml gain kick`` at
+each corner on commit d7772aa) and, in parentheses, the change against the
+same runs on commit 91dba71, where both cells were schematics. ratio_db and
+ratio_deg read about 1e-13 on the schematics. The wire resistance of the
+extracted drain terminations, which Magic does not cut into exact mirror
+images, raises them to the values shown.
 
 .. list-table::
    :header-rows: 1
@@ -1296,35 +1302,35 @@ the values shown.
      - 32.088 (−0.02 %)
      - 29.43 (−0.07 %)
    * - gm_b_low_ms (mS)
-     - 30.26 (−0.03 %)
+     - 30.261 (−0.03 %)
      - 30.45 (−0.03 %)
      - 27.013 (−0.08 %)
      - 32.088 (−0.02 %)
      - 29.43 (−0.07 %)
    * - gm_a_high_ms (mS)
-     - 28.198 (−0.03 %)
+     - 28.199 (−0.02 %)
      - 28.372 (−0.02 %)
      - 25.164 (−0.08 %)
      - 29.382 (−0.02 %)
      - 27.01 (−0.09 %)
    * - gm_b_high_ms (mS)
-     - 28.198 (−0.03 %)
+     - 28.199 (−0.02 %)
      - 28.372 (−0.02 %)
      - 25.164 (−0.08 %)
      - 29.382 (−0.02 %)
      - 27.01 (−0.09 %)
    * - ratio_db (dB)
-     - 3.6e-6
-     - 2.8e-6
-     - 8.0e-6
-     - 2.9e-6
-     - 8.3e-6
+     - 3.6e-06
+     - 2.8e-06
+     - 8.0e-06
+     - 2.9e-06
+     - 8.3e-06
    * - ratio_deg (deg)
-     - 1.1e-5
-     - 9.8e-6
-     - 2.4e-5
-     - 1.0e-5
-     - 3.4e-5
+     - 1.1e-05
+     - 9.8e-06
+     - 2.4e-05
+     - 1.0e-05
+     - 3.4e-05
    * - rout_min_ohm (Ω)
      - 14.926 (+0.73 %)
      - 10.916 (+0.73 %)
@@ -1332,18 +1338,18 @@ the values shown.
      - 15.261 (+0.59 %)
      - 21.336 (+1.52 %)
    * - ring_ratio
-     - 0.00097694 (−0.85 %)
-     - 0.00098454 (+0.01 %)
+     - 0.00098539 (+0.00 %)
+     - 0.00098453 (+0.01 %)
      - 0.0015453 (+0.01 %)
-     - 0.00085939 (+0.01 %)
+     - 0.00085937 (+0.00 %)
      - 0.0011457 (+0.01 %)
 
-Two figures move by more than 0.1 %. rout_min_ohm rises by 0.6 to 1.5 % at
-every corner, and only when the drain terminations are extracted with wire
-resistance. ring_ratio falls by 0.85 % at tt and holds within 0.01 % at the
-other corners. It follows the supply's extraction: 0.00098536 with the
-supply's schematic, 0.00097688 with its capacitance (both cells on
-capacitance only, commit 911e6c8, where every other figure but the two ratios
-held within 0.01 % of the schematics) and 0.00098516 with its wire
-resistance. With both cells on wire resistance the figures at tt and ff_hot
-followed those in the table within 0.12 %, apart from that ring_ratio at tt.
+Only rout_min_ohm moves by more than 0.1 %. It rises by 0.6 to 1.5 % at every
+corner, and only when the drain terminations are extracted with wire
+resistance. With both cells on capacitance only (commit d7772aa, tt and
+ff_hot) every figure held within 0.01 % of the schematics except ring_ratio
+at tt, which read 0.00097687 (−0.86 %). At tt this figure lands on either
+about 0.000977 or about 0.000985 as small changes of the supply's extraction
+move it, and the seven-column supply gave the same pair. With both cells on
+wire resistance the gain bench's figures at tt and ff_hot followed the table
+within 0.12 %, and the kick bench did not run (see supply above).
