@@ -1,7 +1,12 @@
+import importlib.util
+from types import SimpleNamespace
+
 import klayout.db as db
 import pytest
 
 from kunline import layout_checks, mirror
+
+from conftest import ROOT
 
 ACTIV, PSD, POLYRES, NWELL, GATPOLY = (1, 0), (14, 0), (128, 0), (31, 0), (5, 0)
 METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
@@ -104,10 +109,9 @@ def test_named_twins_replace_the_suffix_rule(tmp_path):
 
 # THE DRAWING SCRIPTS' OWN TIE CHECK
 def _drawing(placed, ties):
-    from types import SimpleNamespace
-
-    from test_layout_range import load_draw_module
-    draw = load_draw_module()
+    spec = importlib.util.spec_from_file_location("layout_draw", ROOT / "layout" / "draw.py")
+    draw = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(draw)
     return draw, SimpleNamespace(placed=placed, ties=ties)
 
 
