@@ -38,21 +38,48 @@ def tie_reach(path, cell_name):
     tie_boxes = [polygon.bbox() for polygon in ties.each()]
     if not tie_boxes:
         raise LayoutError(f"cell {cell_name} of {path} has substrate devices and no substrate tie")
-    result = []
-    for polygon in bodies:
-        box = polygon.bbox()
-        width, height = box.width() * dbu, box.height() * dbu
-        columns, rows = max(1, int(width / SAMPLE)), max(1, int(height / SAMPLE))
-        worst = 0.0
-        for i in range(columns + 1):
-            for j in range(rows + 1):
-                x = box.left * dbu + width * i / columns
-                y = box.bottom * dbu + height * j / rows
-                if not polygon.inside(db.Point(round(x / dbu), round(y / dbu))):
-                    continue
-                worst = max(worst, min(_distance(x, y, tie, dbu) for tie in tie_boxes))
-        result.append((db.DBox(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu), worst))
+    result = [_farthest(polygon, tie_boxes, dbu) for polygon in bodies]
     return sorted(result, key=lambda item: -item[1])
+
+
+def nwell_tie_reach(path, cell_name):
+    """Each P+ active in an NWell with its farthest distance in um to an N+ tie of the same NWell, worst first.
+
+    The kit's deck does not check it; TIE_REACH is held here as for LU.b. An NWell with P+ active and no
+    tie fails.
+    """
+    layout, cell = read(path, cell_name)
+    dbu = layout.dbu
+    activ = _region(layout, cell, ACTIV)
+    psd = _region(layout, cell, PSD)
+    result = []
+    for well in _region(layout, cell, NWELL).each():
+        inside = db.Region(well)
+        bodies = list(((activ & psd) & inside).each())
+        if not bodies:
+            continue
+        tie_boxes = [polygon.bbox() for polygon in ((activ - psd) & inside).each()]
+        if not tie_boxes:
+            box = well.bbox().to_dtype(dbu)
+            raise LayoutError(f"cell {cell_name} of {path} has P+ active in the NWell at {box} and no tie in it")
+        for polygon in bodies:
+            result.append(_farthest(polygon, tie_boxes, dbu))
+    return sorted(result, key=lambda item: -item[1])
+
+
+def _farthest(polygon, tie_boxes, dbu):
+    box = polygon.bbox()
+    width, height = box.width() * dbu, box.height() * dbu
+    columns, rows = max(1, int(width / SAMPLE)), max(1, int(height / SAMPLE))
+    worst = 0.0
+    for i in range(columns + 1):
+        for j in range(rows + 1):
+            x = box.left * dbu + width * i / columns
+            y = box.bottom * dbu + height * j / rows
+            if not polygon.inside(db.Point(round(x / dbu), round(y / dbu))):
+                continue
+            worst = max(worst, min(_distance(x, y, tie, dbu) for tie in tie_boxes))
+    return db.DBox(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu), worst
 
 
 def unpinned_labels(path, cell_name):

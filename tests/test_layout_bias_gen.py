@@ -1,19 +1,15 @@
 import copy
 import importlib.util
 import json
-import os
-import subprocess
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from kunline import mirror, netlist, sizing, ties
+from kunline import layout_checks, mirror, sizing
 
-from conftest import built
+from conftest import ROOT, built
+from passive_layouts import build, refused, subcircuit_ports
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 
 
@@ -24,24 +20,9 @@ def _script():
     return module
 
 
-def _build(folder, sizing_path):
-    temporary = folder / "klayout_tmp"
-    temporary.mkdir(exist_ok=True)
-    output = folder / "bias_gen.gds"
-    env = dict(os.environ, TMPDIR=str(temporary), KLAYOUT_PATH=str(KIT_KLAYOUT), PYTHONPATH=str(ROOT))
-    run = subprocess.run(["klayout", "-zz", "-r", "layout/bias_gen.py",
-                          "-rd", f"output={output}", "-rd", f"sizing={sizing_path}"],
-                         cwd=ROOT, env=env, capture_output=True, text=True)
-    return run, output
-
-
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bias_gen")
-    run, output = _build(folder, sizing.DEFAULT_PATH)
-    if run.returncode != 0 or not output.is_file():
-        pytest.fail(f"bias_gen layout build failed:\n{run.stdout}{run.stderr}")
-    return output
+    return build("bias_gen", tmp_path_factory.mktemp("bias_gen"))
 
 
 @pytest.fixture(scope="module")
@@ -54,49 +35,30 @@ def cell():
     return copy.deepcopy(sizing.load(sizing.DEFAULT_PATH)["bias_gen"])
 
 
-# PORTS AND SUPPLY STRAPS
-def _labels(path):
-    layout, top = mirror.read(path, "bias_gen")
-    found = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype != mirror.LABEL_DATATYPE:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found.append((shape.text.string, info.layer, shape.text.trans.disp))
-    return layout, top, found
-
-
-def _covers(layout, top, layer, datatype, point):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return []
-    probe = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
-    return [shape.bbox() for shape in top.shapes(index).each_overlapping(probe)]
-
-
-def test_every_port_is_labelled_on_metal_with_a_pin(gds):
-    ports = netlist.read_subcircuit(built("build/netlist/bias_gen.spice"), "bias_gen").ports
-    layout, top, labels = _labels(gds)
-    assert sorted(name for name, _, _ in labels) == sorted(ports)
-    for name, layer, point in labels:
-        assert _covers(layout, top, layer, 0, point), f"{name} is not on drawn metal"
-        assert _covers(layout, top, layer, 2, point), f"{name} has no pin box"
+# PORTS, STRAPS AND TIES
+def test_every_port_is_labelled_on_a_pin(gds):
+    ports = subcircuit_ports(built("build/netlist/bias_gen.spice"), "bias_gen")
+    assert mirror.labels(gds, "bias_gen") == ports
+    assert layout_checks.unpinned_labels(gds, "bias_gen") == []
 
 
 @pytest.mark.parametrize("net", ["vdd", "vss"])
 def test_supply_strap_is_wide_and_reaches_both_edges(gds, net):
-    layout, top, labels = _labels(gds)
-    (layer, point), = [(layer, point) for name, layer, point in labels if name == net]
-    straps = _covers(layout, top, layer, 0, point)
+    layout, top = mirror.read(gds, "bias_gen")
+    index = layout.find_layer(50, 25)
+    point, = [shape.text.trans.disp for shape in top.shapes(index).each()
+              if shape.is_text() and shape.text.string == net]
+    probe = db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
+    straps = [shape.bbox() for shape in top.shapes(layout.find_layer(50, 0)).each_overlapping(probe)]
     outline = top.bbox()
     assert any(strap.width() * layout.dbu >= 2.0 and strap.bottom == outline.bottom and strap.top == outline.top
                for strap in straps)
 
 
-def test_every_active_is_within_reach_of_its_tie(gds):
-    assert ties.unreached(gds, "bias_gen") == []
+def test_every_device_is_within_reach_of_its_tie(gds):
+    for reaches in (layout_checks.tie_reach(gds, "bias_gen"), layout_checks.nwell_tie_reach(gds, "bias_gen")):
+        assert reaches
+        assert reaches[0][1] <= layout_checks.TIE_REACH
 
 
 # MATCHED ARRANGEMENTS
@@ -173,90 +135,103 @@ def test_mirror_devices_of_unequal_fingers_are_refused(script, cell):
 
 
 # REFUSED SIZINGS
+def _sizing(tmp_path, change):
+    data = json.loads(sizing.DEFAULT_PATH.read_text())
+    change(data["bias_gen"])
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
 def test_missing_sizing_stops_the_build(tmp_path):
-    run, output = _build(tmp_path, tmp_path / "none.json")
-    assert run.returncode != 0 and not output.exists()
+    assert "none.json" in refused("bias_gen", tmp_path, tmp_path / "none.json")
 
 
 def test_garbled_sizing_stops_the_build(tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text("{ not json")
-    run, output = _build(tmp_path, path)
-    assert run.returncode != 0 and not output.exists()
+    assert refused("bias_gen", tmp_path, path)
 
 
-@pytest.mark.parametrize("value, number, message", [("msd_w", 0.2e-6, "msd_w gives MSD fingers of 0.2 um"),
-                                                    ("cgl_w", 400e-6, "cgl_w is 400 um, wider than")])
-def test_sizing_that_does_not_fit_names_its_value(tmp_path, value, number, message):
-    data = json.loads(sizing.DEFAULT_PATH.read_text())
-    data["bias_gen"][value] = number
-    if value == "cgl_w":
-        data["bias_gen"]["cgl_l"] = number
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(data))
-    run, output = _build(tmp_path, path)
-    assert run.returncode != 0 and not output.exists()
-    assert message in run.stdout + run.stderr
+def test_narrow_finger_is_refused_by_name(tmp_path):
+    path = _sizing(tmp_path, lambda cell: cell.update(msd_w=0.2e-6))
+    assert "msd_w gives MSD fingers of 0.2 um" in refused("bias_gen", tmp_path, path)
 
 
-# TIE REACH
-def _wells(tmp_path, devices, tie_boxes, kind):
-    """A cell with one well kind's ties and devices, boxes in um."""
+def test_capacitor_wider_than_the_cell_is_refused_by_name(tmp_path):
+    path = _sizing(tmp_path, lambda cell: cell.update(cgl_w=400e-6, cgl_l=400e-6))
+    assert "cgl_w is 400 um, wider than" in refused("bias_gen", tmp_path, path)
+
+
+# NWELL TIE REACH
+def _well(tmp_path, bodies, ties):
+    """One NWell holding P+ bodies and N+ ties, boxes in um."""
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("bias_gen")
+    top = layout.create_cell("top")
     activ, implant, nwell = (layout.layer(*layer) for layer in (ACTIV, PSD, NWELL))
-    if kind == "P+ in NWell":
-        top.shapes(nwell).insert(db.DBox(-5, -60, 6, 60))
-    for box in tie_boxes:
+    top.shapes(nwell).insert(db.DBox(-5, -60, 40, 60))
+    for box in ties:
         top.shapes(activ).insert(db.DBox(*box))
-        if kind == "N+ in PWell":
-            top.shapes(implant).insert(db.DBox(*box))
-    for box in devices:
+    for box in bodies:
         top.shapes(activ).insert(db.DBox(*box))
-        if kind == "P+ in NWell":
-            top.shapes(implant).insert(db.DBox(*box))
-    path = tmp_path / "wells.gds"
+        top.shapes(implant).insert(db.DBox(*box))
+    path = tmp_path / "well.gds"
     layout.write(str(path))
     return path
 
 
-@pytest.mark.parametrize("kind", ["N+ in PWell", "P+ in NWell"])
-@pytest.mark.parametrize("far_edge, found", [(20.05, True), (19.95, False)])
-def test_tie_reach_limit(tmp_path, kind, far_edge, found):
-    path = _wells(tmp_path, [(0, far_edge - 1, 1, far_edge)], [(0, -1, 1, 0)], kind)
-    result = ties.unreached(path, "bias_gen")
-    assert bool(result) is found
-    if found:
-        assert result[0].kind == kind
-        assert result[0].outside == pytest.approx(0.05, abs=1e-3)
+@pytest.mark.parametrize("gap, within", [(19.99, True), (20.01, False)])
+def test_pmos_just_past_the_nwell_tie_reach(tmp_path, gap, within):
+    path = _well(tmp_path, [(0, gap - 1, 1, gap)], [(0, -1, 1, 0)])
+    (_, reach), = layout_checks.nwell_tie_reach(path, "top")
+    assert reach == pytest.approx(gap, abs=1e-3)
+    assert (reach <= layout_checks.TIE_REACH) == within
 
 
-@pytest.mark.parametrize("kind", ["N+ in PWell", "P+ in NWell"])
+@pytest.mark.parametrize("order", [(5, 30), (30, 5)])
+def test_worst_pmos_comes_first_in_either_order(tmp_path, order):
+    bodies = [(3 * row, 0, 3 * row + 1, length) for row, length in enumerate(order)]
+    reaches = layout_checks.nwell_tie_reach(_well(tmp_path, bodies, [(0, -1, 10, 0)]), "top")
+    assert [round(box.height()) for box, _ in reaches] == [30, 5]
+    assert reaches[0][1] > reaches[1][1]
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_nearest_of_two_ties_counts(tmp_path, kind, order):
-    near, far = (0, -1, 1, 0), (0, -40, 1, -39)
-    path = _wells(tmp_path, [(0, 18.5, 1, 19.5)], [near, far][::order], kind)
-    assert ties.unreached(path, "bias_gen") == []
+def test_nearest_of_two_ties_counts(tmp_path, order):
+    path = _well(tmp_path, [(0, 18.5, 1, 19.5)], [(0, -1, 1, 0), (0, -40, 1, -39)][::order])
+    (_, reach), = layout_checks.nwell_tie_reach(path, "top")
+    assert reach == pytest.approx(19.5, abs=1e-3)
 
 
-def test_device_without_any_tie_is_found(tmp_path):
-    path = _wells(tmp_path, [(0, 0, 1, 1)], [], "P+ in NWell")
-    assert [item.kind for item in ties.unreached(path, "bias_gen")] == ["P+ in NWell"]
+def test_tie_of_another_nwell_does_not_count(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    activ, implant, nwell = (layout.layer(*layer) for layer in (ACTIV, PSD, NWELL))
+    top.shapes(nwell).insert(db.DBox(-5, -5, 5, 5))
+    top.shapes(nwell).insert(db.DBox(10, -5, 20, 5))
+    top.shapes(activ).insert(db.DBox(0, 0, 1, 1))
+    top.shapes(implant).insert(db.DBox(0, 0, 1, 1))
+    top.shapes(activ).insert(db.DBox(12, 0, 13, 1))
+    path = tmp_path / "wells.gds"
+    layout.write(str(path))
+    with pytest.raises(mirror.LayoutError, match="no tie in it"):
+        layout_checks.nwell_tie_reach(path, "top")
 
 
-def test_missing_layout_fails_the_tie_check(tmp_path):
+def test_missing_layout_fails_the_nwell_check(tmp_path):
     with pytest.raises(mirror.LayoutError, match="does not exist"):
-        ties.unreached(tmp_path / "none.gds", "bias_gen")
+        layout_checks.nwell_tie_reach(tmp_path / "none.gds", "bias_gen")
 
 
-def test_garbled_layout_fails_the_tie_check(tmp_path):
+def test_garbled_layout_fails_the_nwell_check(tmp_path):
     path = tmp_path / "bad.gds"
     path.write_bytes(b"not a gds stream")
     with pytest.raises(mirror.LayoutError, match="cannot be read"):
-        ties.unreached(path, "bias_gen")
+        layout_checks.nwell_tie_reach(path, "bias_gen")
 
 
-def test_layout_without_the_cell_fails_the_tie_check(gds):
+def test_layout_without_the_cell_fails_the_nwell_check(gds):
     with pytest.raises(mirror.LayoutError, match="no cell nokit_cell"):
-        ties.unreached(gds, "nokit_cell")
+        layout_checks.nwell_tie_reach(gds, "nokit_cell")
