@@ -1518,6 +1518,253 @@ wire resistance Magic takes 2.1 s, but the extracted plane holds resistors
 down to 1.8 mΩ, and the kick bench stops with "Timestep too small" at every
 corner (on the seven-column floor plan it stopped at ss_hot only).
 
+bias_gen
+--------
+
+.. image:: bias_gen_layout.png
+
+bias_gen is drawn as three device rows under its bypass capacitors. Each row
+has its tie and its rail below it and a routing channel above it. A source,
+drain or gate that does not go to the row's rail rises on Metal2 to a Metal3
+track of its net in the channel. A net that leaves its channel, and every
+port, takes a Metal4 spine placed near the middle of its pins, so the mirror
+outputs and the replica currents run on short tracks. The rails are stacked
+from Metal1 to Metal3 along the whole row and reach the supply straps at both
+ends.
+
+- The lowest row holds the reference pair, the M1 and M3 replicas and RREF,
+  RC1 and RC2, which lie along the row with both contacts facing the channel.
+- The middle row holds the reference cascodes, M2R and M4R, the cascode
+  diodes MC1 and MC2, and the start-up, power-down and wake-boost NMOS.
+- The top row holds MSU and the PMOS switches on the left and the PMOS mirror
+  across the rest of the cell. The row has one NWell with its tie along the
+  bottom, so no P+ active is farther than 9.0 µm from an NWell tie. No body on
+  the substrate is farther than 12.3 µm from a substrate tie.
+
+The K = 8 pair is drawn in common centroid. MA's finger sits between two
+halves of MB, four fingers each, of the same 2 µm finger width and the same
+orientation, with a dummy tied to vss at each end. MBC, MAC and their dummies
+repeat the order in the middle row. Since the resize MAC is one 4 µm finger
+and MBC keeps 2 µm fingers, so the cascodes share the centroid but not the
+finger width.
+
+The PMOS mirror is one diffusion of two-finger units of 8 µm by 1 µm fingers,
+with gate pg along the top and every source on the vdd rail. The drains
+follow a mirror-symmetric order. The four units of MPB and of MPA alternate
+in the middle, and the units of MP1, MP3, MPC1, MPC2 and MPDET are spread
+evenly over each half, so every output has its centroid on the reference. A
+device whose finger count is not a multiple of four keeps two fingers out of
+the array as single-finger pieces, one at each end, and an odd count one more
+finger, which pairs across the array with the odd finger of another device.
+For this sizing MP3 has two such pieces and MPC2 and MPDET three each. A dummy
+finger tied to vdd ends the array on each side. MPC2's and MPDET's odd
+fingers face each other across the array, and this pair is the only part of
+the mirror that is not symmetric.
+
+The ten MIM squares are packed over the rows in two shelves, largest first.
+Every bottom plate is vss on Metal5, and the top plates are reached through
+TopVia1 on TopMetal1. Each square drops both plates on Metal4 to the top
+channel, where the capacitor nets and vss have 1.6 µm tracks. DRC passes with
+the squares over the devices and the wiring under them on Metal1 to Metal4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Where
+   * - vdd
+     - Metal4
+     - 3 µm straps at both side edges, from the bottom edge to the top edge
+   * - vss
+     - Metal4
+     - 3 µm straps outside the vdd straps, from the bottom edge to the top edge
+   * - gl, vb3
+     - Metal4
+     - spine, at the track of M1R's or M3R's gate in the lowest channel
+   * - vc1, vc2
+     - Metal4
+     - spine, at the track of MC1's or MC2's gate in the middle channel
+   * - pd, en
+     - Metal4
+     - spine, at its lowest track
+
+The outputs are labelled where the replica or the diode senses its own gate,
+because the mirror current of each output runs along its track to the
+replica, and the gain cell must see the voltage that sets the copied current.
+
+The cell is 262.05 µm by 96.23 µm, and the LVS figure bias_gen.area_um2 is
+25,216 µm² (``signoff run signoff/splitter.toml --only drc,lvs,pex`` on
+commit 76eff20). The MIM squares take 16,262 µm² of it (64 %). LVS matched 41
+devices and 8 ports. The halves of MB and MBC, the units and single pieces of
+each mirror output and the parallel fingers of every device merge into the
+schematic's devices, and the six dummies are dropped as shorted.
+
+bias_gen is extracted for capacitance only, which takes Magic 2.8 s. With
+wire resistance Magic takes 15.1 s and the gain and kick benches run at every
+corner, but the release transient of bias_gen's own bench at ff_cold had not
+ended after 14 minutes, where every other corner ends in under a minute, and
+it was stopped.
+
+The first floor plan ran every spine to the right edge. On capacitance only
+it matched the schematic, but with wire resistance the gain cell drew 8.72 mA
+against 6.69 mA at tt, because the replica current of MP1 lost about 0.1 V
+along Metal3 tracks over the whole width between M1R and M2R (commit cb3150f,
+at the sizing before the resize). Spines near their pins and outputs labelled
+at the sense points brought that within 1 %.
+
+The table gives the gain, kick and bias benches with bias_gen extracted as
+configured (``signoff sim signoff/splitter.toml gain``, ``kick`` and ``bias``
+at each corner on commit 76eff20) and, in parentheses, the change against the
+same runs with bias_gen as a schematic (the same tree with ``layout = ""``).
+The drain terminations and the supply are extracted in both. The changes of
+first_dev_pct and second_dev_pct are in points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - idd_ma (mA)
+     - 6.6235 (+0.00 %)
+     - 5.9555 (+0.00 %)
+     - 7.7251 (+0.00 %)
+     - 6.2449 (+0.00 %)
+     - 7.9707 (+0.00 %)
+   * - gm_a_low_ms (mS)
+     - 29.864 (+0.03 %)
+     - 29.979 (+0.02 %)
+     - 26.012 (+0.02 %)
+     - 31.945 (+0.03 %)
+     - 28.921 (+0.03 %)
+   * - gm_b_low_ms (mS)
+     - 29.864 (+0.03 %)
+     - 29.979 (+0.02 %)
+     - 26.012 (+0.02 %)
+     - 31.945 (+0.03 %)
+     - 28.921 (+0.02 %)
+   * - gm_a_high_ms (mS)
+     - 27.823 (+0.04 %)
+     - 27.922 (+0.04 %)
+     - 24.223 (+0.04 %)
+     - 29.251 (+0.04 %)
+     - 26.559 (+0.04 %)
+   * - gm_b_high_ms (mS)
+     - 27.823 (+0.04 %)
+     - 27.922 (+0.04 %)
+     - 24.223 (+0.04 %)
+     - 29.251 (+0.04 %)
+     - 26.559 (+0.04 %)
+   * - ratio_db (dB)
+     - 3.5e−06
+     - 2.8e−06
+     - 7.1e−06
+     - 2.9e−06
+     - 7.9e−06
+   * - ratio_deg (deg)
+     - 1.0e−05
+     - 9.6e−06
+     - 2.1e−05
+     - 9.9e−06
+     - 3.1e−05
+   * - rout_min_ohm (Ω)
+     - 14.856 (−0.07 %)
+     - 10.841 (−0.15 %)
+     - 16.198 (−0.06 %)
+     - 15.228 (−0.09 %)
+     - 21.062 (−0.03 %)
+   * - ring_ratio
+     - 9.2e−04 (−5.21 %)
+     - 9.1e−04 (−5.27 %)
+     - 0.0013912 (−4.74 %)
+     - 8.1e−04 (−5.31 %)
+     - 0.0010512 (−5.07 %)
+   * - first_dev_pct (%)
+     - 0.36239 (+0.00)
+     - −1.1361 (+0.00)
+     - −2.9567 (+0.00)
+     - 3.6106 (+0.00)
+     - 2.6969 (+0.00)
+   * - second_dev_pct (%)
+     - 1.7727 (+0.00)
+     - −0.65556 (+0.00)
+     - −4.6956 (+0.00)
+     - 5.3777 (+0.00)
+     - 3.4774 (+0.00)
+   * - settle_ns (ns)
+     - 177.9 (+4.78 %)
+     - 195.25 (+6.17 %)
+     - 212.43 (+7.10 %)
+     - 161.06 (+2.31 %)
+     - 158.57 (+0.20 %)
+   * - bias_ma (mA)
+     - 1.7572 (+0.00 %)
+     - 1.5866 (+0.00 %)
+     - 2.0332 (+0.00 %)
+     - 1.6581 (+0.01 %)
+     - 2.0942 (+0.00 %)
+
+The extracted bias_gen holds every figure within 0.2 % of the schematic but
+two. The kick bench's ring_ratio reads 4.7 to 5.3 % lower, and the settling
+of bias_gen's bench is up to 7.1 % slower (ss_hot). pex gives bias_gen
+1,135 fF of wiring.
+
+The trial with wire resistance gave the following at tt and ff_hot, with the
+change against capacitance only in parentheses (the same runs with
+``parasitics = "rc"``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+   * - idd_ma (mA)
+     - 6.6444 (+0.32 %)
+     - 8.0207 (+0.63 %)
+   * - gm_a_low_ms (mS)
+     - 29.976 (+0.38 %)
+     - 29.115 (+0.67 %)
+   * - gm_b_low_ms (mS)
+     - 29.976 (+0.38 %)
+     - 29.115 (+0.67 %)
+   * - gm_a_high_ms (mS)
+     - 27.579 (−0.88 %)
+     - 26.366 (−0.73 %)
+   * - gm_b_high_ms (mS)
+     - 27.579 (−0.88 %)
+     - 26.366 (−0.73 %)
+   * - rout_min_ohm (Ω)
+     - 19.89 (+33.89 %)
+     - 25.547 (+21.29 %)
+   * - ring_ratio
+     - 8.6e−04 (−6.62 %)
+     - 0.0010002 (−4.85 %)
+   * - first_dev_pct (%)
+     - 1.3255 (+0.96)
+     - 4.2154 (+1.52)
+   * - second_dev_pct (%)
+     - 1.7441 (−0.03)
+     - 3.6647 (+0.19)
+   * - settle_ns (ns)
+     - 157.72 (−11.34 %)
+     - 132.98 (−16.14 %)
+   * - bias_ma (mA)
+     - 1.7162 (−2.33 %)
+     - 2.0521 (−2.01 %)
+
+The gain cell draws 0.3 to 0.6 % more. In a plain operating point of
+bias_gen alone at tt, gl reads 1.3 mV higher with wire resistance, and the
+vss net spreads over 2.2 mV along the rails and straps. The high-frequency
+transconductance falls by 0.7 to 0.9 % and rout_min_ohm rises by 21 to 34 %,
+as the wiring between the MIM squares and the cascode gates adds resistance
+to the bypass. bias_gen itself draws 2 % less. The wiring between RREF and
+MB's sources reads about 30 Ω in the extraction, 2 % of RREF.
+
 Gain cell benches on the extracted cells
 ----------------------------------------
 
