@@ -14,7 +14,7 @@ KUNLINE := $(PYTHON) -m kunline.cli
 STAMP := $(VENV)/.installed
 
 CELLS := gain_cell gate_term drain_term supply bias_gen splitter_core
-LAID_OUT := gain_cell
+LAID_OUT := gain_cell gate_term
 BENCHES := gain kick sp core_kick noise pd off ramp term p1db
 
 SIZING := design/sizing.json kunline/sizing.py
@@ -115,7 +115,7 @@ build/gds/%.gds: layout/%.py layout/draw.py $(SIZING)
 
 # PICTURES FOR THE DESIGN NOTES
 SCHEMATIC_PICTURES := splitter_core gate_term bias_gen
-pictures: doc/gain_cell_layout.png $(SCHEMATIC_PICTURES:%=doc/%_schematic.svg)
+pictures: doc/gain_cell_layout.png doc/gate_term_layout.png $(SCHEMATIC_PICTURES:%=doc/%_schematic.svg)
 
 doc/%_schematic.svg: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(HOME)/.xschem
