@@ -10,21 +10,22 @@ from draw import GRID, KIT_LIBRARY, Drawing, load_sizing, snap, um  # noqa: E402
 
 # GEOMETRY (um)
 SOURCE_BAR = (0.5, 0.9)       # beyond the active area, from its edge
-GATE_POLY = (0.18, 0.48)
-GATE_METAL = (0.20, 0.46)
-GATE_CONTACT = (0.25, 0.41)
+# Two rows of gate contacts, so the feedback path into the gates stays short of resistance
+GATE_POLY = (0.18, 0.84)
+GATE_METAL = (0.20, 0.82)
+GATE_CONTACT = (0.25, 0.77)
 STACK_GAP = 2.0               # from MF's active top to MN's active bottom
 SPLIT_GAP = 0.8               # between the two halves of MP at the axis
 TIE_GAP = 0.4                 # from a source bar to its tie
 TIE_HEIGHT = 1.0
 STRAP_HEIGHT = 2.4
 RF_CLEARANCE = 0.3            # from the rppd implant to the gate poly and the NWell
-TI_COLUMN = 1.2               # width of each ti column beside the inverter
+TI_COLUMN = 2.0               # width of each ti column beside the inverter
 TI_OFFSET = 0.9               # from the to plate to each ti column
 CAP_OVER_STRAP = 3.0          # from the VDD strap to the first capacitor
 CAP_GAP = 2.0                 # between the MIM edges of neighbouring capacitors
 BRIDGE = 10.0                 # width of the plate bridges between capacitors
-IN_STACK = 2.0                # side of the TopMetal1 to Metal1 stack of `in`
+IN_STACK = (2.0, 3.0)         # least width and height of the TopMetal1 to Metal1 stack of `in`
 IN_OVER_CAP = 1.4             # from the last MIM edge to that stack
 TIE_REACH = 20.0              # LU.b of the kit's deck, held for the NWell tie too
 NWELL = (31, 0)
@@ -304,9 +305,10 @@ def main():
     # IN: TOP PLATES DOWN TO THE SHUNT RESISTOR ABOVE THE LAST CAPACITOR
     last_top = cap_bottoms[-1] + cap_height
     stack_bottom = snap(last_top + IN_OVER_CAP)
-    stack_top = stack_bottom + IN_STACK
-    drawing.stack("Metal1", "TopMetal1", -IN_STACK / 2, stack_bottom, IN_STACK / 2, stack_top)
-    drawing.box("TopMetal1", -IN_STACK / 2, plates[-1].top - 1.0, IN_STACK / 2, stack_top)
+    stack_top = stack_bottom + IN_STACK[1]
+    stack_half = snap(max(IN_STACK[0], cell["rsh_w"] * 1e6) / 2)
+    drawing.stack("Metal1", "TopMetal1", -stack_half, stack_bottom, stack_half, stack_top)
+    drawing.box("TopMetal1", -stack_half, plates[-1].top - 1.0, stack_half, stack_top)
     rsh_pads, _ = resistor(drawing, cell["rsh_w"], cell["rsh_l"], stack_top + 0.43 - 0.2)
     drawing.box("Metal1", rsh_pads[0].left, stack_top - 0.2, rsh_pads[0].right, rsh_pads[0].top)
 
