@@ -28,6 +28,9 @@ BRIDGE = 10.0                 # width of the plate bridges between capacitors
 IN_STACK = (2.0, 3.0)         # least width and height of the TopMetal1 to Metal1 stack of `in`
 IN_OVER_CAP = 1.4             # from the last MIM edge to that stack
 TIE_REACH = 20.0              # LU.b of the kit's deck, held for the NWell tie too
+RPPD_PAD = 0.43               # contact head of the rppd PCell beyond its body
+RPPD_IMPLANT = 0.61           # pSD of the rppd PCell beyond its body
+NWELL_OVERHANG = 0.31         # NWell of the pmos PCell beyond its active area
 NWELL = (31, 0)
 
 
@@ -120,7 +123,7 @@ class Transistor:
         return plate_left, plate_right
 
     def gate_bar(self, reach=0.0):
-        """Poly across every gate, contacted, and a Metal1 bar `reach` um past the outer gates."""
+        """Poly across every gate, contacted, and a Metal1 bar out to +-`reach` or the outer gates."""
         drawing = self.drawing
         left, right = self.gates[0][0], self.gates[-1][1]
         poly_low, poly_high = self._inward(*GATE_POLY)
@@ -129,7 +132,7 @@ class Transistor:
         drawing.box("GatPoly", left, poly_low, right, poly_high)
         for gate_left, gate_right in _runs(self.gates):
             drawing.via_array("Cont", gate_left + 0.07, contact_low, gate_right - 0.07, contact_high)
-        drawing.box("Metal1", left - reach, metal_low, right + reach, metal_high)
+        drawing.box("Metal1", min(left, -reach), metal_low, max(right, reach), metal_high)
         return metal_low, metal_high
 
 
@@ -222,7 +225,7 @@ def main():
     en_low, en_high = mf.gate_bar()
     drawing.box("Metal1", -half, en_low, half, en_high)
 
-    # VSS STRAP ALONG THE BOTTOM EDGE ON METAL1 TO METAL3, WITH THE SUBSTRATE TIE UNDER IT
+    # VSS STRAP ALONG THE BOTTOM EDGE ON METAL1 TO METAL3, TO BOTH SIDE EDGES, SUBSTRATE TIE UNDER IT
     strap_top = mf_source_low - TIE_GAP
     strap_bottom = strap_top - STRAP_HEIGHT
     ptap = tie(drawing, "ptap1", half - 0.5, strap_bottom + (STRAP_HEIGHT - TIE_HEIGHT) / 2)
@@ -231,13 +234,11 @@ def main():
     vss_y = (strap_bottom + strap_top) / 2
 
     # FEEDBACK RESISTOR BETWEEN THE TWO GATE BARS
-    mn_gate_low, mn_gate_high = mn.gate_bar(reach=0.0)
-    rf_bottom = snap(mn.top + GATE_POLY[1] + RF_CLEARANCE + 0.61)
+    rf_bottom = snap(mn.top + GATE_POLY[1] + RF_CLEARANCE + RPPD_IMPLANT)
     rf_pads, rf_outline = resistor(drawing, cell["rf_w"], cell["rf_l"], rf_bottom)
-    drawing.box("Metal1", rf_pads[0].left, mn_gate_low, rf_pads[0].right, rf_pads[0].top)
 
     # PMOS IN TWO MIRRORED HALVES, FLIPPED SO ITS GATE BAR FACES THE NMOS
-    mp_bottom = snap(rf_outline.top + RF_CLEARANCE + GATE_POLY[1] + 0.31)
+    mp_bottom = snap(rf_outline.top + RF_CLEARANCE + GATE_POLY[1] + NWELL_OVERHANG)
     mp = Transistor(drawing, "pmos", cell["mp_w"], cell["m_l"], cell["mp_ng"], mp_bottom, flip=True,
                     split=True, name="mp")
 
@@ -250,30 +251,23 @@ def main():
     top_pad = rf_pads[1]
     drawing.via_array("Via1", top_pad.left + 0.05, top_pad.bottom + 0.05, top_pad.right - 0.05, top_pad.top - 0.05)
 
-    # TI: BOTH GATE BARS JOINED IN TWO COLUMNS BESIDE THE TO PLATE
+    # TI: BOTH GATE BARS AND THE RF BOTTOM PAD, JOINED IN TWO COLUMNS BESIDE THE TO PLATE
     column_inner = snap(max(to_right, rf_outline.right) + TI_OFFSET)
     column_outer = column_inner + TI_COLUMN
-    mp_gate_low, mp_gate_high = mp.gate_bar()
-    ti_reach_mn = column_outer - mn.gates[-1][1]
-    ti_reach_mp = column_outer - mp.gates[-1][1]
-    drawing.box("Metal1", mn.gates[0][0] - ti_reach_mn, mn_gate_low, mn.gates[-1][1] + ti_reach_mn, mn_gate_high)
-    drawing.box("Metal1", -column_outer, mp_gate_low, -column_inner, mp_gate_high)
-    drawing.box("Metal1", column_inner, mp_gate_low, column_outer, mp_gate_high)
-    if ti_reach_mp < 0:
-        drawing.box("Metal1", mp.gates[0][0], mp_gate_low, mp.gates[-1][1], mp_gate_high)
-    else:
-        drawing.box("Metal1", mp.gates[0][0] - ti_reach_mp, mp_gate_low, mp.gates[-1][1] + ti_reach_mp, mp_gate_high)
+    mn_gate_low, mn_gate_high = mn.gate_bar(reach=column_outer)
+    mp_gate_low, mp_gate_high = mp.gate_bar(reach=column_outer)
+    drawing.box("Metal1", rf_pads[0].left, mn_gate_low, rf_pads[0].right, rf_pads[0].top)
     for left, right in ((-column_outer, -column_inner), (column_inner, column_outer)):
         drawing.stack("Metal1", "Metal4", left, mn_gate_low, right, mp_gate_high)
 
-    # VDD STRAP ABOVE THE PMOS ON METAL1 TO METAL3, WITH THE NWELL TIE UNDER IT
+    # VDD STRAP ACROSS THE CELL ABOVE THE PMOS ON METAL1 TO METAL3, TO BOTH SIDE EDGES, NWELL TIE UNDER IT
     mp_source_low, mp_source_high = mp.source_bar()
     vdd_bottom = mp_source_low
     vdd_top = vdd_bottom + STRAP_HEIGHT + TIE_GAP
     ntap = tie(drawing, "ntap1", mp.right - 0.5, mp_source_high + TIE_GAP)
     drawing.stack("Metal1", "Metal3", -half, vdd_bottom, half, vdd_top)
     well_half = max(mp.right, ntap[2] + 0.24)
-    drawing.cell.shapes(nwell).insert(pya.DBox(-well_half, mp.bottom - 0.31, well_half, ntap[3] + 0.24))
+    drawing.cell.shapes(nwell).insert(pya.DBox(-well_half, mp.bottom - NWELL_OVERHANG, well_half, ntap[3] + 0.24))
     vdd_y = (vdd_bottom + vdd_top) / 2
 
     # TIE DISTANCES
@@ -309,7 +303,7 @@ def main():
     stack_half = snap(max(IN_STACK[0], cell["rsh_w"] * 1e6) / 2)
     drawing.stack("Metal1", "TopMetal1", -stack_half, stack_bottom, stack_half, stack_top)
     drawing.box("TopMetal1", -stack_half, plates[-1].top - 1.0, stack_half, stack_top)
-    rsh_pads, _ = resistor(drawing, cell["rsh_w"], cell["rsh_l"], stack_top + 0.43 - 0.2)
+    rsh_pads, _ = resistor(drawing, cell["rsh_w"], cell["rsh_l"], stack_top + RPPD_PAD - 0.2)
     drawing.box("Metal1", rsh_pads[0].left, stack_top - 0.2, rsh_pads[0].right, rsh_pads[0].top)
 
     # PORTS
