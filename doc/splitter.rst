@@ -1169,3 +1169,327 @@ Known weaknesses
   that row with no oscillation.
 - The 112.7 pF of supply bypass and the 10 pF termination coupling will
   dominate the core's area once it is laid out.
+
+Layout
+======
+
+Gate termination
+----------------
+
+.. image:: gate_term_layout.png
+   :width: 60 %
+
+``layout/gate_term.py`` draws gate_term from the gate_term section of the
+sizing with the kit's PCells (nmos, pmos, rppd, cmim, ptap1, ntap1), and
+``make layout`` builds it into ``build/gds/gate_term.gds``. The cell is a
+column on the gate-line axis (x = 0). From the bottom up it holds the VSS strap
+over the substrate tie, the footer MF, the NMOS MN, the feedback resistor RF,
+the PMOS MP, the VDD strap over the NWell tie, the three coupling capacitors
+and the shunt resistor RSH.
+
+MF and MN are stacked, with MF's Metal2 drain plate reaching up to MN's source
+bar (node foot). MP is drawn upside down in two mirrored halves of eight
+fingers, so that its gate bar faces the gate bar of MN, 3.4 µm apart. RF sits
+on the axis between them. Its lower pad lands on the MN gate bar,
+and its upper pad reaches through Via1 to the Metal2 plate that joins the
+drains of MN and MP (node to). Two Metal1 to Metal4 columns beside the to plate
+join both gate bars (node ti) and carry ti up on Metal4 to a Metal5 tab under
+the first capacitor. The capacitors are cc_m squares of cc_w in a column, with
+their bottom plates joined on Metal5 (ti) and their top plates joined on
+TopMetal1 (in). Above the last capacitor, a stack as wide as RSH brings in down
+from TopMetal1 to RSH, which runs up to gl at the top edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - vss
+     - Metal1 to Metal3
+     - strap 2.4 µm tall along the bottom edge, reaching both side edges
+   * - vdd
+     - Metal1 to Metal3
+     - strap 2.8 µm tall across the cell above MP, reaching both side edges
+   * - en
+     - Metal1
+     - MF gate bar, reaching both side edges
+   * - in
+     - TopMetal1
+     - stack above the last capacitor, on the axis
+   * - gl
+     - Metal1
+     - upper pad of RSH at the top edge, on the axis
+
+Every shape is mirror-symmetric about the axis except the capacitor column.
+A side of 47.085 µm is an odd number of 5 nm grid steps, so the capacitors sit
+2.5 nm to the right of the axis. For this reason gate_term is left out of the
+``make`` summary, whose mirror check would flag the offset.
+``tests/test_layout_gate_term.py`` checks the rest of the cell with
+``kunline/mirror.py``, and the offset of each capacitor.
+
+The script stops with an error when a device has an odd finger count or a
+finger width that is no multiple of 10 nm, when MF is wider than the capacitor
+column, when RF is wider than the to plate, or when a transistor lies more than
+20 µm from its tie. The 20 µm is the kit's LU.b for N+ active, and the script
+holds the PMOS to the NWell tie by the same distance.
+
+In the LVS run, Magic extracts every finger as its own 4 µm transistor and each
+capacitor square as its own cap_cmim. netgen merges them into the six devices of
+the schematic (the merged capacitor has 6651 µm², three squares of 47.085 µm).
+The cell measures 48.29 µm by 181.32 µm. Its LVS figure gate_term.area_um2 is
+8755.7 µm² in ``signoff run signoff/splitter.toml --only drc,lvs,pex`` on commit
+f1d723b, where DRC, LVS and extraction pass for gate_term and gain_cell. The
+capacitors take 76 % of the area.
+
+gate_term is extracted with wire resistance (``parasitics = "rc"``). Magic
+takes 1.29 s for it on one core with "rc" and 0.82 s with "c", and the whole
+pex check 3 s against 1 s. The term bench was run with ``signoff sim
+signoff/splitter.toml term --corner C`` at each corner on commit f1d723b, on
+the schematic (``--schematic``) and on both extractions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Netlist
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Rin at 1 GHz (Ω)
+     - schematic
+     - 48.7
+     - 65.1
+     - 54.8
+     - 42.2
+     - 40.9
+   * -
+     - extraction, c
+     - 48.7
+     - 65.1
+     - 54.9
+     - 42.2
+     - 40.8
+   * -
+     - extraction, rc
+     - 49.9
+     - 66.0
+     - 56.0
+     - 43.4
+     - 42.2
+   * - Rin at 5 GHz (Ω)
+     - schematic
+     - 48.3
+     - 64.6
+     - 54.6
+     - 41.6
+     - 40.1
+   * -
+     - extraction, c
+     - 47.9
+     - 61.8
+     - 53.5
+     - 41.5
+     - 40.0
+   * -
+     - extraction, rc
+     - 49.0
+     - 62.7
+     - 54.6
+     - 42.7
+     - 41.3
+   * - Rin at 8 GHz (Ω)
+     - schematic
+     - 48.2
+     - 63.8
+     - 54.5
+     - 41.4
+     - 39.8
+   * -
+     - extraction, c
+     - 46.1
+     - 55.8
+     - 50.6
+     - 40.6
+     - 39.1
+   * -
+     - extraction, rc
+     - 47.1
+     - 56.6
+     - 51.6
+     - 41.7
+     - 40.3
+   * - Xin at 1 GHz (Ω)
+     - schematic
+     - −7.1
+     - −5.5
+     - −6.4
+     - −8.0
+     - −8.2
+   * -
+     - extraction, c
+     - −7.9
+     - −7.3
+     - −7.5
+     - −8.5
+     - −8.7
+   * -
+     - extraction, rc
+     - −7.9
+     - −7.4
+     - −7.5
+     - −8.4
+     - −8.6
+   * - Xin at 5 GHz (Ω)
+     - schematic
+     - −5.6
+     - −8.7
+     - −6.2
+     - −5.0
+     - −5.0
+   * -
+     - extraction, c
+     - −10.1
+     - −17.8
+     - −12.5
+     - −8.0
+     - −7.7
+   * -
+     - extraction, rc
+     - −10.4
+     - −18.1
+     - −12.8
+     - −8.2
+     - −8.0
+   * - Xin at 8 GHz (Ω)
+     - schematic
+     - −8.0
+     - −13.7
+     - −9.4
+     - −6.8
+     - −6.5
+   * -
+     - extraction, c
+     - −15.7
+     - −26.8
+     - −19.4
+     - −12.0
+     - −11.4
+   * -
+     - extraction, rc
+     - −16.1
+     - −27.1
+     - −19.9
+     - −12.4
+     - −11.8
+   * - largest reflection, 1 to 8 GHz
+     - schematic
+     - 0.083
+     - 0.170
+     - 0.099
+     - 0.121
+     - 0.135
+   * -
+     - extraction, c
+     - 0.166
+     - 0.251
+     - 0.190
+     - 0.167
+     - 0.175
+   * -
+     - extraction, rc
+     - 0.166
+     - 0.254
+     - 0.193
+     - 0.162
+     - 0.168
+   * - current (mA)
+     - schematic
+     - 0.785
+     - 0.258
+     - 0.683
+     - 1.052
+     - 1.774
+   * -
+     - extraction, c
+     - 0.785
+     - 0.258
+     - 0.683
+     - 1.052
+     - 1.774
+   * -
+     - extraction, rc
+     - 0.777
+     - 0.256
+     - 0.676
+     - 1.036
+     - 1.744
+   * - footer drop (mV)
+     - schematic
+     - 6.21
+     - 1.92
+     - 6.87
+     - 7.45
+     - 17.16
+   * -
+     - extraction, c
+     - 6.21
+     - 1.92
+     - 6.87
+     - 7.45
+     - 17.16
+   * -
+     - extraction, rc
+     - 6.46
+     - 2.01
+     - 7.08
+     - 7.75
+     - 17.58
+   * - trip point above foot (V)
+     - schematic
+     - 0.601
+     - 0.597
+     - 0.595
+     - 0.608
+     - 0.604
+   * -
+     - extraction, c
+     - 0.601
+     - 0.597
+     - 0.595
+     - 0.608
+     - 0.604
+   * -
+     - extraction, rc
+     - 0.602
+     - 0.598
+     - 0.596
+     - 0.609
+     - 0.606
+
+Every term row holds at every corner on both extractions. On "rc" the real
+part spans 40.3 to 66.0 Ω against the rows' 34.9 to 71.6 Ω.
+
+The capacitors' own plates change the input impedance most. The c extraction
+holds 66 fF from ti to the substrate, almost all of it the Metal5 bottom plates,
+and 16 fF from in, mostly at the edges of the top plates. Because the coupling
+capacitor is a near short in the band, both load the gate-line end. They make
+the reactance at 8 GHz 4.8 to 13.1 Ω more capacitive and lower the real part
+at 8 GHz by 0.8 to 8.0 Ω (ss_cold). The largest reflection over the band rises
+from 0.083 to 0.170 on the schematic to 0.162 to 0.254 on "rc". With the ti
+capacitance taken out of the c netlist at ss_cold, the reflection reads 0.187
+and the reactance at 8 GHz −16.2 Ω. This capacitance follows the plate area,
+which the sizing sets, so the layout cannot lower it. The sizer holds the
+termination's reflection 3 dB under the held S11 (0.178) without it, and on
+the extraction that goal is missed at ss_cold (0.254) and ss_hot (0.193). No
+row bounds the reflection.
+
+Wire resistance raises the real part by 0.8 to 1.3 Ω, lowers the current by
+0.6 to 1.7 % and raises the footer drop by up to 0.42 mV (17.58 mV at ff_hot).
+With every wire resistor of the tt netlist set to 1 mΩ in turn, net by net,
+the path from in to RSH accounts for 0.3 Ω of the real part at 1 GHz, ti for
+0.5 Ω and foot for 0.3 Ω. The drawing of commit 6272d62 read 50.81 Ω at tt and
+67.14 Ω at ss_cold on "rc". Two rows of gate contacts, 2 µm ti columns
+and an in stack as wide as RSH took 0.9 and 1.1 Ω off them.
