@@ -27,6 +27,7 @@ CAP_GAP = 2.0                 # between the MIM edges of neighbouring capacitors
 BRIDGE = 10.0                 # width of the plate bridges between capacitors
 IN_STACK = (2.0, 3.0)         # least width and height of the TopMetal1 to Metal1 stack of `in`
 IN_OVER_CAP = 1.4             # from the last MIM edge to that stack
+EDGE_MARGIN = 1.0             # from the widest transistor to the side edges
 TIE_REACH = 20.0              # LU.b of the kit's deck, held for the NWell tie too
 RPPD_PAD = 0.43               # contact head of the rppd PCell beyond its body
 RPPD_IMPLANT = 0.61           # pSD of the rppd PCell beyond its body
@@ -38,14 +39,13 @@ class Transistor:
     """A MOS PCell centred on the axis, or two halves mirrored about it.
 
     The source bar and the gate bar lie below and above the active area, and the other way
-    round when the device is flipped.
+    round when the device is flipped. An odd finger count ends in a source on one side and a
+    drain on the other, so such a device is drawn whole and breaks the mirror symmetry.
     """
 
     def __init__(self, drawing, kind, width, length, fingers, bottom, flip=False, split=False, name=""):
         self.drawing, self.flip = drawing, flip
-        if fingers % 2:
-            raise RuntimeError(f"{name}_ng is {fingers}; the layout needs an even finger count, so that "
-                               "the device ends in a source strip on both sides of the axis")
+        split = split and fingers % 2 == 0
         pieces = 2 if split else 1
         finger_width = width * 1e6 / fingers
         if abs(finger_width / 0.01 - round(finger_width / 0.01)) > 1e-6:
@@ -170,6 +170,15 @@ def resistor(drawing, width, length, bottom):
     return [pad.moved(x, snap(bottom)) for pad in pads], outline
 
 
+def _pmos_half(drawing, cell):
+    """Half the width of MP as drawn, from a probe of the PCell."""
+    fingers = cell["mp_ng"]
+    pieces = 2 if fingers % 2 == 0 else 1
+    parameters = {"w": um(cell["mp_w"] / pieces), "l": um(cell["m_l"]), "ng": fingers // pieces}
+    box = drawing.layout.create_cell("pmos", KIT_LIBRARY, parameters).dbbox()
+    return box.width() + SPLIT_GAP / 2 if pieces == 2 else box.width() / 2
+
+
 def tie(drawing, kind, half_width, bottom):
     """A kit tie (ptap1 or ntap1) of TIE_HEIGHT, centred on the axis."""
     width = snap(2 * half_width)
@@ -195,16 +204,19 @@ def main():
     if "gate_term" not in data:
         raise RuntimeError("the sizing has no gate_term section")
     cell = data["gate_term"]
-    if int(cell["cc_m"]) != cell["cc_m"] or cell["cc_m"] < 1:
-        raise RuntimeError(f"gate_term.cc_m is {cell['cc_m']}, and the capacitor is drawn as that many squares")
     drawing = Drawing("gate_term")
     nwell = drawing.layout.layer(*NWELL)
 
     cap_width = snap(cell["cc_w"] * 1e6)
     cap_height = snap(cell["cc_l"] * 1e6)
 
-    # A square of an odd number of grid steps sits half a step right of the axis.
-    cap_x = snap(-cap_width / 2)
+    # CAPACITOR COLUMNS
+    # An even count of four or more stands in two mirrored columns, any other count in one column
+    # on the axis. There a square of an odd number of grid steps sits half a step right of the axis.
+    count = int(cell["cc_m"])
+    paired = count % 2 == 0 and count >= 4
+    cap_x = snap(-CAP_GAP / 2 - cap_width) if paired else snap(-cap_width / 2)
+    rows = count // 2 if paired else count
 
     # FOOTER AND NMOS, STACKED ON THE AXIS
     mf = Transistor(drawing, "nmos", cell["mf_w"], cell["mf_l"], cell["mf_ng"], 0.0, name="mf")
@@ -218,10 +230,10 @@ def main():
                       mn_source_high - 0.105)
 
     # EN BAR TO BOTH SIDE EDGES
-    half = snap(max(-cap_x, cap_x + cap_width) + 0.6)
-    if mf.right + 1.0 > half:
-        raise RuntimeError(f"MF ({mf.right - mf.left:.2f} um wide) is wider than the capacitor column; "
-                           "gate_term.mf_ng or gate_term.mf_w does not fit this floor plan")
+    # The cell is as wide as the capacitors, or as the widest transistor when that is wider.
+    cap_half = snap(max(-cap_x, cap_x + cap_width) + 0.6)
+    pmos_half = _pmos_half(drawing, cell)
+    half = snap(max(cap_half, mf.right + EDGE_MARGIN, -mf.left + EDGE_MARGIN, pmos_half + EDGE_MARGIN))
     en_low, en_high = mf.gate_bar()
     drawing.box("Metal1", -half, en_low, half, en_high)
 
@@ -245,14 +257,13 @@ def main():
     # TO: BOTH DRAIN PLATES AND THE RF TOP PAD ON METAL2
     to_left, to_right = mn.drain_plate(high=mp.bottom + 0.15)
     mp.drain_plate()
-    if rf_pads[1].left < to_left or rf_pads[1].right > to_right:
-        raise RuntimeError(f"gate_term.rf_w is {cell['rf_w'] * 1e6:g} um, wider than the to plate of MN "
-                           f"({to_right - to_left:.2f} um)")
     top_pad = rf_pads[1]
     drawing.via_array("Via1", top_pad.left + 0.05, top_pad.bottom + 0.05, top_pad.right - 0.05, top_pad.top - 0.05)
+    if top_pad.left < to_left or top_pad.right > to_right:
+        drawing.box("Metal2", top_pad.left, top_pad.bottom, top_pad.right, mp.bottom + 0.15)
 
     # TI: BOTH GATE BARS AND THE RF BOTTOM PAD, JOINED IN TWO COLUMNS BESIDE THE TO PLATE
-    column_inner = snap(max(to_right, rf_outline.right) + TI_OFFSET)
+    column_inner = snap(max(-to_left, to_right, rf_outline.right) + TI_OFFSET)
     column_outer = column_inner + TI_COLUMN
     mn_gate_low, mn_gate_high = mn.gate_bar(reach=column_outer)
     mp_gate_low, mp_gate_high = mp.gate_bar(reach=column_outer)
@@ -276,17 +287,25 @@ def main():
         if distance > TIE_REACH:
             raise RuntimeError(f"{name} reaches {distance:.2f} um from its tie, more than {TIE_REACH:g} um")
 
-    # COUPLING CAPACITORS IN A COLUMN ABOVE THE INVERTER
-    count = int(cell["cc_m"])
-    cap_bottoms = [snap(vdd_top + CAP_OVER_STRAP + index * (cap_height + CAP_GAP)) for index in range(count)]
+    # COUPLING CAPACITORS ABOVE THE INVERTER
+    cap_bottoms = [snap(vdd_top + CAP_OVER_STRAP + index * (cap_height + CAP_GAP)) for index in range(rows)]
     plates = []
     for bottom in cap_bottoms:
-        variant = drawing.device("cmim", {"w": um(cell["cc_w"]), "l": um(cell["cc_l"])}, cap_x, bottom)
+        variant = drawing.device("cmim", {"w": um(cell["cc_w"]), "l": um(cell["cc_l"])}, cap_x, bottom, mirror=paired)
         plates.append(variant.dbbox_per_layer(drawing.layer("TopMetal1")).moved(cap_x, bottom))
+
+    # Bottom plates merge on Metal5 across every gap, top plates meet through TopMetal1 bridges.
     for lower, upper in zip(cap_bottoms, cap_bottoms[1:]):
-        drawing.box("Metal5", -half, lower + cap_height, half, upper)
+        drawing.box("Metal5", -cap_half, lower + cap_height, cap_half, upper)
+    centre = snap(cap_x + cap_width / 2) if paired else 0.0
     for lower, upper in zip(plates, plates[1:]):
-        drawing.box("TopMetal1", -BRIDGE / 2, lower.top - 1.0, BRIDGE / 2, upper.bottom + 1.0)
+        drawing.box("TopMetal1", centre - BRIDGE / 2, lower.top - 1.0, centre + BRIDGE / 2, upper.bottom + 1.0,
+                    mirror=paired)
+    if paired:
+        drawing.box("Metal5", -CAP_GAP / 2, cap_bottoms[0], CAP_GAP / 2, cap_bottoms[-1] + cap_height)
+        for plate in plates:
+            middle = (plate.bottom + plate.top) / 2
+            drawing.box("TopMetal1", plate.right - 1.0, middle - BRIDGE / 2, -plate.right + 1.0, middle + BRIDGE / 2)
 
     # TI UP TO THE BOTTOM PLATES ON METAL4, WITH A METAL5 TAB BELOW THE FIRST CAPACITOR
     tab_bottom = vdd_top + 0.5
@@ -302,7 +321,9 @@ def main():
     stack_top = stack_bottom + IN_STACK[1]
     stack_half = snap(max(IN_STACK[0], cell["rsh_w"] * 1e6) / 2)
     drawing.stack("Metal1", "TopMetal1", -stack_half, stack_bottom, stack_half, stack_top)
-    drawing.box("TopMetal1", -stack_half, plates[-1].top - 1.0, stack_half, stack_top)
+    # The link starts 2 um into the plates, so that its corners keep TM1.a from the gap between two columns.
+    link_half = max(stack_half, -plates[-1].right + 1.0) if paired else stack_half
+    drawing.box("TopMetal1", -link_half, plates[-1].top - 2.0, link_half, stack_top)
     rsh_pads, _ = resistor(drawing, cell["rsh_w"], cell["rsh_l"], stack_top + RPPD_PAD - 0.2)
     drawing.box("Metal1", rsh_pads[0].left, stack_top - 0.2, rsh_pads[0].right, rsh_pads[0].top)
 

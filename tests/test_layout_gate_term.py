@@ -22,27 +22,67 @@ ACTIV, GATPOLY, PSD, NWELL, MIM = (1, 0), (5, 0), (14, 0), (31, 0), (36, 0)
 METAL3 = (30, 0)
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 TEXT, PIN = 25, 2
+PORTS = ["en", "gl", "in", "vdd", "vss"]
 
 
-def build(folder, sizing_path=None):
-    """Run layout/gate_term.py into `folder`; returns the finished process and the GDS path."""
+FIXTURES = ROOT / "tests" / "cases" / "gate_term"
+RANGE = ["small", "large", "odd"]
+
+
+def _refused_sizings(folder):
+    """Sizing files that the script must refuse, by case name."""
+    design = json.loads(sizing.DEFAULT_PATH.read_text())
+    files = {"missing": folder / "none.json"}
+    garbled = folder / "garbled.json"
+    garbled.write_text(sizing.DEFAULT_PATH.read_text()[:200])
+    files["garbled"] = garbled
+    without = {key: value for key, value in design.items() if key != "gate_term"}
+    files["no_section"] = folder / "no_section.json"
+    files["no_section"].write_text(json.dumps(without))
+    uneven = json.loads(json.dumps(design))
+    uneven["gate_term"]["mn_w"] = 32.04e-6
+    files["finger_width"] = folder / "finger_width.json"
+    files["finger_width"].write_text(json.dumps(uneven))
+    return files
+
+
+REFUSED = {"missing": "does not exist", "garbled": "not valid JSON", "no_section": "no gate_term section",
+           "finger_width": "mn_w over mn_ng gives fingers of 4.005 um"}
+
+
+def _environment(folder):
     temporary = folder / "klayout_tmp"
     temporary.mkdir(exist_ok=True)
-    output = folder / "gate_term.gds"
-    command = ["klayout", "-zz", "-r", "layout/gate_term.py", "-rd", f"output={output}"]
-    if sizing_path is not None:
-        command += ["-rd", f"sizing={sizing_path}"]
-    env = dict(os.environ, TMPDIR=str(temporary), KLAYOUT_PATH=str(KIT_KLAYOUT), PYTHONPATH=str(ROOT))
-    run = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
-    return run, output
+    return dict(os.environ, TMPDIR=str(temporary), KLAYOUT_PATH=str(KIT_KLAYOUT), PYTHONPATH=str(ROOT))
 
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
-    run, output = build(tmp_path_factory.mktemp("gate_term"))
-    if run.returncode != 0 or not output.is_file():
-        pytest.fail(f"gate_term layout build failed:\n{run.stdout}{run.stderr}")
-    return output
+def builds(tmp_path_factory):
+    """Every case drawn in one KLayout run: the design, the range fixtures and the refused sizings."""
+    folder = tmp_path_factory.mktemp("gate_term")
+    cases = {"design": str(sizing.DEFAULT_PATH)}
+    cases.update({name: str(FIXTURES / f"{name}.json") for name in RANGE})
+    cases.update({name: str(path) for name, path in _refused_sizings(folder).items()})
+    listing = {name: {"sizing": path, "output": str(folder / f"{name}.gds")} for name, path in cases.items()}
+    (folder / "cases.json").write_text(json.dumps(listing))
+    results = folder / "results.json"
+    run = subprocess.run(["klayout", "-zz", "-r", "tests/gate_term_builds.py", "-rd", f"cases={folder / 'cases.json'}",
+                          "-rd", f"results={results}"], cwd=ROOT, env=_environment(folder), capture_output=True, text=True)
+    if run.returncode != 0 or not results.is_file():
+        pytest.fail(f"gate_term layout builds failed:\n{run.stdout}{run.stderr}")
+    return folder, json.loads(results.read_text())
+
+
+def drawn(builds, name):
+    folder, results = builds
+    if not results[name]["built"]:
+        pytest.fail(f"gate_term layout of {name} failed: {results[name]['trace']}")
+    return folder / f"{name}.gds"
+
+
+@pytest.fixture(scope="module")
+def gds(builds):
+    return drawn(builds, "design")
 
 
 @pytest.fixture(scope="module")
@@ -138,10 +178,30 @@ def capacitor_boxes(path):
     return [instance.dbbox() for instance in cell.each_inst() if instance.cell.name.startswith("cmim")]
 
 
+def capacitors_pair_up(boxes, tolerance=0.005):
+    """Whether every capacitor has a mirror image among the others, or is its own, within `tolerance` um."""
+    return all(any(abs(box.left + other.right) <= tolerance + 1e-9 and abs(box.right + other.left) <= tolerance + 1e-9
+                   and abs(box.bottom - other.bottom) < 1e-9 for other in boxes) for box in boxes)
+
+
+def gate_count(path):
+    layout, cell = mirror.read(path, CELL)
+    return (region(cell, layout, GATPOLY) & region(cell, layout, ACTIV)).count()
+
+
+def mim_area(path):
+    layout, cell = mirror.read(path, CELL)
+    return region(cell, layout, MIM).area() * layout.dbu ** 2
+
+
+def fixture(name):
+    return sizing.load(FIXTURES / f"{name}.json")["gate_term"]
+
+
 # THE BUILT CELL
 def test_every_port_of_the_subcircuit_is_labelled_with_a_pin(gds):
     ports = netlist.read_subcircuit(built("build/netlist/gate_term.spice"), CELL).ports
-    assert sorted(ports) == ["en", "gl", "in", "vdd", "vss"]
+    assert sorted(ports) == PORTS
     assert port_errors(gds, ports) == []
 
 
@@ -157,16 +217,12 @@ def test_cell_is_mirror_symmetric_apart_from_the_capacitor_offset(gds, tmp_path,
     assert result.labels == []
     boxes = capacitor_boxes(gds)
     assert len(boxes) == design["cc_m"]
-    for box in boxes:
-        assert abs(box.left + box.right) <= 0.005 + 1e-9
+    assert capacitors_pair_up(boxes)
 
 
 def test_devices_follow_the_sizing(gds, design):
-    layout, cell = mirror.read(gds, CELL)
-    fingers = (region(cell, layout, GATPOLY) & region(cell, layout, ACTIV)).count()
-    assert fingers == design["mn_ng"] + design["mp_ng"] + design["mf_ng"]
-    mim = region(cell, layout, MIM)
-    assert mim.area() * layout.dbu ** 2 == pytest.approx(design["cc_m"] * (design["cc_w"] * 1e6) ** 2, rel=1e-6)
+    assert gate_count(gds) == design["mn_ng"] + design["mp_ng"] + design["mf_ng"]
+    assert mim_area(gds) == pytest.approx(design["cc_m"] * (design["cc_w"] * 1e6) ** 2, rel=1e-6)
 
 
 @pytest.mark.parametrize("port", ["vdd", "vss"])
@@ -180,6 +236,49 @@ def test_supply_straps_are_wide_and_reach_both_side_edges(gds, port):
     outline = cell.dbbox()
     assert strap.height() >= 2.0
     assert strap.left == pytest.approx(outline.left) and strap.right == pytest.approx(outline.right)
+
+
+# THE RANGE OF THE SIZER'S TERMINATION GRID
+def test_fixture_folder_holds_exactly_the_range_sizings():
+    assert sorted(path.stem for path in FIXTURES.glob("*.json")) == sorted(RANGE)
+
+
+@pytest.mark.parametrize("name", RANGE)
+def test_range_sizing_builds_with_every_port_and_tie(builds, name):
+    path = drawn(builds, name)
+    assert port_errors(path, PORTS) == []
+    assert max(tie_reaches(path)) <= TIE_REACH
+    cell = fixture(name)
+    assert gate_count(path) == cell["mn_ng"] + cell["mp_ng"] + cell["mf_ng"]
+    assert mim_area(path) == pytest.approx(cell["cc_m"] * (cell["cc_w"] * 1e6) ** 2, rel=1e-6)
+    assert len(capacitor_boxes(path)) == cell["cc_m"] and capacitors_pair_up(capacitor_boxes(path))
+
+
+@pytest.mark.parametrize("name", ["small", "large"])
+def test_even_finger_counts_keep_the_mirror_symmetry(builds, tmp_path, name):
+    result = mirror.asymmetry(without_capacitors(drawn(builds, name), tmp_path), CELL)
+    assert result.layers == {} and result.labels == []
+
+
+def test_odd_finger_counts_break_only_the_strip_wiring(builds, tmp_path):
+    result = mirror.asymmetry(without_capacitors(drawn(builds, "odd"), tmp_path), CELL)
+    assert set(result.layers) == {(8, 0), (19, 0), (10, 0), (40, 0)}
+    assert result.labels == []
+
+
+def test_six_capacitors_stand_in_two_columns(builds):
+    boxes = capacitor_boxes(drawn(builds, "large"))
+    assert sorted({box.left < 0 for box in boxes}) == [False, True]
+    assert capacitors_pair_up(boxes)
+
+
+def test_capacitors_without_a_twin_are_found():
+    boxes = [db.DBox(-10, 0, -1, 9), db.DBox(1, 0, 10, 9)]
+    assert capacitors_pair_up(boxes)
+    assert capacitors_pair_up([db.DBox(-4.5, 0, 4.505, 9)])
+    assert not capacitors_pair_up([db.DBox(-4.5, 0, 4.51, 9)])
+    assert not capacitors_pair_up([boxes[0], db.DBox(1, 0.5, 10, 9.5)])
+    assert not capacitors_pair_up([db.DBox(1, 0, 10, 9), db.DBox(-10.01, 0, -1, 9)])
 
 
 # THE CHECKS THEMSELVES
@@ -294,49 +393,19 @@ def test_garbled_layout_fails(tmp_path, check):
 
 
 # SIZINGS THAT THE SCRIPT REFUSES
-def _sizing(tmp_path, change):
-    data = json.loads(sizing.DEFAULT_PATH.read_text())
-    change(data)
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(data))
-    return path
+@pytest.mark.parametrize("name", REFUSED)
+def test_sizing_that_cannot_be_drawn_is_refused(builds, name):
+    folder, results = builds
+    assert not results[name]["built"]
+    assert REFUSED[name] in results[name]["message"]
+    assert not (folder / f"{name}.gds").exists()
 
 
-def _odd_nmos(data):
-    data["gate_term"]["mn_ng"] = 7
-    data["gate_term"]["mn_w"] = 28e-6
-
-
-def _wide_footer(data):
-    data["gate_term"]["mf_ng"] = 100
-    data["gate_term"]["mf_w"] = 400e-6
-
-
-def _no_section(data):
-    del data["gate_term"]
-
-
-@pytest.mark.parametrize("change, message", [
-    (_odd_nmos, "mn_ng is 7"),
-    (_wide_footer, "gate_term.mf_ng or gate_term.mf_w does not fit"),
-    (_no_section, "no gate_term section"),
-])
-def test_sizing_that_does_not_fit_stops_the_script(tmp_path, change, message):
-    run, output = build(tmp_path, _sizing(tmp_path, change))
+def test_refused_sizing_stops_the_script_with_an_error(tmp_path):
+    output = tmp_path / "gate_term.gds"
+    run = subprocess.run(["klayout", "-zz", "-r", "layout/gate_term.py", "-rd", f"output={output}",
+                          "-rd", f"sizing={_refused_sizings(tmp_path)['finger_width']}"],
+                         cwd=ROOT, env=_environment(tmp_path), capture_output=True, text=True)
     assert run.returncode != 0
-    assert message in run.stdout + run.stderr
-    assert not output.exists()
-
-
-def test_missing_sizing_stops_the_script(tmp_path):
-    run, output = build(tmp_path, tmp_path / "none.json")
-    assert run.returncode != 0 and "does not exist" in run.stdout + run.stderr
-    assert not output.exists()
-
-
-def test_garbled_sizing_stops_the_script(tmp_path):
-    path = tmp_path / "sizing.json"
-    path.write_text(sizing.DEFAULT_PATH.read_text()[:200])
-    run, output = build(tmp_path, path)
-    assert run.returncode != 0 and "not valid JSON" in run.stdout + run.stderr
+    assert REFUSED["finger_width"] in run.stdout + run.stderr
     assert not output.exists()
