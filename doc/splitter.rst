@@ -1228,11 +1228,29 @@ A side of 47.085 µm is an odd number of 5 nm grid steps, so the capacitors sit
 ``tests/test_layout_gate_term.py`` checks the rest of the cell with
 ``kunline/mirror.py``, and the offset of each capacitor.
 
-The script stops with an error when a device has an odd finger count or a
-finger width that is no multiple of 10 nm, when MF is wider than the capacitor
-column, when RF is wider than the to plate, or when a transistor lies more than
+The floor plan follows the sizer's termination grid:
+
+- A device with an odd finger count is drawn whole on the axis. It ends in a
+  source on one side and a drain on the other, so its strip wiring breaks the
+  mirror symmetry.
+- The cell widens to the widest transistor when that is wider than the
+  capacitors, and the straps and the en bar follow.
+- Where RF is wider than the drain plate of a narrow MN, Metal2 widens around
+  RF's upper pad.
+- An even capacitor count of four or more stands in two mirrored columns, any
+  other count in one column.
+
+The script stops with an error when a finger width is no multiple of 10 nm,
+when the sizing has no gate_term section, or when a transistor lies more than
 20 µm from its tie. The 20 µm is the kit's LU.b for N+ active, and the script
 holds the PMOS to the NWell tie by the same distance.
+``tests/cases/gate_term`` holds three sizings at the ends of the grid: the
+least termination (4 NMOS fingers, 5 pF in two squares), the largest (40 NMOS
+and 160 PMOS fingers, a 38.4 µm RF, 20 pF in six squares) and one with odd
+PMOS and footer finger counts (9 and 15). ``signoff run --only drc,lvs,pex`` on
+a configuration of its own passes for each of them on commit a5eb0de (4974,
+21452 and 8980 µm² by the LVS figure), outside CI. The tests draw all of them
+and the refused sizings in one KLayout run.
 
 In the LVS run, Magic extracts every finger as its own 4 µm transistor and each
 capacitor square as its own cap_cmim. netgen merges them into the six devices of
