@@ -1492,7 +1492,7 @@ part spans 40.3 to 66.0 Ω against the rows' 34.9 to 71.6 Ω.
 
 The capacitors' own plates change the input impedance most. The c extraction
 holds 66 fF from ti to the substrate, almost all of it the Metal5 bottom plates,
-and 16 fF from in, mostly at the edges of the top plates. Because the coupling
+and 16 fF from in. Because the coupling
 capacitor is a near short in the band, both load the gate-line end. They make
 the reactance at 8 GHz 4.8 to 13.1 Ω more capacitive and lower the real part
 at 8 GHz by 0.8 to 8.0 Ω (ss_cold). The largest reflection over the band rises
