@@ -136,8 +136,13 @@ Findings on the plan
        is 0.170 and the footer drops at most 17 mV.
        ``tests/test_term_bench.py`` checks the measurement on an R parallel
        C stand-in. The sp rows s11 and s21 are met on the core schematic at
-       every corner. Planned: the term rows on the gate_term layout and the
-       sp rows on the extracted core, step 6.
+       every corner. gate_term is now laid out and the term rows judge its
+       extraction with wire resistance, where the real parts read 40.3 to
+       66.0 Ω, but the largest reflection rises to 0.254 at ss_cold and
+       0.193 at ss_hot, past the sizer's 0.178, because the extracted plates
+       of CC load the inner node (stretch row termination_reflection; design
+       note Splitter, Layout). Planned: the sp rows on the extracted core,
+       step 6.
    * - 2
      - S23 through the shared supply node
      - high
