@@ -1607,8 +1607,8 @@ wire resistance Magic takes 2.1 s, but the extracted plane holds resistors
 down to 1.8 mΩ, and the kick bench stops with "Timestep too small" at every
 corner (on the seven-column floor plan it stopped at ss_hot only).
 
-Bias generator
---------------
+Bias generator cell
+-------------------
 
 .. image:: bias_gen_layout.png
 
@@ -1622,7 +1622,7 @@ from Metal1 to Metal3 along the whole row and reach the supply straps at both
 ends.
 
 - The lowest row holds the reference pair, the M1 and M3 replicas and RREF,
-  RC1 and RC2, which lie along the row with both contacts facing the channel.
+  RC1 and RC2, which lie along the row with their vss contacts on the rail.
 - The middle row holds the reference cascodes, M2R and M4R, the cascode
   diodes MC1 and MC2, and the start-up, power-down and wake-boost NMOS.
 - The top row holds MSU and the PMOS switches on the left and the PMOS mirror
@@ -1850,9 +1850,10 @@ The gain cell draws 0.3 to 0.6 % more. In a plain operating point of
 bias_gen alone at tt, gl reads 1.3 mV higher with wire resistance, and the
 vss net spreads over 2.2 mV along the rails and straps. The high-frequency
 transconductance falls by 0.7 to 0.9 % and rout_min_ohm rises by 21 to 34 %,
-as the wiring between the MIM squares and the cascode gates adds resistance
-to the bypass. bias_gen itself draws 2 % less. The wiring between RREF and
-MB's sources reads about 30 Ω in the extraction, 2 % of RREF.
+most likely through the resistance that the wiring adds between the MIM
+squares and the cascode gates. bias_gen itself draws 2 % less. The wiring
+between RREF and MB's sources reads about 30 Ω in the extraction, in series
+with RREF.
 
 Gain cell benches on the extracted cells
 ----------------------------------------
