@@ -13,6 +13,8 @@ PIECE_GAP = 0.7               # between neighbouring device outlines in a row
 GROUP_GAP = 2.0
 GATE_PAD = 0.45               # from a piece's active edge to its gate contact
 GATE_POLY = (0.18, 0.48)      # above the active area
+GATE_METAL = (0.20, 0.46)
+GATE_CONTACT = (0.25, 0.41)
 RAIL = (-1.8, -0.5)           # Metal1 rail below the row's active bottom
 TIE = (-1.8, -1.0)            # tie diffusion inside the rail
 TRACK_WIDTH = 0.3
@@ -242,10 +244,14 @@ class Rows:
             pins.append((centre, net, base + reach - 0.05))
 
         # GATE
+        # A Metal1 strap over the whole poly bar, contacted along it, so a long array does not charge
+        # its gates through poly from the pad at one end.
         gate_x = active.left - GATE_PAD
         low, high = top + GATE_POLY[0], top + GATE_POLY[1]
-        drawing.box("GatPoly", gate_x - 0.15, low, origin + gates[-1][1], high)
-        drawing.box("Cont", gate_x - 0.08, low + 0.07, gate_x + 0.08, low + 0.23)
+        right = origin + gates[-1][1]
+        drawing.box("GatPoly", gate_x - 0.15, low, right, high)
+        drawing.via_array("Cont", gate_x - 0.08, top + GATE_CONTACT[0], right - 0.07, top + GATE_CONTACT[1])
+        drawing.box("Metal1", gate_x - 0.18, top + GATE_METAL[0], right, top + GATE_METAL[1])
         drawing.box("Metal1", gate_x - 0.18, low - 0.03, gate_x + 0.18, high + 0.03)
         drawing.box("Via1", gate_x - 0.095, low + 0.055, gate_x + 0.095, low + 0.245)
         pins.append((gate_x, piece.gate, low - 0.03))
