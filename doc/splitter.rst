@@ -1684,16 +1684,17 @@ replica, and the gain cell must see the voltage that sets the copied current.
 
 The cell is 262.05 µm by 96.23 µm, and the LVS figure bias_gen.area_um2 is
 25,216 µm² (``signoff run signoff/splitter.toml --only drc,lvs,pex`` on
-commit 76eff20). The MIM squares take 16,262 µm² of it (64 %). LVS matched 41
+commit 85dfa60). The MIM squares take 16,262 µm² of it (64 %). LVS matched 41
 devices and 8 ports. The halves of MB and MBC, the units and single pieces of
 each mirror output and the parallel fingers of every device merge into the
 schematic's devices, and the six dummies are dropped as shorted.
 
-bias_gen is extracted for capacitance only, which takes Magic 2.8 s. With
-wire resistance Magic takes 15.1 s and the gain and kick benches run at every
-corner, but the release transient of bias_gen's own bench at ff_cold had not
-ended after 14 minutes, where every other corner ends in under a minute, and
-it was stopped.
+bias_gen is extracted with wire resistance (``parasitics = "rc"``), which
+takes Magic 15.5 s against 3.2 s for capacitance only. Before every gate bar
+had its Metal1 strap, the mirror's gate pg was fed through about 190 µm of
+poly from one contact, and with wire resistance the release transient of
+bias_gen's own bench at ff_cold had not ended after 14 minutes (commit
+76eff20). With the strap it ends in under a minute, as at every other corner.
 
 The first floor plan ran every spine to the right edge. On capacitance only
 it matched the schematic, but with wire resistance the gain cell drew 8.72 mA
@@ -1704,10 +1705,11 @@ at the sense points brought that within 1 %.
 
 The table gives the gain, kick and bias benches with bias_gen extracted as
 configured (``signoff sim signoff/splitter.toml gain``, ``kick`` and ``bias``
-at each corner on commit 76eff20) and, in parentheses, the change against the
-same runs with bias_gen as a schematic (the same tree with ``layout = ""``).
-The drain terminations and the supply are extracted in both. The changes of
-first_dev_pct and second_dev_pct are in points.
+at each corner on commit 85dfa60 with ``parasitics = "rc"``) and, in
+parentheses, the change against the same runs with bias_gen as a schematic
+(commit 76eff20 with ``layout = ""``). The drain terminations and the supply
+are extracted in both. The changes of first_dev_pct and second_dev_pct are
+in points.
 
 .. list-table::
    :header-rows: 1
@@ -1719,141 +1721,177 @@ first_dev_pct and second_dev_pct are in points.
      - ff_cold
      - ff_hot
    * - idd_ma (mA)
-     - 6.6235 (+0.00 %)
-     - 5.9555 (+0.00 %)
-     - 7.7251 (+0.00 %)
-     - 6.2449 (+0.00 %)
-     - 7.9707 (+0.00 %)
+     - 6.6443 (+0.31 %)
+     - 5.9614 (+0.10 %)
+     - 7.7412 (+0.21 %)
+     - 6.2674 (+0.36 %)
+     - 8.0207 (+0.63 %)
    * - gm_a_low_ms (mS)
-     - 29.864 (+0.03 %)
-     - 29.979 (+0.02 %)
-     - 26.012 (+0.02 %)
-     - 31.945 (+0.03 %)
-     - 28.921 (+0.03 %)
+     - 29.976 (+0.40 %)
+     - 30.005 (+0.11 %)
+     - 26.016 (+0.04 %)
+     - 32.098 (+0.50 %)
+     - 29.115 (+0.70 %)
    * - gm_b_low_ms (mS)
-     - 29.864 (+0.03 %)
-     - 29.979 (+0.02 %)
-     - 26.012 (+0.02 %)
-     - 31.945 (+0.03 %)
-     - 28.921 (+0.02 %)
+     - 29.976 (+0.40 %)
+     - 30.005 (+0.11 %)
+     - 26.016 (+0.04 %)
+     - 32.098 (+0.50 %)
+     - 29.115 (+0.70 %)
    * - gm_a_high_ms (mS)
-     - 27.823 (+0.04 %)
-     - 27.922 (+0.04 %)
-     - 24.223 (+0.04 %)
-     - 29.251 (+0.04 %)
-     - 26.559 (+0.04 %)
+     - 27.579 (−0.84 %)
+     - 27.626 (−1.02 %)
+     - 23.918 (−1.22 %)
+     - 29.009 (−0.79 %)
+     - 26.366 (−0.69 %)
    * - gm_b_high_ms (mS)
-     - 27.823 (+0.04 %)
-     - 27.922 (+0.04 %)
-     - 24.223 (+0.04 %)
-     - 29.251 (+0.04 %)
-     - 26.559 (+0.04 %)
+     - 27.579 (−0.84 %)
+     - 27.626 (−1.02 %)
+     - 23.918 (−1.22 %)
+     - 29.009 (−0.79 %)
+     - 26.366 (−0.69 %)
    * - ratio_db (dB)
-     - 3.5e−06
-     - 2.8e−06
-     - 7.1e−06
+     - 3.6e−06
      - 2.9e−06
-     - 7.9e−06
+     - 7.4e−06
+     - 3.0e−06
+     - 8.2e−06
    * - ratio_deg (deg)
-     - 1.0e−05
+     - 9.8e−06
+     - 9.4e−06
+     - 2.0e−05
      - 9.6e−06
-     - 2.1e−05
-     - 9.9e−06
-     - 3.1e−05
+     - 2.9e−05
    * - rout_min_ohm (Ω)
-     - 14.856 (−0.07 %)
-     - 10.841 (−0.15 %)
-     - 16.198 (−0.06 %)
-     - 15.228 (−0.09 %)
-     - 21.062 (−0.03 %)
+     - 19.89 (+33.79 %)
+     - 16.005 (+47.42 %)
+     - 20.549 (+26.79 %)
+     - 20.693 (+35.76 %)
+     - 25.546 (+21.25 %)
    * - ring_ratio
-     - 9.2e−04 (−5.21 %)
-     - 9.1e−04 (−5.27 %)
-     - 0.0013912 (−4.74 %)
-     - 8.1e−04 (−5.31 %)
-     - 0.0010512 (−5.07 %)
+     - 0.00088053 (−9.58 %)
+     - 0.00086518 (−10.26 %)
+     - 0.0013163 (−9.87 %)
+     - 0.0007695 (−10.28 %)
+     - 0.0010002 (−9.67 %)
    * - first_dev_pct (%)
-     - 0.36239 (+0.00)
-     - −1.1361 (+0.00)
-     - −2.9567 (+0.00)
-     - 3.6106 (+0.00)
-     - 2.6969 (+0.00)
+     - 1.3255 (+0.96)
+     - −0.4714 (+0.66)
+     - −2.1025 (+0.85)
+     - 4.621 (+1.01)
+     - 4.2154 (+1.52)
    * - second_dev_pct (%)
-     - 1.7727 (+0.00)
-     - −0.65556 (+0.00)
-     - −4.6956 (+0.00)
-     - 5.3777 (+0.00)
-     - 3.4774 (+0.00)
+     - 1.7441 (−0.03)
+     - −0.86342 (−0.21)
+     - −4.8442 (−0.15)
+     - 5.4133 (+0.04)
+     - 3.6647 (+0.19)
    * - settle_ns (ns)
-     - 177.9 (+4.78 %)
-     - 195.25 (+6.17 %)
-     - 212.43 (+7.10 %)
-     - 161.06 (+2.31 %)
-     - 158.57 (+0.20 %)
+     - 157.95 (−6.97 %)
+     - 183.69 (−0.12 %)
+     - 210.13 (+5.94 %)
+     - 109.86 (−30.21 %)
+     - 132.18 (−16.47 %)
    * - bias_ma (mA)
-     - 1.7572 (+0.00 %)
-     - 1.5866 (+0.00 %)
-     - 2.0332 (+0.00 %)
-     - 1.6581 (+0.01 %)
-     - 2.0942 (+0.00 %)
+     - 1.7162 (−2.33 %)
+     - 1.5484 (−2.41 %)
+     - 1.9827 (−2.48 %)
+     - 1.6206 (−2.26 %)
+     - 2.0521 (−2.01 %)
 
-The extracted bias_gen holds every figure within 0.2 % of the schematic but
-two. The kick bench's ring_ratio reads 4.7 to 5.3 % lower, and the settling
-of bias_gen's bench is up to 7.1 % slower (ss_hot). pex gives bias_gen
-1,135 fF of wiring.
+The gain cell draws 0.1 to 0.6 % more and its high-frequency transconductance
+falls by 0.7 to 1.2 %. rout_min_ohm rises by 21 to 47 %, and ring_ratio falls
+by about a tenth. bias_gen itself draws 2.0 to 2.5 % less, and the first
+stage's deviation from the model rises by 0.7 to 1.5 points, to 4.62 % at
+ff_cold against the row's 5 %.
 
-The trial with wire resistance gave the following at tt and ff_hot, with the
-change against capacitance only in parentheses (the same runs with
-``parasitics = "rc"``).
+The next table sets capacitance only (c) beside wire resistance (rc) at tt
+and ff_hot, on the same commit.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ff_hot
+     - tt, c
+     - tt, rc
+     - ff_hot, c
+     - ff_hot, rc
    * - idd_ma (mA)
-     - 6.6444 (+0.32 %)
-     - 8.0207 (+0.63 %)
+     - 6.6235
+     - 6.6443
+     - 7.9707
+     - 8.0207
    * - gm_a_low_ms (mS)
-     - 29.976 (+0.38 %)
-     - 29.115 (+0.67 %)
+     - 29.864
+     - 29.976
+     - 28.921
+     - 29.115
    * - gm_b_low_ms (mS)
-     - 29.976 (+0.38 %)
-     - 29.115 (+0.67 %)
+     - 29.864
+     - 29.976
+     - 28.921
+     - 29.115
    * - gm_a_high_ms (mS)
-     - 27.579 (−0.88 %)
-     - 26.366 (−0.73 %)
+     - 27.823
+     - 27.579
+     - 26.559
+     - 26.366
    * - gm_b_high_ms (mS)
-     - 27.579 (−0.88 %)
-     - 26.366 (−0.73 %)
+     - 27.823
+     - 27.579
+     - 26.559
+     - 26.366
+   * - ratio_db (dB)
+     - 3.5e−06
+     - 3.6e−06
+     - 7.9e−06
+     - 8.2e−06
+   * - ratio_deg (deg)
+     - 1.0e−05
+     - 9.8e−06
+     - 3.1e−05
+     - 2.9e−05
    * - rout_min_ohm (Ω)
-     - 19.89 (+33.89 %)
-     - 25.547 (+21.29 %)
+     - 14.856
+     - 19.89
+     - 21.062
+     - 25.546
    * - ring_ratio
-     - 8.6e−04 (−6.62 %)
-     - 0.0010002 (−4.85 %)
+     - 0.00092298
+     - 0.00088053
+     - 0.001051
+     - 0.0010002
    * - first_dev_pct (%)
-     - 1.3255 (+0.96)
-     - 4.2154 (+1.52)
+     - 0.36239
+     - 1.3255
+     - 2.6969
+     - 4.2154
    * - second_dev_pct (%)
-     - 1.7441 (−0.03)
-     - 3.6647 (+0.19)
+     - 1.7727
+     - 1.7441
+     - 3.4774
+     - 3.6647
    * - settle_ns (ns)
-     - 157.72 (−11.34 %)
-     - 132.98 (−16.14 %)
+     - 178.11
+     - 157.95
+     - 157.63
+     - 132.18
    * - bias_ma (mA)
-     - 1.7162 (−2.33 %)
-     - 2.0521 (−2.01 %)
+     - 1.7572
+     - 1.7162
+     - 2.0942
+     - 2.0521
 
-The gain cell draws 0.3 to 0.6 % more. In a plain operating point of
-bias_gen alone at tt, gl reads 1.3 mV higher with wire resistance, and the
-vss net spreads over 2.2 mV along the rails and straps. The high-frequency
-transconductance falls by 0.7 to 0.9 % and rout_min_ohm rises by 21 to 34 %,
-most likely through the resistance that the wiring adds between the MIM
-squares and the cascode gates. bias_gen itself draws 2 % less. The wiring
-between RREF and MB's sources reads about 30 Ω in the extraction, in series
-with RREF.
+On capacitance only (runs of commit 76eff20 at every corner) every figure
+but two stays within 0.2 % of the schematic. ring_ratio reads about 5 % lower,
+and bias_gen's settling is up to 7 % slower (ss_hot). Wire resistance
+accounts for the rest of the changes above. In a plain operating point of bias_gen
+alone at tt, gl reads 1.3 mV higher with wire resistance, and the vss net
+spreads over 2.2 mV along the rails and straps. The loss of high-frequency
+transconductance and the rise of rout_min_ohm most likely come from the
+resistance that the wiring adds between the MIM squares and the cascode
+gates. The wiring between RREF and MB's sources reads about 30 Ω in the
+extraction, in series with RREF.
 
 Gain cell benches on the extracted cells
 ----------------------------------------
