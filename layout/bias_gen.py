@@ -24,7 +24,7 @@ CHANNEL_MARGIN = 0.6
 ROW_GAP = 2.6                 # from a channel's top track to the next row's active bottom
 SPINE_WIDTH = 1.2
 SPINE_PITCH = 2.0
-RAIL_SPINE_WIDTH = 3.0        # vdd and vss on Metal4, from the bottom edge to the top edge
+STRAP_WIDTH = 3.0             # vdd and vss on Metal4, from the bottom edge to the top edge
 STRAP_GAP = 1.5
 CAP_GAP = 1.0                 # between the Metal5 plates of neighbouring units, for TM1.b between their top plates
 CAP_ROW_GAP = 6.0
@@ -198,9 +198,8 @@ class Rows:
     def __init__(self, drawing):
         self.drawing = drawing
         self.channels = []        # per row: (x, net, bottom of the Metal2 riser)
-        self.rails = []           # (net, bottom, top, left end)
+        self.rails = []           # (net, bottom, top)
         self.actives = []         # (kind, box)
-        self.ties = []            # (kind, (left, bottom, right, top))
 
     # PIECES
     def place(self, piece, x, base, pins):
@@ -260,15 +259,13 @@ class Rows:
     def _resistor(self, piece, x, base, pins):
         drawing = self.drawing
         parameters = {"w": um(piece.finger_width), "l": um(piece.length), "b": 0, "ps": "0.18u"}
-        probe = drawing.layout.create_cell("rppd", "SG13_dev", parameters)
-        if probe is None:
+        variant = drawing.layout.create_cell("rppd", "SG13_dev", parameters)
+        if variant is None:
             raise RuntimeError(f"the kit library could not make rppd with {parameters}")
-        # Turned a quarter left so that the body runs along the row and both heads face the channel.
-        turn = pya.DTrans(pya.DTrans.R90, 0, 0)
-        outline = probe.dbbox().transformed(turn)
+        # Turned a quarter so that the body runs along the row.
+        outline = variant.dbbox().transformed(pya.DTrans(pya.DTrans.R90, 0, 0))
         origin_x = x - outline.left + PIECE_GAP
         origin_y = base - outline.bottom
-        variant = drawing.layout.create_cell("rppd", "SG13_dev", parameters)
         placement = pya.DTrans(pya.DTrans.R90, snap(origin_x), snap(origin_y))
         drawing._claim("rppd", variant.dbbox().transformed(placement))
         drawing.cell.insert(pya.DCellInstArray(variant.cell_index(), placement))
@@ -302,7 +299,7 @@ class Rows:
         right = max(box.right for box in actives) + 1.0
         self.tie(kind, base, left, right)
 
-        # The tie runs under the whole row, so the far edge of each active area sets its reach.
+        # The tie spans every active area of the row, so the far edge of each sets its reach.
         for box in actives:
             reach = box.top - (base + TIE[1])
             if reach > TIE_REACH:
@@ -319,8 +316,7 @@ class Rows:
         if kind == "nmos":
             drawing.box("pSD", left - 0.03, low - 0.03, right + 0.03, high + 0.03)
         drawing.via_array("Cont", left + 0.07, low + 0.07, right - 0.07, high - 0.07)
-        self.ties.append((kind, (left, low, right, high)))
-        self.rails.append((RAILS[kind], base + RAIL[0], base + RAIL[1], left))
+        self.rails.append((RAILS[kind], base + RAIL[0], base + RAIL[1]))
 
 
 def main():
@@ -361,13 +357,13 @@ def main():
     straps = {"vdd": [], "vss": []}
     edge = devices_left - STRAP_GAP
     for net in ("vdd", "vss"):
-        straps[net].append((edge - RAIL_SPINE_WIDTH, edge))
-        edge -= RAIL_SPINE_WIDTH + STRAP_GAP
+        straps[net].append((edge - STRAP_WIDTH, edge))
+        edge -= STRAP_WIDTH + STRAP_GAP
     cell_left = edge + STRAP_GAP - 1.0
     edge = devices_right + STRAP_GAP
     for net in ("vdd", "vss"):
-        straps[net].append((edge, edge + RAIL_SPINE_WIDTH))
-        edge += RAIL_SPINE_WIDTH + STRAP_GAP
+        straps[net].append((edge, edge + STRAP_WIDTH))
+        edge += STRAP_WIDTH + STRAP_GAP
     cell_right = edge - STRAP_GAP + 1.0
 
     # CAPACITORS OVER THE DEVICES
@@ -384,7 +380,7 @@ def main():
         side = snap(width * 1e6)
         if side + 1.2 > limit:
             raise RuntimeError(f"{name.lower()}_w is {side:g} um, wider than the {limit:.1f} um of the cell")
-        # A unit must start far enough left of the spines to keep room for its two drops.
+        # A unit must start far enough left of the right-hand straps to keep room for its two drops.
         shelf = next((shelf for shelf in shelves if shelf["used"] + side + 1.2 <= limit
                       and cell_left + shelf["used"] + CAP_GAP + 2 * DROP_CLEARANCE + TAB <= band_left), None)
         if shelf is None:
@@ -498,7 +494,7 @@ def main():
 
     # RAILS
     # Metal1 to Metal3 along the whole row, up to Metal4 at each strap of the net.
-    for net, low, high, _ in layout.rails:
+    for net, low, high in layout.rails:
         left, right = straps[net][0][0], straps[net][-1][1]
         drawing.stack("Metal1", "Metal3", left, low, right, high)
         for strap_low, strap_high in straps[net]:
