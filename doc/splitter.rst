@@ -657,8 +657,9 @@ The second stage misses at ff_cold, as it did on the previous drawing (5.7 %),
 because the replica copies the current while the model holds gm, and the
 second stage runs at lower gm/ID than the first. bias_gen draws more than the
 1.5 mA budget of its own bench at every corner, mostly for the nine-finger M1
-replica. Both are listed misses of ``tests/test_bias_gen.py``. bias_gen is not
-laid out yet, so signoff runs these rows on the schematic.
+replica. Both are listed misses of ``tests/test_bias_gen.py``. The figures
+above are those of the schematic. signoff runs these rows on bias_gen's
+extraction, whose figures are given under Layout, Bias generator cell.
 
 Power-down and power-on
 =======================
