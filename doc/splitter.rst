@@ -1450,69 +1450,6 @@ their bottom plates joined on Metal5 (ti) and their top plates joined on
 TopMetal1 (in). Above the last capacitor, a stack as wide as RSH brings in down
 from TopMetal1 to RSH, which runs up to gl at the top edge.
 
-Drain termination
------------------
-
-.. image:: drain_term_layout.png
-
-RDA is drawn left of the axis and RDB as its mirror image, each a single rppd
-of the sizing's 10 µm by 1.65 µm lying with its width across the cell. The
-lower contact of each resistor is the port. Metal2 runs
-from it over the end of the body to the side edge, at on the left and bt on
-the right, so that the drain line's current does not pass through the
-contact row alone. The upper contacts join the vdd strap along the top edge on
-Metal1. A ptap1 runs along the bottom edge under the vss strap. Both straps are
-2.5 µm wide, stacked from Metal1 to Metal5 and reach both side edges. Every
-shape is mirror-symmetric about the axis, and the labels at and bt are mirror
-images of each other.
-
-The cell is 24.06 µm by 8.74 µm, and the LVS figure drain_term.area_um2 is
-210.28 µm² (``signoff run signoff/splitter.toml --only drc,lvs,pex`` on
-commit d7772aa). It is extracted with wire resistance (``parasitics = "rc"``),
-which takes Magic 0.85 s against 0.68 s for capacitance only.
-
-The fault drain_term_opened leaves out the Metal1 link from RDA's upper
-contact to the vdd strap. signoff's faults check catches it by LVS (5 nets in
-the layout against 4 in the schematic), in a trial configuration that held
-only this fault, on commit 467adee.
-
-Supply network
---------------
-
-.. image:: supply_layout.png
-
-The squares sit in a grid whose middle column lies on the axis, at a pitch of
-the largest square plus 1.6 µm (49.66 µm for this sizing). Every bottom plate
-is vss, so the Metal5 of each slot joins its neighbours into one plane, and a
-Metal5 strap runs along the bottom edge. Top plates of one array are joined
-by TopMetal1 bridges across the gaps. CDEC fills the rows above the resistor
-band, from the band upwards. Below the band CFILT grows down the axis from the
-slot beside the band, with a pair beside each of its later axis squares, and
-CDAMP fills the rest row by row from the axis outwards. A square on the axis
-is its own mirror image and is shared by both halves, so either half holds
-exactly half of every array. The script draws the grid with five, seven and
-nine columns and keeps the one of least area that holds the sizing. For this
-sizing that is five columns, with CDEC in rows of 5, 5 and 4 and CDAMP and
-CFILT in five rows, two slots staying empty. CFILT is drawn at 44.66 µm, not
-the sizing's 44.655 µm, because a square on the axis can only be centred on
-the 5 nm grid with a side in steps of 10 nm. This adds 0.02 % of capacitance,
-well within the 1 % of LVS.
-
-RFILT and RDAMP lie in a band between the CDEC rows and the other arrays,
-split into parallel pieces of at most 30 µm: RFILT into two pieces of 10 µm
-next to the axis and RDAMP into eight pieces of 20 µm outside them, half of
-each on either side. The upper contact of every piece is stacked to
-TopMetal1 into the vdd strap, which covers the band, reaches both side edges
-and runs into the CDEC plates above. The lower contacts are stacked into
-TopMetal1 collectors that run into the plates below, one for vdd1 across the
-axis over the CFILT square beside the band and one for damp on each side over
-the CDAMP squares. A ptap1 column stands at both ends of every piece, so no
-point of a resistor body is farther than 11 µm from a tie, and each column
-carries vss across the band on Metal5 from the lower plane to the upper. LVS
-merges the parallel pieces. In signoff's LVS files for this cell the eight
-RDAMP pieces and the two RFILT pieces each appear as one merged device,
-matched against the schematic's single device.
-
 .. list-table::
    :header-rows: 1
 
@@ -1580,6 +1517,319 @@ pex check 3 s against 1 s. The term bench was run with ``signoff sim
 signoff/splitter.toml term --corner C`` at each corner on commit f1d723b, on
 the schematic (``--schematic``) and on both extractions:
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Netlist
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Rin at 1 GHz (Ω)
+     - schematic
+     - 48.7
+     - 65.1
+     - 54.8
+     - 42.2
+     - 40.9
+   * -
+     - extraction, c
+     - 48.7
+     - 65.1
+     - 54.9
+     - 42.2
+     - 40.8
+   * -
+     - extraction, rc
+     - 49.9
+     - 66.0
+     - 56.0
+     - 43.4
+     - 42.2
+   * - Rin at 5 GHz (Ω)
+     - schematic
+     - 48.3
+     - 64.6
+     - 54.6
+     - 41.6
+     - 40.1
+   * -
+     - extraction, c
+     - 47.9
+     - 61.8
+     - 53.5
+     - 41.5
+     - 40.0
+   * -
+     - extraction, rc
+     - 49.0
+     - 62.7
+     - 54.6
+     - 42.7
+     - 41.3
+   * - Rin at 8 GHz (Ω)
+     - schematic
+     - 48.2
+     - 63.8
+     - 54.5
+     - 41.4
+     - 39.8
+   * -
+     - extraction, c
+     - 46.1
+     - 55.8
+     - 50.6
+     - 40.6
+     - 39.1
+   * -
+     - extraction, rc
+     - 47.1
+     - 56.6
+     - 51.6
+     - 41.7
+     - 40.3
+   * - Xin at 1 GHz (Ω)
+     - schematic
+     - −7.1
+     - −5.5
+     - −6.4
+     - −8.0
+     - −8.2
+   * -
+     - extraction, c
+     - −7.9
+     - −7.3
+     - −7.5
+     - −8.5
+     - −8.7
+   * -
+     - extraction, rc
+     - −7.9
+     - −7.4
+     - −7.5
+     - −8.4
+     - −8.6
+   * - Xin at 5 GHz (Ω)
+     - schematic
+     - −5.6
+     - −8.7
+     - −6.2
+     - −5.0
+     - −5.0
+   * -
+     - extraction, c
+     - −10.1
+     - −17.8
+     - −12.5
+     - −8.0
+     - −7.7
+   * -
+     - extraction, rc
+     - −10.4
+     - −18.1
+     - −12.8
+     - −8.2
+     - −8.0
+   * - Xin at 8 GHz (Ω)
+     - schematic
+     - −8.0
+     - −13.7
+     - −9.4
+     - −6.8
+     - −6.5
+   * -
+     - extraction, c
+     - −15.7
+     - −26.8
+     - −19.4
+     - −12.0
+     - −11.4
+   * -
+     - extraction, rc
+     - −16.1
+     - −27.1
+     - −19.9
+     - −12.4
+     - −11.8
+   * - largest reflection, 1 to 8 GHz
+     - schematic
+     - 0.083
+     - 0.170
+     - 0.099
+     - 0.121
+     - 0.135
+   * -
+     - extraction, c
+     - 0.166
+     - 0.251
+     - 0.190
+     - 0.167
+     - 0.175
+   * -
+     - extraction, rc
+     - 0.166
+     - 0.254
+     - 0.193
+     - 0.162
+     - 0.168
+   * - current (mA)
+     - schematic
+     - 0.785
+     - 0.258
+     - 0.683
+     - 1.052
+     - 1.774
+   * -
+     - extraction, c
+     - 0.785
+     - 0.258
+     - 0.683
+     - 1.052
+     - 1.774
+   * -
+     - extraction, rc
+     - 0.777
+     - 0.256
+     - 0.676
+     - 1.036
+     - 1.744
+   * - footer drop (mV)
+     - schematic
+     - 6.21
+     - 1.92
+     - 6.87
+     - 7.45
+     - 17.16
+   * -
+     - extraction, c
+     - 6.21
+     - 1.92
+     - 6.87
+     - 7.45
+     - 17.16
+   * -
+     - extraction, rc
+     - 6.46
+     - 2.01
+     - 7.08
+     - 7.75
+     - 17.58
+   * - trip point above foot (V)
+     - schematic
+     - 0.601
+     - 0.597
+     - 0.595
+     - 0.608
+     - 0.604
+   * -
+     - extraction, c
+     - 0.601
+     - 0.597
+     - 0.595
+     - 0.608
+     - 0.604
+   * -
+     - extraction, rc
+     - 0.602
+     - 0.598
+     - 0.596
+     - 0.609
+     - 0.606
+
+Every term row holds at every corner on both extractions. On "rc" the real
+part spans 40.3 to 66.0 Ω against the rows' 34.9 to 71.6 Ω.
+
+The capacitors' own plates change the input impedance most. The c extraction
+holds 66 fF from ti to the substrate, almost all of it the Metal5 bottom plates,
+and 16 fF from in. Because the coupling
+capacitor is a near short in the band, both load the gate-line end. They make
+the reactance at 8 GHz 4.8 to 13.1 Ω more capacitive and lower the real part
+at 8 GHz by 0.8 to 8.0 Ω (ss_cold). The largest reflection over the band rises
+from 0.083 to 0.170 on the schematic to 0.162 to 0.254 on "rc". With the ti
+capacitance taken out of the c netlist at ss_cold, the reflection reads 0.187
+and the reactance at 8 GHz −16.2 Ω. This capacitance follows the plate area,
+which the sizing sets, so the layout cannot lower it. The sizer holds the
+termination's reflection 3 dB under the held S11 (0.178) without it, and on
+the extraction that goal is missed at ss_cold (0.254) and ss_hot (0.193). No
+row bounds the reflection.
+
+Wire resistance raises the real part by 0.8 to 1.3 Ω, lowers the current by
+0.6 to 1.7 % and raises the footer drop by up to 0.42 mV (17.58 mV at ff_hot).
+With every wire resistor of the tt netlist set to 1 mΩ in turn, net by net,
+the path from in to RSH accounts for 0.3 Ω of the real part at 1 GHz, ti for
+0.5 Ω and foot for 0.3 Ω. The drawing of commit 6272d62 read 50.81 Ω at tt and
+67.14 Ω at ss_cold on "rc". Two rows of gate contacts, 2 µm ti columns
+and an in stack as wide as RSH took 0.9 and 1.1 Ω off them.
+
+Drain termination
+-----------------
+
+.. image:: drain_term_layout.png
+
+RDA is drawn left of the axis and RDB as its mirror image, each a single rppd
+of the sizing's 10 µm by 1.65 µm lying with its width across the cell. The
+lower contact of each resistor is the port. Metal2 runs
+from it over the end of the body to the side edge, at on the left and bt on
+the right, so that the drain line's current does not pass through the
+contact row alone. The upper contacts join the vdd strap along the top edge on
+Metal1. A ptap1 runs along the bottom edge under the vss strap. Both straps are
+2.5 µm wide, stacked from Metal1 to Metal5 and reach both side edges. Every
+shape is mirror-symmetric about the axis, and the labels at and bt are mirror
+images of each other.
+
+The cell is 24.06 µm by 8.74 µm, and the LVS figure drain_term.area_um2 is
+210.28 µm² (``signoff run signoff/splitter.toml --only drc,lvs,pex`` on
+commit d7772aa). It is extracted with wire resistance (``parasitics = "rc"``),
+which takes Magic 0.85 s against 0.68 s for capacitance only.
+
+The fault drain_term_opened leaves out the Metal1 link from RDA's upper
+contact to the vdd strap. signoff's faults check catches it by LVS (5 nets in
+the layout against 4 in the schematic), in a trial configuration that held
+only this fault, on commit 467adee.
+
+Supply network
+--------------
+
+.. image:: supply_layout.png
+
+The squares sit in a grid whose middle column lies on the axis, at a pitch of
+the largest square plus 1.6 µm (49.66 µm for this sizing). Every bottom plate
+is vss, so the Metal5 of each slot joins its neighbours into one plane, and a
+Metal5 strap runs along the bottom edge. Top plates of one array are joined
+by TopMetal1 bridges across the gaps. CDEC fills the rows above the resistor
+band, from the band upwards. Below the band CFILT grows down the axis from the
+slot beside the band, with a pair beside each of its later axis squares, and
+CDAMP fills the rest row by row from the axis outwards. A square on the axis
+is its own mirror image and is shared by both halves, so either half holds
+exactly half of every array. The script draws the grid with five, seven and
+nine columns and keeps the one of least area that holds the sizing. For this
+sizing that is five columns, with CDEC in rows of 5, 5 and 4 and CDAMP and
+CFILT in five rows, two slots staying empty. CFILT is drawn at 44.66 µm, not
+the sizing's 44.655 µm, because a square on the axis can only be centred on
+the 5 nm grid with a side in steps of 10 nm. This adds 0.02 % of capacitance,
+well within the 1 % of LVS.
+
+RFILT and RDAMP lie in a band between the CDEC rows and the other arrays,
+split into parallel pieces of at most 30 µm: RFILT into two pieces of 10 µm
+next to the axis and RDAMP into eight pieces of 20 µm outside them, half of
+each on either side. The upper contact of every piece is stacked to
+TopMetal1 into the vdd strap, which covers the band, reaches both side edges
+and runs into the CDEC plates above. The lower contacts are stacked into
+TopMetal1 collectors that run into the plates below, one for vdd1 across the
+axis over the CFILT square beside the band and one for damp on each side over
+the CDAMP squares. A ptap1 column stands at both ends of every piece, so no
+point of a resistor body is farther than 11 µm from a tie, and each column
+carries vss across the band on Metal5 from the lower plane to the upper. LVS
+merges the parallel pieces. In signoff's LVS files for this cell the eight
+RDAMP pieces and the two RFILT pieces each appear as one merged device,
+matched against the schematic's single device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
      - Metal
      - Where
    * - vdd
@@ -1910,249 +2160,11 @@ images, raises them to the values shown.
    :header-rows: 1
 
    * - Figure
-     - Netlist
-
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Rin at 1 GHz (Ω)
-     - schematic
-     - 48.7
-     - 65.1
-     - 54.8
-     - 42.2
-     - 40.9
-   * -
-     - extraction, c
-     - 48.7
-     - 65.1
-     - 54.9
-     - 42.2
-     - 40.8
-   * -
-     - extraction, rc
-     - 49.9
-     - 66.0
-     - 56.0
-     - 43.4
-     - 42.2
-   * - Rin at 5 GHz (Ω)
-     - schematic
-     - 48.3
-     - 64.6
-     - 54.6
-     - 41.6
-     - 40.1
-   * -
-     - extraction, c
-     - 47.9
-     - 61.8
-     - 53.5
-     - 41.5
-     - 40.0
-   * -
-     - extraction, rc
-     - 49.0
-     - 62.7
-     - 54.6
-     - 42.7
-     - 41.3
-   * - Rin at 8 GHz (Ω)
-     - schematic
-     - 48.2
-     - 63.8
-     - 54.5
-     - 41.4
-     - 39.8
-   * -
-     - extraction, c
-     - 46.1
-     - 55.8
-     - 50.6
-     - 40.6
-     - 39.1
-   * -
-     - extraction, rc
-     - 47.1
-     - 56.6
-     - 51.6
-     - 41.7
-     - 40.3
-   * - Xin at 1 GHz (Ω)
-     - schematic
-     - −7.1
-     - −5.5
-     - −6.4
-     - −8.0
-     - −8.2
-   * -
-     - extraction, c
-     - −7.9
-     - −7.3
-     - −7.5
-     - −8.5
-     - −8.7
-   * -
-     - extraction, rc
-     - −7.9
-     - −7.4
-     - −7.5
-     - −8.4
-     - −8.6
-   * - Xin at 5 GHz (Ω)
-     - schematic
-     - −5.6
-     - −8.7
-     - −6.2
-     - −5.0
-     - −5.0
-   * -
-     - extraction, c
-     - −10.1
-     - −17.8
-     - −12.5
-     - −8.0
-     - −7.7
-   * -
-     - extraction, rc
-     - −10.4
-     - −18.1
-     - −12.8
-     - −8.2
-     - −8.0
-   * - Xin at 8 GHz (Ω)
-     - schematic
-     - −8.0
-     - −13.7
-     - −9.4
-     - −6.8
-     - −6.5
-   * -
-     - extraction, c
-     - −15.7
-     - −26.8
-     - −19.4
-     - −12.0
-     - −11.4
-   * -
-     - extraction, rc
-     - −16.1
-     - −27.1
-     - −19.9
-     - −12.4
-     - −11.8
-   * - largest reflection, 1 to 8 GHz
-     - schematic
-     - 0.083
-     - 0.170
-     - 0.099
-     - 0.121
-     - 0.135
-   * -
-     - extraction, c
-     - 0.166
-     - 0.251
-     - 0.190
-     - 0.167
-     - 0.175
-   * -
-     - extraction, rc
-     - 0.166
-     - 0.254
-     - 0.193
-     - 0.162
-     - 0.168
-   * - current (mA)
-     - schematic
-     - 0.785
-     - 0.258
-     - 0.683
-     - 1.052
-     - 1.774
-   * -
-     - extraction, c
-     - 0.785
-     - 0.258
-     - 0.683
-     - 1.052
-     - 1.774
-   * -
-     - extraction, rc
-     - 0.777
-     - 0.256
-     - 0.676
-     - 1.036
-     - 1.744
-   * - footer drop (mV)
-     - schematic
-     - 6.21
-     - 1.92
-     - 6.87
-     - 7.45
-     - 17.16
-   * -
-     - extraction, c
-     - 6.21
-     - 1.92
-     - 6.87
-     - 7.45
-     - 17.16
-   * -
-     - extraction, rc
-     - 6.46
-     - 2.01
-     - 7.08
-     - 7.75
-     - 17.58
-   * - trip point above foot (V)
-     - schematic
-     - 0.601
-     - 0.597
-     - 0.595
-     - 0.608
-     - 0.604
-   * -
-     - extraction, c
-     - 0.601
-     - 0.597
-     - 0.595
-     - 0.608
-     - 0.604
-   * -
-     - extraction, rc
-     - 0.602
-     - 0.598
-     - 0.596
-     - 0.609
-     - 0.606
-
-Every term row holds at every corner on both extractions. On "rc" the real
-part spans 40.3 to 66.0 Ω against the rows' 34.9 to 71.6 Ω.
-
-The capacitors' own plates change the input impedance most. The c extraction
-holds 66 fF from ti to the substrate, almost all of it the Metal5 bottom plates,
-and 16 fF from in. Because the coupling
-capacitor is a near short in the band, both load the gate-line end. They make
-the reactance at 8 GHz 4.8 to 13.1 Ω more capacitive and lower the real part
-at 8 GHz by 0.8 to 8.0 Ω (ss_cold). The largest reflection over the band rises
-from 0.083 to 0.170 on the schematic to 0.162 to 0.254 on "rc". With the ti
-capacitance taken out of the c netlist at ss_cold, the reflection reads 0.187
-and the reactance at 8 GHz −16.2 Ω. This capacitance follows the plate area,
-which the sizing sets, so the layout cannot lower it. The sizer holds the
-termination's reflection 3 dB under the held S11 (0.178) without it, and on
-the extraction that goal is missed at ss_cold (0.254) and ss_hot (0.193). No
-row bounds the reflection.
-
-Wire resistance raises the real part by 0.8 to 1.3 Ω, lowers the current by
-0.6 to 1.7 % and raises the footer drop by up to 0.42 mV (17.58 mV at ff_hot).
-With every wire resistor of the tt netlist set to 1 mΩ in turn, net by net,
-the path from in to RSH accounts for 0.3 Ω of the real part at 1 GHz, ti for
-0.5 Ω and foot for 0.3 Ω. The drawing of commit 6272d62 read 50.81 Ω at tt and
-67.14 Ω at ss_cold on "rc". Two rows of gate contacts, 2 µm ti columns
-and an in stack as wide as RSH took 0.9 and 1.1 Ω off them.
-
    * - idd_ma (mA)
      - 6.6905 (−0.02 %)
      - 6.0279 (−0.01 %)
