@@ -2229,3 +2229,96 @@ about 0.000977 or about 0.000985 as small changes of the supply's extraction
 move it, and the seven-column supply gave the same pair. With both cells on
 wire resistance the gain bench's figures at tt and ff_hot followed the table
 within 0.12 %, and the kick bench did not run (see supply above).
+
+Area and extraction of the cells
+--------------------------------
+
+Every cell of the core but the core itself is now laid out, and
+``signoff run signoff/splitter.toml`` on commit 6529191 passes drc, lvs and
+pex for all five. The areas below are the LVS figures of that run. The core
+places three gain cells, one drain termination cell holding both RD, and one
+each of the others. The padding capacitors of the line taps (sizing section
+padding) and the core's routing and supply mesh belong to the core's own
+layout and are not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Box (µm)
+     - Area (µm²)
+     - In the core
+     - MIM share
+   * - gain_cell
+     - 39.27 × 37.38
+     - 1,468
+     - 3 × 1,468 = 4,403
+     - 40 %
+   * - gate_term
+     - 48.29 × 181.31
+     - 8,756
+     - 8,756
+     - 76 %
+   * - drain_term
+     - 24.06 × 8.74
+     - 210
+     - 210
+     - none
+   * - bias_gen
+     - 262.05 × 96.23
+     - 25,216
+     - 25,216
+     - 64 %
+   * - supply
+     - 248.30 × 408.88
+     - 101,526
+     - 101,526
+     - 84 %
+   * - Sum
+     -
+     -
+     - 140,111
+     - 78 %
+
+The architecture expects the core at 0.13 to 0.15 mm² without spirals, with
+spacing and routing (architecture, Area). The cells alone already take
+0.140 mm², so the assembled core will land at or above the top of that range.
+The capacitor squares take 78 % of the sum, and the supply's bypass alone
+84,943 µm². The estimate counted 106,000 µm² of MIM for 159 pF, and the cells
+hold 109,600 µm².
+
+Magic's extraction time for one cell on one core, from the pex logs of the
+trials described in each cell's section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - "c"
+     - "rc"
+     - Configured
+   * - gate_term
+     - 0.82 s
+     - 1.29 s
+     - "rc"
+   * - drain_term
+     - 0.68 s
+     - 0.85 s
+     - "rc"
+   * - bias_gen
+     - 3.2 s
+     - 15.5 s
+     - "rc"
+   * - supply
+     - 1.3 s
+     - 2.1 s
+     - "c", because the kick bench stops with "Timestep too small" on its
+       "rc" extraction
+
+gain_cell stays on "c", as before; it was not tried with "rc" in this step.
+With "rc" on bias_gen, its wiring puts about 8 and 21 Ω between the vc2 port
+and the two CC2 squares (the resistor mesh of the extraction on commit
+6529191). That resistance lies inside the loop of Lg, the M4 gate and the M3
+drain, and with it the fault gate_damping_removed, which reads ring_ratio 0.66
+at ss_cold with bias_gen on "c", reads at most 0.0071 and is no longer caught
+(``signoff/pending``).
