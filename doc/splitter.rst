@@ -1418,8 +1418,25 @@ Known weaknesses
 - The core ring ratio reads the slow recovery of the shared vc2 node after six
   simultaneous kicks rather than ringing, so a smaller vc2 bypass could fail
   that row with no oscillation.
-- The 112.7 pF of supply bypass and the 10 pF termination coupling will
-  dominate the core's area once it is laid out.
+- The laid-out cells alone take 0.140 mm², 78 % of it capacitor squares, so
+  the assembled core will land at or above the architecture's 0.15 mm²
+  (section Area and extraction of the cells).
+- On the gate termination's extraction the largest reflection against 50 Ω
+  reaches 0.254 at ss_cold and 0.193 at ss_hot, past the sizer's goal of
+  0.178, because the bottom plates of CC load its inner node with about
+  66 fF. The sizer's termination model does not count the plates. Every
+  real-part row still holds, and the stretch row termination_reflection
+  prints the miss.
+- bias_gen's wiring puts about 8 and 21 Ω between the vc2 port and the CC2
+  squares on its "rc" extraction. The bypass of vc2 is the AC ground of the
+  M4 gates through Lg, and the fault gate_damping_removed is not caught with
+  it (section Area and extraction of the cells).
+- The supply cell is extracted for capacitance only, because the kick bench
+  stops with "Timestep too small" on its "rc" extraction.
+- gate_term's capacitor column sits 2.5 nm right of the axis, because the
+  side of CC is an odd number of grid steps, and bias_gen's PMOS mirror is
+  symmetric in its plan of units but not shape for shape (sections Gate
+  termination and Bias generator cell).
 
 Layout
 ======
