@@ -367,27 +367,40 @@ def main():
     cell_right = edge - STRAP_GAP + 1.0
 
     # CAPACITORS OVER THE DEVICES
-    # The units are packed in rows over the whole cell, largest first. Each unit drops its top plate
-    # (TopMetal1, through TopVia1 and Metal5) and its bottom plate (Metal5) on Metal4 to the tracks of
-    # the top channel. Drops keep clear of each other and of the straps, so a drop may pass under
-    # other units, and the wiring under the units stays on Metal1 to Metal4.
+    # The units are packed in rows over the whole cell, each net's units side by side in one shelf,
+    # largest first. Each unit drops its bottom plate (Metal5) on Metal4 to the vss track of the top
+    # channel. Drops keep clear of each other and of the straps, so a drop may pass under other units,
+    # and the wiring under the units stays on Metal1 to Metal4.
     top_row = rows[-1]
     cell_bottom = rows[0]["base"] + RAIL[0]
     limit = cell_right - cell_left
     band_left = straps["vdd"][-1][0] - 1.0
+    groups = {}
+    for name, net, width, length in capacitors(cell):
+        groups.setdefault(net, []).append((name, net, width, length))
     shelves = []
-    for name, net, width, length in sorted(capacitors(cell), key=lambda unit: -unit[2]):
+    for net, units in sorted(groups.items(), key=lambda item: -item[1][0][2]):
+        name, _, width, _ = units[0]
         side = snap(width * 1e6)
         if side + 1.2 > limit:
             raise RuntimeError(f"{name.lower()}_w is {side:g} um, wider than the {limit:.1f} um of the cell")
+        span = len(units) * (CAP_GAP + side + 1.2)
+
         # A unit must start far enough left of the right-hand straps to keep room for its two drops.
-        shelf = next((shelf for shelf in shelves if shelf["used"] + side + 1.2 <= limit
-                      and cell_left + shelf["used"] + CAP_GAP + 2 * DROP_CLEARANCE + TAB <= band_left), None)
+        def fits(used):
+            return (used + span <= limit
+                    and cell_left + used + span - side - 1.2 + 2 * DROP_CLEARANCE + TAB <= band_left)
+
+        if not fits(-CAP_GAP):
+            raise RuntimeError(f"{name.lower()}_m = {len(units)} squares of {side:g} um do not fit one shelf "
+                               f"of the {limit:.1f} um cell")
+        shelf = next((shelf for shelf in shelves if fits(shelf["used"])), None)
         if shelf is None:
             shelf = {"used": -CAP_GAP, "height": 0.0, "units": []}
             shelves.append(shelf)
-        shelf["units"].append((name, net, width, length, shelf["used"] + CAP_GAP, side))
-        shelf["used"] += CAP_GAP + side + 1.2
+        for unit in units:
+            shelf["units"].append((*unit, shelf["used"] + CAP_GAP, side))
+            shelf["used"] += CAP_GAP + side + 1.2
         shelf["height"] = max(shelf["height"], side)
     placed = []
     y = cell_bottom + 1.2 + TAB + 0.6
@@ -400,6 +413,29 @@ def main():
                                                    pya.DTrans(snap(cell_left + x + 0.6), snap(y))))
             placed.append((name, net, snap(cell_left + x + 0.6), snap(y), side))
         y += shelf["height"] + CAP_ROW_GAP
+
+    # PLATES
+    # Neighbouring units in a shelf share their vss bottom plate on Metal5 across the gap, and units of
+    # one net also their top plate on TopMetal1, so each array and each shelf's vss act as one plate.
+    for first, second in zip(placed, placed[1:]):
+        if first[3] != second[3]:
+            continue
+        height = min(first[4], second[4])
+        drawing.box("Metal5", first[2] + first[4], first[3] - 0.6, second[2], first[3] + height + 0.6)
+        if first[1] == second[1]:
+            drawing.box("TopMetal1", first[2] + first[4] - 1.0, first[3] + 0.5, second[2] + 1.0,
+                        first[3] + height - 0.5)
+
+    # The lowest shelf's vss plate lands on every vss strap that it covers, beside the vss port.
+    lowest = [unit for unit in placed if unit[3] == placed[0][3]]
+    for low, high in straps["vss"]:
+        covered = [(max(low, left), min(high, left + side)) for _, _, left, _, side in lowest
+                   if min(high, left + side) - max(low, left) >= 1.0]
+        for left, right in covered:
+            bottom = lowest[0][3]
+            drawing.box("Metal5", left, cell_bottom, right, bottom)
+            drawing.via_array("Via4", left + 0.05, cell_bottom + 0.05, right - 0.05, bottom - 0.9)
+
     taken = [(low - 1.0, high + 1.0) for low, high in straps["vdd"] + straps["vss"]]
     drops = []
 
@@ -407,23 +443,25 @@ def main():
         return all(position + DROP_CLEARANCE / 2 <= low or position - DROP_CLEARANCE / 2 >= high
                    for low, high in taken)
 
+    def pad_band(bottom):
+        return bottom - 0.6 - 0.6 - TAB, bottom - 0.6 - 0.6
+
     for name, net, left, bottom, side in placed:
-        for plate_net, layer in ((net, "TopMetal1"), ("vss", "Metal5")):
-            position = left + TAB / 2 + 0.5
-            while position < left + side - TAB / 2 - 0.5 and not free(position):
-                position += 0.5
-            if not free(position):
-                raise RuntimeError(f"no room under {name} at x = {left:.1f} to {left + side:.1f} um for the drop "
-                                   f"of its {layer} plate")
-            taken.append((position - DROP_CLEARANCE / 2, position + DROP_CLEARANCE / 2))
-            pad_low, pad_high = bottom - 0.6 - 0.6 - TAB, bottom - 0.6 - 0.6
-            if layer == "TopMetal1":
-                drawing.box("TopMetal1", position - TAB / 2, pad_low, position + TAB / 2, bottom + 1.0)
-                drawing.stack("Metal4", "TopMetal1", position - TAB / 2, pad_low, position + TAB / 2, pad_high)
-            else:
-                drawing.box("Metal5", position - TAB / 2, pad_low, position + TAB / 2, bottom)
-                drawing.stack("Metal4", "Metal5", position - TAB / 2, pad_low, position + TAB / 2, pad_high)
-            drops.append((position, plate_net, pad_low, pad_high))
+        position = left + TAB / 2 + 0.5
+        while position < left + side - TAB / 2 - 0.5 and not free(position):
+            position += 0.5
+        if not free(position):
+            raise RuntimeError(f"no room under {name} at x = {left:.1f} to {left + side:.1f} um for the drop "
+                               "of its Metal5 plate")
+        taken.append((position - DROP_CLEARANCE / 2, position + DROP_CLEARANCE / 2))
+        pad_low, pad_high = pad_band(bottom)
+        # A drop above another shelf also joins the two shelves' vss plates on Metal5.
+        below = [lower for lower in placed if lower[3] < bottom and lower[2] <= position - TAB / 2
+                 and position + TAB / 2 <= lower[2] + lower[4]]
+        reach = max((lower[3] + lower[4] for lower in below), default=pad_low)
+        drawing.box("Metal5", position - TAB / 2, min(reach, pad_low), position + TAB / 2, bottom)
+        drawing.stack("Metal4", "Metal5", position - TAB / 2, pad_low, position + TAB / 2, pad_high)
+        drops.append((position, "vss", pad_low, pad_high))
 
     # SPINES
     # A net that leaves its channel, or a port, gets a Metal4 spine near the middle of its pins,
@@ -454,8 +492,44 @@ def main():
         else:
             raise RuntimeError(f"no room for the spine of {net}")
         spines[net] = snap(x)
+    for net, centre in spines.items():
+        ends = [(row["tracks"][net], row["widths"][net] / 2) for row in rows if net in row["tracks"]]
+        blocked.append((centre, SPINE_WIDTH / 2, min(y - half for y, half in ends),
+                        max(y + half for y, half in ends)))
     spines = {net: (centre - SPINE_WIDTH / 2, centre + SPINE_WIDTH / 2) for net, centre in spines.items()}
 
+    # TAPS AND SENSE LINES
+    # Each capacitor net's port sits on a TopMetal1 tap of its array, stacked down to Metal4 below one of
+    # its units. A Metal4 sense line runs from the tap to the net's lowest track beside its spine, where
+    # the replica or the diode senses its own gate. No bias current flows in the sense line, so the port
+    # reads the sensed voltage while the array hangs on the port through TopMetal1 alone.
+    taps = {}
+    for net in groups:
+        units = [unit for unit in placed if unit[1] == net]
+        track = min(row["tracks"][net] for row in rows if net in row["tracks"])
+        half = min(row["widths"][net] for row in rows if row["tracks"].get(net) == track) / 2
+        target = sum(spines[net]) / 2
+        options = []
+        for name, _, left, bottom, side in units:
+            pad_low, pad_high = pad_band(bottom)
+            low, high = min(track - half, pad_low), max(track + half, pad_high)
+            first, last = left + TAB / 2 + 0.5, left + side - TAB / 2 - 0.5
+            for step in range(int((last - first) / 0.1) + 1):
+                x = snap(first + step * 0.1)
+                options.append((abs(x - target), x, name, bottom, low, high))
+        for _, x, name, bottom, low, high in sorted(options):
+            if free(x) and all(abs(x - centre) >= max(half_width, TAB / 2) + TAB / 2 + 0.4 or lowest > high
+                               or highest < low for centre, half_width, lowest, highest in blocked):
+                break
+        else:
+            raise RuntimeError(f"no room for the tap and sense line of {net} under its units")
+        taken.append((x - DROP_CLEARANCE / 2, x + DROP_CLEARANCE / 2))
+        blocked.append((x, TAB / 2, low, high))
+        pad_low, pad_high = pad_band(bottom)
+        drawing.box("TopMetal1", x - TAB / 2, pad_low, x + TAB / 2, bottom + 1.0)
+        drawing.stack("Metal4", "TopMetal1", x - TAB / 2, pad_low, x + TAB / 2, pad_high)
+        drawing.box("Metal4", x - DROP_WIDTH / 2, low, x + DROP_WIDTH / 2, high)
+        taps[net] = (x, (pad_low + pad_high) / 2, track)
 
     # TRACKS, STUBS AND DROPS
     def nearest_strap(net, xs):
@@ -468,12 +542,17 @@ def main():
             xs = [x for x, pin_net, _ in pins if pin_net == net]
             if index == len(rows) - 1:
                 xs += [x + side * DROP_WIDTH / 2 for x, drop_net, _, _ in drops if drop_net == net for side in (-1, 1)]
+            half = row["widths"][net] / 2
+            if net in taps and taps[net][2] == track:
+                x = taps[net][0]
+                xs += [x - DROP_WIDTH / 2, x + DROP_WIDTH / 2]
+                drawing.via_array("Via3", x - DROP_WIDTH / 2 + 0.05, track - half + 0.05, x + DROP_WIDTH / 2 - 0.05,
+                                  track + half - 0.05)
             landing = spines.get(net)
             if net in straps:
                 landing = nearest_strap(net, xs)
             if landing:
                 xs += list(landing)
-            half = row["widths"][net] / 2
             drawing.box("Metal3", min(xs) - 0.2, track - half, max(xs) + 0.2, track + half)
             if landing:
                 drawing.via_array("Via3", landing[0] + 0.05, track - half + 0.05, landing[1] - 0.05,
@@ -516,6 +595,9 @@ def main():
         if net in straps:
             low, high = straps[net][0]
             drawing.label("Metal4", net, (low + high) / 2, outline.bottom + 1.0)
+        elif net in taps:
+            x, y, _ = taps[net]
+            drawing.label("TopMetal1", net, x, y)
         else:
             low, high = spines[net]
             ys = [row["tracks"][net] for row in rows if net in row["tracks"]]
