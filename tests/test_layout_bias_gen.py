@@ -55,6 +55,21 @@ def test_supply_strap_is_wide_and_reaches_both_edges(gds, net):
                for strap in straps)
 
 
+@pytest.mark.parametrize("net, prefix", [("gl", "cgl"), ("vb3", "cb3"), ("vc1", "cc1"), ("vc2", "cc2")])
+def test_bypass_array_is_one_topmetal1_plate_with_its_port(gds, net, prefix):
+    layout, top = mirror.read(gds, "bias_gen")
+    point, = [shape.text.trans.disp for shape in top.shapes(layout.find_layer(126, 25)).each()
+              if shape.is_text() and shape.text.string == net]
+    plates = db.Region(top.begin_shapes_rec(layout.find_layer(126, 0)))
+    plates.merge()
+    plate = plates.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+    squares = db.Region(top.begin_shapes_rec(layout.find_layer(36, 0))).interacting(plate)
+    data = sizing.load(sizing.DEFAULT_PATH)["bias_gen"]
+    side = round(data[f"{prefix}_w"] * 1e9)
+    assert squares.count() == data[f"{prefix}_m"]
+    assert all(square.bbox().width() == side for square in squares.each())
+
+
 def test_every_device_is_within_reach_of_its_tie(gds):
     for reaches in (layout_checks.tie_reach(gds, "bias_gen"), layout_checks.nwell_tie_reach(gds, "bias_gen")):
         assert reaches
@@ -161,6 +176,11 @@ def test_narrow_finger_is_refused_by_name(tmp_path):
 def test_capacitor_wider_than_the_cell_is_refused_by_name(tmp_path):
     path = _sizing(tmp_path, lambda cell: cell.update(cgl_w=400e-6, cgl_l=400e-6))
     assert "cgl_w is 400 um, wider than" in refused("bias_gen", tmp_path, path)
+
+
+def test_array_too_long_for_one_shelf_is_refused_by_name(tmp_path):
+    path = _sizing(tmp_path, lambda cell: cell.update(cgl_m=7))
+    assert "cgl_m = 7 squares of 45.12 um do not fit one shelf" in refused("bias_gen", tmp_path, path)
 
 
 # NWELL TIE REACH
