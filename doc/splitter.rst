@@ -1918,11 +1918,28 @@ finger tied to vdd ends the array on each side. MPC2's and MPDET's odd
 fingers face each other across the array, and this pair is the only part of
 the mirror that is not symmetric.
 
-The ten MIM squares are packed over the rows in two shelves, largest first.
-Every bottom plate is vss on Metal5, and the top plates are reached through
-TopVia1 on TopMetal1. Each square drops both plates on Metal4 to the top
-channel, where the capacitor nets and vss have 1.6 µm tracks. DRC passes with
-the squares over the devices and the wiring under them on Metal1 to Metal4.
+The ten MIM squares are packed over the rows in two shelves, largest array
+first, and the squares of one array sit side by side in one shelf. For this
+sizing the lowest shelf holds the four CGL and the two CC1 squares and the
+upper shelf the two CC2 and the two CB3 squares. Every bottom plate is vss on
+Metal5. Neighbouring squares of a shelf share their bottom plate across the
+gap between them, and neighbouring squares of one array also share their top
+plate on TopMetal1, so each array acts as one plate. Each square drops its
+bottom plate on Metal4 to the 1.6 µm vss track of the top channel. A drop from
+the upper shelf also joins the two shelves' bottom plates on Metal5, and the
+lowest shelf lands on every vss strap that it covers through a Via4 array
+beside the vss port. DRC passes with the squares over the devices and the
+wiring under them on Metal1 to Metal4.
+
+Each bias output has its port on a tap of its own array. The tap is a
+TopMetal1 tab of the square nearest the net's spine, stacked down to Metal4
+below the square. A 1 µm Metal4 sense line runs from the tap to the net's
+lowest track beside the spine, where the replica (M1R, M3R) or the diode
+(MC1, MC2) senses its own gate. No bias current flows in the sense line, so
+the port holds the sensed voltage while the array hangs on the port through
+TopMetal1 alone. The mirror outputs reach their replicas along the channels
+and spines as before, and those tracks no longer carry the capacitor
+currents.
 
 .. list-table::
    :header-rows: 1
@@ -1936,30 +1953,68 @@ the squares over the devices and the wiring under them on Metal1 to Metal4.
    * - vss
      - Metal4
      - 3 µm straps outside the vdd straps, from the bottom edge to the top edge
-   * - gl, vb3
-     - Metal4
-     - spine, at the track of M1R's or M3R's gate in the lowest channel
-   * - vc1, vc2
-     - Metal4
-     - spine, at the track of MC1's or MC2's gate in the middle channel
+   * - gl, vb3, vc1, vc2
+     - TopMetal1
+     - tap of the net's capacitor array, over the stack to its sense line
    * - pd, en
      - Metal4
      - spine, at its lowest track
 
-The outputs are labelled where the replica or the diode senses its own gate,
-because the mirror current of each output runs along its track to the
-replica, and the gain cell must see the voltage that sets the copied current.
+The sense point matters because the mirror current of each output runs along
+its track to the replica, and the gain cell must see the voltage that sets
+the copied current. The bypass matters because each output is an AC ground
+of the core. vc2 grounds the M4 gates through Lg, so any resistance between
+the port and the CC2 squares lies inside the loop of Lg, the M4 gate and the
+M3 drain.
+
+The table gives the wire resistance from each port to the terminals of its
+squares in the extraction with wire resistance. It is the effective
+resistance of the net's resistor mesh between the port node and each
+square, from ``python -m kunline.wiring`` on
+``build/signoff/splitter/netlists/bias_gen.spice``. The earlier drawing
+dropped each top plate on Metal4 to the top channel and reached the port
+along the channel and the spine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Squares
+     - Earlier drawing (commit 6529191)
+     - Taps on TopMetal1 (commit b3c96b7)
+   * - gl
+     - 4
+     - 11.7 to 16.4 Ω
+     - 0.025 to 0.064 Ω
+   * - vb3
+     - 2
+     - 8.4 and 10.5 Ω
+     - 0.026 and 0.035 Ω
+   * - vc1
+     - 2
+     - 9.9 and 11.9 Ω
+     - 0.025 and 0.045 Ω
+   * - vc2
+     - 2
+     - 8.1 and 17.2 Ω
+     - 0.020 and 0.036 Ω
+   * - vss (bottom plates)
+     - 10
+     - 5.2 to 19.3 Ω
+     - 0.28 to 0.59 Ω
 
 The cell is 262.05 µm by 96.23 µm, and the LVS figure bias_gen.area_um2 is
 25,216 µm² (``signoff run signoff/splitter.toml --only drc,lvs,pex`` on
-commit 85dfa60). The MIM squares take 16,262 µm² of it (64 %). LVS matched 41
-devices and 8 ports. The halves of MB and MBC, the units and single pieces of
-each mirror output and the parallel fingers of every device merge into the
-schematic's devices, and the six dummies are dropped as shorted.
+commit b3c96b7), as before the taps. The MIM squares take 16,262 µm² of it
+(64 %). LVS matches uniquely. The halves of MB and MBC, the units and single
+pieces of each mirror output and the parallel fingers of every device merge
+into the schematic's devices, and the six dummies are dropped as shorted.
 
-bias_gen is extracted with wire resistance (``parasitics = "rc"``), which
-takes Magic 15.5 s against 3.2 s for capacitance only. Before every gate bar
-had its Metal1 strap, the mirror's gate pg was fed through about 190 µm of
+bias_gen is extracted with wire resistance (``parasitics = "rc"``). Magic
+takes 11.5 s of CPU time for it against 2.3 s for capacitance only, and
+11.4 s for the earlier drawing (the extraction scripts of the sign-off runs
+on commits b3c96b7 and 34a49b9, rerun alone on one core). Before every gate
+bar had its Metal1 strap, the mirror's gate pg was fed through about 190 µm of
 poly from one contact, and with wire resistance the release transient of
 bias_gen's own bench at ff_cold had not ended after 14 minutes (commit
 76eff20). With the strap it ends in under a minute, as at every other corner.
@@ -1973,11 +2028,10 @@ at the sense points brought that within 1 %.
 
 The table gives the gain, kick and bias benches with bias_gen extracted as
 configured (``signoff sim signoff/splitter.toml gain``, ``kick`` and ``bias``
-at each corner on commit 85dfa60 with ``parasitics = "rc"``) and, in
-parentheses, the change against the same runs with bias_gen as a schematic
-(commit 76eff20 with ``layout = ""``). The drain terminations and the supply
-are extracted in both. The changes of first_dev_pct and second_dev_pct are
-in points.
+at each corner on commit b3c96b7, with ``parasitics = "rc"``) and, in
+parentheses, the change against the same runs on commit 34a49b9, before the
+taps. The drain terminations and the supply are extracted in both. The changes
+of first_dev_pct and second_dev_pct are in points.
 
 .. list-table::
    :header-rows: 1
@@ -1989,92 +2043,108 @@ in points.
      - ff_cold
      - ff_hot
    * - idd_ma (mA)
-     - 6.6443 (+0.31 %)
-     - 5.9614 (+0.10 %)
-     - 7.7412 (+0.21 %)
-     - 6.2674 (+0.36 %)
-     - 8.0207 (+0.63 %)
+     - 6.6363 (−0.12 %)
+     - 5.9545 (−0.12 %)
+     - 7.7327 (−0.11 %)
+     - 6.2596 (−0.12 %)
+     - 8.0111 (−0.12 %)
    * - gm_a_low_ms (mS)
-     - 29.976 (+0.40 %)
-     - 30.005 (+0.11 %)
-     - 26.016 (+0.04 %)
-     - 32.098 (+0.50 %)
-     - 29.115 (+0.70 %)
+     - 29.915 (−0.20 %)
+     - 29.945 (−0.20 %)
+     - 25.967 (−0.19 %)
+     - 32.03 (−0.21 %)
+     - 29.06 (−0.19 %)
    * - gm_b_low_ms (mS)
-     - 29.976 (+0.40 %)
-     - 30.005 (+0.11 %)
-     - 26.016 (+0.04 %)
-     - 32.098 (+0.50 %)
-     - 29.115 (+0.70 %)
+     - 29.915 (−0.20 %)
+     - 29.945 (−0.20 %)
+     - 25.967 (−0.19 %)
+     - 32.03 (−0.21 %)
+     - 29.06 (−0.19 %)
    * - gm_a_high_ms (mS)
-     - 27.579 (−0.84 %)
-     - 27.626 (−1.02 %)
-     - 23.918 (−1.22 %)
-     - 29.009 (−0.79 %)
-     - 26.366 (−0.69 %)
+     - 27.879 (+1.09 %)
+     - 27.895 (+0.97 %)
+     - 24.19 (+1.14 %)
+     - 29.335 (+1.12 %)
+     - 26.697 (+1.26 %)
    * - gm_b_high_ms (mS)
-     - 27.579 (−0.84 %)
-     - 27.626 (−1.02 %)
-     - 23.918 (−1.22 %)
-     - 29.009 (−0.79 %)
-     - 26.366 (−0.69 %)
+     - 27.879 (+1.09 %)
+     - 27.895 (+0.97 %)
+     - 24.19 (+1.14 %)
+     - 29.335 (+1.12 %)
+     - 26.697 (+1.26 %)
    * - ratio_db (dB)
-     - 3.6e−06
+     - 3.5e−06
+     - 2.8e−06
+     - 7.2e−06
      - 2.9e−06
-     - 7.4e−06
-     - 3.0e−06
-     - 8.2e−06
+     - 7.9e−06
    * - ratio_deg (deg)
-     - 9.8e−06
-     - 9.4e−06
+     - 1.0e−05
+     - 9.5e−06
      - 2.0e−05
-     - 9.6e−06
-     - 2.9e−05
+     - 9.9e−06
+     - 3.1e−05
    * - rout_min_ohm (Ω)
-     - 19.89 (+33.79 %)
-     - 16.005 (+47.42 %)
-     - 20.549 (+26.79 %)
-     - 20.693 (+35.76 %)
-     - 25.546 (+21.25 %)
+     - 14.98 (−24.69 %)
+     - 10.955 (−31.55 %)
+     - 16.292 (−20.72 %)
+     - 15.367 (−25.74 %)
+     - 21.149 (−17.21 %)
    * - ring_ratio
-     - 0.00088053 (−9.58 %)
-     - 0.00086518 (−10.26 %)
-     - 0.0013163 (−9.87 %)
-     - 0.0007695 (−10.28 %)
-     - 0.0010002 (−9.67 %)
+     - 0.00089843 (+2.03 %)
+     - 0.00090199 (+4.25 %)
+     - 0.0013736 (+4.35 %)
+     - 0.00080141 (+4.15 %)
+     - 0.0010424 (+4.22 %)
    * - first_dev_pct (%)
-     - 1.3255 (+0.96)
-     - −0.4714 (+0.66)
-     - −2.1025 (+0.85)
-     - 4.621 (+1.01)
-     - 4.2154 (+1.52)
+     - 1.2065 (−0.12)
+     - −0.58426 (−0.11)
+     - −2.2077 (−0.11)
+     - 4.495 (−0.13)
+     - 4.0946 (−0.12)
    * - second_dev_pct (%)
-     - 1.7441 (−0.03)
-     - −0.86342 (−0.21)
-     - −4.8442 (−0.15)
-     - 5.4133 (+0.04)
-     - 3.6647 (+0.19)
+     - 1.6173 (−0.13)
+     - −0.98098 (−0.12)
+     - −4.9529 (−0.11)
+     - 5.279 (−0.13)
+     - 3.5352 (−0.13)
    * - settle_ns (ns)
-     - 157.95 (−6.97 %)
-     - 183.69 (−0.12 %)
-     - 210.13 (+5.94 %)
-     - 109.86 (−30.21 %)
-     - 132.18 (−16.47 %)
+     - 178.7 (+17.18 %)
+     - 198.27 (+8.33 %)
+     - 217.5 (+3.56 %)
+     - 158.81 (+40.27 %)
+     - 157.58 (+18.60 %)
    * - bias_ma (mA)
-     - 1.7162 (−2.33 %)
-     - 1.5484 (−2.41 %)
-     - 1.9827 (−2.48 %)
-     - 1.6206 (−2.26 %)
-     - 2.0521 (−2.01 %)
+     - 1.7172 (+0.06 %)
+     - 1.5493 (+0.06 %)
+     - 1.9839 (+0.06 %)
+     - 1.6216 (+0.06 %)
+     - 2.0532 (+0.05 %)
 
-The gain cell draws 0.1 to 0.6 % more and its high-frequency transconductance
-falls by 0.7 to 1.2 %. rout_min_ohm rises by 21 to 47 %, and ring_ratio falls
-by about a tenth. bias_gen itself draws 2.0 to 2.5 % less, and the first
-stage's deviation from the model rises by 0.7 to 1.5 points, to 4.62 % at
-ff_cold against the row's 5 %.
+The high-frequency transconductance rises by 1.0 to 1.3 % and rout_min_ohm
+falls by 17 to 32 %, while the gain cell's current and low-frequency
+transconductance move by 0.1 to 0.2 %. Against bias_gen's schematic (commit
+76eff20), the earlier drawing had lost 0.7 to 1.2 % of the high-frequency
+transconductance and raised rout_min_ohm by 21 to 47 % (commit 85dfa60), so
+the taps take back most of both changes. ring_ratio rises by 2 to 4 % and
+stays under 0.0014 against the row's 0.01. bias_gen's currents and the
+deviations from the model move by about a tenth of a point, and
+second_dev_pct still reads 5.28 % at ff_cold against the row's 5 %.
+
+bias_gen's settling is 4 to 40 % slower, at most 217.5 ns at ss_hot against
+the stretch row's 500 ns. We have not traced the cause.
+
+The fault gate_damping_removed was run on copies of commits b3c96b7 and
+34a49b9 with ``tests/faults/gate_damping_removed.patch`` applied, built with
+``make netlists layout`` and run with ``signoff sim signoff/splitter.toml kick``.
+With the taps, the kick bench reads ring_ratio 0.403, 0.574, 0.364, 0.361 and
+0.221 at tt, ss_cold, ss_hot, ff_cold and ff_hot against the row's 0.01, so
+the fault is caught at every corner. The earlier drawing read 0.0071 at
+ss_cold, where capacitance only reads 0.66, because its wiring damped the loop
+that the fault undamps.
 
 The next table sets capacitance only (c) beside wire resistance (rc) at tt
-and ff_hot, on the same commit.
+and ff_hot for the earlier drawing (commit 85dfa60).
 
 .. list-table::
    :header-rows: 1
@@ -2153,12 +2223,15 @@ and ff_hot, on the same commit.
 On capacitance only (runs of commit 76eff20 at every corner) every figure
 but two stays within 0.2 % of the schematic. ring_ratio reads about 5 % lower,
 and bias_gen's settling is up to 7 % slower (ss_hot). Wire resistance
-accounts for the rest of the changes above. In a plain operating point of bias_gen
-alone at tt, gl reads 1.3 mV higher with wire resistance, and the vss net
-spreads over 2.2 mV along the rails and straps. The loss of high-frequency
-transconductance and the rise of rout_min_ohm most likely come from the
-resistance that the wiring adds between the MIM squares and the cascode
-gates. The wiring between RREF and MB's sources reads about 30 Ω in the
+accounted for the rest of the earlier drawing's changes against the
+schematic. In a plain operating point of that drawing alone at tt, gl read
+1.3 mV higher with wire resistance, and the vss net spread over 2.2 mV along
+the rails and straps. The loss of high-frequency
+transconductance and the rise of rout_min_ohm came from the resistance that
+the wiring added between the MIM squares and the cascode gates. With the taps
+(commit b3c96b7) gm_a_high_ms reads 27.879 mS at tt and 26.697 mS at ff_hot
+and rout_min_ohm 14.98 and 21.149 Ω, within 0.6 % and 0.9 % of capacitance
+only. The wiring between RREF and MB's sources reads about 30 Ω in the
 extraction, in series with RREF.
 
 Gain cell benches on the extracted cells
