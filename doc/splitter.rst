@@ -1934,12 +1934,15 @@ wiring under them on Metal1 to Metal4.
 Each bias output has its port on a tap of its own array. The tap is a
 TopMetal1 tab of the square nearest the net's spine, stacked down to Metal4
 below the square. A 1 µm Metal4 sense line runs from the tap to the net's
-lowest track beside the spine, where the replica (M1R, M3R) or the diode
-(MC1, MC2) senses its own gate. No bias current flows in the sense line, so
-the port holds the sensed voltage while the array hangs on the port through
-TopMetal1 alone. The mirror outputs reach their replicas along the channels
-and spines as before, and those tracks no longer carry the capacitor
-currents.
+lowest track, which holds the gate where the replica (M1R, M3R) or the diode
+(MC1, MC2) senses its own voltage. The sense lines of gl, vb3 and vc2 land
+within 3 µm of the spine. The CC1 squares lie at the right end of the lowest
+shelf, so vc1's track runs on from its spine, past its last pin, to the tap
+there. No bias current flows in the sense lines or in that stretch of track,
+so each port holds the sensed voltage while the array hangs on the port
+through TopMetal1 alone. The mirror outputs reach their replicas along the
+channels and spines as before, and those tracks no longer carry the
+capacitor currents.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ RAIL = (-1.8, -0.5)           # Metal1 rail below the row's active bottom
 TIE = (-1.8, -1.0)            # tie diffusion inside the rail
 TRACK_WIDTH = 0.3
 TRACK_SPACE = 0.3
-WIDE_TRACK = 1.6              # the top channel's tracks of the capacitor nets
+WIDE_TRACK = 1.6              # the top channel's tracks of the capacitor nets and vss
 CHANNEL_MARGIN = 0.6
 ROW_GAP = 2.6                 # from a channel's top track to the next row's active bottom
 SPINE_WIDTH = 1.2
@@ -337,7 +337,7 @@ def main():
         nets = {net for _, net, _ in layout.channels[-1]}
         if index == len(plan) - 1:
             nets |= cap_nets
-        # The capacitors' currents at RF run along the top channel, so their tracks there are wide.
+        # The mirror outputs and the capacitors' vss drops meet along the top channel, so those tracks are wide.
         widths = {net: WIDE_TRACK if index == len(plan) - 1 and net in cap_nets else TRACK_WIDTH for net in nets}
         tracks = {}
         y = top + CHANNEL_MARGIN
@@ -471,7 +471,7 @@ def main():
         for net in row["tracks"]:
             counts[net] = counts.get(net, 0) + 1
     spined = sorted(net for net in counts if net not in straps and (counts[net] > 1 or net in ports))
-    blocked = []              # (centre, half width, bottom, top) of every Metal4 drop and landing
+    blocked = []              # (centre, half width, bottom, top) of every vertical Metal4 shape
     for x, net, pad_low, pad_high in drops:
         track = top_row["tracks"][net]
         blocked.append((x, DROP_WIDTH / 2, min(track - WIDE_TRACK, pad_low), max(track + WIDE_TRACK, pad_high)))
@@ -499,10 +499,11 @@ def main():
     spines = {net: (centre - SPINE_WIDTH / 2, centre + SPINE_WIDTH / 2) for net, centre in spines.items()}
 
     # TAPS AND SENSE LINES
-    # Each capacitor net's port sits on a TopMetal1 tap of its array, stacked down to Metal4 below one of
-    # its units. A Metal4 sense line runs from the tap to the net's lowest track beside its spine, where
-    # the replica or the diode senses its own gate. No bias current flows in the sense line, so the port
-    # reads the sensed voltage while the array hangs on the port through TopMetal1 alone.
+    # Each capacitor net's port sits on a TopMetal1 tap of its array, stacked down to Metal4 below the
+    # unit nearest the net's spine. A Metal4 sense line runs from the tap to the net's lowest track, which
+    # holds the gate where the replica or the diode senses its own voltage. No bias current flows in the
+    # sense line, so the port reads the sensed voltage while the array hangs on the port through
+    # TopMetal1 alone.
     taps = {}
     for net in groups:
         units = [unit for unit in placed if unit[1] == net]
