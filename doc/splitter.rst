@@ -2142,7 +2142,8 @@ The fault gate_damping_removed was run on copies of commits b3c96b7 and
 ``make netlists layout`` and run with ``signoff sim signoff/splitter.toml kick``.
 With the taps, the kick bench reads ring_ratio 0.403, 0.574, 0.364, 0.361 and
 0.221 at tt, ss_cold, ss_hot, ff_cold and ff_hot against the row's 0.01, so
-the fault is caught at every corner. The earlier drawing read 0.0071 at
+the row ring_ratio fails under the fault at every corner. The faults check of
+``signoff run`` has not been run on the new drawing. The earlier drawing read 0.0071 at
 ss_cold, where capacitance only reads 0.66, because its wiring damped the loop
 that the fault undamps.
 
