@@ -1427,10 +1427,6 @@ Known weaknesses
   66 fF. The sizer's termination model does not count the plates. Every
   real-part row still holds, and the stretch row termination_reflection
   prints the miss.
-- bias_gen's wiring puts about 8 and 21 Ω between the vc2 port and the CC2
-  squares on its "rc" extraction. The bypass of vc2 is the AC ground of the
-  M4 gates through Lg, and the fault gate_damping_removed is not caught with
-  it (section Area and extraction of the cells).
 - The supply cell is extracted for capacitance only, because the kick bench
   stops with "Timestep too small" on its "rc" extraction.
 - gate_term's capacitor column sits 2.5 nm right of the axis, because the
@@ -2410,9 +2406,10 @@ trials described in each cell's section:
        "rc" extraction
 
 gain_cell stays on "c", as before; it was not tried with "rc" in this step.
-With "rc" on bias_gen, its wiring puts about 8 and 21 Ω between the vc2 port
-and the two CC2 squares (the resistor mesh of the extraction on commit
-6529191). That resistance lies inside the loop of Lg, the M4 gate and the M3
-drain, and with it the fault gate_damping_removed, which reads ring_ratio 0.66
-at ss_cold with bias_gen on "c", reads at most 0.0071 and is no longer caught
-(``signoff/pending``).
+With "rc" on bias_gen, the first drawing's wiring put 8 to 21 Ω between each
+bias port and its capacitor squares (the resistor mesh of the extraction on
+commit 6529191). For vc2 that resistance lay inside the loop of Lg, the M4
+gate and the M3 drain and damped it, so the fault gate_damping_removed read
+ring_ratio at most 0.0071 and was not caught. The taps of the present drawing
+bring it under 0.07 Ω, and the fault reads 0.22 to 0.57 again (section Bias
+generator cell).
