@@ -1356,10 +1356,21 @@ The CI run on commit 446aa69 planted each fault in a copy of the project:
      - RG drawn 16 µm by 0.5 µm and Lg 5 nH in the sizing, the gain cell
        rebuilt
      - caught by spec:ring_ratio: 0.26 to 0.66 at the five corners (2.48 to
-       2.84 on the previous sizing)
+       2.84 on the previous sizing), with bias_gen, supply and drain_term on
+       their schematics. With the three cells extracted, the first drawing
+       of bias_gen damped the loop through its vc2 wiring and the fault read
+       at most 0.0071; with the bypass taps of the present drawing it reads
+       0.22 to 0.57 in kick bench runs on commit b3c96b7 (section Bias
+       generator cell)
    * - cascode_shorted, poly_space_cut
      - the gain cell layout (design note Gain cell)
      - caught by lvs and drc
+   * - drain_term_opened
+     - the Metal1 link from RDA's upper contact to the vdd strap left out of
+       the drain_term layout
+     - caught by lvs (5 nets in the layout against 4 in the schematic) in a
+       trial configuration holding this fault alone, on commit 467adee. Its
+       spec:s22 catch needs the core and is listed in ``signoff/pending``
 
 No fault was planted for the rows of the noise, p1db, pd, off, ramp and term
 benches. These rows see failures that no named fault covers:
