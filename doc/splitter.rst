@@ -441,8 +441,8 @@ Saturation
 Design review finding 14 asked for every device that carries bias current to
 sit in saturation at every corner. ``tests/test_bias_gen.py`` holds VDS less
 the kit's saturation voltage (vdss, as ngspice reads it in vsat) at 20 mV or
-more for the 18 devices below, one case for each corner and device. We checked
-the vsat reading against vds and vdss on MA and MPC1 by hand. The switches,
+more for the 18 devices below, one case for each corner and device. On MA and
+MPC1 the vsat reading equals vds less vdss of the same run. The switches,
 inverters, the start-up and the wake boost are left out, because they rest at
 a rail or off when bias_gen is enabled. The figures are those of bias_gen's
 bench in plain ngspice on the tree of commit 2a54168, in mV:
