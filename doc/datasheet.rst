@@ -39,7 +39,7 @@ Ports
 Specification
 =============
 
-Run: results by CACE 2.13.0, ngspice-45, 2026-12-20 23:47 UTC, commit 2bd351c, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. The imbalance rows hold 40 mismatch samples at each corner, with seeds 1 to 40.
+Run: results by CACE 2.13.0, ngspice-45, 2026-12-21 20:53 UTC, commit 8f83519, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. The imbalance rows hold 40 mismatch samples at each corner, with seeds 1 to 40.
 
 Min, typical and max are taken over the corners. Typical is the tt result, and for the imbalance rows it is the median of the tt samples, whose min and max run over every sample at every corner. The margin is the distance of the worst value inside the limit, so a negative margin is a miss. Stretch rows are printed but do not gate the design.
 
@@ -59,118 +59,118 @@ Min, typical and max are taken over the corners. Typical is the tt result, and f
      - dB
      - 3
      - 
-     - 6.04
-     - 6.7
-     - 7.01
-     - 3.04
+     - 6.13
+     - 7.1
+     - 7.3
+     - 3.13
      - met
    * - s31
      - dB
      - 3
      - 
-     - 6.04
-     - 6.7
-     - 7.01
-     - 3.04
+     - 6.13
+     - 7.1
+     - 7.3
+     - 3.13
      - met
    * - s11
      - dB
      - 
      - -10
-     - -18.2
-     - -17.5
+     - -18.6
+     - -17.7
      - -13.1
-     - 3.05
+     - 3.14
      - met
    * - s22
      - dB
      - 
      - -10
-     - -22.9
-     - -22.9
-     - -22.5
-     - 12.5
+     - -21.4
+     - -21.1
+     - -20.7
+     - 10.7
      - met
    * - s33
      - dB
      - 
      - -10
-     - -22.9
-     - -22.9
-     - -22.5
-     - 12.5
+     - -21.4
+     - -21.1
+     - -20.7
+     - 10.7
      - met
    * - s23
      - dB
      - 
      - -20
-     - -39.9
-     - -39.8
-     - -39.3
-     - 19.3
+     - -35.5
+     - -34.2
+     - -33
+     - 13
      - met
    * - magnitude imbalance
      - dB
      - 
      - 0.5
-     - 0.00577
-     - 0.0425
-     - 0.245
-     - 0.255
+     - 0.00421
+     - 0.0402
+     - 0.221
+     - 0.279
      - met
    * - phase imbalance
      - deg
      - 
      - 5
-     - 0.024
-     - 0.188
-     - 0.672
-     - 4.33
+     - 0.00758
+     - 0.163
+     - 0.623
+     - 4.38
      - met
    * - supply current
      - mA
      - 
      - 40
-     - 19.2
-     - 21.9
-     - 27.3
-     - 12.7
+     - 19.7
+     - 22.4
+     - 27.8
+     - 12.2
      - met
    * - group delay ripple (stretch)
      - ps
      - 
      - 20
-     - 28.3
-     - 29.3
-     - 31.6
-     - -11.6
+     - 19.8
+     - 31.4
+     - 38.6
+     - -18.6
      - missed at ff_hot
    * - noise figure (stretch)
      - dB
      - 
      - 7
-     - 4.67
-     - 5.61
-     - 6.87
-     - 0.126
+     - 4.61
+     - 5.51
+     - 6.81
+     - 0.187
      - met
    * - input p1db (stretch)
      - dBm
      - -10
      - 
-     - -13.6
-     - -12.5
-     - -11.5
-     - -3.63
+     - -14.6
+     - -13.7
+     - -12.6
+     - -4.57
      - missed at ss_cold
    * - wake time (stretch)
      - ns
      - 
      - 20
-     - 107
-     - 115
-     - 150
-     - -130
+     - 162
+     - 174
+     - 200
+     - -180
      - missed at ss_hot
 
 The wake time is read with the input behind the fixture's 100 pF block and the outputs DC-coupled through 50 ohm to their enabled levels. With 100 pF blocks on the outputs too, each block recharges through Rd and 50 ohm with a time constant of about 10 ns while it carries half of its line's current, which alone holds the supply current off its final value for about 33 ns. That floor belongs to the fixture, not to the splitter.
@@ -212,7 +212,7 @@ S-parameters
 .. figure:: datasheet_sparams.png
    :width: 100 %
 
-   S-parameters of the sp testbench from 1 to 8 GHz on the 50 MHz grid, every corner. Run: sp bench by CACE 2.13.0, ngspice-45, 2026-12-20 23:47 UTC, commit 2bd351c, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. Dashed lines are the limits.
+   S-parameters of the sp testbench from 1 to 8 GHz on the 50 MHz grid, every corner. Run: sp bench by CACE 2.13.0, ngspice-45, 2026-12-21 20:53 UTC, commit 8f83519, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. Dashed lines are the limits.
 
 ``make datasheet`` also writes the tt three-port as ``build/datasheet/splitter_tt.s3p`` (Touchstone, 50 ohm), from plain AC runs of the sp testbench.
 
@@ -222,7 +222,7 @@ Mismatch
 .. figure:: datasheet_imbalance.png
    :width: 100 %
 
-   Largest magnitude and phase imbalance from 1 to 8 GHz in each mismatch sample. Run: sp bench by CACE 2.13.0, ngspice-45, 2026-12-20 23:47 UTC, commit 2bd351c, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. The imbalance rows hold 40 mismatch samples at each corner, with seeds 1 to 40. Dashed lines are the limits.
+   Largest magnitude and phase imbalance from 1 to 8 GHz in each mismatch sample. Run: sp bench by CACE 2.13.0, ngspice-45, 2026-12-21 20:53 UTC, commit 8f83519, corners tt, ss_cold, ss_hot, ff_cold, ff_hot. The imbalance rows hold 40 mismatch samples at each corner, with seeds 1 to 40. Dashed lines are the limits.
 
 Noise
 =====
@@ -230,7 +230,7 @@ Noise
 .. figure:: datasheet_noise.png
    :width: 80 %
 
-   Noise figure of the worse output against a 290 K source. Run: noise bench by CACE 2.13.0, ngspice-45, 2026-12-20 23:47 UTC, commit 2bd351c, corners tt, ss_cold, ss_hot, ff_cold, ff_hot.
+   Noise figure of the worse output against a 290 K source. Run: noise bench by CACE 2.13.0, ngspice-45, 2026-12-21 20:53 UTC, commit 8f83519, corners tt, ss_cold, ss_hot, ff_cold, ff_hot.
 
 Extracted netlist
 =================

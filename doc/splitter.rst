@@ -1444,6 +1444,9 @@ Known weaknesses
   side of CC is an odd number of grid steps, and bias_gen's PMOS mirror is
   symmetric in its plan of units but not shape for shape (sections Gate
   termination and Bias generator cell).
+- The corner crossings study is not done; with the laid-out cells
+  extracted, S21 misses its row at ss, 125 C and 1.2 V with rppd at
+  res_wcs.
 
 Layout
 ======
